@@ -1,0 +1,52 @@
+"""Run a bench by hand, outside signoff"""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CORNERS = {
+    "tt": ("tt", "typ", "typ", "typ", "tt", 27, 2.5, 1.2),
+    "slow": ("ss", "wcs", "wcs", "wcs", "ss", 125, 2.375, 1.14),
+    "fast": ("ff", "bcs", "bcs", "bcs", "ff", -40, 2.625, 1.26),
+}
+
+
+def header(corner):
+    mos, res, cap, hbt, dio, temp, vdd, vddl = CORNERS[corner]
+    hbt = "hbt_typ" if hbt == "typ" else f"hbt_{hbt}"
+    return "\n".join([
+        f"* {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
+        f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}", ""])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--cells", required=True, help="comma-separated cells from spice/")
+    parser.add_argument("command", nargs=argparse.REMAINDER)
+    args = parser.parse_args()
+    folder = Path(args.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header(args.corner))
+    cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in args.cells.split(","))
+    (folder / "cells.spice").write_text(cells)
+    _, _, _, _, _, temp, vdd, vddl = CORNERS[args.corner]
+    env = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"),
+                        "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+                        "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": args.corner,
+                        "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd), "SIGNOFF_VDDL": str(vddl)}
+    sys.exit(subprocess.run(args.command, cwd=ROOT, env=env).returncode)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again later by reading the plan against the
+specification. Each finding below was worked as a concrete case. The table gives the case, its severity, the fix
+taken into the plan, and the test or run that covers it. Where that test does not exist yet, the last column says
+so and the finding has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The replica holds I x R, so the stage delay follows R x C. The slow corner slows the ring by about 1.24 and
+       the fast corner speeds it by about 0.81, so eight bands alone cannot hold 2.3 to 3.3 GHz at every corner.
+     - serious
+     - Range bit b3 switches a cap_cmim onto every ring node. The typical range is 1.8 to 4.2 GHz over both
+       ranges, sized from the measured corner spread.
+     - Ring bench at tt, slow and fast in every sign-off run (rows fmin, fmax, band_overlap).
+   * - R2
+     - The crossed secondary wrap is positive feedback at DC with gain A(2s - 1). An undegenerated stage at -40 C
+       latches once s passes 0.57.
+     - serious
+     - Degenerated pairs (A about 3 at -40 C), and no setting pushes A(2s - 1) past 0.7.
+     - Ring bench: band 7 of the fast range starts from the latched state at -40 C with vctrl at the pump's upper
+       limit (row latch_start).
+   * - R3
+     - During the band search the ring runs anywhere in its range, up to about 5.2 GHz at the fast corner. A
+       divider that stops toggling returns a wrong count and the search keeps a wrong band.
+     - serious
+     - The first divider toggles from 1.0 to 5.2 GHz, the second to 2.6 GHz, the converter and counter to 1.3 GHz.
+     - Divider-chain bench over 1.0 to 5.2 GHz at every corner (rows divider_top, divider_bottom).
+   * - R4
+     - Keeping the highest band whose count is not above the target rounds down by a whole band, so the loop can
+       settle at the window edge or rail.
+     - serious
+     - The search keeps the band nearest the target, counts it again and sets band_fail outside its reach.
+     - Logic bench cases (not built yet; pending).
+   * - R5
+     - Calibrated at -40 C near a band edge, the loop leaves the window when the die heats to 125 C.
+     - serious
+     - Nearest-band search, a band span of the step plus twice the drift plus 4%, and two detector inputs that
+       flag vctrl at the window edges (vctrl_edge).
+     - Detector window inputs: dutydet bench (row detector_window). Model temperature ramp: not built yet
+       (pending).
+   * - R6
+     - A ring 1.25% short of the target counts 63 or 64 in every 64-cycle window, so lock is declared while it
+       slips.
+     - serious
+     - Lock needs the accumulated count difference within 1 over 1024 cycles; a difference of 2 sets lost_lock.
+     - Logic bench case (not built yet; pending).
+   * - R7
+     - A divided clock absent at enable gives zero counts, band 7, band_fail, and a loop that never locks.
+     - serious
+     - A count below half the target repeats the step; the lock wait times out and restarts with auto-relock.
+     - Logic bench cases (not built yet; pending).
+   * - R8
+     - One 10% area factor per npn13G2 instance gives 0.84 ps sigma per spacing at 300 mV swing.
+     - serious
+     - 400 mV ring swing, two or more instances per input transistor, dummy tap-buffer loads.
+     - Spacing bench with ten seeds at tt and slow (not built yet; pending).
+   * - R9
+     - A chopper on vdda steers only tails, so the selected pair's offset (about 2% of duty) is never removed.
+     - serious
+     - Each buffer output has its own low-pass; sg13_hv switches select and swap DC levels ahead of one chopped
+       comparator.
+     - Dutydet bench at every corner (row detector_residual); duty bench with mismatch not built yet (pending).
+   * - R10
+     - The serial trim through the shared detector needs about 67 CPU-minutes a sample.
+     - serious
+     - The duty bench trims in parallel and adds the comparator's residual; the serial trim runs in the model,
+       the logic bench and one recorded run.
+     - Duty bench (not built yet; pending).
+   * - R11
+     - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.
+     - serious
+     - The loop starts near lock with a 300 ps error, steps the reference by 300 ps at 1.0 us and ends at
+       2.0 us. No planted fault reruns the loop bench.
+     - Loop bench prints its CPU time (row loop_cpu), and CI prints every bench's CPU time. The 2.5 us comparison
+       run is not built yet (pending).
+   * - R12
+     - A 0.1% fit error between model and transistor oscillator already moves a preset-start comparison by 20%.
+     - serious
+     - Both runs lock first, then a 300 ps reference step follows; errors are referred to their own mean.
+     - Model comparison in the loop bench (not built yet; pending).
+   * - R13
+     - The kit flip-flops make a 0.3 to 0.42 ns reset overlap, so 5% pump mismatch gives over 20 ps static error.
+     - serious
+     - The pump matches UP and DN within 2% over the window, ref and fb pass identical kit buffers, and the
+       static error is budgeted from the measured overlap.
+     - PFD bench at every corner with the pump as load (rows reset_overlap, pump_match), and the loop bench's
+       static_err_ps (row static_phase_error).
+   * - R14
+     - Pump current proportional to N moves the crossover from 2.2 to 1.66 MHz across the ratios.
+     - minor
+     - 7 pump units at every ratio.
+     - The loop bench runs 7 units. Model bandwidth at each ratio: not built yet (pending).
+   * - S1
+     - Two chopped decisions a step follow the comparator's raw offset whenever it exceeds the duty error: with
+       10 mV of offset and +8 mV of error, the direct decision sees +18 mV and the swapped one +2 mV, so the
+       search ends near the offset, 1.7% of duty, and chopping removes nothing. A duty bench that trims in
+       parallel and adds the comparator's residual from a separate deck hides it.
+     - serious
+     - The trim runs its 5-step search once in each swap state and stores the mean of the two codes. The duty
+       bench applies the comparator's raw offset inside that search.
+     - Dutydet bench reports the raw offset and the residual after averaging both swap states. The trim logic
+       and the duty bench are not built yet (pending).
