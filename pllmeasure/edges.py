@@ -1,0 +1,112 @@
+"""Edges, frequency, duty cycle and phase spacing"""
+import numpy as np
+
+from .checks import increasing, number, regular, waveform, window
+from .errors import MeasurementError
+
+EDGES = ("rise", "fall", "both")
+PHASES = 10
+
+
+def crossings(t, v, level, edge="rise"):
+    """Linearly interpolated times where v crosses level.
+
+    A rising crossing goes from below level to level or above, a falling one from level or
+    above to below. For a differential signal pass vp - vn with level 0. Raises when there
+    is no crossing of the kind asked for.
+    """
+    t, v = waveform(t, v)
+    level = number("level", level)
+    if edge not in EDGES:
+        raise MeasurementError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
+    above = v >= level
+    found = []
+    if edge in ("rise", "both"):
+        found.append(np.flatnonzero(~above[:-1] & above[1:]))
+    if edge in ("fall", "both"):
+        found.append(np.flatnonzero(above[:-1] & ~above[1:]))
+    index = np.sort(np.concatenate(found))
+    if index.size == 0:
+        raise MeasurementError(f"signal never crosses {level:g} ({edge}) between {t[0]:g} and {t[-1]:g}")
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, level=0, start=None, stop=None):
+    """Mean frequency in Hz from the rising crossings inside [start, stop]."""
+    t, v = waveform(t, v)
+    start, stop = window(t, start, stop)
+    edges = crossings(t, v, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising edges between {start:g} and {stop:g}, at least 3 needed")
+    regular("rising edge", edges)
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty_cycle(t, vp, vn, start=None, stop=None):
+    """Mean duty cycle in % of vp - vn: high time over period, whole periods in [start, stop]."""
+    t, vp = waveform(t, vp, "vp")
+    t, vn = waveform(t, vn, "vn")
+    start, stop = window(t, start, stop)
+    difference = vp - vn
+    rises = crossings(t, difference, 0.0, "rise")
+    falls = crossings(t, difference, 0.0, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    falls = falls[(falls >= start) & (falls <= stop)]
+    if rises.size < 3:
+        raise MeasurementError(f"{rises.size} rising edges between {start:g} and {stop:g}, at least 3 needed")
+    regular("rising edge", rises)
+
+    # Pair each period with its one falling edge
+    slots = np.searchsorted(rises, falls, side="right")
+    inside = (slots >= 1) & (slots < rises.size)
+    per_period = np.bincount(slots[inside] - 1, minlength=rises.size - 1)
+    if np.any(per_period != 1):
+        bad = int(np.flatnonzero(per_period != 1)[0])
+        raise MeasurementError(f"period starting at {rises[bad]:g} has {per_period[bad]} falling edges, "
+                               f"1 expected (glitch or missing edge)")
+    high = falls[inside] - rises[slots[inside] - 1]
+    return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def phase_spacing_error(edge_lists, period=None):
+    """Worst |adjacent spacing - T/10| in seconds over the ten phases.
+
+    edge_lists holds the rising-edge times of phases 0, 36, ..., 324 degrees in that order.
+    Each edge of phase k is paired with the edge of phase k+1 nearest to it plus T/10, and
+    the last phase pairs with the first phase of the next cycle. T is the mean period of the
+    phases unless given.
+    """
+    if edge_lists is None:
+        raise MeasurementError("edge lists are missing")
+    lists = list(edge_lists)
+    if len(lists) != PHASES:
+        raise MeasurementError(f"{len(lists)} edge lists given, {PHASES} phases needed")
+    edges = [increasing(f"phase {k} edges", lists[k], minimum=3) for k in range(PHASES)]
+
+    # Find the period
+    periods = np.array([(e[-1] - e[0]) / (e.size - 1) for e in edges])
+    period = periods.mean() if period is None else number("period", period, positive=True)
+    for k, e in enumerate(edges):
+        regular(f"phase {k} edge", e, period)
+
+    # Compare each adjacent pair with T/10
+    target = period / PHASES
+    worst = -1.0
+    for k in range(PHASES):
+        here, after = edges[k], edges[(k + 1) % PHASES]
+        expected = here + target
+        usable = (expected >= after[0] - period / 2) & (expected <= after[-1] + period / 2)
+        expected = expected[usable]
+        if expected.size == 0:
+            continue
+        slot = np.clip(np.searchsorted(after, expected), 1, after.size - 1)
+        nearest = np.where(np.abs(after[slot] - expected) < np.abs(after[slot - 1] - expected),
+                           after[slot], after[slot - 1])
+        worst = max(worst, float(np.max(np.abs(nearest - expected))))
+        if k < PHASES - 1 and expected.size < min(here.size, after.size) - 1:
+            raise MeasurementError(f"phases {k} and {k + 1} share too few cycles")
+    if worst < 0:
+        raise MeasurementError("no adjacent pair of phases shares a cycle")
+    return worst

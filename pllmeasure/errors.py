@@ -1,0 +1,5 @@
+"""Measurement errors"""
+
+
+class MeasurementError(ValueError):
+    """A waveform or edge list that cannot give an honest figure."""
