@@ -9,6 +9,8 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from pllmeasure import read_table  # noqa: E402,F401
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"
 STDCELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -85,19 +87,6 @@ def check_log(name, text, code):
     if code != 0 or bad:
         detail = "\n".join(bad[:10]) or f"exit code {code}"
         raise SimulationError(f"{name} failed:\n{detail}")
-
-
-def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"{path} is missing")
-    with open(path) as stream:
-        names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
-    if data.size == 0 or data.shape[1] != len(names):
-        raise SimulationError(f"{path} has {data.shape[1] if data.size else 0} columns for {len(names)} names")
-    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def figure(name, value, unit=""):
