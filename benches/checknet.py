@@ -70,7 +70,7 @@ def check(path):
             model = [word for word in words[1:] if "=" not in word][-1].lower()
             if model in own and re.search(r"(?i)\bm\s*=", line):
                 faults.append(f"m= on an own subcircuit: {line}")
-            if model not in own and model not in KIT_DEVICES and not model.startswith("sg13g2_"):
+            if model not in own and model not in KIT_DEVICES and model not in PORTS and not model.startswith("sg13g2_"):
                 faults.append(f"unknown device {model}: {line}")
             continue
         faults.append(f"unexpected line: {line}")
