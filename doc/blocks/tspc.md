@@ -1,0 +1,34 @@
+# TSPC divide-by-6/7/8 counter (tspc)
+
+The counter divides the 1.2 V CMOS clock from the CML-to-CMOS converter by 6, 7 or 8 and gives the phase detector its fb input. It is built of sg13_lv devices on vddl.
+
+Four true single-phase-clock flops form a twisted ring. The first flop takes not(q3 a + q2 b), where a enables q3 (ratios 7 and 8) and b enables q2 (ratios 6 and 7), so the ring has 6, 7 or 8 states. The third flop takes q1 + q0 q2 instead of q1. This removes every state cycle other than the legal one, so the counter falls into the right count from any start state within a few clocks. The output is q0 through a larger inverter, with one rising edge per count cycle and a duty cycle of 3/6, 3/7 or 4/8. The clock passes through two inverters, so the converter sees one small inverter input.
+
+| m1 | m0 | Ratio |
+|---|---|---|
+| 0 | 0 | 6 |
+| 0 | 1 | 7 |
+| 1 | 0 | 8 |
+| 1 | 1 | 8 |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vddl | supply | 1.2 V logic supply |
+| vss | supply | ground |
+| clk | input | CMOS clock, up to 1.3 GHz |
+| m0, m1 | input | ratio code, 1.2 V static levels |
+| out | output | divided clock to the phase detector's fb input |
+
+## Measured results
+
+benches/tspc.py drives clk through 200 Ohm with 80 ps edges (at 1.3 GHz) and loads each counter with an sg13g2_buf_1, the phase detector's input buffer. The codes come through sg13g2_inv_1 gates. The bench counts clock edges between consecutive output edges after 12 settling clocks, for each ratio at 1.3 GHz and at 0.45 GHz (the lowest clock that the band search can produce).
+
+| Corner | Counts at 1.3 GHz (6 / 7 / 8) | Counts at 0.45 GHz (6 / 7 / 8) | count_error | vddl current at 1.3 GHz (uA) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 150 | 57 |
+| slow | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 139 | 40 |
+| fast | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 163 | 41 |
+
+Each entry lists the clock count of every complete output cycle in the window (benches/tspc.py, run by hand at each corner). The vddl current is the average for one counter with its load buffer and code inverters, over the three ratios. The counts were also right at both clocks in the crossings at 2.375 / 1.14 V (ss at -40 C and ff at 125 C). Self-correction from illegal states was checked by enumerating the logic, not by simulation. The dynamic nodes hold for half a clock period, so the counter is not meant for clocks much below 0.45 GHz.
