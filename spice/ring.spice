@@ -1,0 +1,86 @@
+* Ring oscillator core
+
+* Feed-forward CML stage
+.subckt ring_stage vdda vss vlogic ip in sp sn op on vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm
+
+* Load the outputs
+xrp vdda op vss rppd w=4u l=5.9u   $ 400 ohm, 20 units give 400 mV
+xrn vdda on vss rppd w=4u l=5.9u
+
+* Drive from the previous stage
+xqp1 on ip ep1 vss npn13G2 Nx=1   $ two instances a side for matching
+xqp2 on ip ep1 vss npn13G2 Nx=1
+xqp3 op in ep2 vss npn13G2 Nx=1
+xqp4 op in ep2 vss npn13G2 Nx=1
+xrep1 ep1 tp vss rppd w=4u l=1.16u   $ 93 ohm, stage gain near 3 at -40 C
+xrep2 ep2 tp vss rppd w=4u l=1.16u
+
+* Drive from two stages back
+xqs1 on sp es1 vss npn13G2 Nx=1
+xqs2 on sp es1 vss npn13G2 Nx=1
+xqs3 op sn es2 vss npn13G2 Nx=1
+xqs4 op sn es2 vss npn13G2 Nx=1
+xres1 es1 ts vss rppd w=4u l=1.16u
+xres2 es2 ts vss rppd w=4u l=1.16u
+
+* Set the share floors
+xmp tp vbn vss vss sg13_hv_nmos w=8u l=1u ng=8 ad=2.4p as=2.4p pd=20u ps=20u   $ 8 units, primary floor
+xms ts vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   $ 1 unit, secondary floor
+
+* Switch band units onto the secondary pair
+xmsb0 ts vbn wsb0 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xwsb0 wsb0 b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u   $ wide, 15 mV drop keeps a switched unit within 2%
+xmsb1 ts vbn wsb1 vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.6p as=0.6p pd=5.2u ps=5.2u
+xwsb1 wsb1 b1 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u
+xmsb2 ts vbn wsb2 vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.2p as=1.2p pd=10.4u ps=10.4u
+xwsb2 wsb2 b2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=4.8p as=4.8p pd=34.4u ps=34.4u
+
+* Switch their complements onto the primary pair
+xmpb0 tp vbn wpb0 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xwpb0 wpb0 b0n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+xmpb1 tp vbn wpb1 vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.6p as=0.6p pd=5.2u ps=5.2u
+xwpb1 wpb1 b1n vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=2.4p as=2.4p pd=17.2u ps=17.2u
+xmpb2 tp vbn wpb2 vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.2p as=1.2p pd=10.4u ps=10.4u
+xwpb2 wpb2 b2n vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=4.8p as=4.8p pd=34.4u ps=34.4u
+
+* Steer four units with vctrl
+xmca ca vbn vss vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.6p as=0.6p pd=5.2u ps=5.2u   $ 2 units a side
+xmcb cb vbn vss vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.6p as=0.6p pd=5.2u ps=5.2u
+xsca ts vctrl ca vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u   $ low threshold keeps the tail drains above 0.7 V
+xscb tp vcm cb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u
+xrc ca cb vss rppd w=1u l=11u   $ 3 kohm spreads the steering over the window
+
+* Slow every node
+xcfp op vdda cap_cmim w=6.4u l=6.4u   $ 62 fF sets the range top near 4.4 GHz at tt
+xcfn on vdda cap_cmim w=6.4u l=6.4u
+
+* Add the range capacitors
+xcp op cp cap_cmim w=6.9u l=6.9u   $ 72 fF, sized from the measured corner spread
+xwcp cp b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u   $ 125 ohm on
+xcn on cn cap_cmim w=6.9u l=6.9u
+xwcn cn b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
+
+* wire estimate
+cwp op vss 8f
+* wire estimate
+cwn on vss 8f
+.ends ring_stage
+
+.subckt ring vdda vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
+
+* Make a 1.2 V node for the complements
+xrl1 vdda vlogic vss rppd w=0.5u l=120u   $ about 20 uA, the inverters draw only leakage
+xrl2 vlogic vss vss rppd w=0.5u l=110u
+
+* Invert the band bits
+xi0 b0n b0 vlogic vss sg13g2_inv_1
+xi1 b1n b1 vlogic vss sg13g2_inv_1
+xi2 b2n b2 vlogic vss sg13g2_inv_1
+
+* Close the ring, crossed at the wrap
+xs0 vdda vss vlogic on4 op4 on3 op3 op0 on0 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs1 vdda vss vlogic op0 on0 on4 op4 op1 on1 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs2 vdda vss vlogic op1 on1 op0 on0 op2 on2 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs3 vdda vss vlogic op2 on2 op1 on1 op3 on3 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs4 vdda vss vlogic op3 on3 op2 on2 op4 on4 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+.ends ring
