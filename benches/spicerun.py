@@ -43,10 +43,26 @@ class Context:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu_seconds = 0.0
 
+    def kit_cells(self):
+        """The kit's standard cells less those that the netlist already defines."""
+        defined = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
+        path = self.folder / "kit_cells.spice"
+        kept, keep = [], True
+        for line in STDCELLS.read_text().splitlines():
+            head = re.match(r"(?i)\.subckt\s+(\S+)", line)
+            if head:
+                keep = head.group(1) not in defined
+            if keep:
+                kept.append(line)
+            if re.match(r"(?i)\.ends", line):
+                keep = True
+        path.write_text("\n".join(kept) + "\n")
+        return path
+
     def deck(self, title, body, includes=()):
         """A whole deck: title, corner header, cells, kit cells, extra files, then the body."""
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}",
-                 f".include {STDCELLS}"]
+                 f".include {self.kit_cells()}"]
         lines += [f".include {ROOT / name}" for name in includes]
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
