@@ -49,8 +49,10 @@ def waveforms(path):
 def chain_deck(ctx, frequency):
     period = 1.0 / frequency
     stop = (SETTLE_CYCLES + COUNT_CYCLES + 2) * period
-    # Cap the step, because the HBT model stalls at the slow corner with 20 ps steps.
-    step = min(period / 50, LONGEST_STEP)
+    # Cap the step, because the HBT model stalls at the slow corner with 20 ps steps. Keep the
+    # step from dividing the period exactly: a step that lands on the clock's breakpoint within
+    # rounding leaves a 1e-24 s remainder, and the run stops with 'timestep too small'.
+    step = min(period / 50.3183, LONGEST_STEP)
     body = f"""
 vdda vdda 0 {{vdd}}
 vddl vddl 0 {{vddl}}
