@@ -34,7 +34,7 @@ lock-plot: setup
 # Run the ring bench at the typical corner and plot its tuning curves
 tuning-plot: setup
 	signoff sim signoff/pll.toml ring --corner tt
-	$(PYTHON) benches/plot_tuning.py build/signoff/pll.sim.ring/spec/ring/tt doc/plots/tuning_tt.png
+	$(PYTHON) benches/plot_tuning.py build/signoff/pll.sim.ring/spec/ring/tt/command.log doc/plots/tuning_tt.png tt
 
 clean:
 	rm -rf build
