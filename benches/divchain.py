@@ -48,7 +48,7 @@ def waveforms(path):
 
 def chain_deck(ctx, frequency):
     period = 1.0 / frequency
-    stop = (SETTLE_CYCLES + COUNT_CYCLES + 2) * period
+    stop = (SETTLE_CYCLES + COUNT_CYCLES + 2.37) * period
     # Cap the step, because the HBT model stalls at the slow corner with 20 ps steps. Keep the
     # step from dividing the period exactly: a step that lands on the clock's breakpoint within
     # rounding leaves a 1e-24 s remainder, and the run stops with 'timestep too small'.
