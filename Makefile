@@ -29,7 +29,8 @@ signoff:
 # Run the loop at the typical corner and plot its lock
 lock-plot: setup
 	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt doc/plots/lock_transient.png
+	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle.txt --vctrl "v(vctrl)" \
+		--run "settling run, fitted oscillator and dividers, transistor pump, PFD and filter (schematic)"
 
 # Run the ring bench at the typical corner and plot its tuning curves
 tuning-plot: setup

@@ -1,0 +1,29 @@
+# Loop bench: the whole transistor deck cannot run 2 us in 15 CPU-minutes
+
+Cause: the whole loop on transistors holds about 1300 kit devices (940 MOS with PSP, 230 npn13G2 with VBIC, 170
+rppd) plus the ten selector loads. Each Newton iteration evaluates every device, about 10 us each, so an iteration
+costs 11 to 15 ms, and the bench takes about 4.1 iterations for every time point at the 6.25 ps step (maxstep
+1/(50 x 3.2 GHz)). That is 8.5 to 10 CPU-seconds for every nanosecond, so the 2 us run with its 25 ns first run
+needs about 17000 to 20000 CPU-seconds (4.7 to 5.5 hours) at tt against 900 s. KLU instead of the default solver
+saves only 11% (13.8 against 15.4 ms an iteration over the same 4 ns), because the device models, not the matrix,
+take the time.
+
+The cost grows with each block as follows (CPU-seconds a nanosecond at tt on a loaded machine, from the first runs
+of each swap stage and 12 ns runs with one block group added):
+
+| Blocks on transistors | s/ns | Share |
+|---|---|---|
+| none (behavioural loop, bench inverters, selector loads) | 0.34 | 4% |
+| ring, replica | +1.5 | 17% |
+| 10 buf, 5 tapbuf, 4 divload | +2.35 | 27% |
+| 2 div2, cml2cmos, tspc | +1.0 | 11% |
+| pfd, cp, lf | +1.3 to 2.4 | 20% |
+| dutydet (static during the run) | +0.8 | 9% |
+
+The output buffers are the largest single group: each carries 16 separate tail-unit transistors, 4 trim and 3 sign
+devices, 24 MOS in all, so the ten buffers hold 240 MOS. Merging each buffer's tail units into one device of ng=16
+would save about 8% of the deck and leave its currents unchanged. Nothing within the rules brings the 2 us run near
+15 minutes; the split that the specification allows (a settling run with the behavioural oscillator and dividers,
+and ten reference cycles on transistors started in lock, about 100 ns or 15 CPU-minutes) is the way to meet the row.
+
+Runs: /work/runs/loop/s1, s2, s3, s5 (first runs, loop_pre), c_s3, c_duty, c_pump (12 ns), klu (4 ns).
