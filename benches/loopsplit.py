@@ -14,7 +14,7 @@ import ring  # noqa: E402
 from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
 
 CHECK_CYCLES = 10
-SETTLE_STEP = 20e-12
+SETTLE_STEP = 40e-12
 PUMP_SETTLE = 250e-9
 START_PHASE = -0.25
 PARKED = 12
@@ -123,7 +123,7 @@ def settle_body(ctx, preset, bias, f0, kvco, table):
               "scentre centre vcm release 0 preset_switch",
               "sbias bias vbn release 0 preset_switch",
               ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14",
-              f".ic v(xlf.zero)={preset['vctrl']} v(phase)={START_PHASE}"]
+              f".ic v(xlf.zero)={preset['vctrl']} v(xduty.meanctrl)={preset['vctrl']} v(phase)={START_PHASE}"]
 
     # A tighter tolerance keeps the replica's start-up device from stalling the run at reference edges
     saves = "v(ref) v(fb) v(phase) v(vctrl)"
@@ -173,7 +173,7 @@ def settle(ctx, preset, bias, f0, kvco):
 # Ten cycles on transistors
 
 def pump_state(ctx, vctrl):
-    """Bench switches that hold the pump's capacitor nodes at its operating point until the loop is let go.
+    """Bench switches that hold the pump's capacitor nodes and the detector's vctrl tap until the loop is let go.
 
     The pump's bias rails charge through some 10 kohm into picofarads, so a run that starts
     from zero would need over 100 ns before the loop can be let go.
@@ -197,6 +197,9 @@ def pump_state(ctx, vctrl):
     for name, value in nodes:
         lines += [f"vpump_{name} pump_{name} 0 pwl(0 0 {ramp} {value})",
                   f"spump_{name} pump_{name} xpll.xcp.{name} release 0 preset_switch"]
+
+    # The duty detector's vctrl tap charges through 200 kohm into 4 pF and would drain the filter for microseconds
+    lines += [f"vtap tap 0 pwl(0 0 {ramp} {vctrl})", "stap tap xpll.xduty.meanctrl release 0 preset_switch"]
     return "\n".join(lines)
 
 

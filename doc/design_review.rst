@@ -81,8 +81,11 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - The loop starts near lock with a 300 ps error, steps the reference by 300 ps at 1.0 us and ends at
        2.0 us. No planted fault reruns the loop bench.
-     - Loop bench prints its CPU time (row loop_cpu), and CI prints every bench's CPU time. The 2.5 us comparison
-       run is not built yet (pending).
+     - The whole transistor deck costs 8.5 to 10 CPU-seconds a nanosecond at tt, so the 2 us run alone would
+       take about 5 CPU-hours. The loop bench therefore makes the specification's two runs: a 2 us settling run
+       with the oscillator and dividers fitted at the corner, and ten reference cycles on transistors alone
+       (rows loop_count, loop_correction). It prints its CPU time (row loop_cpu), and CI prints every bench's.
+       The 2.5 us comparison run is not built yet (pending).
    * - R12
      - A 0.1% fit error between model and transistor oscillator already moves a preset-start comparison by 20%.
      - serious

@@ -55,6 +55,22 @@ The reference is a 1.2 V PWL with 50 ps edges through 50 Ohm into the ref port. 
 | slow | 0111 | 1.301 | ring bench |
 | fast | 1100 | 1.333 | ring bench |
 
+## Sign-off runs
+
+The whole transistor deck costs 8.5 to 10 CPU-seconds a nanosecond at tt (see the note on the loop's CPU budget), so
+a 2 us run on transistors alone would take about 5 CPU-hours. The sign-off bench `benches/loopsplit.py` therefore
+makes the two runs that the specification allows in its place, and each figure names its run.
+
+| Step | Run | What it gives |
+|---|---|---|
+| fit | the ring bench's deck for the preset band at the corner, seven control points | frequency and gain of the oscillator at the preset vctrl (fit_f0_ghz, fit_kvco_ghz_per_v) |
+| settle | 2 us: the fitted oscillator and an ideal divide-by-32 (`model/vcodiv_model.spice`) around the transistor replica, PFD, pump, filter and duty detector (parked on code 12); released 250 ns after the start, when the pump's bias rails have settled; reference 300 ps ahead, stepped by 300 ps at 1.0 us | hold_err_ps, static_err_ps, ref_spur_dbc (from the oscillator's cycle count over the last 20 reference cycles), settle_init_err_ps |
+| cycles | the whole transistor deck: a 25 ns run at the preset finds the ring frequency and the first feedback edge, then the deck runs again from the vctrl that gives 3.2 GHz (from the fitted gain) for ten reference cycles, the reference 300 ps ahead | count_ok (every feedback cycle holds 32 ring cycles), correction_ok (the error shrinks and vctrl rises), cycles_first_err_ps, cycles_last_err_ps, power_mw, freq_ghz |
+
+In the cycles run bench switches hold the pump's capacitor nodes (match, dump, vcas, vgate, vlow) at the pump's own
+operating point until the loop is let go, as they hold vctrl, vcm and vbn. Without them the pump's rails are still
+charging at the release and vctrl collapses (see the note on the pump's start-up).
+
 ## Figures
 
 | Figure | Meaning |
