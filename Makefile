@@ -30,7 +30,7 @@ signoff:
 lock-plot: setup
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle.txt --vctrl "v(vctrl)" \
-		--run "settling run, fitted oscillator and dividers, transistor pump, PFD and filter (schematic)"
+		--run "settling run (schematic)"
 
 # Run the ring bench at the typical corner and plot its tuning curves
 tuning-plot: setup

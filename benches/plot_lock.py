@@ -36,7 +36,9 @@ def main():
     period = float(np.median(np.diff(ref_edges)))
     while ref_edges.size > 2 and ref_edges[1] - ref_edges[0] < 0.75 * period:
         ref_edges = ref_edges[1:]
-    edges, errors = pllmeasure.phase_errors(ref_edges, fb_edges)
+    # Pair each reference edge with its nearest feedback edge, so a slipped cycle shows as a wrap
+    nearest = fb_edges[np.abs(fb_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
+    edges, errors = ref_edges, nearest - ref_edges
 
     # Thin the control voltage to about 2000 points, from the release of the loop on
     running = time >= ref_edges[0] - 2e-9
