@@ -132,7 +132,7 @@ deck has been completed.
 You run the whole loop at a corner with
 
 ```
-python3 benches/handrun.py --corner tt --dir /work/runs/<you>/loop \
+python3 benches/handrun.py --corner tt --dir build/loop \
     --cells ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet python3 benches/loop.py
 ```
 

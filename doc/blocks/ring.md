@@ -99,7 +99,7 @@ The range capacitor and the fixed node capacitor were sized from ring bench runs
 You run the bench at a corner with
 
 ```
-python3 benches/handrun.py --corner tt --dir /work/runs/<you>/ring --cells ring,replica python3 benches/ring.py
+python3 benches/handrun.py --corner tt --dir build/ring --cells ring,replica python3 benches/ring.py
 ```
 
 It writes one deck for each of the 16 settings and a latch deck, with the replica, the ten output buffers (trims at zero) each loaded by the selector copy, the five tap buffers, the first divider on tap buffer 0 and divider input copies on tap buffers 1 to 4. The codes come from bench sources through sg13g2_inv_1 on vddl. In each deck vctrl steps through seven points from 0.85 to 1.65 V. The ring is held in a running state by bench currents until 50 ps and then released, and the frequency is taken from the rising zero crossings of op0 - on0 over 2.1 periods after 0.6 periods of settling at each point. The frequency follows a control step within one period. The time step is 1/50 of the shortest period expected in the deck. Each band's schedule comes from the band below it, and a deck is run again when a window holds less than one period or the measured frequency is above the step's reach. The two ranges run as two processes. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off and the operating point of the whole deck otherwise fails for some settings at the fast corner.

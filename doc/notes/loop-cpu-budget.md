@@ -26,4 +26,4 @@ would save about 8% of the deck and leave its currents unchanged. Nothing within
 15 minutes; the split that the specification allows (a settling run with the behavioural oscillator and dividers,
 and ten reference cycles on transistors started in lock, about 100 ns or 15 CPU-minutes) is the way to meet the row.
 
-Runs: /work/runs/loop/s1, s2, s3, s5 (first runs, loop_pre), c_s3, c_duty, c_pump (12 ns), klu (4 ns).
+Runs: run folder s1, s2, s3, s5 (first runs, loop_pre), c_s3, c_duty, c_pump (12 ns), klu (4 ns).

@@ -9,4 +9,4 @@ Fix: not made. The input capacitance of the behavioural buffers has to be fitted
 a side by the frequency ratio, assuming some 130 fF on a ring node) before the behavioural loop is compared with the
 transistors at the ring.
 
-Runs: /work/runs/loop/s1 (first run, feedback period 9.33 ns) against s2 (10.16 ns).
+Runs: run folder s1 (first run, feedback period 9.33 ns) against s2 (10.16 ns).

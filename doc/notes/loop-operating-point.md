@@ -16,5 +16,5 @@ forward-biases the pump's pmos drains and stops the run at its first step ("trou
 why the preset rises with the supply. The behavioural buffers now steer a tail current into load resistors, as the
 transistor buffer does.
 
-Runs: /work/runs/loop/t2 and t3 (operating point with `.ic`, failed), t3/noic2.sp (no `.ic`, converged, ring not
+Runs: run folder t2 and t3 (operating point with `.ic`, failed), t3/noic2.sp (no `.ic`, converged, ring not
 started), the first s5 (vctrl `.ic` at zero supply, stopped at 8 fs), s1 and s5 (the start described here).

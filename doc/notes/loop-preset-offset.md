@@ -12,4 +12,4 @@ of spice/pll.spice), so that its lock points hold in the loop, or the preset tab
 a frequency measurement in the loop deck itself (1.41 V at tt). Until then the 2 us run spends its first microsecond
 on frequency acquisition.
 
-Run: /work/runs/loop/s2 (ring, replica, buffers, tap buffers and divider copies on transistors, 0.5 us).
+Run: run folder s2 (ring, replica, buffers, tap buffers and divider copies on transistors, 0.5 us).

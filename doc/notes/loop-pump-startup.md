@@ -15,5 +15,7 @@ every internal node of xpll.xcp as `.ic` in the `uic` start, in place of the swi
 Holding the loop until the pump settles by itself would cost well over 100 ns of the whole deck (about 1000
 CPU-seconds).
 
-Runs: /work/runs/loop/s5 (whole loop on transistors, 0.5 us) and p1 (pump, detector and filter on transistors, the
+Runs: run folder s5 (whole loop on transistors, 0.5 us) and p1 (pump, detector and filter on transistors, the
 rest behavioural, 60 ns, with the pump's internal nodes saved).
+
+Later runs found the main cause of the collapse: the filter's C1 started empty, because `.ic` does not reach the capacitor inside cap_cmim (see the note on vctrl falling after the release). The bench now charges C1 through a switch, and holds the pump's capacitor nodes at the pump's operating point as well.

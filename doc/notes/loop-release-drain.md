@@ -1,7 +1,7 @@
-# Loop settling run: vctrl falls after the release with UP and DN both off
+# Loop runs: vctrl falls after the release because C1 starts empty
 
-Cause: not found yet. In the settling run (fitted oscillator, transistor replica, PFD, pump, filter and duty detector) the bench holds vctrl at the preset until 1 ns before the first reference edge, 250 ns after the start. Within 20 ns of the release vctrl falls from 1.30 V to 0.89 V at slow, about 115 uA drawn through R1, while the PFD's up and dn outputs are both low between their short pulses. The feedback falls behind, the loop slips a cycle and reacquires, and at 2.0 us the phase error is still decaying with the filter zero's 0.3 us time constant: hold error 67 ps and static error 51 ps at tt, 262 ps and 193 ps at slow, 19 ps and 15 ps at fast. The duty detector's vctrl tap was ruled out (see the note on the tap), because starting it charged left these figures unchanged within 0.5 ps. The pump's bias rails have settled by the release (250 ns against a 40 ns time constant). The pump bench, which holds vctrl with a source, cannot show a drain of this kind.
+Cause: the bench starts from zero on every node (uic) and sets the filter's C1 to the preset with `.ic v(xlf.zero)=...`. The kit's cap_cmim is a subcircuit with a 55 mOhm resistor in series with its capacitor, so the `.ic` sets the terminal but not the capacitor's internal node, and C1 starts at 0 V. While the bench holds vctrl at the preset, C1 charges through R1 (315 ns), and when the hold opens vctrl falls towards C1's voltage with the 14 ns time constant of R1 and C2. In the settling run at slow vctrl fell from 1.30 V to 0.89 V within 20 ns of the release while the pump delivered only its short pulses (a probe in series with the pump's vctrl pin read about 2 uA between pulses), the loop slipped three cycles and was still settling at 2.0 us: hold error 67 ps and static error 51 ps at tt, 262 ps and 193 ps at slow, 19 ps and 15 ps at fast. The duty detector's vctrl tap starts empty for the same reason and drew 3 to 5 uA.
 
-Fix: not made. The next step is a pump bench that releases vctrl onto the loop filter with UP and DN idle, at the settling run's operating point, and probes the pump's dump buffer, matching amplifier and switch gates.
+Fix: the bench charges C1 and the detector's tap through switches from the preset source, which open with the others at the release, as it already does for vctrl, vcm and vbn. An earlier 0.5 us run with every block on transistors lost lock after its release in the same way.
 
-Runs: loop bench settling runs at tt, slow and fast; a 320 ns copy of the slow settling run with up, dn, vcm and vbn saved (/work/runs/me/dbg, outside the project).
+Runs: loop bench settling runs at tt, slow and fast; a 320 ns copy of the slow settling run with 0 V probes in the pump's and the detector's vctrl pins (in a run folder outside the project).

@@ -8,4 +8,4 @@ tail current and died out, the ring started by itself near 15 ns with a growing 
 Fix: the bench first runs the replica's operating point alone (deck loop_bias, under a second of CPU) and holds vbn at
 that value through a bench switch until the loop is released. The ring then runs at full swing from 2 ns.
 
-Run: /work/runs/loop/s5, first attempt (pre-run data, loop_pre.txt), against the second attempt.
+Run: run folder s5, first attempt (pre-run data, loop_pre.txt), against the second attempt.
