@@ -18,7 +18,7 @@ build:
 	$(PYTHON) benches/checknet.py spice/*.spice
 
 # Run the unit tests, then sign-off on every configuration
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

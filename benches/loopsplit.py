@@ -123,7 +123,12 @@ def settle_body(ctx, preset, bias, f0, kvco, table):
               "scentre centre vcm release 0 preset_switch",
               "sbias bias vbn release 0 preset_switch",
               ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14",
-              f".ic v(xlf.zero)={preset['vctrl']} v(xduty.meanctrl)={preset['vctrl']} v(phase)={START_PHASE}"]
+              f".ic v(phase)={START_PHASE}"]
+
+    # Charge C1 and the detector's vctrl tap through switches too, because .ic does not reach the
+    # capacitor inside cap_cmim behind its series resistance
+    lines += ["szero preset xlf.zero release 0 preset_switch",
+              "stap preset xduty.meanctrl release 0 preset_switch"]
 
     # A tighter tolerance keeps the replica's start-up device from stalling the run at reference edges
     saves = "v(ref) v(fb) v(phase) v(vctrl)"
@@ -198,8 +203,10 @@ def pump_state(ctx, vctrl):
         lines += [f"vpump_{name} pump_{name} 0 pwl(0 0 {ramp} {value})",
                   f"spump_{name} pump_{name} xpll.xcp.{name} release 0 preset_switch"]
 
-    # The duty detector's vctrl tap charges through 200 kohm into 4 pF and would drain the filter for microseconds
-    lines += [f"vtap tap 0 pwl(0 0 {ramp} {vctrl})", "stap tap xpll.xduty.meanctrl release 0 preset_switch"]
+    # Charge C1 and the duty detector's vctrl tap through switches, because .ic does not reach the capacitor
+    # inside cap_cmim behind its series resistance
+    lines += [f"vtap tap 0 pwl(0 0 {ramp} {vctrl})", "stap tap xpll.xduty.meanctrl release 0 preset_switch",
+              "szero tap xpll.xlf.zero release 0 preset_switch"]
     return "\n".join(lines)
 
 
