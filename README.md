@@ -1,0 +1,103 @@
+# Ten-phase ring PLL in SG13G2
+
+This IP is a replica-biased ring PLL in the IHP SG13G2 BiCMOS process for the PHY of a wide stacked-memory
+interface. It multiplies a 100 MHz reference by N = 24, 28 or 32 and delivers ten CML clock phases, 36 degrees
+apart, at 2.4, 2.8 or 3.2 GHz to the PHY's phase selectors. The oscillator is a five-stage feed-forward
+differential ring of npn13G2 CML stages with rppd loads. Each stage sums a primary pair, driven by the previous
+stage, and a secondary pair, driven by the stage two back. A constant tail current is steered between the pairs:
+a band code sets the secondary share, the control voltage steers the rest, and a range bit adds a switched
+capacitor to every ring node. A replica holds the CML swing at 400 mV over process, supply and temperature.
+
+```
+ ref 100 MHz ─► PFD ─► CP ─► LF ─► vctrl ─► RING (5 x CML, feed-forward) ─► 10 x BUF ─► PHY selectors
+                 ▲      ▲                     ▲ b3 range, b2..b0 band │           │ per-phase RC
+                 │      │ units, hold          │ vbn   stage 0 tap ▼           ▼
+              TSPC ◄─ CML2CMOS ◄─ DIV2 ◄─ DIV2 ◄─ TAPBUF     REPLICA      DUTYDET (DC mux, swap, comparator)
+            ÷6/7/8    ≤1.3 GHz   ≤2.6 GHz  ≤5.2 GHz                            │ dec
+                 └──────────── control logic at the reference rate (not built yet)
+```
+
+The analog supply vdda is 2.5 V and the logic supply vddl 1.2 V, each within 5%, over -40 to 125 C. Every block
+is a hand-written SPICE subcircuit in `spice/`, on kit devices only. Each block has a short guide in
+`doc/blocks/`.
+
+## Results
+
+Every figure below comes from the schematic (transistor blocks with junction areas and estimated wire loads, no
+layout), from one `signoff run` of this revision at the three corners of the locked limits: tt (27 C, 2.5/1.2 V),
+slow (ss, 125 C, 2.375/1.14 V) and fast (ff, -40 C, 2.625/1.26 V). The loop figures name their run.
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| Lowest frequency (GHz) | at most 2.3 | 1.705 | 1.330 | 2.184 | ring bench |
+| Highest frequency (GHz) | at least 3.3 | 4.538 | 3.447 | 5.944 | ring bench |
+| Smallest overlap of adjacent bands (%) | at least 3 | 13.2 | 12.2 | 14.0 | ring bench |
+| Start from the latched state at -40 C | oscillates | yes | yes | yes | ring bench |
+| Hold error over the last 20 cycles (ps) | at most 50 | 2.2 | 10.1 | 4.8 | loop bench, settling run |
+| Static phase error (ps) | at most 20 | 0.2 | 7.9 | 3.8 | loop bench, settling run |
+| Reference spur (dBc) | at most -32 | -57.3 | -54.4 | -61.7 | loop bench, settling run |
+| Feedback cycles of 32 ring cycles | every one | yes | yes | yes | loop bench, ten cycles on transistors |
+| Error corrected in the right direction | yes | yes | yes | yes | loop bench, ten cycles on transistors |
+| Power, 3.2 GHz, ten buffers (mW) | at most 60 | 52.6 | | | loop bench, ten cycles on transistors |
+| Divider chain counts correctly (GHz in) | 1.0 to 5.2 | 1.0 to 6.0 | 1.0 to 6.0 | 1.0 to 6.0 | divider-chain bench |
+| Counter ratio errors at 1.3 GHz | 0 | 0 | 0 | 0 | counter bench |
+| UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.89 | 0.44 | 0.06 | PFD and pump bench |
+| PFD reset overlap with the pump as load (ns) | reported | 0.52 | 0.73 | 0.38 | PFD and pump bench |
+| PFD and pump offset for zero charge (ps) | reported | 8.7 | 12.9 | 5.3 | PFD and pump bench |
+| Detector offset left after chopping (% of duty) | at most 0.3 | 0.015 | 0.005 | 0.001 | detector bench |
+| Detector window inputs at 0.95 and 1.55 V | correct | yes | yes | yes | detector bench |
+
+The phase spacing, the duty cycle after trim, the model rows (bandwidth, phase margin, random jitter, agreement
+with the transistors) and the logic rows are not built yet. They are listed in `signoff/pending` with every other
+open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+## The closed loop
+
+The whole transistor deck costs 8.5 to 10 CPU-seconds for each nanosecond at tt, so the 2 us closed loop on
+transistors alone would take about 5 CPU-hours. The loop bench (`benches/loopsplit.py`) therefore makes the two
+runs that the specification allows in its place. The settling run closes the loop over 2 us with the oscillator
+and dividers replaced by a behavioural block whose frequency and gain are fitted, at the same corner, from the ring
+bench's deck for the preset band. The replica, PFD, pump, filter and duty detector stay on transistors. The second
+run is the whole transistor deck for ten reference cycles, started at the lock point with the reference 300 ps
+ahead, and shows that every feedback cycle holds 32 ring cycles and that the pump corrects the error in the right
+direction. The power figure comes from that run, with all ten buffers running. `doc/blocks/loop.md` has the
+details and the record of the block-by-block swap into the loop.
+
+## What you need
+
+The project runs on a machine with these tools on its PATH: `ngspice` (45), `make`, Python 3.11 with pip, and
+`signoff`, the sign-off command of this project's machines. The IHP SG13G2 kit must be under `$PDK_ROOT`
+(default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the set-up step.
+
+`signoff` judges every figure against the specification's limits in `signoff/pll.limits.toml`. Its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the list of open items in `signoff/pending`.
+
+## Two commands
+
+On a fresh machine, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make lock-plot` | installs the Python packages, runs the loop bench at the typical corner through `signoff sim`, and writes `doc/plots/lock_transient.png` |
+| `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+
+`make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. CI runs
+`bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
+`signoff/pending` and the CPU time of every bench run.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file, and the top level `pll.spice` |
+| `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts |
+| `model/` | behavioural blocks that close the loop without transistors |
+| `pllmeasure/` | edge and waveform measurements used by every bench (`doc/measurements.md`) |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `doc/` | block guides, the design review table, design notes and plots |
