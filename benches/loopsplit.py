@@ -68,6 +68,14 @@ def fit_oscillator(ctx, preset):
     return f0, float(slope)
 
 
+def edges_at_pfd(data, ctx, first):
+    """Rising edges of the reference, less the clearing edge, and of the feedback."""
+    level = ctx.vddl / 2
+    ref_edges = pllmeasure.crossings(data["time"], data["v(ref)"], level, "rise")
+    fb_edges = pllmeasure.crossings(data["time"], data["v(fb)"], level, "rise")
+    return ref_edges[ref_edges > first - loop.CLEAR / 2], fb_edges
+
+
 # Settling run
 
 def settle_body(ctx, preset, bias, f0, kvco, table):
@@ -153,10 +161,7 @@ def settle(ctx, preset, bias, f0, kvco):
     ctx.run("settle", ctx.deck("PLL settling run, fitted oscillator and divider", body, includes))
     data = pllmeasure.read_table(table)
     time = data["time"]
-    level = ctx.vddl / 2
-    ref_edges = pllmeasure.crossings(time, data["v(ref)"], level, "rise")
-    ref_edges = ref_edges[ref_edges > first - loop.CLEAR / 2]
-    fb_edges = pllmeasure.crossings(time, data["v(fb)"], level, "rise")
+    ref_edges, fb_edges = edges_at_pfd(data, ctx, first)
     start_error = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[0]))] - ref_edges[0]
     times, errors = pllmeasure.phase_errors(ref_edges, fb_edges, start=loop.STEP_TIME - 5 / loop.F_REF)
     np.savetxt(ctx.folder / "settle_errors.txt", np.column_stack([times, errors]), header="time error")
@@ -242,10 +247,7 @@ def transistor_cycles(ctx, preset, bias, kvco):
     ctx.run("cycles", ctx.deck("PLL on transistors, ten cycles from lock", body, includes), minutes=120)
     data = pllmeasure.read_table(table)
     time = data["time"]
-    level = ctx.vddl / 2
-    ref_edges = pllmeasure.crossings(time, data["v(ref)"], level, "rise")
-    ref_edges = ref_edges[ref_edges > first - loop.CLEAR / 2]
-    fb_edges = pllmeasure.crossings(time, data["v(fb)"], level, "rise")
+    ref_edges, fb_edges = edges_at_pfd(data, ctx, first)
     times, errors = pllmeasure.phase_errors(ref_edges, fb_edges)
     np.savetxt(ctx.folder / "cycles_errors.txt", np.column_stack([times, errors]), header="time error")
     if errors.size < CHECK_CYCLES:
