@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 PORTS = {
-    "ring": "vdda vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4",
+    "ring": "vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4",
     "replica": "vdda vss vbn iref",
     "buf": "vdda vss inp inn outp outn vbn t0 t1 t2 t3 t4",
     "tapbuf": "vdda vss inp inn outp outn vbn",
@@ -15,6 +15,9 @@ PORTS = {
     "pfd": "vddl vss ref fb up upb dn dnb",
     "cp": "vdda vddl vss up upb dn dnb iref u0 u1 u2 hold vctrl vcm",
     "lf": "vctrl vss",
+    "oscillator": "vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn "
+                  + " ".join(f"t{k}{b}" for k in range(10) for b in range(5)) + " "
+                  + " ".join(f"out{k}{side}" for k in range(10) for side in "pn") + " tap0p tap0n",
     "dutydet": "vdda vddl vss " + " ".join(f"i{k}p i{k}n" for k in range(10)) + " vctrl s0 s1 s2 s3 swap clk dec",
 }
 

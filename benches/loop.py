@@ -94,7 +94,7 @@ def initial_state(ctx, preset, models):
             share = 0.5 * (1 + np.cos(2 * np.pi * k / 10))
             for side, weight in (("op", 1 - share), ("on", share)):
                 amps = KICK_AMPS * weight
-                lines.append(f"ikick_{side}{k} xpll.{side}{k} 0 pwl(0 0 {KICK:.4e} 0 {KICK + 20e-12:.4e} {amps:.4e} "
+                lines.append(f"ikick_{side}{k} xpll.xosc.{side}{k} 0 pwl(0 0 {KICK:.4e} 0 {KICK + 20e-12:.4e} {amps:.4e} "
                              f"{KICK + 70e-12:.4e} {amps:.4e} {KICK + 100e-12:.4e} 0)")
     return lines
 
@@ -164,7 +164,7 @@ def deck_body(ctx, preset, bias, models, first_edge, stop, table, selectors, ext
     lines += initial_state(ctx, preset, models)
 
     # Transient
-    saves = "v(ref) v(fb) v(xpll.op0) v(xpll.on0) v(xpll.vctrl) v(xpll.vbn) v(xpll.up) v(xpll.dn) i(vdda) i(vddl)"
+    saves = "v(ref) v(fb) v(xpll.xosc.op0) v(xpll.xosc.on0) v(xpll.vctrl) v(xpll.vbn) v(xpll.up) v(xpll.dn) i(vdda) i(vddl)"
     saves = f"{saves} {extra}".strip()
     lines += [".options method=trap",
               f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
@@ -189,7 +189,7 @@ def measure(data, ctx, first_edge, stop):
     fb_edges = pllmeasure.crossings(time, data["v(fb)"], level, "rise")
     times, errors = pllmeasure.phase_errors(ref_edges, fb_edges)
     window = (stop - CYCLES / F_REF, stop)
-    oscillator = data["v(xpll.op0)"] - data["v(xpll.on0)"]
+    oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
     edges = pllmeasure.crossings(time, oscillator, 0.0, "rise")
     edges = edges[(edges >= window[0]) & (edges <= window[1])]
     return {

@@ -231,7 +231,7 @@ def transistor_cycles(ctx, preset, bias, kvco):
     settled = edges[edges > loop.SETTLE]
     if settled.size == 0:
         raise SimulationError("no feedback edge after the ring started")
-    oscillator = data["v(xpll.op0)"] - data["v(xpll.on0)"]
+    oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
     f_pre = pllmeasure.frequency(time, oscillator, 0.0, 15e-9, 25e-9)
 
     # Move vctrl to the transistor lock point and place the reference on the predicted edge
@@ -254,7 +254,7 @@ def transistor_cycles(ctx, preset, bias, kvco):
         raise SimulationError(f"{errors.size} reference cycles measured, {CHECK_CYCLES} needed")
 
     # Count ring cycles between feedback edges
-    oscillator = data["v(xpll.op0)"] - data["v(xpll.on0)"]
+    oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
     ring_edges = pllmeasure.crossings(time, oscillator, 0.0, "rise")
     fb_used = fb_edges[fb_edges >= first]
     counts = [int(np.sum((ring_edges >= a) & (ring_edges < b))) for a, b in zip(fb_used, fb_used[1:])]

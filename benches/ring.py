@@ -40,8 +40,9 @@ COVER = (2.3e9, 3.3e9)
 LATCH_PERIODS = 30
 LATCH_BAND = 7
 
-NEIGHBOURS = {"selector": "benches/selector.spice", "buf": "spice/buf.spice", "tapbuf": "spice/tapbuf.spice",
-              "div2": "spice/div2.spice", "divload": "spice/divload.spice"}
+NEIGHBOURS = {"selector": "benches/selector.spice", "oscillator": "spice/oscillator.spice",
+              "buf": "spice/buf.spice", "tapbuf": "spice/tapbuf.spice", "div2": "spice/div2.spice",
+              "divload": "spice/divload.spice"}
 
 
 def includes(ctx):
@@ -65,31 +66,25 @@ def seed(ctx, cold=False):
 
 
 def loads():
-    """Replica, ring, output buffers with selector loads, tap buffers and dividers."""
+    """Replica, the ring with its loads from the shared netlist, selector loads and the first divider."""
+    trims = " ".join("trim" for _ in range(2 * PHASES * 5))
+    outputs = " ".join(f"bp{k} bn{k}" for k in range(2 * PHASES))
     lines = ["* Bias and the pump's reference diode",
              "xreplica vdda vss vbn iref replica",
              "xpumpref iref iref vdda vdda sg13_hv_pmos w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u",
-             "",
-             "* Ring on its own supply branch",
-             "vring vdda vring 0",
-             "xring vring vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4 ring",
              "",
              "* Trims at zero through a kit inverter",
              "vtrim trimin 0 {vddl}",
              "xtrim trim trimin vddl vss sg13g2_inv_1",
              "",
-             "* Output buffers and selector loads"]
+             "* Ring with its loads on its own supply branch",
+             "vring vdda vring 0",
+             f"xosc vring vddl vss vctrl vcm b0 b1 b2 b3 vbn {trims} {outputs} tp0 tn0 oscillator",
+             "",
+             "* Selector loads and the first divider"]
     for k in range(2 * PHASES):
-        stage = k % PHASES
-        inp, inn = (f"op{stage}", f"on{stage}") if k < PHASES else (f"on{stage}", f"op{stage}")
-        lines.append(f"xbuf{k} vdda vss {inp} {inn} bp{k} bn{k} vbn trim trim trim trim trim buf")
         lines.append(f"xsel{k} vdda vss bp{k} bn{k} selector")
-    lines += ["", "* Tap buffers, the first divider and its copies"]
-    for k in range(PHASES):
-        lines.append(f"xtap{k} vdda vss op{k} on{k} tp{k} tn{k} vbn tapbuf")
     lines.append("xdiv vdda vss tp0 tn0 qp qn vbn div2")
-    for k in range(1, PHASES):
-        lines.append(f"xdivload{k} vdda vss tp{k} tn{k} vbn divload")
     return "\n".join(lines)
 
 
@@ -98,7 +93,7 @@ def supplies(control):
                       "vdda vdda 0 {vdd}",
                       "vddl vddl 0 {vddl}",
                       "vss vss 0 0",
-                      f"vcm vcm 0 {VCM}",
+                      "vcm vcm 0 {vdd/2}",
                       f"vctrl vctrl 0 {control}"])
 
 
@@ -125,9 +120,9 @@ def start_state(latched):
             share = 0.0 if k % 2 == 0 else 1.0
         else:
             share = (1 - np.cos(2 * np.pi * k / 10)) / 2
-        for node, fraction in ((f"op{k}", share), (f"on{k}", 1 - share)):
+        for node, fraction in ((f"xosc.op{k}", share), (f"xosc.on{k}", 1 - share)):
             current = HOLD_CURRENT * fraction
-            lines.append(f"ihold{node} {node} vss pwl(0 {current:.4g} {release:.4g} {current:.4g} "
+            lines.append(f"ihold{node.split('.')[-1]} {node} vss pwl(0 {current:.4g} {release:.4g} {current:.4g} "
                          f"{release + EDGE:.4g} 0)")
     return "\n".join(lines)
 
@@ -166,7 +161,7 @@ def band_deck(ctx, range_bit, band, flow, fhigh, nodeset):
         f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(op0) v(on0) i(vring)",
+        f"wrdata {table} v(xosc.op0) v(xosc.on0) i(vring)",
         ".endc"])
     return name, ctx.deck(f"Ring sweep, range bit {range_bit}, band {band}", body, includes=includes(ctx)), table, \
         windows, step
@@ -189,13 +184,13 @@ def measure_band(table, windows):
     """Frequency, swing and ring current in each window; raises when a window holds too few edges."""
     data = read_table(table)
     t = data["time"]
-    difference = data["v(op0)"] - data["v(on0)"]
+    difference = data["v(xosc.op0)"] - data["v(xosc.on0)"]
     points = []
     for control, start, stop in windows:
         inside = (t >= start) & (t <= stop)
         value = frequency(t, difference, start, stop)
         points.append({"vctrl": float(control), "freq": value,
-                       "swing": float(np.ptp(data["v(op0)"][inside])),
+                       "swing": float(np.ptp(data["v(xosc.op0)"][inside])),
                        "current": float(np.mean(data["i(vring)"][inside]))})
     return points
 
@@ -255,7 +250,7 @@ def latch_deck(ctx, fhigh):
         f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(op0) v(on0)",
+        f"wrdata {table} v(xosc.op0) v(xosc.on0)",
         ".endc"])
     return ctx.deck("Ring latch start, band 7 of the fast range, -40 C", body, includes=includes(ctx)), table, step, stop
 
@@ -266,12 +261,12 @@ def latch_result(table, stop, reference):
     t = data["time"]
     start = stop * 2 / 3
     inside = t >= start
-    difference = data["v(op0)"] - data["v(on0)"]
+    difference = data["v(xosc.op0)"] - data["v(xosc.on0)"]
     try:
         value = frequency(t, difference, start, stop)
     except MeasurementError:
         value = float("nan")
-    single = float(np.ptp(data["v(op0)"][inside]))
+    single = float(np.ptp(data["v(xosc.op0)"][inside]))
     lowest = min(difference[inside].max(), -difference[inside].min())
     ok = bool(np.isfinite(value)) and single >= 0.8 * reference and lowest >= 0.4 * reference
     return int(ok), value, single

@@ -1,5 +1,5 @@
 * Ring oscillator behavioural model
-.subckt ring_model vdda vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
+.subckt ring_model vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
 + f0=3.122e9 kvco=0.82e9 fmin=0.5e9 swing=0.4 sharp=2 rout=400 cout=20f
 
 * Integrate frequency into phase, in cycles

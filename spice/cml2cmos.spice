@@ -6,18 +6,8 @@ xfp vdda inp ep vss npn13G2 Nx=1
 xfn vdda inn en vss npn13G2 Nx=1
 xrsp ep sp vss rppd w=1u l=9.6u
 xrsn en sn vss rppd w=1u l=9.6u
-xup1 sp vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup2 sp vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup3 sp vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup4 sp vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup5 sp vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xup6 sp vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xun1 sn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xun2 sn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xun3 sn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xun4 sn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xun5 sn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xun6 sn vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xup sp vbn vss vss sg13_hv_nmos w=6u l=1u ng=6 ad=2.04p as=2.04p pd=16.08u ps=16.08u
+xun sn vbn vss vss sg13_hv_nmos w=6u l=1u ng=6 ad=2.04p as=2.04p pd=16.08u ps=16.08u
 
 * bias on vddl, one unit mirrored into the amplifier tail
 xub pb vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

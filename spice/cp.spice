@@ -108,8 +108,7 @@ xc7 vdda vss vctrl dump iref vbias upon upoff dnon dnoff e2b u2 cp_unit
 * Match the sink to the source in a replica held at vctrl, its switches closed at the rail levels
 xcr vdda vss match dump iref vbias vlow vdda vgate vss vss vddl cp_unit
 xcm match vss cap_cmim w=51.6u l=51.6u  ; 4 pF sets the dominant pole of the matching loop
-xmt1 mt iref vdda vdda sg13_hv_pmos w=20u l=2u ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05  ; two unit sources, 40 uA
-xmt2 mt iref vdda vdda sg13_hv_pmos w=20u l=2u ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05
+xmt mt iref vdda vdda sg13_hv_pmos w=40u l=2u ng=2 ad=1.36e-11 as=1.36e-11 pd=8.136e-05 ps=8.136e-05  ; two unit sources, 40 uA
 xma1 md match mt mt sg13_lv_pmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05  ; lv pair in its own well, hv thresholds leave no room at 0.85 V
 xma2 vbias vctrl mt mt sg13_lv_pmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05
 xma3 md md smd vss sg13_hv_nmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06  ; balances the other drain
@@ -118,8 +117,7 @@ xnd vbias vbias snd vss sg13_hv_nmos w=4u l=2u ad=1.36e-12 as=1.36e-12 pd=8.68e-
 xnde snd vddl vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
 
 * Hold the dump node at vctrl
-xbt1 bt iref vdda vdda sg13_hv_pmos w=20u l=2u ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05  ; two unit sources, 40 uA
-xbt2 bt iref vdda vdda sg13_hv_pmos w=20u l=2u ad=6.8e-12 as=6.8e-12 pd=4.068e-05 ps=4.068e-05
+xbt bt iref vdda vdda sg13_hv_pmos w=40u l=2u ng=2 ad=1.36e-11 as=1.36e-11 pd=8.136e-05 ps=8.136e-05  ; two unit sources, 40 uA
 xb1 ba vctrl bt bt sg13_lv_pmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05  ; lv pair in its own well
 xb2 dump dump bt bt sg13_lv_pmos w=10u l=0.5u ad=3.4e-12 as=3.4e-12 pd=2.068e-05 ps=2.068e-05
 xb3 ba ba vss vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06

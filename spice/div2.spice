@@ -4,14 +4,8 @@
 * clock level shift, emitter followers of 4 units
 xfp vdda ckp ckps vss npn13G2 Nx=1
 xfn vdda ckn ckns vss npn13G2 Nx=1
-xufp1 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufp2 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufp3 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufp4 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn1 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn2 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn3 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn4 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xufp ckps vbn vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
+xufn ckns vbn vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
 
 * Every pair transistor is two repeated instances against the kit's per-instance area mismatch.
 * master latch, clock pair
@@ -37,14 +31,7 @@ xrmp vdda mp vss rppd w=1u l=2.6u
 xrmn vdda mn vss rppd w=1u l=2.6u
 
 * master latch, tail of 8 units
-xum1 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum2 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum3 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum4 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum5 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum6 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum7 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xum8 me vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xum me vbn vss vss sg13_hv_nmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u
 
 * slave latch, clock pair
 xcs1a st ckns se vss npn13G2 Nx=1
@@ -69,14 +56,7 @@ xrsp vdda qp vss rppd w=1u l=2.6u
 xrsn vdda qn vss rppd w=1u l=2.6u
 
 * slave latch, tail of 8 units
-xus1 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus2 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus3 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus4 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus5 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus6 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus7 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xus8 se vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xus se vbn vss vss sg13_hv_nmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u
 
 * wire estimate
 cwm1 mp vss 3f

@@ -4,14 +4,8 @@
 * clock level shift, emitter followers of 4 units
 xfp vdda inp ckps vss npn13G2 Nx=1
 xfn vdda inn ckns vss npn13G2 Nx=1
-xufp1 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufp2 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufp3 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufp4 ckps vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn1 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn2 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn3 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xufn4 ckns vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xufp ckps vbn vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
+xufn ckns vbn vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
 
 * clock pair copies of both latches, collectors on vdda
 xcm1a vdda ckps me vss npn13G2 Nx=1

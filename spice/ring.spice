@@ -1,7 +1,7 @@
 * Ring oscillator core
 
 * Feed-forward CML stage
-.subckt ring_stage vdda vss vlogic ip in sp sn op on vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm
+.subckt ring_stage vdda vss ip in sp sn op on vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm
 
 * Load the outputs
 xrp vdda op vss rppd w=4u l=5.9u   $ 400 ohm, 20 units give 400 mV
@@ -66,21 +66,17 @@ cwp op vss 8f
 cwn on vss 8f
 .ends ring_stage
 
-.subckt ring vdda vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
-
-* Make a 1.2 V node for the complements
-xrl1 vdda vlogic vss rppd w=0.5u l=120u   $ about 20 uA, the inverters draw only leakage
-xrl2 vlogic vss vss rppd w=0.5u l=110u
+.subckt ring vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
 
 * Invert the band bits
-xi0 b0n b0 vlogic vss sg13g2_inv_1
-xi1 b1n b1 vlogic vss sg13g2_inv_1
-xi2 b2n b2 vlogic vss sg13g2_inv_1
+xi0 b0n b0 vddl vss sg13g2_inv_1
+xi1 b1n b1 vddl vss sg13g2_inv_1
+xi2 b2n b2 vddl vss sg13g2_inv_1
 
 * Close the ring, crossed at the wrap
-xs0 vdda vss vlogic on4 op4 on3 op3 op0 on0 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
-xs1 vdda vss vlogic op0 on0 on4 op4 op1 on1 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
-xs2 vdda vss vlogic op1 on1 op0 on0 op2 on2 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
-xs3 vdda vss vlogic op2 on2 op1 on1 op3 on3 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
-xs4 vdda vss vlogic op3 on3 op2 on2 op4 on4 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs0 vdda vss on4 op4 on3 op3 op0 on0 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs1 vdda vss op0 on0 on4 op4 op1 on1 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs2 vdda vss op1 on1 op0 on0 op2 on2 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs3 vdda vss op2 on2 op1 on1 op3 on3 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
+xs4 vdda vss op3 on3 op2 on2 op4 on4 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
 .ends ring
