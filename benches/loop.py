@@ -1,6 +1,5 @@
-"""Closed loop on transistors from a preset lock point"""
+"""Closed loop on transistors"""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -15,20 +14,12 @@ import pllmeasure  # noqa: E402
 BLOCKS = ["ring", "replica", "buf", "tapbuf", "divload", "div2", "cml2cmos", "tspc", "pfd", "cp", "lf",
           "dutydet"]
 
-# Preset band (b3 b2 b1 b0) and vctrl for 3.2 GHz at each corner, the lock points of the ring bench
-PRESETS = {
-    "tt": {"band": "0010", "vctrl": 1.346},
-    "slow": {"band": "0111", "vctrl": 1.301},
-    "fast": {"band": "1100", "vctrl": 1.333},
-}
-
 F_REF = 100e6
+PERIOD = 1 / F_REF
 RATIO = 32
 F_OUT = RATIO * F_REF
 INITIAL_ERROR = 300e-12
 STEP = 300e-12
-STEP_TIME = 1.0e-6
-STOP = 2.0e-6
 CYCLES = 20
 EDGE = 50e-12
 SOURCE_OHMS = 50
@@ -38,6 +29,11 @@ KICK_AMPS = 1e-3
 SETTLE = 12e-9
 CLEAR = 5e-9
 RELEASE = 1e-9
+SEARCH = 2e-9
+SLOPE_LIMIT = 0.1e-12
+SLOPE_WINDOWS = 10
+LATEST = 4e-6
+STOP = 2.0e-6
 
 # Static codes: ratio m1 m0 = 10, pump u2 u1 u0 = 110, hold and trims 0
 CODES = {"m0": 0, "m1": 1, "u0": 0, "u1": 1, "u2": 1, "hold": 0,
@@ -62,72 +58,94 @@ def top_level(models, folder):
     return str(path)
 
 
-def reference(first_edge, stop, high):
-    """PWL of the 100 MHz reference: one clearing edge, then rising edges every period from first_edge.
+def reference_sources(vddl, first=None):
+    """The 100 MHz reference with one clearing edge before it, through the source impedance.
 
-    While the reference is held low the feedback edges leave DN set in the detector. One edge half a period
-    before the first leaves the detector idle, so the first edge meets the detector as in a running loop.
+    While the reference is low the feedback edges leave DN set in the detector, and the clearing
+    edge resets it half a period before the first reference edge, so that edge meets the detector
+    as in a running loop. With `first` given, the edges are placed in the netlist, from `first` on
+    (vref_early) and STEP later (vref_late), and vstep chooses between them; the simulator places
+    time points on their corners. Without it the sources are parked until a run arms them, which
+    only a run with a time step well below the edge time may do, because an altered source's corners
+    are not time points.
     """
-    period = 1 / F_REF
-    rises = [first_edge - CLEAR]
-    k = 0
-    while True:
-        rise = first_edge + k * period + (STEP if first_edge + k * period > STEP_TIME else 0.0)
-        if rise > stop:
-            break
-        rises.append(rise)
-        k += 1
-    points = [(0.0, 0.0)]
-    for index, rise in enumerate(rises):
-        width = CLEAR / 2 if index == 0 else period / 2
-        start = rise - EDGE / 2
-        points += [(start, 0.0), (start + EDGE, high), (start + width, high), (start + width + EDGE, 0.0)]
-    return " ".join(f"{t:.6e} {v}" for t, v in points)
+    if first is None:
+        early, late, clear = 1, 1, 1
+    else:
+        early, late, clear = first - EDGE / 2, first + STEP - EDGE / 2, first - CLEAR - EDGE / 2
+    clock = f"{EDGE:.3e} {EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e}"
+    return [f"vref_early ref_early 0 pulse(0 {vddl} {early:.6e} {clock})",
+            f"vref_late ref_late 0 pulse(0 {vddl} {late:.6e} {clock})",
+            "vstep step 0 0",
+            "bref ref_clock 0 v = v(step) > 0.5 ? v(ref_late) : v(ref_early)",
+            f"vref_clear ref_source ref_clock pulse(0 {vddl} {clear:.6e} {EDGE:.3e} {EDGE:.3e} {CLEAR / 2:.3e} 1)",
+            f"rref ref_source ref {SOURCE_OHMS}"]
 
 
-def initial_state(ctx, preset, models):
-    """Charge the filter capacitor to its preset and kick the ring into a travelling wave."""
-    lines = [f".ic v(xpll.xlf.zero)={preset['vctrl']}"]
+def initial_state(preset, prefix, models=()):
+    """Kick the ring into a travelling wave, unless it is a model."""
+    lines = []
     if "ring" not in models:
         # Pull stage k harder on one side, 36 degrees on from stage k - 1, then let go
         for k in range(5):
             share = 0.5 * (1 + np.cos(2 * np.pi * k / 10))
             for side, weight in (("op", 1 - share), ("on", share)):
                 amps = KICK_AMPS * weight
-                lines.append(f"ikick_{side}{k} xpll.xosc.{side}{k} 0 pwl(0 0 {KICK:.4e} 0 {KICK + 20e-12:.4e} {amps:.4e} "
-                             f"{KICK + 70e-12:.4e} {amps:.4e} {KICK + 100e-12:.4e} 0)")
+                lines.append(f"ikick_{side}{k} {prefix}xosc.{side}{k} 0 pwl(0 0 {KICK:.4e} 0 {KICK + 20e-12:.4e} "
+                             f"{amps:.4e} {KICK + 70e-12:.4e} {amps:.4e} {KICK + 100e-12:.4e} 0)")
     return lines
 
 
-def deck_body(ctx, preset, bias, models, first_edge, stop, table, selectors, extra=""):
-    """Bench netlist around the PLL, and the transient."""
-    band = preset["band"]
+def holds(preset, bias, prefix, pump, release=None, ramped=True):
+    """Bench switches that hold vctrl, C1, the detector's vctrl tap, vcm, vbn and the pump's capacitor nodes.
+
+    They open together when a run sets vrelease to 0. C1 and the tap are charged through switches,
+    because .ic does not reach the capacitor inside cap_cmim behind its series resistance, and the
+    pump's nodes are held at its own operating point, because its rails charge through some 10 kOhm.
+    """
+    ramp = f"{RAMP:.3e}"
+    let_go = "1" if release is None else f"pwl(0 1 {release:.6e} 1 {release + EDGE:.6e} 0)"
+    held = f"pwl(0 0 {ramp} {preset['vctrl']})" if ramped else f"{preset['vctrl']}"
+    lines = [f"vpreset preset 0 {held}",
+             f"vcentre centre 0 pwl(0 0 {ramp} {{vdd/2}})",
+             f"vbias bias 0 pwl(0 0 {ramp} {bias:.5f})",
+             f"vrelease release 0 {let_go}",
+             f"spreset preset {prefix}vctrl release 0 preset_switch",
+             f"szero preset {prefix}xlf.zero release 0 preset_switch",
+             f"stap preset {prefix}xduty.meanctrl release 0 preset_switch",
+             f"scentre centre {prefix}vcm release 0 preset_switch",
+             f"sbias bias {prefix}vbn release 0 preset_switch",
+             ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14"]
+    for name, value in pump:
+        lines += [f"vpump_{name} pump_{name} 0 pwl(0 0 {ramp} {value})",
+                  f"spump_{name} pump_{name} {prefix}xcp.{name} release 0 preset_switch"]
+    return lines
+
+
+def codes_lines(codes):
+    """Static codes through kit inverters on the bench's logic supply."""
+    lines = []
+    for name, value in codes.items():
+        lines.append(f"vcode_{name} code_{name}_in 0 {{{'0' if value else 'vddl'}}}")
+        lines.append(f"xcode_{name} {name} code_{name}_in vddl_code 0 sg13g2_inv_1")
+    return lines
+
+
+def deck_body(ctx, preset, bias, pump, models, stop, selectors, saves, step):
+    """Bench netlist around the whole PLL, started from zero, with the reference parked and the loop held."""
     codes = dict(CODES)
     for bit in range(4):
-        codes[f"b{bit}"] = int(band[3 - bit])
-    step = 1 / (50 * F_OUT)
+        codes[f"b{bit}"] = (preset["range"] if bit == 3 else preset["band"] >> bit) & 1
     lines = []
 
     # Raise every supply from zero; the run starts from zero on every node (uic)
     ramp = f"{RAMP:.3e}"
     lines += [f"vdda vdda 0 pwl(0 0 {ramp} {{vdd}})", f"vddl vddl 0 pwl(0 0 {ramp} {{vddl}})",
               f"vdda_load vdda_load 0 pwl(0 0 {ramp} {{vdd}})", f"vddl_code vddl_code 0 pwl(0 0 {ramp} {{vddl}})"]
-
-    # Static codes through kit inverters
-    for name, value in codes.items():
-        lines.append(f"vcode_{name} code_{name}_in 0 {{{'0' if value else 'vddl'}}}")
-        lines.append(f"xcode_{name} {name} code_{name}_in vddl_code 0 sg13g2_inv_1")
+    lines += codes_lines(codes)
     lines.append("vcode_trim code_trim_in 0 {vddl}")
     lines.append("xcode_trim trim code_trim_in vddl_code 0 sg13g2_inv_1")
-
-    # Reference through its source impedance
-    if first_edge is None:
-        lines.append("vref ref_source 0 0")
-    else:
-        pairs = reference(first_edge, stop, ctx.vddl).split()
-        rows = [" ".join(pairs[k:k + 16]) for k in range(0, len(pairs), 16)]
-        lines.append("vref ref_source 0 pwl(\n+ " + "\n+ ".join(rows) + ")")
-    lines.append(f"rref ref_source ref {SOURCE_OHMS}")
+    lines += reference_sources(ctx.vddl)
 
     # Feedback load: the logic's counter input
     lines.append("xfb_load fb_load fb vddl_code 0 sg13g2_inv_1")
@@ -147,69 +165,124 @@ def deck_body(ctx, preset, bias, models, first_edge, stop, table, selectors, ext
             lines.append(f"cselector{k}p out{k}p 0 40f")
             lines.append(f"cselector{k}n out{k}n 0 40f")
 
-    # Hold vctrl, vcm and vbn at their presets through bench switches until just before the first reference edge;
-    # the replica alone would take some 30 ns to charge vbn
-    release = 2 * stop if first_edge is None else first_edge - RELEASE
-    ramp = f"{RAMP:.3e}"
-    lines += [f"vpreset preset 0 pwl(0 0 {ramp} {preset['vctrl']})",
-              f"vcentre centre 0 pwl(0 0 {ramp} {{vdd/2}})",
-              f"vrelease release 0 pwl(0 1 {release:.6e} 1 {release + 50e-12:.6e} 0)",
-              f"vbias bias 0 pwl(0 0 {ramp} {bias:.5f})",
-              "spreset preset xpll.vctrl release 0 preset_switch",
-              "scentre centre xpll.vcm release 0 preset_switch",
-              "sbias bias xpll.vbn release 0 preset_switch",
-              ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14"]
-
-    # Start from zero on every node, apart from the filter charge and the ring kick
-    lines += initial_state(ctx, preset, models)
-
-    # Transient
-    saves = "v(ref) v(fb) v(xpll.xosc.op0) v(xpll.xosc.on0) v(xpll.vctrl) v(xpll.vbn) v(xpll.up) v(xpll.dn) i(vdda) i(vddl)"
-    saves = f"{saves} {extra}".strip()
+    lines += holds(preset, bias, "xpll.", pump)
+    lines += initial_state(preset, "xpll.", models)
     lines += [".options method=trap",
               f".tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
-              f".save {saves}",
-              ".control",
-              "run",
-              "rusage totiter traniter tranpoints trancuriters",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option numdgt=12",
-              f"wrdata {table} {saves}",
-              ".endc"]
+              f".save {' '.join(saves)}"]
     return "\n".join(lines)
 
 
-def measure(data, ctx, first_edge, stop):
-    """Figures of one loop run."""
-    time = data["time"]
-    level = ctx.vddl / 2
-    ref_edges = pllmeasure.crossings(time, data["v(ref)"], level, "rise")
-    ref_edges = ref_edges[ref_edges > first_edge - CLEAR / 2]
-    fb_edges = pllmeasure.crossings(time, data["v(fb)"], level, "rise")
-    times, errors = pllmeasure.phase_errors(ref_edges, fb_edges)
-    window = (stop - CYCLES / F_REF, stop)
-    oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
-    edges = pllmeasure.crossings(time, oscillator, 0.0, "rise")
-    edges = edges[(edges >= window[0]) & (edges <= window[1])]
-    return {
-        "times": times, "errors": errors,
-        "hold_err_ps": pllmeasure.hold_error(times, errors, CYCLES) * 1e12,
-        "static_err_ps": pllmeasure.static_error(times, errors, CYCLES) * 1e12,
-        "ref_spur_dbc": pllmeasure.ref_spur_dbc(edges, F_REF),
-        "power_mw": pllmeasure.power_mw(time, [data["i(vdda)"], data["i(vddl)"]], [ctx.vdd, ctx.vddl], *window),
-        "freq_ghz": pllmeasure.frequency(time, oscillator, 0.0, *window) * 1e-9,
-        "init_err_ps": errors[0] * 1e12,
-    }
+class Run:
+    """One loop transient steered through its pauses: find a feedback edge, arm the reference, let go, step."""
+
+    def __init__(self, ctx, session, saves, table):
+        self.ctx, self.session, self.saves, self.table = ctx, session, saves, table
+        self.level = ctx.vddl / 2
+        self.first = None
+        self.release = None
+        self.step_at = None
+        self.data = None
+
+    def read(self):
+        self.data = self.session.table(self.saves, self.table)
+        return self.data
+
+    def edges(self, name):
+        return pllmeasure.crossings(self.data["time"], self.data[name], self.level, "rise")
+
+    def arm(self, after, period):
+        """Run to the first feedback edge after `after`, then place the reference INITIAL_ERROR ahead of
+        the next one, which comes a feedback period later, with the clearing edge between them."""
+        until = after
+        while True:
+            until += SEARCH
+            self.session.advance(until)
+            self.read()
+            found = self.edges("v(fb)")
+            found = found[found > after]
+            if found.size:
+                break
+            if until > after + 3 * PERIOD:
+                raise SimulationError(f"no feedback edge within {3 * PERIOD * 1e9:g} ns after {after * 1e9:g} ns")
+        edge = float(found[0])
+        now = float(self.data["time"][-1])
+        self.first = edge + period - INITIAL_ERROR
+        clear = max(now + 0.5e-9, self.first - CLEAR)
+        if clear > self.first - 2e-9:
+            raise SimulationError("the run passed the feedback edge too late to clear the detector")
+        self.place(self.first)
+        self.session.command(f"alter vref_clear pulse = [ 0 {self.ctx.vddl} {clear - EDGE / 2:.6e} {EDGE:.3e} "
+                             f"{EDGE:.3e} {CLEAR / 2:.3e} 1 ]")
+        self.release = self.first - RELEASE
+        self.session.advance(self.release)
+        self.session.command("alter vrelease dc = 0")
+        print(f"loop: feedback edge at {edge * 1e9:.3f} ns, reference from {self.first * 1e9:.3f} ns, released",
+              file=sys.stderr, flush=True)
+
+    def place(self, first):
+        """Rising reference edges centred on first + k periods."""
+        self.session.command(f"alter vref_early pulse = [ 0 {self.ctx.vddl} {first - EDGE / 2:.6e} {EDGE:.3e} "
+                             f"{EDGE:.3e} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e} ]")
+
+    def start(self, first):
+        """Run to the release of a deck whose reference was placed in the netlist."""
+        self.first = first
+        self.release = first - RELEASE
+        self.session.advance(self.release + EDGE)
+
+    def errors(self):
+        """Phase error t_fb - t_ref at every reference edge from the first."""
+        self.read()
+        ref = self.edges("v(ref)")
+        ref = ref[ref > self.first - CLEAR / 2]
+        if ref.size < 2:
+            return np.array([]), np.array([])
+        return pllmeasure.phase_errors(ref, self.edges("v(fb)"))
+
+    def step(self):
+        """Move to the reference that is STEP later, while both are low."""
+        now = float(self.data["time"][-1])
+        edges = self.first + PERIOD * np.arange(0, (now - self.first) / PERIOD + 3)
+        low = float(edges[edges - 2e-9 > now + 0.1e-9][0]) - 2e-9
+        self.session.advance(low)
+        self.session.command("alter vstep dc = 1")
+        self.step_at = low + 2e-9
+        print(f"loop: reference delayed by {STEP * 1e12:.0f} ps from {self.step_at * 1e9:.1f} ns",
+              file=sys.stderr, flush=True)
+
+    def until_settled(self, since, chunk=5):
+        """Advance a few cycles at a time until the error's slope over CYCLES cycles has stayed under
+        SLOPE_LIMIT a cycle for the last SLOPE_WINDOWS windows, counting only cycles after `since`;
+        fail past LATEST. One window alone would pass at the extreme of an overshoot."""
+        while True:
+            times, errors = self.errors()
+            after = errors[times > since]
+            if after.size >= CYCLES + SLOPE_WINDOWS:
+                slopes = [settled_slope(after[:after.size - k]) for k in range(SLOPE_WINDOWS)]
+                if max(abs(s) for s in slopes) < SLOPE_LIMIT:
+                    return slopes[0]
+            now = float(self.data["time"][-1])
+            if now > LATEST:
+                late = settled_slope(after) * 1e12 if after.size >= CYCLES else float("nan")
+                raise SimulationError(f"the error still moves {late:.3f} ps a cycle at {LATEST * 1e6:g} us")
+            self.session.advance(now + chunk * PERIOD)
+
+
+def settled_slope(errors):
+    """Slope of the error over the last CYCLES cycles, seconds a cycle."""
+    tail = np.asarray(errors)[-CYCLES:]
+    if tail.size < CYCLES:
+        raise pllmeasure.MeasurementError(f"{tail.size} cycles, {CYCLES} needed for the slope")
+    return float(np.polyfit(np.arange(tail.size), tail, 1)[0])
 
 
 def main():
+    import loopsplit
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model", default="", help="blocks to run as behavioural models, comma-separated, or all")
     parser.add_argument("--stop", type=float, default=STOP, help="end of the run in seconds")
-    parser.add_argument("--prerun", type=float, default=25e-9, help="length of the run that finds the first feedback edge")
     parser.add_argument("--name", default="loop", help="name of the run files")
-    parser.add_argument("--save", default="", help="further vectors to write, e.g. \"v(xpll.xcp.dump)\"")
     options = parser.parse_args()
     models = BLOCKS if options.model == "all" else [name for name in options.model.split(",") if name]
     unknown = set(models) - set(BLOCKS)
@@ -217,52 +290,33 @@ def main():
         raise SimulationError(f"no such block: {', '.join(sorted(unknown))}")
 
     ctx = Context()
-    preset = PRESETS[ctx.corner]
-    selectors = (ROOT / "benches/selector.spice").is_file()
-    if not selectors and len(models) != len(BLOCKS):
-        raise SimulationError("benches/selector.spice is missing; the transistor buffers need their loads")
-    includes = [top_level(models, ctx.folder)]
+    preset = loopsplit.find_preset(ctx)
+    includes = [top_level(models, ctx.folder), "benches/selector.spice"]
     includes += [f"model/{name}_model.spice" for name in models]
-    if selectors:
-        includes.append("benches/selector.spice")
-    print(f"loop at {ctx.corner}: band {preset['band']}, vctrl {preset['vctrl']} V, "
-          f"models: {', '.join(models) or 'none'}", file=sys.stderr, flush=True)
-
-    # Find the settled vbn from the replica's own operating point
-    replica = "replica_model" if "replica" in models else "replica"
-    body = "\n".join(["vdda vdda 0 {vdd}", f"xreplica vdda 0 vbn iref {replica}", "rref vdda iref 10k", ".op",
-                      ".control", "run", "print v(vbn)", ".endc"])
-    log = ctx.run(f"{options.name}_bias", ctx.deck("Replica bias point", body, includes[1:]))
-    found = re.search(r"v\(vbn\)\s*=\s*([-+0-9.eE]+)", log)
-    if not found:
-        raise SimulationError("the replica bias run printed no vbn")
-    bias = float(found.group(1))
-    print(f"vbn settles at {bias:.4f} V", file=sys.stderr, flush=True)
-
-    # Find the first feedback edge with the reference held low
-    table = ctx.folder / f"{options.name}_pre.txt"
-    body = deck_body(ctx, preset, bias, models, None, options.prerun, table.name, selectors, options.save)
-    ctx.run(f"{options.name}_pre", ctx.deck("PLL loop, first feedback edge", body, includes))
-    data = pllmeasure.read_table(table)
-    edges = pllmeasure.crossings(data["time"], data["v(fb)"], ctx.vddl / 2, "rise")
-    settled = edges[edges > SETTLE]
-    if settled.size == 0:
-        raise SimulationError(f"no feedback edge between {SETTLE * 1e9:g} ns and the end of the first run")
-    first = float(settled[0])
-    print(f"feedback edges at {', '.join(f'{t * 1e9:.3f}' for t in edges)} ns; the loop starts on "
-          f"{first * 1e9:.4f} ns", file=sys.stderr, flush=True)
-
-    # Run the loop with the reference 300 ps ahead
-    table = ctx.folder / f"{options.name}.txt"
-    body = deck_body(ctx, preset, bias, models, first - INITIAL_ERROR, options.stop, table.name, selectors,
-                     options.save)
-    ctx.run(options.name, ctx.deck("PLL loop from a preset lock point", body, includes), minutes=720)
-    data = pllmeasure.read_table(table)
-    figures = measure(data, ctx, first - INITIAL_ERROR, options.stop)
-    np.savetxt(ctx.folder / f"{options.name}_errors.txt",
-               np.column_stack([figures["times"], figures["errors"]]), header="time error")
-    for name in ("hold_err_ps", "static_err_ps", "ref_spur_dbc", "power_mw", "freq_ghz", "init_err_ps"):
-        figure(name, figures[name])
+    bias = loopsplit.replica_bias(ctx)
+    pump = loopsplit.pump_state(ctx, preset["vctrl"])
+    saves = ["v(ref)", "v(fb)", "v(xpll.xosc.op0)", "v(xpll.xosc.on0)", "v(xpll.vctrl)", "i(vdda)", "i(vddl)"]
+    body = deck_body(ctx, preset, bias, pump, models, options.stop + 2 * PERIOD, True, saves, 1 / (50 * F_OUT))
+    session = ctx.session(options.name, ctx.deck("PLL loop from a preset lock point", body, includes), minutes=720)
+    try:
+        run = Run(ctx, session, saves, f"{options.name}.txt")
+        run.arm(SETTLE, RATIO / preset["f0"])
+        run.session.advance(options.stop)
+        times, errors = run.errors()
+    finally:
+        session.close()
+    data = run.data
+    window = (options.stop - CYCLES / F_REF, options.stop)
+    oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
+    edges = pllmeasure.crossings(data["time"], oscillator, 0.0, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    np.savetxt(ctx.folder / f"{options.name}_errors.txt", np.column_stack([times, errors]), header="time error")
+    figure("hold_err_ps", pllmeasure.hold_error(times, errors, CYCLES) * 1e12)
+    figure("static_err_ps", pllmeasure.static_error(times, errors, CYCLES) * 1e12)
+    figure("ref_spur_dbc", pllmeasure.ref_spur_dbc(edges, F_REF))
+    figure("power_mw", pllmeasure.power_mw(data["time"], [data["i(vdda)"], data["i(vddl)"]], [ctx.vdd, ctx.vddl],
+                                           *window))
+    figure("freq_ghz", pllmeasure.frequency(data["time"], oscillator, 0.0, *window) * 1e-9)
     figure("cpu_s", ctx.cpu_seconds)
 
 

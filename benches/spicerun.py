@@ -1,8 +1,10 @@
 """ngspice runs for benches"""
 import os
 import re
+import queue
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -66,15 +68,24 @@ class Context:
         lines += [f".include {ROOT / name}" for name in includes]
         return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
-    def run(self, name, deck, minutes=30):
-        """Run one deck in batch mode, one thread; return the log text."""
+    def prepare(self, name, deck, osdi=()):
+        """Write the deck and a .spiceinit that loads the kit's and the given compiled models."""
         init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
         init += [f"osdi {KIT / 'libs.tech/ngspice/osdi' / lib}" for lib in OSDI]
+        init += [f"osdi {ROOT / lib}" for lib in osdi]
         (self.folder / ".spiceinit").write_text("\n".join(init) + "\n")
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
+        return path, os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+
+    def session(self, name, deck, minutes=60, osdi=()):
+        """An interactive ngspice that a bench steers between pauses of one transient."""
+        return Session(self, name, deck, minutes, osdi)
+
+    def run(self, name, deck, minutes=30, osdi=()):
+        """Run one deck in batch mode, one thread; return the log text."""
+        path, env = self.prepare(name, deck, osdi)
         log = self.folder / f"{name}.log"
-        env = os.environ | {"PDK_ROOT": str(PDK_ROOT), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
         print(f"running {name} ({self.corner})", file=sys.stderr, flush=True)
         start = os.times()
         try:
@@ -90,6 +101,98 @@ class Context:
         print(f"{name}: {used:.1f} s CPU", file=sys.stderr, flush=True)
         check_log(name, text, done.returncode)
         return text
+
+
+class Session:
+    """ngspice in pipe mode: load a deck, run its transient in pieces, read and alter between them.
+
+    Each command is followed by an echo of a marker, and the reply is everything printed before the
+    marker comes back. Every reply is checked for errors, and the whole session has one time limit.
+    """
+
+    def __init__(self, ctx, name, deck, minutes, osdi):
+        self.ctx, self.name = ctx, name
+        path, env = ctx.prepare(name, deck, osdi)
+        self.log = ctx.folder / f"{name}.log"
+        self.text = []
+        self.deadline = time.monotonic() + minutes * 60
+        self.minutes = minutes
+        self.started = os.times()
+        self.count = 0
+        self.running = False
+        self.finished = False
+        print(f"running {name} ({ctx.corner}) interactively", file=sys.stderr, flush=True)
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=ctx.folder, env=env, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.command(f"source {path.name}")
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, *commands):
+        """Send commands and return what they printed; raise on an error line or a dead process."""
+        self.count += 1
+        marker = f"@@reply{self.count}@@"
+        for line in (*commands, f"echo {marker}"):
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+        reply = []
+        while True:
+            left = self.deadline - time.monotonic()
+            if left <= 0:
+                self.process.kill()
+                raise SimulationError(f"{self.name} ran past {self.minutes} minutes")
+            try:
+                line = self.lines.get(timeout=left)
+            except queue.Empty:
+                continue
+            if line is None:
+                self._finish()
+                raise SimulationError(f"{self.name}: ngspice ended during: {'; '.join(commands)}")
+            if line.strip() == marker:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.text.append(text)
+        check_log(self.name, text, 0)
+        return text
+
+    def advance(self, until):
+        """Run or resume the transient until just past the given time."""
+        self.command("delete all", f"stop when time > {until:.6e}", "resume" if self.running else "run")
+        self.running = True
+
+    def table(self, vectors, file_name):
+        """Write the vectors so far and read them back."""
+        self.command("set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                     f"wrdata {file_name} {' '.join(vectors)}")
+        return read_table(self.ctx.folder / file_name)
+
+    def close(self):
+        """Quit, account the CPU time, and keep the log."""
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        self._finish()
+
+    def _finish(self):
+        if self.finished:
+            return
+        self.finished = True
+        try:
+            self.process.wait(timeout=60)
+        except subprocess.TimeoutExpired:
+            self.process.kill()
+            self.process.wait()
+        end = os.times()
+        used = (end.children_user - self.started.children_user) + (end.children_system - self.started.children_system)
+        self.ctx.cpu_seconds += used
+        self.log.write_text("".join(self.text))
+        print(f"{self.name}: {used:.1f} s CPU", file=sys.stderr, flush=True)
 
 
 FATAL = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|could not find|"

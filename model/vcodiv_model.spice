@@ -1,11 +1,14 @@
 * Oscillator and divider behavioural model
 .subckt vcodiv_model vddl vss vctrl fb phase
-+ f0=3.2e9 kvco=0.8e9 vlock=1.25 ratio=32 start=0 sharp=40 rout=200 cout=5f
++ f0=3.2e9 kvco=0.8e9 curve=0 vlock=1.25 ratio=32 start=0 sharp=40 rout=200 cout=5f
 
-* Integrate the ring frequency into phase, in feedback cycles
-* The phase node has no DC path, so it is held at the start phase through the operating point.
-bphase vss phase i = time > 0 ? 1e-9*max(0.1*{f0}, {f0} + {kvco}*(v(vctrl)-{vlock}))/{ratio} : -1e-3*(v(phase)-{start})
-cphase phase vss 1e-9
+* Integrate the frequency's departure from f0 into phase, in feedback cycles
+* The phase itself grows without bound, so the simulator's relative tolerance on it would allow
+* hundreds of picoseconds of error; its small departure from f0 t / ratio is integrated instead.
+* The departure node has no DC path, so it is held at the start phase through the operating point.
+bdrift vss drift i = time > 0 ? 1e-9*(max(0.1*{f0}, {f0} + {kvco}*(v(vctrl)-{vlock}) + {curve}*(v(vctrl)-{vlock})**2) - {f0})/{ratio} : -1e-3*(v(drift)-{start})
+cdrift drift vss 1e-9
+bphase phase vss v = {f0/ratio}*time + v(drift)
 
 * Rise once a feedback cycle, where the phase passes a whole number
 bfb fbi vss v = 0.5*v(vddl)*(1 + tanh({sharp}*sin(6.283185307*v(phase))))
