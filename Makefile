@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build test pytest signoff lock-plot tuning-plot clean
+.PHONY: all setup build test pytest signoff logic lock-plot tuning-plot clean
 
 all: build
 
@@ -25,6 +25,10 @@ pytest:
 
 signoff:
 	@set -e; for config in $(CONFIGS); do echo "=== signoff run $$config"; signoff run $$config; done
+
+# Run the logic bench: Icarus cases, reset test, d_cosim run and Yosys synthesis
+logic:
+	$(PYTHON) benches/logic.py
 
 # Run the loop at the typical corner and plot its lock
 lock-plot: setup

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from pllmeasure import MeasurementError  # noqa: E402
-from pllmeasure.logiclog import case_names, case_result, cell_count, cosim_measures, latch_cells, reset_result  # noqa: E402
+from pllmeasure.logiclog import (case_names, case_result, cell_count, cosim_measures, latch_cells,  # noqa: E402
+                                 reset_result, structure)
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = ROOT / "tests/logic"
@@ -97,19 +98,27 @@ def cosim(folder):
 
 
 def synthesis(folder):
-    """Yosys to the kit's cells; return the cell count and the latches found."""
+    """Yosys to the kit's cells; return the cell count and the latches found.
+
+    read_slang turns a latch into a combinational loop, which abc would later break,
+    so the structure is checked for loops and latch cells before mapping as well as after."""
     files = " ".join(str(path) for path in RTL)
     script = "; ".join([f"read_liberty -lib {LIBERTY}", f"read_slang {files} --top pll_logic",
-                        "hierarchy -check -top pll_logic",
-                        "synth -top pll_logic -flatten", f"dfflibmap -liberty {LIBERTY}",
+                        "hierarchy -check -top pll_logic", "proc", "flatten", "opt_clean",
+                        "tee -o structure.txt check",
+                        "tee -a structure.txt select -count t:$dlatch t:$adlatch t:$dlatchsr t:$_DLATCH* t:$_SR*",
+                        "synth -top pll_logic", f"dfflibmap -liberty {LIBERTY}",
                         f"abc -liberty {LIBERTY}", "opt_clean", "check -assert",
                         f"tee -o stat.txt stat -liberty {LIBERTY}"])
     run("yosys", ["yosys", "-q", "-p", script], folder)
+    problems, latch_count = structure((folder / "structure.txt").read_text())
     total, cells = cell_count((folder / "stat.txt").read_text())
-    latches = {name: count for name, count in cells.items()
-               if name in latch_cells(LIBERTY.read_text()) or "LATCH" in name.upper()}
-    progress(f"synthesis: {total} cells, {sum(latches.values())} latches {latches or ''}".rstrip())
-    return total, sum(latches.values())
+    mapped = {name: count for name, count in cells.items()
+              if name in latch_cells(LIBERTY.read_text()) or "LATCH" in name.upper()}
+    latches = problems + latch_count + sum(mapped.values())
+    progress(f"synthesis: {total} cells; before mapping {problems} loops or other problems and "
+             f"{latch_count} latch cells; after mapping {sum(mapped.values())} latch cells")
+    return total, latches
 
 
 def main():
@@ -128,7 +137,7 @@ def main():
     cosim_ok = cosim(folder)
     cells, latches = synthesis(folder)
 
-    # A wrapper that differs from the core, a failed d_cosim run or a latch each count as a failure
+    # A wrapper that differs from the core, a failed d_cosim run or a latch or loop each count as a failure
     failures = failed_cases + (mismatches > 0) + (not cosim_ok) + (latches > 0)
     for label, seconds in sorted(run.times.items()):
         progress(f"{label}: {seconds:.1f} s CPU")

@@ -128,3 +128,12 @@ def latch_cells(liberty):
     if not names:
         raise MeasurementError("the Liberty file names no latch cell, so none could be found")
     return names
+
+
+def structure(text):
+    """Problems that Yosys's check reported, and the latch cells that select counted, before mapping."""
+    problems = re.findall(r"^Found and reported (\d+) problems\.$", text, re.M)
+    selected = re.findall(r"^(\d+) objects\.$", text, re.M)
+    if len(problems) != 1 or len(selected) != 1:
+        raise MeasurementError("Yosys structure report needs one check summary and one selection count")
+    return int(problems[0]), int(selected[0])
