@@ -24,7 +24,9 @@ module detector_plant (
     localparam real PHASE_LEVEL = 2.35;
     localparam real PARK_TIME   = 160.0;
 
-    // Case settings: duty error of each buffer at code 0, trim step, trip point in each swap state
+    // Case settings: duty error of each buffer at code 0 (50.10% in the buffer bench at tt), the mean trim
+    // step of that bench, the trip points in each swap state of the detector bench at tt (schematic),
+    // and an assumed comparator noise
     real duty_error [10];
     real step   = 0.00388;
     real trip0  = -0.12e-3;

@@ -203,6 +203,25 @@ module logic_tb;
         check_lock_point();
     endtask
 
+    // Target a share above the vcm frequency of one setting
+    task automatic above_centre(input logic [1:0] ratio, input logic [3:0] setting, input real offset);
+        bit reached;
+        real target;
+        target = 0.1 * target_divider(ratio);
+        loop.scale = target / ((1.0 + offset) * loop.frequency(setting, VCM));
+        $display("  target %.3f GHz at %+.1f%% from the centre of %04b, scale %.4f", target, 100.0 * offset, setting,
+                 loop.scale);
+        power_up;
+        write(CTRL, ENABLE | SKIP_TRIM | (ratio << 1));
+        wait_status(LOCKED, LOCKED, 60.0, reached);
+        check("locked", reached, $sformatf("after %.1f us", $realtime / 1000.0));
+        run_for(3.0);
+        check_status(BAND_DONE | BAND_FAIL, BAND_DONE, "band done, band_fail clear");
+        check_band(target);
+        check("setting is the nearest", b == nearest(target), $sformatf("kept %04b, nearest %04b", b, nearest(target)));
+        check_lock_point();
+    endtask
+
     // A search that finds no band
     task automatic no_band(input logic [1:0] ratio, input real scale);
         bit reached;
@@ -297,6 +316,8 @@ module logic_tb;
         logic [7:0] value;
         errors = '{0.012, -0.008, 0.020, -0.019, 0.004, -0.003, 0.016, -0.014, 0.009, -0.021};
         for (int k = 0; k < 10; k++) detector.duty_error[k] = errors[k];
+
+        // Trip points of seed 1 in the detector's mismatch look at tt (schematic)
         detector.trip0 = 20.33e-3;
         detector.trip1 = -19.91e-3;
         power_up;
@@ -361,6 +382,7 @@ module logic_tb;
     logic [7:0] later [16];
 
     task automatic registers;
+        bit reached;
         logic [7:0] value, expected;
         power_up;
         for (int a = 0; a < 16; a++) begin
@@ -420,10 +442,25 @@ module logic_tb;
         check("preset clears the trim codes", value == 8'h00 && t == '0, $sformatf("%02h", value));
         check("hold on during preset", hold === 1'b1, "");
         write(CTRL, 8'h00);
+
+        // Lose lock once by stopping the divided clock, then clear lost_lock by writing one, and only one
+        write(BAND, 8'h02);
+        write(CTRL, ENABLE | SKIP_TRIM | BAND_OVERRIDE | (2'b10 << 1));
+        wait_status(LOCKED, LOCKED, 60.0, reached);
+        check("locked with the forced setting", reached && b == 4'b0010, $sformatf("b %04b", b));
+        loop.fb_enable = 1'b0;
+        run_for(0.2);
+        loop.fb_enable = 1'b1;
+        check_status(LOST_LOCK, LOST_LOCK, "lost_lock set by a stopped divided clock");
+        write(STATUS, 8'hfd);
+        check_status(LOST_LOCK, LOST_LOCK, "writing zero to lost_lock leaves it set");
+        write(STATUS, LOST_LOCK);
+        check_status(LOST_LOCK, 8'h00, "writing one clears lost_lock");
+        write(CTRL, 8'h00);
     endtask
 
     // Case list
-    localparam string CASES = "registers cold_start_24 cold_start_28 cold_start_32 boundary_32_above_0.3 boundary_32_below_0.3 boundary_32_above_4 boundary_32_below_4 boundary_28_above_0.3 boundary_28_below_0.3 boundary_28_above_4 boundary_28_below_4 no_band_slow no_band_fast clock_absent_at_enable clock_stopped_in_lock capped_oscillator duty_offset window_edges";
+    localparam string CASES = "registers cold_start_24 cold_start_28 cold_start_32 boundary_32_above_0.3 boundary_32_below_0.3 boundary_32_above_4 boundary_32_below_4 boundary_28_above_0.3 boundary_28_below_0.3 boundary_28_above_4 boundary_28_below_4 boundary_24_above_0.3 boundary_24_below_0.3 boundary_24_above_4 boundary_24_below_4 centre_24_8.8 centre_28_8.8 centre_32_8.8 no_band_slow no_band_fast clock_absent_at_enable clock_stopped_in_lock capped_oscillator duty_offset window_edges";
 
     initial begin
         if ($test$plusargs("list")) begin
@@ -447,6 +484,13 @@ module logic_tb;
         else if (name == "boundary_28_below_0.3") boundary(2'b01, 4'b0000, 4'b1111, -0.003);
         else if (name == "boundary_28_above_4") boundary(2'b01, 4'b0000, 4'b1111, 0.04);
         else if (name == "boundary_28_below_4") boundary(2'b01, 4'b0000, 4'b1111, -0.04);
+        else if (name == "boundary_24_above_0.3") boundary(2'b00, 4'b1011, 4'b1100, 0.003);
+        else if (name == "boundary_24_below_0.3") boundary(2'b00, 4'b1011, 4'b1100, -0.003);
+        else if (name == "boundary_24_above_4") boundary(2'b00, 4'b1011, 4'b1100, 0.04);
+        else if (name == "boundary_24_below_4") boundary(2'b00, 4'b1011, 4'b1100, -0.04);
+        else if (name == "centre_24_8.8") above_centre(2'b00, 4'b1011, 0.088);
+        else if (name == "centre_28_8.8") above_centre(2'b01, 4'b1111, 0.088);
+        else if (name == "centre_32_8.8") above_centre(2'b10, 4'b0010, 0.088);
         else if (name == "no_band_slow") no_band(2'b10, 0.652);
         else if (name == "no_band_fast") no_band(2'b00, 1.52);
         else if (name == "clock_absent_at_enable") clock_absent_at_enable();
