@@ -40,25 +40,26 @@ so and the finding has a row in ``signoff/pending``.
        settle at the window edge or rail.
      - serious
      - The search keeps the band nearest the target, counts it again and sets band_fail outside its reach.
-     - Logic bench cases (not built yet; pending).
+     - Logic bench: targets 0.3% and 4% either side of a band boundary and 8.8% above a band centre at each
+       ratio, and two searches that find no band (row logic_bench).
    * - R5
      - Calibrated at -40 C near a band edge, the loop leaves the window when the die heats to 125 C.
      - serious
      - Nearest-band search, a band span of the step plus twice the drift plus 4%, and two detector inputs that
        flag vctrl at the window edges (vctrl_edge).
-     - Detector window inputs: dutydet bench (row detector_window). Model temperature ramp: not built yet
-       (pending).
+     - Detector window inputs: dutydet bench (row detector_window). The logic's reads of them: logic bench case
+       window_edges. Model temperature ramp: not built yet (pending).
    * - R6
      - A ring 1.25% short of the target counts 63 or 64 in every 64-cycle window, so lock is declared while it
        slips.
      - serious
      - Lock needs the accumulated count difference within 1 over 1024 cycles; a difference of 2 sets lost_lock.
-     - Logic bench case (not built yet; pending).
+     - Logic bench case capped_oscillator (row logic_bench).
    * - R7
      - A divided clock absent at enable gives zero counts, band 7, band_fail, and a loop that never locks.
      - serious
      - A count below half the target repeats the step; the lock wait times out and restarts with auto-relock.
-     - Logic bench cases (not built yet; pending).
+     - Logic bench cases clock_absent_at_enable and clock_stopped_in_lock (row logic_bench).
    * - R8
      - One 10% area factor per npn13G2 instance gives 0.84 ps sigma per spacing at 300 mV swing.
      - serious
@@ -111,5 +112,6 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - The trim runs its 5-step search once in each swap state and stores the mean of the two codes. The duty
        bench applies the comparator's raw offset inside that search.
-     - Dutydet bench reports the raw offset and the residual after averaging both swap states. The trim logic
-       and the duty bench are not built yet (pending).
+     - Dutydet bench reports the raw offset and the residual after averaging both swap states. The logic bench
+       trims with a raw offset of 20 mV in each swap state (case duty_offset, row logic_bench). The duty bench is
+       not built yet (pending).

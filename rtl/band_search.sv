@@ -5,7 +5,7 @@ module band_search #(
     parameter int       WINDOW  = 256,
     parameter int       SETTLE  = 16,
     parameter int       REACH   = 16,
-    parameter bit [3:0] PRESET  = 4'b0100
+    parameter bit [3:0] MIDDLE  = 4'b0100
 ) (
     input  logic       clock,
     input  logic       reset_n,
@@ -44,7 +44,8 @@ module band_search #(
     logic [3:0] other;
     logic [9:0] other_count;
 
-    // Compare two counts by their distance from the target in log terms
+    // Compare two counts by their distance from the target in log terms; across the target the upper
+    // count is nearer when the product of the two is below the target squared (geometric midpoint)
     logic [9:0]  near_a, near_b;
     logic [19:0] product;
     logic        b_nearer;
@@ -101,16 +102,16 @@ module band_search #(
             failed       <= '0;
             kept_valid   <= 1'b0;
             failed_valid <= 1'b0;
-            best         <= PRESET;
+            best         <= MIDDLE;
             best_count   <= '0;
-            other        <= PRESET;
+            other        <= MIDDLE;
             other_count  <= '0;
-            setting      <= PRESET;
+            setting      <= MIDDLE;
             finished     <= 1'b0;
             fail         <= 1'b0;
         end else if (clear) begin
             state    <= IDLE;
-            setting  <= PRESET;
+            setting  <= MIDDLE;
             finished <= 1'b0;
             fail     <= 1'b0;
         end else begin
