@@ -26,6 +26,10 @@ COSIM = {"pump_u0": 1, "pump_u1": 0, "pump_u2": 1,
          "clock_low": 0, "clock_high": 1}
 
 
+# CPU seconds of each tool
+CPU = {}
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -46,15 +50,12 @@ def run(label, command, folder, minutes=5, log=None):
     used = (end.children_user - start.children_user) + (end.children_system - start.children_system)
     text = done.stdout + done.stderr
     (folder / (log or f"{label}.log")).write_text(text)
-    run.cpu += used
-    run.times[label.split("_")[0]] = run.times.get(label.split("_")[0], 0.0) + used
+    tool = command[0]
+    CPU[tool] = CPU.get(tool, 0.0) + used
     if done.returncode != 0:
         raise BenchError(f"{label} exited with {done.returncode}:\n{text.strip()[-2000:]}")
     return text
 
-
-run.cpu = 0.0
-run.times = {}
 
 
 def cases(folder):
@@ -139,15 +140,15 @@ def main():
 
     # A wrapper that differs from the core, a failed d_cosim run or a latch or loop each count as a failure
     failures = failed_cases + (mismatches > 0) + (not cosim_ok) + (latches > 0)
-    for label, seconds in sorted(run.times.items()):
-        progress(f"{label}: {seconds:.1f} s CPU")
+    for tool, seconds in sorted(CPU.items()):
+        progress(f"{tool}: {seconds:.1f} s CPU")
     print(f"failures = {failures}")
     print(f"cases = {count + 1}")
     print(f"failed_checks = {failed_checks}")
     print(f"unknown_after_reset = {unknown}")
     print(f"logic_cells = {cells}")
     print(f"latches = {latches}")
-    print(f"cpu_s = {run.cpu:.1f}")
+    print(f"cpu_s = {sum(CPU.values()):.1f}")
 
 
 if __name__ == "__main__":
