@@ -57,7 +57,6 @@ def run(label, command, folder, minutes=5, log=None):
     return text
 
 
-
 def cases(folder):
     """Each case of the testbench in its own run; return (cases, failed cases, failed checks)."""
     run("iverilog_bench", ["iverilog", "-g2012", "-o", "logic_tb.vvp", "-s", "logic_tb",
