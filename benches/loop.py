@@ -184,8 +184,10 @@ class Run:
         self.step_at = None
         self.data = None
 
-    def read(self):
-        self.data = self.session.table(self.saves, self.table)
+    def read(self, everything=False):
+        """The saved vectors so far; between checks only the two clocks, to keep the writes short."""
+        vectors = self.saves if everything else ["v(ref)", "v(fb)"]
+        self.data = self.session.table(vectors, self.table)
         return self.data
 
     def edges(self, name):
@@ -231,9 +233,9 @@ class Run:
         self.release = first - RELEASE
         self.session.advance(self.release + EDGE)
 
-    def errors(self):
+    def errors(self, everything=False):
         """Phase error t_fb - t_ref at every reference edge from the first."""
-        self.read()
+        self.read(everything)
         ref = self.edges("v(ref)")
         ref = ref[ref > self.first - CLEAR / 2]
         if ref.size < 2:
@@ -251,7 +253,7 @@ class Run:
         print(f"loop: reference delayed by {STEP * 1e12:.0f} ps from {self.step_at * 1e9:.1f} ns",
               file=sys.stderr, flush=True)
 
-    def until_settled(self, since, chunk=5):
+    def until_settled(self, since, chunk=10):
         """Advance a few cycles at a time until the error's slope over CYCLES cycles has stayed under
         SLOPE_LIMIT a cycle for the last SLOPE_WINDOWS windows, counting only cycles after `since`;
         fail past LATEST. One window alone would pass at the extreme of an overshoot."""
@@ -302,7 +304,7 @@ def main():
         run = Run(ctx, session, saves, f"{options.name}.txt")
         run.arm(SETTLE, RATIO / preset["f0"])
         run.session.advance(options.stop)
-        times, errors = run.errors()
+        times, errors = run.errors(everything=True)
     finally:
         session.close()
     data = run.data

@@ -16,6 +16,7 @@ from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
 CHECK_CYCLES = 10
 PARKED = 12
 SETTLE_EDGES = 2
+FREE = 1e-9
 SETTLE_MAX_STEP = 0.2e-9
 WITHIN = 20e-12
 
@@ -166,7 +167,7 @@ def settle_body(ctx, preset, bias, pump, saves, first):
         "xlf vctrl 0 lf",
         "xfb_load fb_load fb vddl_code 0 sg13g2_inv_1",
         f"xosc vddl 0 vctrl fb phase vcodiv_model f0={preset['f0']:.6e} kvco={preset['kvco']:.6e} "
-        f"curve={preset['curve']:.6e} vlock={preset['vctrl']:.5f} ratio={loop.RATIO} start=0",
+        f"curve={preset['curve']:.6e} vlock={preset['vctrl']:.5f} ratio={loop.RATIO} start=0 free={FREE:.3e}",
         "cvctrl vctrl 0 20f",
         "cvcm vcm 0 20f",
         ".ic v(xosc.drift)=0"]
@@ -198,7 +199,7 @@ def settle(ctx, preset, bias, pump):
         before = run.until_settled(run.release)
         run.step()
         after = run.until_settled(run.step_at)
-        times, errors = run.errors()
+        times, errors = run.errors(everything=True)
     finally:
         session.close()
     np.savetxt(ctx.folder / "settle_errors.txt", np.column_stack([times, errors]), header="time error")
@@ -248,7 +249,7 @@ def transistor_cycles(ctx, preset, bias, pump):
         run.arm(loop.SETTLE, loop.RATIO / preset["f0"])
         end = run.first + (CHECK_CYCLES + 0.3) * loop.PERIOD
         session.advance(end)
-        times, errors = run.errors()
+        times, errors = run.errors(everything=True)
     finally:
         session.close()
     data = run.data
