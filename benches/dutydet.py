@@ -14,7 +14,7 @@ SOURCE_OHMS = 375.0
 SWING = 0.3
 MV_PER_PCT = 6.0
 DUTIES = {0: 0.48, 1: 0.52, 2: 0.50}
-LOW_EDGE, HIGH_EDGE = 0.95, 1.55
+LOW_EDGE, HIGH_EDGE = 0.38, 0.62
 STEP_CLOCKED = PERIOD / 20
 SELECT_WINDOW = 120e-9
 
@@ -137,7 +137,7 @@ def search_deck(ctx):
     body = common(ctx)
     body += cml_input(2, DUTIES[2], ctx.vdd, [], offset="offset")
     body += static_inputs(ctx, [0, 1] + list(range(3, 10)))
-    body += "vctrlsource vctrlsource 0 1.25\nrctrl vctrlsource vctrl 1k\ncctrl vctrl 0 4p\n"
+    body += f"vctrlsource vctrlsource 0 {ctx.vdd / 2}\nrctrl vctrlsource vctrl 1k\ncctrl vctrl 0 4p\n"
     for port, changes in code_changes([(0, 2)]).items():
         body += logic_input(port, changes, ctx.vddl)
     body += logic_input("swap", [(swap_time, 1)], ctx.vddl)
@@ -176,7 +176,7 @@ def steps_deck(ctx):
     body += cml_input(0, DUTIES[0], ctx.vdd, [(0, checks[2]["begin"])])
     body += cml_input(1, DUTIES[1], ctx.vdd, [(checks[2]["begin"], stop)])
     body += static_inputs(ctx, range(2, 10))
-    body += "vctrlsource vctrlsource 0 1.25\nrctrl vctrlsource vctrl 1k\ncctrl vctrl 0 4p\n"
+    body += f"vctrlsource vctrlsource 0 {ctx.vdd / 2}\nrctrl vctrlsource vctrl 1k\ncctrl vctrl 0 4p\n"
     for port, changes in code_changes(codes).items():
         body += logic_input(port, changes, ctx.vddl)
     body += logic_input("swap", swaps, ctx.vddl)
@@ -305,7 +305,7 @@ def main():
 
     print("window inputs", file=sys.stderr, flush=True)
     window_ok = True
-    low_edge, high_edge = LOW_EDGE * ctx.vdd / 2.5, HIGH_EDGE * ctx.vdd / 2.5
+    low_edge, high_edge = LOW_EDGE * ctx.vdd, HIGH_EDGE * ctx.vdd
     # Place vctrl 0.35 V below, at and above the window centre, which is half of vdda
     for number, level in enumerate(ctx.vdd / 2 + np.array([-0.35, 0.0, 0.35])):
         name = f"dutydet_window{number}"

@@ -1,20 +1,29 @@
-"""Phase detector and charge pump bench: reset overlap, static offset, pump matching"""
+"""Phase detector and charge pump bench"""
 import argparse
 import sys
 
 import numpy as np
 
 from spicerun import Context, SimulationError, figure, read_table
+from pllmeasure import MeasurementError, crossings
 
 PERIOD = 10e-9
-EDGE = 100e-12
 START = 2e-9
-CYCLES = 3
 STEP = 20e-12
-SKEWS = (-20e-12, 20e-12)
-LEVELS = (0.95, 1.25, 1.55)
-WINDOW = (0.85, 1.65)
+SKEWS = (-20e-12, 0.0, 20e-12)
+LEVEL_STEP = 0.3
+WINDOW_HALF = 0.4
 UNITS = {"u0": 0, "u1": 1, "u2": 1}
+COUNTER_EDGE = 30e-12
+REF_RISES = (50e-12, 100e-12, 200e-12)
+REF_OHMS = (50, 500)
+BRACKET = 10e-12
+INPUT_LOAD = 15e-15
+
+
+def window_centre(ctx):
+    """The pump's vcm, half of vdda."""
+    return ctx.vdd / 2
 
 
 def codes(ctx, prefix, values):
@@ -32,6 +41,7 @@ def supplies(ctx):
 
 def dc_deck(ctx, sweep):
     """Pumps with static codes: UP alone and DN alone over the window, or one and eight units and hold at vcm."""
+    vcm = window_centre(ctx)
     if sweep:
         cases = {"up": (1, 0, UNITS, 0), "dn": (0, 1, UNITS, 0)}
     else:
@@ -45,60 +55,101 @@ def dc_deck(ctx, sweep):
                   f"xcp{side} vdda vddl 0 {side}up {side}upb {side}dn {side}dnb iref{side} "
                   f"{side}u0 {side}u1 {side}u2 {side}hold ctrl{side} vcm{side} cp"]
         if side == "hold":
-            lines += ["* Pull vctrl away from vcm through 1 MOhm", "rhold ctrlhold pull 1meg", "vpull pull 0 0.95"]
+            lines += ["* Pull vctrl away from vcm through 1 MOhm", "rhold ctrlhold pull 1meg",
+                      f"vpull pull 0 {vcm - LEVEL_STEP:.4f}"]
         else:
             lines += [f"vm{side} vctrl ctrl{side} 0"]
     if sweep:
-        analysis = [f"dc vctrl {WINDOW[0]} {WINDOW[1]} 0.05", "wrdata pump_dc.txt i(vmup) i(vmdn)"]
+        analysis = [f"dc vctrl {vcm - WINDOW_HALF:.4f} {vcm + WINDOW_HALF + 1e-6:.6f} 0.05",
+                    "wrdata pump_dc.txt i(vmup) i(vmdn)"]
     else:
-        analysis = ["dc vctrl 1.25 1.26 0.01", "wrdata pump_op.txt i(vmone) i(vmeight) v(ctrlhold) v(vcmhold)"]
-    lines += ["vctrl vctrl 0 1.25", ".control", "set wr_singlescale", "set wr_vecnames"] + analysis + [".endc"]
+        analysis = [f"dc vctrl {vcm:.4f} {vcm + 0.01:.4f} 0.01",
+                    "wrdata pump_op.txt i(vmone) i(vmeight) v(ctrlhold) v(vcmhold)"]
+    lines += [f"vctrl vctrl 0 {vcm:.4f}", ".control", "set wr_singlescale", "set wr_vecnames"] + analysis + [".endc"]
     return "\n".join(lines)
 
 
-def tran_deck(ctx, level, skew, name):
-    """PFD into the pump at seven units, vctrl held at level, fb late by skew."""
+def ramps(centres, durations, high, inverted=False):
+    """PWL of a clock whose rising edges are centred on centres, high for half a period, each edge a linear ramp."""
+    points = [(0.0, 0.0)]
+    for centre, ramp in zip(centres, durations):
+        for middle, start, end in ((centre, 0.0, high), (centre + PERIOD / 2, high, 0.0)):
+            points += [(middle - ramp / 2, start), (middle + ramp / 2, end)]
+    if inverted:
+        points = [(t, high - v) for t, v in points]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+
+
+def counter_drive(ctx, name, centres):
+    """An input driven as the counter drives fb: its output stage, its wire and the logic's inverter."""
+    inverse = ramps(centres, [COUNTER_EDGE / 0.8] * len(centres), ctx.vddl, inverted=True)
+    return [f"vd{name} d{name} 0 {inverse}",
+            f"xo{name} {name} d{name} vddl 0 counter_stage",
+            f"cw{name} {name} 0 10f $ wire estimate of the top level",
+            f"xl{name} l{name} {name} vddl 0 sg13g2_inv_1"]
+
+
+def tran_deck(ctx, level, name, ref_times, fb_times, source=None):
+    """PFD into the pump at seven units, vctrl held at level, one edge a cycle on each input.
+
+    The first edge of each input only brings the detector into its running state. ref is driven like fb, or
+    with source = (rise times 10-90 % of each edge, ohms) from ramps through a resistor.
+    """
     lines = supplies(ctx)
-    lines += ["* Drive ref and fb through a source impedance",
-              f"vref refs 0 pulse(0 {ctx.vddl} {START} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-              f"vfb fbs 0 pulse(0 {ctx.vddl} {START + skew} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-              "rref refs ref 200", "rfb fbs fb 200",
-              "xpfd vddl 0 ref fb up upb dn dnb pfd"]
+    lines += ["* Output stage of the counter, sizes as in the counter",
+              ".subckt counter_stage out in vddl vss",
+              "xp out in vddl vddl sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06",
+              "xn out in vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06",
+              "cout out vss 10f $ wire estimate, as in the counter",
+              ".ends counter_stage"]
+    lines += counter_drive(ctx, "fb", fb_times)
+    if source is None:
+        lines += counter_drive(ctx, "ref", ref_times)
+    else:
+        rises, ohms = source
+        lines += [f"vref refs 0 {ramps(ref_times, [rise / 0.8 for rise in rises], ctx.vddl)}",
+                  f"rref refs ref {ohms}"]
+    lines += ["xpfd vddl 0 ref fb up upb dn dnb pfd"]
     lines += codes(ctx, "", dict(UNITS, hold=0))
     lines += ["iref iref 0 20u",
               "xcp vdda vddl 0 up upb dn dnb iref u0 u1 u2 hold pump vcm cp",
               "xlf pump 0 lf",
               "* Hold vctrl and measure the pump charge",
-              f"vmeas pump 0 {level}",
+              f"vmeas pump 0 {level:.4f}",
               ".options method=trap",
               ".control",
-              f"tran {STEP} {START + CYCLES * PERIOD} 0 {STEP}",
+              f"tran {STEP} {ref_times[-1] + PERIOD / 2:.6e} 0 {STEP}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt v(up) v(dn) i(vmeas) i(vdda)",
+              f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(vmeas) i(vdda)",
               ".endc"]
     return "\n".join(lines)
 
 
-def crossings(time, wave, level, rising):
-    above = wave > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
+def edge_near(edges, when, name):
+    """The one edge within a quarter period of when."""
+    near = edges[np.abs(edges - when) < PERIOD / 4]
+    if len(near) != 1:
+        raise SimulationError(f"{len(near)} {name} edges near {when * 1e9:.2f} ns")
+    return float(near[0])
 
 
-def pulses(time, wave, level):
-    """(start, end) of each high pulse after the first cycle."""
-    starts = crossings(time, wave, level, True)
-    ends = crossings(time, wave, level, False)
-    found = []
-    for start in starts[starts > START + PERIOD / 2]:
-        later = ends[ends > start]
-        if len(later):
-            found.append((start, later[0]))
-    return found
+def cycle_charges(time, current, centres):
+    """Charge into the holding source over one period around each centre."""
+    charges = []
+    for centre in centres:
+        keep = (time >= centre - PERIOD / 2) & (time <= centre + PERIOD / 2)
+        if np.count_nonzero(keep) < 10:
+            raise MeasurementError(f"too few points in the cycle at {centre * 1e9:.2f} ns")
+        charges.append(float(np.trapezoid(current[keep], time[keep])))
+    return np.array(charges)
 
 
 def zero_charge(skews, charges):
     """Skew of zero charge, interpolated on the segment that brackets it (or the nearest one), and its slope."""
+    order = np.argsort(skews)
+    skews, charges = np.asarray(skews)[order], np.asarray(charges)[order]
+    if len(skews) < 2:
+        raise MeasurementError("two skews are needed")
     index = 0
     for index in range(len(skews) - 1):
         if charges[index] <= 0 <= charges[index + 1]:
@@ -106,7 +157,40 @@ def zero_charge(skews, charges):
     if not charges[index] <= 0 <= charges[index + 1]:
         index = 0 if abs(charges[0]) < abs(charges[-1]) else len(skews) - 2
     slope = (charges[index + 1] - charges[index]) / (skews[index + 1] - skews[index])
-    return skews[index] - charges[index] / slope, slope
+    if not np.isfinite(slope) or slope <= 0:
+        raise MeasurementError("the charge does not rise with the fb delay")
+    return float(skews[index] - charges[index] / slope), float(slope)
+
+
+def run_cycles(ctx, name, title, level, ref_times, fb_times, source=None):
+    """One transient; per measured cycle the pin skew, the charge, and the ref and fb path delays."""
+    ctx.run(name, ctx.deck(title, tran_deck(ctx, level, name, ref_times, fb_times, source)))
+    wave = read_table(ctx.folder / f"{name}.txt")
+    time = wave["time"]
+    half = ctx.vddl / 2
+    edges = {signal: crossings(time, wave[f"v({signal})"], half, "rise") for signal in ("ref", "fb", "up", "dn")}
+    cycles = []
+    for ref_time, fb_time in zip(ref_times[1:], fb_times[1:]):
+        ref_edge = edge_near(edges["ref"], ref_time, "ref")
+        fb_edge = edge_near(edges["fb"], fb_time, "fb")
+        up_edge = edge_near(edges["up"], max(ref_edge, fb_edge), "up")
+        dn_edge = edge_near(edges["dn"], max(ref_edge, fb_edge), "dn")
+        cycles.append({"skew": fb_edge - ref_edge, "ref_delay": up_edge - ref_edge, "fb_delay": dn_edge - fb_edge,
+                       "fb_late": fb_edge - fb_time})
+    centres = np.array(ref_times[1:])
+    charges = cycle_charges(time, wave["i(vmeas)"], centres)
+    for cycle, charge in zip(cycles, charges):
+        cycle["charge"] = charge
+    return cycles, wave
+
+
+def overlap_of(time, wave, level, centre):
+    """Time in which up and dn are both above level, around one edge."""
+    keep = (time > centre - PERIOD / 4) & (time < centre + PERIOD / 4)
+    both = (wave["v(up)"][keep] > level) & (wave["v(dn)"][keep] > level)
+    if not np.any(both):
+        raise SimulationError(f"up and dn never overlap near {centre * 1e9:.2f} ns")
+    return float(np.trapezoid(both.astype(float), time[keep]))
 
 
 def main():
@@ -114,6 +198,10 @@ def main():
     parser.add_argument("--units", action="store_true", help="also check one and eight units and hold")
     args = parser.parse_args()
     ctx = Context()
+    vcm = window_centre(ctx)
+    levels = (vcm - LEVEL_STEP, vcm, vcm + LEVEL_STEP)
+    print(f"window centre vcm = vdda / 2 = {vcm:.4f} V, control levels "
+          f"{', '.join(f'{v:.3f}' for v in levels)} V", flush=True)
 
     # Match UP and DN over the window
     ctx.run("pump_dc", ctx.deck("Pump currents over the window", dc_deck(ctx, True)))
@@ -123,11 +211,13 @@ def main():
     sink = table["i(vmdn)"]
     if np.any(source <= 0) or np.any(sink <= 0):
         raise SimulationError("pump current has the wrong sign")
+    if level[0] > vcm - WINDOW_HALF + 1e-3 or level[-1] < vcm + WINDOW_HALF - 1e-3:
+        raise SimulationError(f"the sweep covers {level[0]:.3f} to {level[-1]:.3f} V, not the window")
     mismatch = 100 * (source - sink) / (0.5 * (source + sink))
     for volts, up, dn, error in zip(level, source, sink, mismatch):
-        print(f"vctrl {volts:.2f} V: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA, mismatch {error:+.2f} %")
+        print(f"vctrl {volts:.3f} V: up {up * 1e6:.2f} uA, dn {dn * 1e6:.2f} uA, mismatch {error:+.2f} %")
     figure("up_dn_mismatch_pct", float(np.max(np.abs(mismatch))))
-    figure("icp_ua", float(np.interp(1.25, level, 0.5 * (source + sink)) * 1e6))
+    figure("icp_ua", float(np.interp(vcm, level, 0.5 * (source + sink)) * 1e6))
 
     # Scale the units and check that hold ties vctrl to vcm with UP asserted
     if args.units:
@@ -138,52 +228,67 @@ def main():
         figure("hold_offset_mv", float(abs(table["v(ctrlhold)"][0] - table["v(vcmhold)"][0])) * 1e3)
         figure("vcm_v", float(table["v(vcmhold)"][0]))
 
-    # Find the charge per cycle against the skew
-    overlap = None
-    offsets = []
-    gains = []
-    for volts in LEVELS:
-        charges = []
-        # Add the coincident run at the centre, where the overlap is measured
-        skews = SKEWS if abs(volts - 1.25) > 1e-6 else (SKEWS[0], 0.0, SKEWS[1])
-        for skew in skews:
-            name = f"pump_{int(volts * 100)}_{int(round(skew * 1e12)) + 100}"
-            ctx.run(name, ctx.deck(f"Phase detector and pump at {volts} V, skew {skew * 1e12:.0f} ps",
-                                   tran_deck(ctx, volts, skew, name)))
-            wave = read_table(ctx.folder / f"{name}.txt")
-            time, current = wave["time"], wave["i(vmeas)"]
-            begin, end = START + PERIOD * 0.5, START + PERIOD * (CYCLES - 0.5)
-            keep = (time >= begin) & (time <= end)
-            # Integrate the charge into vctrl, which enters the holding source at its positive node
-            charge = np.trapezoid(current[keep], time[keep]) / (CYCLES - 1)
-            charges.append(charge)
-            if skew == 0.0 and abs(volts - 1.25) < 1e-6:
-                supply = -np.trapezoid(wave["i(vdda)"][keep], time[keep]) / (end - begin)
-                figure("cp_vdda_ua", supply * 1e6)
-                figure("cp_power_mw", supply * ctx.vdd * 1e3)
-                ups = pulses(time, wave["v(up)"], ctx.vddl / 2)
-                dns = pulses(time, wave["v(dn)"], ctx.vddl / 2)
-                if len(ups) < 2 or len(dns) < 2:
-                    raise SimulationError(f"{name}: {len(ups)} up and {len(dns)} dn pulses")
-                widths = [min(u[1], d[1]) - max(u[0], d[0]) for u, d in zip(ups, dns)]
-                overlap = float(np.mean(widths))
-                print(f"up widths {[round(float(u[1] - u[0]) * 1e12, 1) for u in ups]} ps, "
-                      f"dn widths {[round(float(d[1] - d[0]) * 1e12, 1) for d in dns]} ps")
-            print(f"vctrl {volts:.2f} V, skew {skew * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC a cycle", flush=True)
-        offset, slope = zero_charge(skews, charges)
-        if slope <= 0:
-            raise SimulationError(f"charge does not rise with the fb delay at {volts} V")
-        offsets.append(offset)
-        gains.append(slope)
-        print(f"vctrl {volts:.2f} V: gain {slope * 1e6:.1f} uA equivalent, zero charge at fb delay "
+    # Step the fb delay cycle by cycle at each control level, both inputs driven alike
+    results = {}
+    for volts in levels:
+        centre = abs(volts - vcm) < 1e-9
+        skews = SKEWS if centre else (SKEWS[0], SKEWS[-1])
+        ref_times = [START + k * PERIOD for k in range(len(skews) + 1)]
+        fb_times = [ref_times[0]] + [t + s for t, s in zip(ref_times[1:], skews)]
+        name = f"pump_{int(round(volts * 1000))}"
+        cycles, wave = run_cycles(ctx, name, f"Phase detector and pump at {volts:.3f} V", volts, ref_times, fb_times)
+        for cycle in cycles:
+            print(f"vctrl {volts:.3f} V, fb {cycle['skew'] * 1e12:+.1f} ps after ref: "
+                  f"{cycle['charge'] * 1e15:+.3f} fC", flush=True)
+        offset, gain = zero_charge([c["skew"] for c in cycles], [c["charge"] for c in cycles])
+        print(f"vctrl {volts:.3f} V: gain {gain * 1e6:.1f} uA equivalent, zero charge at fb delay "
               f"{offset * 1e12:+.2f} ps", flush=True)
-    if overlap is None:
-        raise SimulationError("no overlap measured")
-    figure("reset_overlap_ns", overlap * 1e9)
-    figure("static_offset_ps", float(np.max(np.abs(offsets))) * 1e12)
-    figure("pump_gain_ua", float(np.min(gains)) * 1e6)
-    print(f"cpu_s = {ctx.cpu_seconds:.1f}", file=sys.stderr)
+        results[volts] = {"offset": offset, "gain": gain}
+        if centre:
+            coincident = cycles[SKEWS.index(0.0)]
+            middle = ref_times[1 + SKEWS.index(0.0)]
+            time = wave["time"]
+            keep = (time >= middle - PERIOD / 2) & (time <= middle + PERIOD / 2)
+            supply = -np.trapezoid(wave["i(vdda)"][keep], time[keep]) / PERIOD
+            figure("cp_vdda_ua", supply * 1e6)
+            figure("cp_power_mw", supply * ctx.vdd * 1e3)
+            figure("reset_overlap_ns", overlap_of(time, wave, ctx.vddl / 2, middle) * 1e9)
+            skew = coincident["ref_delay"] - coincident["fb_delay"]
+            print(f"ref pin to up {coincident['ref_delay'] * 1e12:.1f} ps, fb pin to dn "
+                  f"{coincident['fb_delay'] * 1e12:.1f} ps, ref path later by {skew * 1e12:+.2f} ps")
+            figure("path_skew_ps", abs(skew) * 1e12)
+            drive_delay = float(np.mean([c["fb_late"] for c in cycles]))
+    figure("static_offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
+    figure("pump_gain_ua", min(r["gain"] for r in results.values()) * 1e6)
+
+    # Sweep the reference edge at vcm, two cycles a setting with fb either side of the expected zero charge
+    # Aim fb later by the delay that the source resistance and the detector's input load give the ref pin.
+    offsets = []
+    for ohms in REF_OHMS:
+        aim = results[vcm]["offset"] - drive_delay + ohms * INPUT_LOAD
+        ref_times = [START + k * PERIOD for k in range(2 * len(REF_RISES) + 1)]
+        sides = [0.0] + [side for _ in REF_RISES for side in (-BRACKET, BRACKET)]
+        fb_times = [t + aim + side for t, side in zip(ref_times, sides)]
+        rises = [REF_RISES[0]] + [rise for rise in REF_RISES for _ in range(2)]
+        cycles, _ = run_cycles(ctx, f"edge_{ohms}", f"Phase detector and pump, reference from {ohms} Ohm", vcm,
+                               ref_times, fb_times, (rises, ohms))
+        for index, rise in enumerate(REF_RISES):
+            pair = cycles[2 * index:2 * index + 2]
+            offset, _ = zero_charge([c["skew"] for c in pair], [c["charge"] for c in pair])
+            offsets.append(offset)
+            skews = ", ".join(f"{c['skew'] * 1e12:+.1f}" for c in pair)
+            charges = ", ".join(f"{c['charge'] * 1e15:+.3f}" for c in pair)
+            delay = np.mean([c["ref_delay"] for c in pair])
+            print(f"ref rise {rise * 1e12:.0f} ps from {ohms} Ohm: ref pin to up {delay * 1e12:.1f} ps, "
+                  f"fb at {skews} ps: {charges} fC, zero charge at fb delay {offset * 1e12:+.2f} ps", flush=True)
+    figure("offset_spread_ps", (max(offsets) - min(offsets)) * 1e12)
+    figure("edge_offset_max_ps", max(abs(o) for o in offsets) * 1e12)
+    figure("cpu_s", ctx.cpu_seconds)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,10 +1,19 @@
 * Tri-state phase-frequency detector
 
+* Input stage, one for each input
+* The wide pull-down and weak pull-up put the switching point at about 0.43 V, well below vddl / 2. A slow
+* edge reaches it early, which offsets most of the delay that a slow edge adds to the stage.
+.subckt pfd_input vddl vss in out
+xn mid in vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04e-12 as=2.04e-12 pd=1.268e-05 ps=1.268e-05  ; 13 times the pull-up, a fast fall of mid
+xp mid in vddl vddl sg13_lv_pmos w=0.45u l=0.13u ad=1.53e-13 as=1.53e-13 pd=1.58e-06 ps=1.58e-06  ; weak, restores mid within 0.3 ns after the input falls
+xi out mid vddl vss sg13g2_inv_1
+.ends pfd_input
+
 .subckt pfd vddl vss ref fb up upb dn dnb
 
-* Buffer both inputs alike
-xbr refb ref vddl vss sg13g2_buf_1
-xbf fbb fb vddl vss sg13g2_buf_1
+* Square up both inputs with the same stage
+xsr vddl vss ref refb pfd_input
+xsf vddl vss fb fbb pfd_input
 
 * Hold the data inputs high
 xtu hiu vddl vss sg13g2_tiehi

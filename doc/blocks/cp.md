@@ -10,7 +10,7 @@ The UP and DN inputs are level-shifted inside the pump. Each passes through an s
 
 One rppd chain from vdda makes vcas (about 0.76 vdda) for the shifter cascodes, vgate (0.68 vdda), vcm (0.5 vdda) and vlow (0.12 vdda), each with a cap_cmim to vss. vcm is therefore vdda / 2 and tracks the supply (1.19 V at 2.375 V, 1.31 V at 2.625 V). Its source resistance is about 10 kOhm.
 
-The dump buffer and the matching amplifier use sg13_lv_pmos input pairs, each pair in its own n-well tied to its shared source, because neither sg13_hv input pair covers 0.85 to 1.65 V on a 2.375 V supply. No lv device sees more than about 1.2 V across any two terminals.
+The dump buffer and the matching amplifier use sg13_lv_pmos input pairs, each pair in its own n-well tied to its shared source, because neither sg13_hv input pair covers the control window (vcm - 0.4 V to vcm + 0.4 V) on a 2.375 V supply. No lv device sees more than about 1.2 V across any two terminals.
 
 When hold is high, both shifters are forced to the off state, so every unit steers to the dump node, and a transmission gate ties vctrl to vcm.
 
@@ -32,21 +32,22 @@ The loop runs with u2 u1 u0 = 110 (7 units, 140 uA) at every ratio.
 
 ## Measured results
 
-benches/pfd.py measures the detector and pump together. The reference and the divided clock come from 100 MHz pulse sources with 100 ps edges through 200 Ohm. The pump runs 7 units into the loop filter, and vctrl is held by a bench source whose current is integrated over two reference cycles. For each control voltage (0.95, 1.25 and 1.55 V), runs with the divided clock 20 ps early and 20 ps late give the charge per cycle against skew, and at 1.25 V a third run with both edges together gives the reset overlap. The offset is the skew of zero charge, interpolated on the segment that brackets it, and the gain is that segment's slope. UP and DN currents come from DC sweeps of two pumps with static codes over 0.85 to 1.65 V. With --units the bench also checks one and eight units and hold in a DC deck.
+benches/pfd.py measures the detector and pump together, on the schematic, run by `signoff sim signoff/pll.toml pfd --corner tt` (and slow, fast). The pump runs 7 units into the loop filter, vctrl is held by a bench source, and the charge into it is integrated over each 100 MHz reference cycle. The control levels and the window follow the window centre vcm = vdda / 2 at each corner. With both inputs driven as the counter drives fb, fb runs 20 ps early, together and 20 ps late at vcm, and 20 ps early and late at vcm - 0.3 V and vcm + 0.3 V. The offset is the fb delay of zero charge, interpolated on the segment that brackets it, and the gain is that segment's slope. UP and DN currents come from DC sweeps of two pumps with static codes over vcm - 0.4 V to vcm + 0.4 V. With --units the bench also checks one and eight units and hold in a DC deck at vcm. The detector's user guide gives the overlap and the offsets with a reference from other sources.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| UP current at 1.25 V, 7 units (uA) | 139.6 | 138.6 | 139.8 |
-| Worst UP to DN mismatch, 0.85 to 1.65 V (%) | 0.89 | 0.44 | 0.06 |
-| One unit, eight units at 1.25 V (uA) | 19.9, 159.5 | 19.8, 158.4 | 20.0, 159.7 |
-| Zero-charge fb delay at 0.95 / 1.25 / 1.55 V (ps) | +8.5 / +8.7 / +7.5 | -4.0 / -4.1 / -12.9 | +5.3 / +4.9 / +4.5 |
-| Charge gain over +-20 ps, lowest (uA) | 157 | 149 | 150 |
-| vctrl minus vcm with hold and UP asserted (mV) | 0.13 | 0.19 | 1.18 |
-| vcm (V) | 1.245 | 1.183 | 1.307 |
+| vcm = vdda / 2 used by the bench (V) | 1.250 | 1.188 | 1.312 |
+| UP and DN mean current at vcm, 7 units (uA) | 139.6 | 138.8 | 139.8 |
+| Worst UP to DN mismatch, vcm - 0.4 V to vcm + 0.4 V (%) | 0.77 | 0.37 | 0.04 |
+| Zero-charge fb delay at vcm - 0.3 / vcm / vcm + 0.3 V (ps) | +9.3 / +9.5 / +8.2 | -4.7 / -4.2 / -9.1 | +7.4 / +5.8 / +6.5 |
+| Charge gain over +-20 ps, lowest (uA) | 150 | 158 | 129 |
 | vdda current, pump idle in lock (uA) | 434 | 420 | 448 |
 | vdda power (mW) | 1.08 | 1.00 | 1.18 |
-| Bench CPU time with --units (s) | 121 | 130 | 196 |
+| Bench CPU time (s) | 149 | 139 | 149 |
+| One unit, eight units at 1.25 V (uA), earlier run | 19.9, 159.5 | 19.8, 158.4 | 20.0, 159.7 |
+| vctrl minus vcm with hold and UP asserted (mV), earlier run | 0.13 | 0.19 | 1.18 |
+| vcm (V), earlier run | 1.245 | 1.183 | 1.307 |
 
-A positive zero-charge delay means the loop will settle with fb that much later than ref. The hold figure is taken with vctrl pulled towards 0.95 V through 1 MOhm. The vdda current is the average over two reference cycles with ref and fb coincident, and includes the dump buffer, the matching amplifier and the 62 uA of the rppd chain.
+A positive zero-charge delay means the loop will settle with fb that much later than ref. The last three rows come from an earlier hand run with --units, with the control levels fixed at 0.95, 1.25 and 1.55 V and both inputs driven from 100 ps edges through 200 Ohm. The units and hold checks do not depend on the detector, and the run of the present bench has not repeated them. In that run the hold figure was taken with vctrl pulled towards 0.95 V through 1 MOhm, and the bench now pulls it towards vcm - 0.3 V. The vdda current is the average over the reference cycle with ref and fb together, and includes the dump buffer, the matching amplifier and the 62 uA of the rppd chain.
 
-The charge gain is 7 to 12% above the DC pump current, so the model should take the measured gain. The offset is nearly flat over the window at tt and fast, and grows to -13 ps at 1.55 V at the slow corner. It comes from the different switching thresholds and edge rates of the pmos and nmos switches, which are balanced by the size of the pmos driver's pull-up, so it moves with process and temperature. In the crossings at 2.375 / 1.14 V the offset was -15.6, -16.5 and -20.0 ps at the three control voltages for ff at 125 C (0.47% mismatch) and +14.1, +14.8 and +12.9 ps for ss at -40 C (0.12% mismatch). The first run of the ss, -40 C crossing stopped at the operating point of its first transient deck, and a repeat of the same deck passed. The random mismatch of the unit cells has not been simulated. The CPU times were taken with the machine heavily loaded. An earlier run of the same decks at tt, on a less loaded machine, took 99 s, and the run without --units skips one DC deck.
+The charge gain differs between the two sides of coincidence, because UP and DN do not switch alike. At fast the gain is 150 uA with fb early and 129 uA with fb late, and the lowest segment is the one reported. The model should take the measured gain on each side. The offset comes from the different switching thresholds and edge rates of the pmos and nmos switches, which are balanced by the size of the pmos driver's pull-up, so it moves with process and temperature. In the crossings at 2.375 / 1.14 V, run by hand with the earlier detector and bench, the offset was -15.6, -16.5 and -20.0 ps at the three control voltages for ff at 125 C (0.47% mismatch) and +14.1, +14.8 and +12.9 ps for ss at -40 C (0.12% mismatch). The crossings have not been repeated with the present detector. The random mismatch of the unit cells has not been simulated.

@@ -34,8 +34,8 @@ The block draws no static current apart from the window divider. The vdda curren
 | Code (s3..s0) | Line p | Line n | dec = 1 (swap = 0) means |
 |---|---|---|---|
 | 0 to 9 | ikp | ikn | duty of buffer k (outp - outn) above 50% |
-| 10 | vctrl | low edge (0.38 vdda) | vctrl above 0.95 V |
-| 11 | vctrl | high edge (0.62 vdda) | vctrl above 1.55 V |
+| 10 | vctrl | low edge (0.38 vdda) | vctrl above vcm - 0.3 V (0.95 V at 2.5 V) |
+| 11 | vctrl | high edge (0.62 vdda) | vctrl above vcm + 0.3 V (1.55 V at 2.5 V) |
 | 12 to 15 | half of vdda | half of vdda | nothing (parking before codes 10 and 11) |
 
 With swap = 1 the comparator sees the lines exchanged, so dec is inverted, apart from the comparator's offset.
@@ -65,7 +65,7 @@ The bench has four parts:
 - Window: vctrl is held 0.35 V below, at and above the window centre (half of vdda), and codes 10 and 11 are read. window_ok is 1 when every decision is right.
 - Charge into vctrl: the bench selects code 12 after code 0, then code 10 110 ns later, while vctrl sits on the loop filter (3.5 kOhm, 90 pF, 4 pF) with the pump idle. It reports the charge that flows between vctrl and the block in the 250 ns after code 10 is selected, and its peak current. A current i into the loop filter looks to the loop like a phase offset of i x 10 ns / 140 uA.
 
-Clocks and codes enter through kit inverters on vddl, and dec drives a kit inverter.
+Clocks and codes enter through kit inverters on vddl, and dec drives a kit inverter. In the trip-point and duty-step decks vctrl is held at half of vdda through 1 kOhm.
 
 The trip points are searched on DC inputs, not on a running clock, because of the time step. With a running 2.4 GHz clock at 100 ps time steps the filtered means wandered by up to 0.8 mV as the step pattern changed, which is larger than the offsets being measured. At 20 ps steps the means followed the applied offset to within 0.01 mV, and with a running 50% clock the decisions alternated at zero offset at tt (a hand run with the first comparator, offsets of +0.2, -0.2, -0.5, 0 and +0.5 mV for 100 ns each). A search at 20 ps steps would take about 4.5 CPU-minutes a corner (scaled from the duty-step deck), so the bench runs the clock only for the duty steps.
 
@@ -80,6 +80,8 @@ The trip points are searched on DC inputs, not on a running clock, because of th
 | vctrl_peak_na | 71 | 53 | 98 |
 | vdda_current_ma (clocked, 100 MHz) | 0.080 | 0.074 | 0.090 |
 | CPU time of the bench (s) | 161 | 165 | 172 |
+
+After the bench's window inputs and vctrl sources were tied to half of vdda, a run through `signoff sim signoff/pll.toml dutydet --corner tt` gave the same tt figures, in 268 CPU-seconds on a loaded machine.
 
 The peak current into vctrl corresponds to a phase offset of 5 ps at tt and 7 ps at fast while it lasts, and it decays with the 0.8 us time constant of the tap.
 
