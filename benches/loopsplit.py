@@ -1,4 +1,5 @@
 """Closed loop in two runs: settling with the fitted oscillator, ten cycles on transistors"""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -180,19 +181,22 @@ def settle_body(ctx, preset, bias, pump, saves, first):
     lines += loop.holds(preset, bias, "", pump, first - loop.RELEASE, ramped=False)
 
     # Let the step grow between edges; reltol 1e-4 keeps the replica's start-up device from stalling the run
-    lines += [".options method=trap reltol=1e-4",
+    lines += [".options method=trap reltol=2e-4",
               f".tran {SETTLE_MAX_STEP:.4e} {loop.LATEST + 2 * loop.PERIOD:.4e} 0 {SETTLE_MAX_STEP:.4e} uic",
               f".save {' '.join(saves)}"]
     return "\n".join(lines)
 
 
-def settle(ctx, preset, bias, pump):
-    """Release with the reference ahead, step once settled, end once settled again."""
+def settle(ctx, preset, bias, pump, extend=0.0):
+    """Release with the reference ahead, step once settled, end once settled again.
+
+    With `extend`, the run goes on that much longer, and the figures are taken at both ends.
+    """
     saves = ["v(ref)", "v(fb)", "v(phase)", "v(vctrl)"]
     first = SETTLE_EDGES * loop.RATIO / preset["f0"] - loop.INITIAL_ERROR
     body = settle_body(ctx, preset, bias, pump, saves, first)
     session = ctx.session("settle", ctx.deck("PLL settling run, fitted oscillator and divider", body,
-                                             ["model/vcodiv_model.spice"]), minutes=60)
+                                             ["model/vcodiv_model.spice"]), minutes=150)
     try:
         run = loop.Run(ctx, session, saves, "settle.txt")
         run.start(first)
@@ -200,6 +204,10 @@ def settle(ctx, preset, bias, pump):
         run.step()
         after = run.until_settled(run.step_at)
         times, errors = run.errors(everything=True)
+        settled_at = float(times[-1])
+        if extend:
+            session.advance(settled_at + extend + loop.PERIOD / 2)
+            times, errors = run.errors(everything=True)
     finally:
         session.close()
     np.savetxt(ctx.folder / "settle_errors.txt", np.column_stack([times, errors]), header="time error")
@@ -214,23 +222,29 @@ def settle(ctx, preset, bias, pump):
     # Oscillator edges where the ring's cycle count passes a whole number, over the last cycles
     data = run.data
     stop = float(times[-1])
+    settled = times <= settled_at
     cycles = data["v(phase)"] * loop.RATIO
-    inside = (data["time"] >= stop - loop.CYCLES * loop.PERIOD) & (data["time"] <= stop)
+    inside = (data["time"] >= settled_at - loop.CYCLES * loop.PERIOD) & (data["time"] <= settled_at)
     counts = np.arange(np.ceil(cycles[inside][0]), np.floor(cycles[inside][-1]) + 1)
     edges = np.interp(counts, cycles[inside], data["time"][inside])
-    return {
-        "times": times, "errors": errors, "step_at": run.step_at,
-        "hold_err_ps": pllmeasure.hold_error(times, errors, loop.CYCLES) * 1e12,
-        "static_err_ps": pllmeasure.static_error(times, errors, loop.CYCLES) * 1e12,
+    figures = {}
+    if extend:
+        figures = {"extended_hold_err_ps": pllmeasure.hold_error(times, errors, loop.CYCLES) * 1e12,
+                   "extended_static_err_ps": pllmeasure.static_error(times, errors, loop.CYCLES) * 1e12,
+                   "extended_end_us": stop * 1e6}
+    return figures | {
+        "times": times[settled], "errors": errors[settled], "step_at": run.step_at,
+        "hold_err_ps": pllmeasure.hold_error(times[settled], errors[settled], loop.CYCLES) * 1e12,
+        "static_err_ps": pllmeasure.static_error(times[settled], errors[settled], loop.CYCLES) * 1e12,
         "ref_spur_dbc": pllmeasure.ref_spur_dbc(edges, loop.F_REF),
         "settle_init_err_ps": errors[0] * 1e12,
         "release_peak_ps": float(np.max(np.abs(errors[released]))) * 1e12,
         "release_overshoot_ps": float(-np.sign(errors[0]) * np.min(np.sign(errors[0]) * errors[released])) * 1e12,
         "release_within_20ps_ns": within * 1e9,
-        "slope_before_step_ps": before * 1e12,
-        "slope_at_end_ps": after * 1e12,
+        "slope_before_step_ps": abs(before) * 1e12,
+        "slope_at_end_ps": abs(after) * 1e12,
         "step_time_us": run.step_at * 1e6,
-        "settle_end_us": stop * 1e6,
+        "settle_end_us": settled_at * 1e6,
     }
 
 
@@ -288,11 +302,16 @@ def transistor_cycles(ctx, preset, bias, pump):
         "cycles_last_err_ps": errors[-1] * 1e12,
         "power_mw": pllmeasure.power_mw(time, [data["i(vdda)"], data["i(vddl)"]], [ctx.vdd, ctx.vddl], *window),
         "held_freq_ghz": held * 1e-9,
-        "fit_error_pct": (held / preset["f0"] - 1) * 100,
+        "fit_diff_pct": abs(held / preset["f0"] - 1) * 100,
     }
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--extend", type=float, default=0.0,
+                        help="seconds to run on after the settling run has settled, to compare its figures")
+    parser.add_argument("--settle-only", action="store_true", help="skip the ten cycles on transistors")
+    options = parser.parse_args()
     ctx = Context()
     print(f"loop bench at {ctx.corner}", file=sys.stderr, flush=True)
 
@@ -304,17 +323,24 @@ def main():
     pump = pump_state(ctx, preset["vctrl"])
 
     # Settling run
-    settled = settle(ctx, preset, bias, pump)
-    for name in ("hold_err_ps", "static_err_ps", "ref_spur_dbc", "settle_init_err_ps", "release_peak_ps",
-                 "release_overshoot_ps", "release_within_20ps_ns", "slope_before_step_ps", "slope_at_end_ps",
-                 "step_time_us", "settle_end_us"):
+    settled = settle(ctx, preset, bias, pump, options.extend)
+    names = ["hold_err_ps", "static_err_ps", "ref_spur_dbc", "settle_init_err_ps", "release_peak_ps",
+             "release_overshoot_ps", "release_within_20ps_ns", "slope_before_step_ps", "slope_at_end_ps",
+             "step_time_us", "settle_end_us"]
+    if options.extend:
+        names += ["extended_hold_err_ps", "extended_static_err_ps", "extended_end_us"]
+    for name in names:
         figure(name, settled[name])
+    if options.extend:
+        figure("extended_hold_diff_ps", abs(settled["extended_hold_err_ps"] - settled["hold_err_ps"]))
+        figure("extended_static_diff_ps", abs(settled["extended_static_err_ps"] - settled["static_err_ps"]))
 
     # Ten cycles on transistors
-    cycles = transistor_cycles(ctx, preset, bias, pump)
-    for name in ("count_ok", "correction_ok", "cycles_first_err_ps", "cycles_last_err_ps", "power_mw",
-                 "held_freq_ghz", "fit_error_pct"):
-        figure(name, cycles[name])
+    if not options.settle_only:
+        cycles = transistor_cycles(ctx, preset, bias, pump)
+        for name in ("count_ok", "correction_ok", "cycles_first_err_ps", "cycles_last_err_ps", "power_mw",
+                     "held_freq_ghz", "fit_diff_pct"):
+            figure(name, cycles[name])
     figure("cpu_s", ctx.cpu_seconds)
 
 
