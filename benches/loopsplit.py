@@ -180,7 +180,8 @@ def settle_body(ctx, preset, bias, pump, saves, first):
               "cdec dec 0 5f"]
     lines += loop.holds(preset, bias, "", pump, first - loop.RELEASE, ramped=False)
 
-    # Let the step grow between edges; reltol 1e-4 keeps the replica's start-up device from stalling the run
+    # Let the step grow between edges up to 0.2 ns; reltol 2e-4 keeps vctrl, and so the phase, within a
+    # picosecond of a run at 40 ps steps and reltol 1e-4, where the default tolerance lets it drift 20 ps
     lines += [".options method=trap reltol=2e-4",
               f".tran {SETTLE_MAX_STEP:.4e} {loop.LATEST + 2 * loop.PERIOD:.4e} 0 {SETTLE_MAX_STEP:.4e} uic",
               f".save {' '.join(saves)}"]
