@@ -4,8 +4,10 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet
+SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 
-.PHONY: all setup build test pytest signoff logic lock-plot tuning-plot clean
+.PHONY: all setup build test pytest signoff logic lock-plot loop-long tuning-plot clean
 
 all: build
 
@@ -30,11 +32,15 @@ signoff:
 logic:
 	$(PYTHON) benches/logic.py
 
-# Run the loop at the typical corner and plot its lock
+# Plot the lock of the settling run that signoff ran at the typical corner
 lock-plot: setup
-	signoff sim signoff/pll.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle.txt --vctrl "v(vctrl)" \
-		--run "settling run (schematic)"
+	@test -f $(SIGNED_SETTLE) || { echo "lock-plot: $(SIGNED_SETTLE) is missing; run make signoff first" >&2; exit 1; }
+	$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run (schematic)"
+
+# Run the settling run at the typical corner 0.5 us past its settled end and compare its figures
+loop-long: setup
+	$(PYTHON) benches/handrun.py --corner tt --dir build/loop-long --cells $(LOOP_CELLS) \
+		$(PYTHON) benches/loopsplit.py --settle-only --extend 0.5e-6
 
 # Run the ring bench at the typical corner and plot its tuning curves
 tuning-plot: setup

@@ -5,6 +5,25 @@ from pathlib import Path
 
 RUN = re.compile(r"^(\S+): ([0-9.]+) s CPU$", re.M)
 
+# Budget of one run in CPU-minutes, from the architecture's run-time table
+BUDGETS = {"ring": 7, "divchain": 2, "pfd": 2, "tspc": 2, "dutydet": 2, "model": 6, "loop": 26, "duty": 3,
+           "spacing": 2, "logic": 2, "flow": 10}
+LIMIT_MINUTES = 240
+
+
+def whole(path):
+    """CPU time of the whole of CI, from the second line of the shell's `times` (its children)."""
+    lines = Path(path).read_text().split("\n")
+    found = re.findall(r"(\d+)m([0-9.]+)s", lines[1] if len(lines) > 1 else "")
+    if len(found) != 2:
+        print(f"cputime: no children's times in {path}")
+        return 1
+    minutes = sum(int(m) + float(s) / 60 for m, s in found)
+    verdict = "within" if minutes <= LIMIT_MINUTES else "OVER"
+    print(f"whole CI: {minutes:.1f} CPU-minutes, build, tests, sign-off and planted faults included; "
+          f"{verdict} the {LIMIT_MINUTES}-minute budget")
+    return 0
+
 
 def main(folder):
     folder = Path(folder)
@@ -12,14 +31,22 @@ def main(folder):
     if not logs:
         print(f"cputime: no bench logs under {folder}/spec")
         return 1
-    print(f"{'bench':<12} {'corner':<14} {'decks':>5} {'CPU s':>9}")
+    print(f"{'bench':<12} {'corner':<14} {'decks':>5} {'CPU s':>9} {'budget s':>9}")
+    total = 0.0
     for log in logs:
         runs = RUN.findall(log.read_text(errors="replace"))
         seconds = sum(float(value) for _, value in runs)
+        total += seconds
         bench, corner = log.parent.parent.name, log.parent.name
-        print(f"{bench:<12} {corner:<14} {len(runs):>5} {seconds:>9.1f}")
+        budget = BUDGETS.get(bench)
+        flag = "" if budget is None or seconds <= budget * 60 else "  over budget"
+        print(f"{bench:<12} {corner:<14} {len(runs):>5} {seconds:>9.1f} "
+              f"{'' if budget is None else budget * 60:>9}{flag}")
+    print(f"total of these runs: {total / 60:.1f} CPU-minutes")
     return 0
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 2 and sys.argv[1] == "--whole":
+        sys.exit(whole(sys.argv[2]))
     sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll"))
