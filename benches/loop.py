@@ -293,7 +293,7 @@ def main():
 
     ctx = Context()
     preset = loopsplit.find_preset(ctx)
-    includes = [top_level(models, ctx.folder), "benches/selector.spice"]
+    includes = [top_level(models, ctx.folder), "spice/oscillator.spice", "benches/selector.spice"]
     includes += [f"model/{name}_model.spice" for name in models]
     bias = loopsplit.replica_bias(ctx)
     pump = loopsplit.pump_state(ctx, preset["vctrl"])

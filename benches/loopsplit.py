@@ -256,7 +256,7 @@ def transistor_cycles(ctx, preset, bias, pump):
     saves = ["v(ref)", "v(fb)", "v(xpll.xosc.op0)", "v(xpll.xosc.on0)", "v(xpll.vctrl)", "i(vdda)", "i(vddl)"]
     stop = loop.SETTLE + (CHECK_CYCLES + 4) * loop.PERIOD
     body = loop.deck_body(ctx, preset, bias, pump, [], stop, True, saves, 1 / (50 * loop.F_OUT))
-    includes = [loop.top_level([], ctx.folder), "benches/selector.spice"]
+    includes = [loop.top_level([], ctx.folder), "spice/oscillator.spice", "benches/selector.spice"]
     session = ctx.session("cycles", ctx.deck("PLL on transistors, ten cycles from the preset", body, includes),
                           minutes=120)
     try:

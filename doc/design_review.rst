@@ -115,3 +115,85 @@ so and the finding has a row in ``signoff/pending``.
      - Dutydet bench reports the raw offset and the residual after averaging both swap states. The logic bench
        trims with a raw offset of 20 mV in each swap state (case duty_offset, row logic_bench). The duty bench is
        not built yet (pending).
+   * - L1
+     - The top level adds 5 fF on every ring node and takes vcm = vdda / 2 from the pump, while the ring bench and
+       the loop's fit had neither, so the whole deck ran 1.5 to 3.6% below the fitted frequency at the preset.
+     - serious
+     - The ring, its buffers, tap buffers, divider input copies and the wiring between them are one netlist
+       (spice/oscillator.spice) that the top level and every ring-based bench include, and every bench takes vcm
+       as vdd / 2. The window is vcm ± 0.4 V at every corner.
+     - Ring bench at three corners on that netlist (rows fmin, fmax, band_overlap). The loop bench's ten cycles on
+       transistors read the ring at the preset against the bench's own fit (row loop_fit, within 0.3%).
+   * - L2
+     - Frequency read over about two periods made the gain from neighbouring points uncertain by up to 15%.
+     - serious
+     - Every ring measurement reads at least eight periods after a fixed settling, and the loop bench sets its
+       own preset from its own fit.
+     - Ring bench: the same point read with two schedules (row ring_schedule). Loop bench: preset_vctrl_v from
+       its own fit.
+   * - L3
+     - After the release the settling run's error swung from +351 ps to -1.2 ns while vctrl jumped 90 mV.
+     - serious
+     - The cause was the pump's dump node, which rode to the rail while DN stayed set through the 250 ns wait
+       before the release. The run now holds the pump's nodes at its operating point until the release.
+     - Loop bench prints the largest error of the opposite sign after the release and the time to stay within
+       20 ps (rows loop_release_overshoot, loop_release_within); the model's settling scenario follows the same
+       trajectory (row model_agreement).
+   * - L4, P2
+     - The reference step came while the error still moved 3 ps a cycle, and the static error mixed the tail of
+       the step with the offset.
+     - serious
+     - The step comes only once the error's slope over 20 cycles has stayed under 0.1 ps a cycle, the run ends
+       once the same holds, and a run not settled by 4 us fails.
+     - Loop bench (rows loop_settled_before_step, loop_settled_at_end); `make loop-long` runs 0.5 us past the
+       settled end and compares the hold and static errors (design review R11).
+   * - L5
+     - The lock plot and the loop's guide described an older run.
+     - minor
+     - `make lock-plot` draws the plot from the settling run that sign-off ran, and the guide describes the
+       present bench.
+     - Reading doc/plots/lock_transient.png and the loop's guide against the sign-off run.
+   * - L6
+     - The ring swings 200 to 290 mV in oscillation, not the 400 mV of the replica at DC.
+     - serious
+     - The budgets use the swing measured at the operating point.
+     - Ring bench prints the swing at the 3.2 GHz point; the jitter budget takes it.
+   * - L7, P1
+     - The benches outgrew CI: the ring bench took 25.6 CPU-minutes a corner and the settling run 24.6.
+     - serious
+     - Kit MOS unit sources are one device with w and ng; the ring bench reads the window ends and centre in
+       decks that start the ring once; the settling run's step grows to 0.2 ns between edges; no bench runs
+       simulations in parallel.
+     - .ci/run prints each bench's CPU time against its budget and the CPU time of the whole of CI; a bench over
+       its budget stands in signoff/pending.
+   * - L8
+     - The ring made its own 1.2 V for the band inverters from an rppd divider on vdda.
+     - minor
+     - vddl is a port of the ring.
+     - The ring netlist's ports (make build).
+   * - L9
+     - With a slower reference edge from a higher source impedance the static error was 38 ps, because the
+       detector's input buffer delay grew with the input slew.
+     - serious
+     - Both detector inputs pass the same input stage, whose low switching point cancels most of the slow edge's
+       delay. The detector's guide states the reference edge that the IP accepts, and the loop bench's
+       reference lies inside it.
+     - PFD bench sweeps the reference edge over the stated range at every corner (rows detector_edge_spread,
+       detector_path_skew).
+   * - P3
+     - The temperature ramp of R5 cannot run on an oscillator fitted at one temperature.
+     - serious
+     - The model's oscillator takes fits at -40 C and 125 C and interpolates from an input that the bench ramps.
+     - `make ramp` (model run of design review R5), recorded in the README.
+   * - P4
+     - The settling run shares the model's oscillator fit, so an error in the fit cancels in the agreement
+       figure.
+     - serious
+     - The model also runs the ten transistor cycles from the same release vctrl and error, with its oscillator
+       at the frequency that the transistor deck shows, and step_err_pct is the larger difference.
+     - Loop bench (row model_agreement), with both differences printed.
+   * - P5
+     - The duty bench cannot settle the detector's filters within its budget.
+     - serious
+     - Each code is found from the buffer's crossings, with the comparator's offset applied inside the search.
+     - Duty bench (not built yet; pending).
