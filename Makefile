@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build test pytest signoff lock-plot tuning-plot clean
+.PHONY: all setup build model test pytest signoff lock-plot tuning-plot clean
 
 all: build
 
@@ -13,9 +13,16 @@ all: build
 setup:
 	bash .ci/setup.sh
 
-# Check every block file and bench parses
-build:
+# Check every block file and bench parses, and compile the model
+build: model
 	$(PYTHON) benches/checknet.py spice/*.spice
+
+# Compile the Verilog-A oscillator of the model
+model: build/model/oscillator.osdi
+
+build/model/oscillator.osdi: model/oscillator.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Run the unit tests, then sign-off on every configuration
 test: setup pytest signoff

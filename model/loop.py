@@ -8,7 +8,10 @@ F_REF = 100e6
 
 @dataclass
 class Loop:
-    """Charge-pump loop: pump current icp (A), oscillator gain kvco (Hz/V), ratio n, filter r1 c1 c2."""
+    """Charge-pump loop: pump current icp (A), oscillator gain kvco (Hz/V), ratio n, filter r1 c1 c2.
+
+    delay (s) is the feedback path's own delay, the divider chain's, on top of the detector's sampling lag.
+    """
     icp: float
     kvco: float
     n: int
@@ -16,6 +19,7 @@ class Loop:
     c1: float
     c2: float
     f_ref: float = F_REF
+    delay: float = 0.0
 
     # Filter impedance Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)), Cs = C1 C2 / (C1 + C2)
     def filter(self, s):
@@ -26,9 +30,9 @@ class Loop:
     def oscillator(self, s):
         return 2 * np.pi * self.kvco / s
 
-    # Hold of the sampled detector, half a reference period of delay
+    # Hold of the sampled detector, half a reference period of delay, and the feedback path's delay
     def sampling(self, s):
-        return np.exp(-s / (2 * self.f_ref))
+        return np.exp(-s * (1 / (2 * self.f_ref) + self.delay))
 
     # Open loop G(s) = Icp / 2 pi x Z(s) x 2 pi Kvco / s / N, with the sampling lag
     def open_loop(self, f):
@@ -91,3 +95,23 @@ def bandwidth(loop, f=None):
     k = inside[-1]
     return float(np.exp(np.interp(-np.log(np.sqrt(2)), [np.log(magnitude[k + 1]), np.log(magnitude[k])],
                                   [np.log(f[k + 1]), np.log(f[k])])))
+
+
+def step_error(loop, times, top=4e9, points=2 ** 21):
+    """Phase error t_fb - t_ref after the reference is delayed by one unit at t = 0, at each time (s).
+
+    The error is T(t) - 1, where T(t) is the step response of the closed loop G / (1 + G), found
+    from its impulse response by an inverse FFT up to top (Hz). It is -1 just after the step and
+    returns to 0 as the loop catches up.
+    """
+    times = np.asarray(times, dtype=float)
+    dt = 1 / (2 * top)
+    if times.size == 0 or np.min(times) < 0 or np.max(times) > points * dt / 4:
+        raise ValueError(f"times must lie between 0 and {points * dt / 4:g} s")
+    f = np.arange(points // 2 + 1) / (points * dt)
+    closed = np.ones(f.size, dtype=complex)
+    closed[1:] = loop.closed_loop(f[1:])
+    impulse = np.fft.irfft(closed, n=points) / dt
+    response = np.cumsum(impulse) * dt - impulse * dt / 2
+    grid = np.arange(points) * dt
+    return np.interp(times, grid, response) - 1.0

@@ -47,3 +47,45 @@ def test_bandwidth_grows_with_gain_and_falls_with_ratio():
 def test_no_crossing_fails():
     with pytest.raises(ValueError):
         loop.crossover(plain(icp=1e-3), f=np.logspace(3, 4, 50))
+
+
+def test_step_error_of_a_second_order_loop():
+    # Without the shunt capacitor and the sampling lag, E(s) = -s / (s^2 + 2 zeta wn s + wn^2)
+    case = plain(r1=1.5e3)
+    k = case.icp * case.kvco / case.n
+    wn = np.sqrt(k / case.c1)
+    zeta = k * case.r1 / (2 * wn)
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    times = np.linspace(0.05e-6, 3e-6, 40)
+    known = -np.exp(-zeta * wn * times) * (np.cos(wd * times) - zeta * wn / wd * np.sin(wd * times))
+    found = loop.step_error(case, times)
+    print(f"zeta {zeta:.3f}, largest difference {np.max(np.abs(found - known)):.2e} of the step")
+    assert np.max(np.abs(found - known)) < 2e-3
+
+
+def test_step_error_starts_at_minus_one_and_returns():
+    case = loop.Loop(140e-6, 0.9e9, 32, 3.5e3, 90e-12, 4e-12)
+    early, late = loop.step_error(case, [1e-9, 20e-6])
+    assert early == pytest.approx(-1, abs=0.01)
+    assert abs(late) < 1e-3
+
+
+def test_step_error_slows_with_less_gain():
+    fast = loop.Loop(140e-6, 0.9e9, 32, 3.5e3, 90e-12, 4e-12)
+    slow = loop.Loop(70e-6, 0.9e9, 32, 3.5e3, 90e-12, 4e-12)
+    assert loop.step_error(slow, [0.1e-6])[0] < loop.step_error(fast, [0.1e-6])[0] - 0.05
+
+
+def test_step_error_rejects_times_outside_its_span():
+    case = loop.Loop(140e-6, 0.9e9, 32, 3.5e3, 90e-12, 4e-12)
+    with pytest.raises(ValueError):
+        loop.step_error(case, [-1e-9])
+    with pytest.raises(ValueError):
+        loop.step_error(case, [1.0])
+
+
+def test_feedback_delay_costs_phase():
+    plain_case = loop.Loop(140e-6, 0.9e9, 32, 3.5e3, 90e-12, 4e-12)
+    delayed = loop.Loop(140e-6, 0.9e9, 32, 3.5e3, 90e-12, 4e-12, delay=5e-9)
+    lost = loop.phase_margin(plain_case) - loop.phase_margin(delayed)
+    assert lost == pytest.approx(360 * loop.crossover(delayed) * 5e-9, abs=0.3)

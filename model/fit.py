@@ -1,0 +1,490 @@
+"""Model parameters from block decks at the corner"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+for folder in (ROOT / "model", ROOT / "benches", ROOT):
+    if str(folder) not in sys.path:
+        sys.path.append(str(folder))
+
+import divchain  # noqa: E402
+import pfd  # noqa: E402
+import ringpoints  # noqa: E402
+from spicerun import SimulationError  # noqa: E402
+from pllmeasure import MeasurementError, crossings, read_table  # noqa: E402
+
+F_REF = 100e6
+TARGETS = (2.4e9, 2.8e9, 3.2e9)
+HALF_WINDOW = 0.4
+BANDS = range(8)
+RANGES = (0, 1)
+PREDICTION_MARGIN = 0.03
+SKEWS = (-20e-12, 0.0, 20e-12)
+PUMP_STEP = 0.025
+CHAIN_RATIO = 32
+CHAIN_SETTLE = 4e-9
+CHAIN_STEPS = 30
+
+# Bias of the ring bench: replica and the pump's reference diode
+BIAS = "\n".join(["xreplica vdda vss vbn iref replica",
+                  "xpumpref iref iref vdda vdda sg13_hv_pmos w=20u l=2u ng=1 ad=6.8p as=6.8p pd=40.7u ps=40.7u"])
+
+
+# Control window
+
+def window(ctx):
+    """(low, centre, high) of the control window, vcm +- 0.4 V with vcm = vdda / 2."""
+    vcm = ctx.vdd / 2
+    return vcm - HALF_WINDOW, vcm, vcm + HALF_WINDOW
+
+
+def key(range_bit, band):
+    return f"{range_bit}{band:03b}"
+
+
+# Oscillator fit
+
+def quadratic(points, vref):
+    """Coefficients (a0, a1, a2) of f = a0 + a1 (v - vref) + a2 (v - vref)^2, least squares, three points or more."""
+    controls = np.array([p["vctrl"] for p in points], dtype=float)
+    freqs = np.array([p["freq"] for p in points], dtype=float)
+    if controls.size < 3 or np.unique(np.round(controls, 6)).size < 3:
+        raise MeasurementError(f"{controls.size} control points, three distinct ones needed for a quadratic")
+    a2, a1, a0 = np.polyfit(controls - vref, freqs, 2)
+    return float(a0), float(a1), float(a2)
+
+
+def frequency(coefficients, vref, vctrl):
+    a0, a1, a2 = coefficients
+    u = np.asarray(vctrl, dtype=float) - vref
+    return a0 + a1 * u + a2 * u * u
+
+
+def slope(coefficients, vref, vctrl):
+    """Kvco in Hz/V at vctrl."""
+    _, a1, a2 = coefficients
+    return a1 + 2 * a2 * (vctrl - vref)
+
+
+def lock_vctrl(coefficients, vref, target, low, high):
+    """The vctrl inside [low, high] where the quadratic gives target, or None."""
+    a0, a1, a2 = coefficients
+    roots = np.roots([a2, a1, a0 - target]) if abs(a2) > 0 else np.array([(target - a0) / a1])
+    found = [float(r.real) + vref for r in np.atleast_1d(roots)
+             if abs(r.imag) < 1e-9 and low - 1e-9 <= r.real + vref <= high + 1e-9
+             and slope(coefficients, vref, r.real + vref) > 0]
+    return min(found, key=lambda v: abs(v - vref)) if found else None
+
+
+def band_fit(ctx, measured):
+    """A fitted band from measure_ring's result: coefficients about vcm and the measured points."""
+    low, vcm, high = window(ctx)
+    return {"range": measured["range"], "band": measured["band"], "vref": vcm, "window": [low, high],
+            "coefficients": list(quadratic(measured["points"], vcm)), "points": measured["points"]}
+
+
+def swing_at(fitted, vctrl):
+    points = sorted(fitted["points"], key=lambda p: p["vctrl"])
+    return float(np.interp(vctrl, [p["vctrl"] for p in points], [p["swing"] for p in points]))
+
+
+def holds(fitted, target):
+    """Lock vctrl of target inside the window, or None when the band cannot hold it."""
+    low, high = fitted["window"]
+    ends = frequency(fitted["coefficients"], fitted["vref"], [low, high])
+    if not ends[0] <= target <= ends[1]:
+        return None
+    return lock_vctrl(fitted["coefficients"], fitted["vref"], target, low, high)
+
+
+def measure_band(ctx, range_bit, band, span=None, temp=None, nodeset=None):
+    """One setting at the window's ends and centre, fitted."""
+    controls = list(window(ctx))
+    measured = ringpoints.measure_ring(ctx, [(range_bit, band, controls, span)], temp=temp, nodeset=nodeset)[0]
+    return band_fit(ctx, measured)
+
+
+def temperature_fits(ctx, range_bit, band, temperatures=(-40.0, 125.0)):
+    """Quadratic fits of one band at the corner's process and supply, at -40 C and 125 C, for a temperature ramp."""
+    nodeset = {t: ringpoints.ring.seed(ctx, cold=t < 0) for t in temperatures}
+    return {t: measure_band(ctx, range_bit, band, temp=t, nodeset=nodeset[t]) for t in temperatures}
+
+
+class Survey:
+    """Every band that can hold a target inside the window, each measured at three points.
+
+    Bands rise in frequency with the band code inside a range. A band is measured at three points
+    when the measured ones around it predict that it holds a target with a margin, and otherwise
+    at the one window end that decides it. A band counts as holding no target only when measured
+    window ends prove it: its own, or those of a band beyond it in the same range.
+    """
+
+    def __init__(self, ctx, targets=TARGETS):
+        self.ctx = ctx
+        self.targets = sorted(targets)
+        self.low, self.vcm, self.high = window(ctx)
+        self.full = {}
+        self.single = {}
+        self.nodeset = ringpoints.ring.seed(ctx)
+
+    def known(self, range_bit, band, vctrl):
+        """Measured frequency at a window point, or None."""
+        if (range_bit, band) in self.full:
+            fitted = self.full[(range_bit, band)]
+            return float(frequency(fitted["coefficients"], fitted["vref"], vctrl))
+        return self.single.get((range_bit, band, round(vctrl, 6)))
+
+    def band_step(self, range_bit):
+        """Measured ratio between neighbouring bands at vcm, or the first guess."""
+        bands = sorted(b for r, b in self.full if r == range_bit)
+        if len(bands) < 2:
+            return ringpoints.BAND_STEP
+        first, last = self.full[(range_bit, bands[0])], self.full[(range_bit, bands[-1])]
+        ratio = frequency(last["coefficients"], self.vcm, self.vcm) / frequency(first["coefficients"], self.vcm,
+                                                                                 self.vcm)
+        return float(ratio ** (1 / (bands[-1] - bands[0])))
+
+    def predict(self, range_bit, band, vctrl):
+        """Frequency at a window point from the nearest measured band of the range, else the first guess
+        corrected by the bands measured so far."""
+        value = self.known(range_bit, band, vctrl)
+        if value is not None:
+            return value
+        step = self.band_step(range_bit)
+        measured = [(b, self.known(range_bit, b, vctrl)) for b in BANDS]
+        measured = [(b, f) for b, f in measured if f is not None]
+        if measured:
+            nearest, value = min(measured, key=lambda item: (abs(item[0] - band), item[0]))
+            return value * step ** (band - nearest)
+        low, high = ringpoints.guess(self.ctx, range_bit, band)
+        guessed = low if vctrl < self.vcm else (high if vctrl > self.vcm else float(np.sqrt(low * high)))
+        return guessed * self.guess_error()
+
+    def guess_error(self):
+        """Measured over guessed frequency at vcm, over every band measured so far, or 1."""
+        ratios = [frequency(f["coefficients"], f["vref"], self.vcm) / np.sqrt(np.prod(ringpoints.guess(self.ctx, r, b)))
+                  for (r, b), f in self.full.items()]
+        return float(np.mean(ratios)) if ratios else 1.0
+
+    def tight(self, range_bit, band):
+        """Predicted span for the deck's schedule once any band is measured, else None."""
+        if not self.full:
+            return None
+        return (self.predict(range_bit, band, self.low), self.predict(range_bit, band, self.high))
+
+    def measure_full(self, range_bit, band):
+        print(f"# survey: range bit {range_bit} band {band} at three points", flush=True)
+        fitted = measure_band(self.ctx, range_bit, band, span=self.tight(range_bit, band), nodeset=self.nodeset)
+        self.full[(range_bit, band)] = fitted
+        freqs = [p["freq"] / 1e9 for p in fitted["points"]]
+        print(f"# survey: {key(range_bit, band)}: " + " ".join(f"{f:.4f}" for f in freqs) + " GHz", flush=True)
+
+    def measure_single(self, range_bit, band, vctrl):
+        print(f"# survey: range bit {range_bit} band {band} at {vctrl:.3f} V alone", flush=True)
+        predicted = self.predict(range_bit, band, vctrl)
+        measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, [vctrl], (predicted, predicted))],
+                                           nodeset=self.nodeset)[0]
+        value = measured["points"][0]["freq"]
+        self.single[(range_bit, band, round(vctrl, 6))] = value
+        print(f"# survey: {key(range_bit, band)}: {value / 1e9:.4f} GHz at {vctrl:.3f} V", flush=True)
+
+    def outside(self, range_bit, band):
+        """True when measured window ends prove that a band holds no target.
+
+        The top of a band is at most the measured top of any higher band of its range, and its
+        bottom at least the measured bottom of any lower one.
+        """
+        tops = [self.known(range_bit, b, self.high) for b in BANDS if b >= band]
+        bottoms = [self.known(range_bit, b, self.low) for b in BANDS if b <= band]
+        tops = [f for f in tops if f is not None]
+        bottoms = [f for f in bottoms if f is not None]
+        return (bool(tops) and min(tops) < self.targets[0]) or (bool(bottoms) and max(bottoms) > self.targets[-1])
+
+    def next_step(self, range_bit):
+        """The next deck for a range: ('full', band), ('single', band, vctrl), or None when all is decided."""
+        done = [b for r, b in self.full if r == range_bit]
+        order = sorted((b for b in BANDS if (range_bit, b) not in self.full and not self.outside(range_bit, b)),
+                       key=lambda b: (min(abs(b - d) for d in done), b))
+        for band in order:
+            ends = {}
+            for vctrl in (self.low, self.high):
+                value = self.known(range_bit, band, vctrl)
+                margin = 0.0 if value is not None else PREDICTION_MARGIN
+                ends[vctrl] = (self.predict(range_bit, band, vctrl), margin)
+            (low, low_margin), (high, high_margin) = ends[self.low], ends[self.high]
+            if any(low * (1 + low_margin) <= t <= high * (1 - high_margin) for t in self.targets):
+                return ("full", band)
+            unknown = [v for v, (_, margin) in ends.items() if margin > 0]
+            if unknown:
+                nearest = min(unknown, key=lambda v: min(abs(np.log(ends[v][0] / t)) for t in self.targets))
+                return ("single", band, nearest)
+        return None
+
+    def run(self):
+        for range_bit in RANGES:
+            first = min(BANDS, key=lambda b: abs(np.log(self.predict(range_bit, b, self.vcm) /
+                                                         np.sqrt(self.targets[0] * self.targets[-1]))))
+            self.measure_full(range_bit, first)
+            while True:
+                step = self.next_step(range_bit)
+                if step is None:
+                    break
+                if step[0] == "full":
+                    self.measure_full(range_bit, step[1])
+                else:
+                    self.measure_single(range_bit, step[1], step[2])
+        return self
+
+    def holds_any(self, range_bit, band):
+        return any(holds(self.full[(range_bit, band)], t) is not None for t in self.targets)
+
+    def holding(self, target):
+        """[(fitted band, lock vctrl)] of every measured band that holds target."""
+        found = []
+        for (range_bit, band), fitted in sorted(self.full.items()):
+            vctrl = holds(fitted, target)
+            if vctrl is not None:
+                found.append((fitted, vctrl))
+        return found
+
+
+def search_choice(holding, target):
+    """The band that the band search keeps: vcm frequency nearest the target."""
+    if not holding:
+        return None
+    return min(holding, key=lambda item: abs(np.log(item[0]["coefficients"][0] / target)))
+
+
+# Pump and detector
+
+def pump_currents(ctx):
+    """UP and DN currents of the transistor pump at 7 units, over the window and 50 mV beyond, from DC sweeps."""
+    low, _, high = window(ctx)
+    start, stop = low - 0.05, high + 0.05
+    lines = pfd.supplies(ctx)
+    for side, (up, dn) in {"up": (1, 0), "dn": (0, 1)}.items():
+        values = dict(pfd.UNITS, up=up, upb=1 - up, dn=dn, dnb=1 - dn, hold=0)
+        lines += [f"* Pump with {side} alone"] + pfd.codes(ctx, side, values)
+        lines += [f"iref{side} iref{side} 0 20u",
+                  f"xcp{side} vdda vddl 0 {side}up {side}upb {side}dn {side}dnb iref{side} "
+                  f"{side}u0 {side}u1 {side}u2 {side}hold ctrl{side} vcm{side} cp",
+                  f"vm{side} vctrl ctrl{side} 0"]
+    table = ctx.folder / "model_pump_dc.txt"
+    lines += [f"vctrl vctrl 0 {ctx.vdd / 2:.4f}", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", f"dc vctrl {start:.4f} {stop:.4f} {PUMP_STEP}",
+              f"wrdata {table} i(vmup) i(vmdn)", ".endc"]
+    ctx.run("model_pump_dc", ctx.deck("Pump currents over the window, 7 units", "\n".join(lines)))
+    data = read_table(table)
+    up, dn = -data["i(vmup)"], data["i(vmdn)"]
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise SimulationError("the pump current has the wrong sign somewhere in the window")
+    return {"vctrl": [float(v) for v in data["v-sweep"]], "up": [float(i) for i in up],
+            "dn": [float(i) for i in dn]}
+
+
+def current_at(pump, vctrl):
+    """(UP, DN) current in A at vctrl, interpolated on the DC sweep."""
+    return (float(np.interp(vctrl, pump["vctrl"], pump["up"])), float(np.interp(vctrl, pump["vctrl"], pump["dn"])))
+
+
+def pump_charge(ctx, vctrl, skews=None):
+    """Charge per reference cycle against fb delay, from the PFD deck with the pump as load at a held vctrl.
+
+    Without skews, the run with both edges together comes first and one run 20 ps to the side
+    where the charge changes sign follows. Returns the zero-charge fb delay (offset) and the
+    charge gain (slope of charge against delay, in A) on the segment that brackets it, and the
+    reset overlap from the run with both edges together.
+    """
+    planned = [0.0] if skews is None else list(skews)
+    if 0.0 not in planned:
+        raise SimulationError("the pump runs need one with both edges together for the overlap")
+    done, charges, overlap = [], [], None
+    while planned:
+        skew = planned.pop(0)
+        name = f"model_pump_{int(round(vctrl * 1000))}_{int(round(skew * 1e12)) + 1000}"
+        text = ctx.deck(f"Phase detector and pump at {vctrl:.3f} V, fb late by {skew * 1e12:.0f} ps",
+                        pfd.tran_deck(ctx, vctrl, skew, name))
+        ctx.run(name, text)
+        wave = read_table(ctx.folder / f"{name}.txt")
+        time, current = wave["time"], wave["i(vmeas)"]
+        begin, end = pfd.START + pfd.PERIOD * 0.5, pfd.START + pfd.PERIOD * (pfd.CYCLES - 0.5)
+        keep = (time >= begin) & (time <= end)
+        charge = float(np.trapezoid(current[keep], time[keep]) / (pfd.CYCLES - 1))
+        done.append(skew)
+        charges.append(charge)
+        if skew == 0.0:
+            ups = pfd.pulses(time, wave["v(up)"], ctx.vddl / 2)
+            dns = pfd.pulses(time, wave["v(dn)"], ctx.vddl / 2)
+            if len(ups) < 2 or len(dns) < 2:
+                raise SimulationError(f"{name}: {len(ups)} up and {len(dns)} dn pulses")
+            overlap = float(np.mean([min(u[1], d[1]) - max(u[0], d[0]) for u, d in zip(ups, dns)]))
+            if skews is None:
+                planned.append(20e-12 if charge < 0 else -20e-12)
+        print(f"# pump at {vctrl:.3f} V, fb late by {skew * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC a cycle",
+              flush=True)
+    order = np.argsort(done)
+    offset, gain = pfd.zero_charge([done[k] for k in order], [charges[k] for k in order])
+    if gain <= 0:
+        raise SimulationError(f"the charge does not rise with the fb delay at {vctrl:.3f} V")
+    return {"vctrl": float(vctrl), "offset": float(offset), "gain": float(gain), "overlap": overlap,
+            "skews": [done[k] for k in order], "charges": [charges[k] for k in order]}
+
+
+# Filter
+
+def filter_values(ctx):
+    """R1, C1 and C2 of the lf cell at the corner: R1 from an operating point, C1 + C2 and C2 from AC runs.
+
+    One copy has its inner node (between R1 and C1) grounded by a source, so it shows R1 at DC and
+    C2 alone in AC; the other shows C1 + C2 at 1 kHz.
+    """
+    bias = ctx.vdd / 2
+    table = ctx.folder / "model_filter_ac.txt"
+    body = "\n".join([
+        f"vwhole whole 0 dc {bias:.4f} ac 1",
+        "xwhole whole 0 lf",
+        f"vshunt shunt 0 dc {bias:.4f} ac 1",
+        "xshunt shunt 0 lf",
+        "vinner xshunt.zero 0 0",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print i(vshunt) i(vinner)",
+        "let resistance = -v(shunt) / i(vshunt)",
+        "print resistance",
+        "ac dec 1 1k 1meg",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} imag(i(vwhole)) imag(i(vshunt))",
+        ".endc"])
+    log = ctx.run("model_filter", ctx.deck("Loop filter at the corner, operating point and AC", body))
+    found = re.search(r"(?m)^resistance\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise SimulationError("the filter run printed no resistance")
+    r1 = float(found.group(1))
+    data = read_table(table)
+    freq = data["frequency"]
+    whole = -data["imag(i(vwhole))"] / (2 * np.pi * freq)
+    shunt = -data["imag(i(vshunt))"] / (2 * np.pi * freq)
+    total, c2 = float(whole[0]), float(shunt[-1])
+    if not (r1 > 0 and c2 > 0 and total > c2):
+        raise SimulationError(f"the filter gave R1 {r1:g}, C1 + C2 {total:g} and C2 {c2:g}")
+    return {"r1": r1, "c1": total - c2, "c2": c2}
+
+
+# Divider chain
+
+def divider_delay(ctx, f_in):
+    """Delay from a ring edge to the rising feedback edge that it causes, through the whole chain at ratio 32.
+
+    The chain (tap buffer, two dividers, converter, counter loaded by the detector's input and the logic's
+    counter) runs from a CML source. Each stage's delay is read from its output edge back to the latest
+    input edge before it, which holds while every stage is faster than half its input period.
+    """
+    period = 1 / f_in
+    stop = CHAIN_SETTLE + 1.3 * CHAIN_RATIO * period
+    step = min(period / (CHAIN_STEPS + 0.3183), divchain.LONGEST_STEP)
+    table = ctx.folder / "model_chain.txt"
+    codes = {"m0": 0, "m1": 1}
+    lines = ["vdda vdda 0 {vdd}", "vddl vddl 0 {vddl}", "vss vss 0 0", BIAS, ringpoints.ring.seed(ctx),
+             divchain.cml_clock(f_in, "inp", "inn")]
+    for name, value in codes.items():
+        lines += [f"v{name} {name}s 0 {'0' if value else '{vddl}'}", f"x{name} {name} {name}s vddl vss sg13g2_inv_1"]
+    lines += ["xtap vdda vss inp inn ckp ckn vbn tapbuf",
+              "xdiv1 vdda vss ckp ckn q1p q1n vbn div2",
+              "xdiv2 vdda vss q1p q1n q2p q2n vbn div2",
+              "xconv vdda vddl vss q2p q2n clock vbn cml2cmos",
+              "xcount vddl vss clock m0 m1 fb tspc",
+              "* Detector input and the logic's counter input on fb",
+              "xpfdin pfdin fb vddl vss sg13g2_buf_1",
+              "xlogic logicin fb vddl vss sg13g2_inv_1",
+              "cwfb fb vss 10f",
+              "",
+              "* Start the counter from a low clock, without which the operating point fails",
+              ".nodeset v(clock)=0 v(fb)=0",
+              ".options method=trap",
+              ".control",
+              "set num_threads=1",
+              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              f"wrdata {table} v(inp)-v(inn) v(ckp)-v(ckn) v(q1p)-v(q1n) v(q2p)-v(q2n) v(clock) v(fb)",
+              ".endc"]
+    ctx.run("model_chain", ctx.deck(f"Divider chain delay at {f_in / 1e9:.3f} GHz", "\n".join(lines)))
+    data = divchain.waveforms(table)
+    names = list(data)
+    time = data["time"]
+    stages = [("source", names[1], 0.0, "both"), ("tapbuf", names[2], 0.0, "both"),
+              ("div1", names[3], 0.0, "both"), ("div2", names[4], 0.0, "both"),
+              ("cml2cmos", names[5], ctx.vddl / 2, "rise"), ("tspc", names[6], ctx.vddl / 2, "rise")]
+    return trace_delay(time, data, stages, CHAIN_SETTLE)
+
+
+def trace_delay(time, data, stages, settle):
+    """Trace the last output edge back through each stage; returns the total and each stage's delay.
+
+    stages is a list of (name, vector, level, edge) from input to output. Each stage's delay is
+    its edge less the latest edge of the stage before, and must stay under 0.8 of the shortest
+    spacing between the edges of that stage before.
+    """
+    edges = []
+    for index, (name, vector, level, edge) in enumerate(stages):
+        found = crossings(time, data[vector], level, edge)
+        edges.append(found[found > settle])
+        least = 1 if index == len(stages) - 1 else 2
+        if edges[-1].size < least:
+            raise MeasurementError(f"{name}: {edges[-1].size} edges after {settle:g} s, {least} needed")
+    moment = edges[-1][-1]
+    delays = {}
+    for index in range(len(stages) - 1, 0, -1):
+        before = edges[index - 1][edges[index - 1] < moment]
+        if before.size < 2:
+            raise MeasurementError(f"no {stages[index - 1][0]} edge before the {stages[index][0]} edge at {moment:g}")
+        spacing = float(np.min(np.diff(edges[index - 1])))
+        delay = moment - before[-1]
+        if delay > 0.8 * spacing:
+            raise MeasurementError(f"{stages[index][0]} delay {delay:g} s is not short of its input edge spacing "
+                                   f"{spacing:g} s, so its input edge is ambiguous")
+        delays[stages[index][0]] = float(delay)
+        moment = before[-1]
+    return {"delay": float(sum(delays.values())), "stages": delays}
+
+
+# One band and the parts
+
+def band_params(ctx, range_bit, band, ratio=32, f_ref=F_REF, temp=None):
+    """Fitted parameters of one band and of the pump, detector, filter and divider chain at the corner.
+
+    The band is measured at the window's ends and centre, the pump's charge at the band's lock
+    vctrl for ratio x f_ref. Returns the params dict that simulate() takes. Raises when the band
+    cannot hold ratio x f_ref inside the window.
+    """
+    fitted = measure_band(ctx, range_bit, band, temp=temp)
+    target = ratio * f_ref
+    vctrl = holds(fitted, target)
+    if vctrl is None:
+        raise SimulationError(f"band {key(range_bit, band)} cannot hold {target / 1e9:.2f} GHz inside the window")
+    return parts(ctx, {key(range_bit, band): fitted}, vctrl, target)
+
+
+def parts(ctx, bands, vctrl, target):
+    """The params dict: the given fitted bands, the pump at vctrl, the filter and the divider chain at target."""
+    low, vcm, high = window(ctx)
+    pump = pump_currents(ctx)
+    charge = pump_charge(ctx, vctrl)
+    return {"corner": ctx.corner, "temp": ctx.temp, "vdd": ctx.vdd, "vddl": ctx.vddl, "vcm": vcm,
+            "window": [low, high], "bands": bands, "pump": dict(pump, **{"charge": charge}),
+            "filter": filter_values(ctx), "divider": divider_delay(ctx, target)}
+
+
+def pump_gain(params, vctrl):
+    """Charge gain at vctrl: the measured gain at its own vctrl, scaled by the DC current."""
+    pump = params["pump"]
+    charge = pump["charge"]
+    here = sum(current_at(pump, vctrl)) / 2
+    there = sum(current_at(pump, charge["vctrl"])) / 2
+    return charge["gain"] * here / there
