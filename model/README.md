@@ -46,6 +46,9 @@ within 0.01% and exactly N oscillator cycles in every divided cycle.
 | swing, shape | CML single-ended swing and squareness |
 | ratio, rise, start | N, the divided clock's rise time, and the start phase in divided cycles |
 
+For a run at the reference rate, load div with a capacitor and set rise to a few time steps, so that the time step
+follows the divided edge. The CML outputs can then be left open, since nothing integrates their charge.
+
 At one corner the bench gives the same fit for both temperatures, so the temperature input has no effect. For a
 temperature ramp, fit the band at -40 C and 125 C with `fit.temperature_fits()` and pass both to
 `behaviour.oscillator_card()`.
@@ -85,3 +88,14 @@ step is checked against the equations with those same currents.
 The behavioural loop delivers each pump pulse into C2 at once, whereas the equations spread it over the reference
 period, so their responses differ most in the first cycles after the step. The check therefore compares overshoot
 and settling, which a 10% change of loop gain moves by about 10%.
+
+## Limits
+
+The quadratic runs through the window's ends and centre, so at the centre it gives close to the band's average
+slope. The ring's slope near vcm is steeper than that average (the ring's guide gives 0.82 GHz/V from points
+0.133 V either side of vcm in one band where the three-point quadratic gives 0.78 GHz/V), so the bandwidths near vcm
+may read about 5% low.
+
+The model bench runs every ring deck with the ring's full load at 50 steps a period and at least eight periods a
+point, and ten or more bands hold a ratio at each corner. It therefore takes about 13 CPU-minutes a corner on a
+loaded machine, where the plan allows 6.
