@@ -53,7 +53,11 @@ def oscillator_card(params, setting, ratio, start, f_at_start=None, vctrl_start=
 
 
 def reference(first, stop, step_index, step_s, high):
-    """Rising edge times of the reference and its PWL, 50 ps edges, delayed by step_s from edge step_index on."""
+    """Rising edge times of the reference and its PWL, delayed by step_s from edge step_index on.
+
+    The edges take 1 ps, so the PWL's breakpoints put a time point on each and the detector's input bridge
+    sees it there.
+    """
     count = int(np.floor((stop - first) * F_REF)) + 1
     edges = first + np.arange(count) / F_REF
     if step_index is not None:
@@ -112,10 +116,10 @@ def deck(params, setting, ratio, vctrl_start, first_ref, first_fb, stop, step_in
         f"vddl vddl 0 {vddl}",
         f"vtemp temp 0 {temperature / 100:.4f}",
         "",
-        "* Reference with 50 ps edges",
+        "* Reference with 1 ps edges",
         source,
         "",
-        "* Oscillator at phase / N; the small capacitor makes the time step follow the divided edge",
+        "* Oscillator at phase / N; the capacitor's truncation error makes the time step follow the divided edge",
         "nosc vdda vddl 0 vctrl temp outp outn div cycles oscillator",
         oscillator_card(params, setting, ratio, start, f_at_start, vctrl_start, detune),
         "cdiv div 0 1p",

@@ -126,6 +126,7 @@ def measure_ring(ctx, requests, temp=None, nodeset=None):
         expected = [f * low for f in centre]
         fhigh = max(centre) * high
         name = f"ringpoints_r{range_bit}_b{band}_" + "_".join(f"{int(round(v * 1000))}" for v in controls)
+        name += "" if temp is None else f"_t{temp:+.0f}"
         for _ in range(RETRIES):
             text, table, windows, step = deck(ctx, name, range_bit, band, controls, expected, fhigh, nodeset, temp)
             ctx.run(name, text)
