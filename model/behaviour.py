@@ -85,8 +85,12 @@ def pump_values(params, vctrl):
 
 
 def deck(params, setting, ratio, vctrl_start, first_ref, first_fb, stop, step_index=None, step_s=0.0,
-         f_at_start=None, detune=0.0, table="behaviour.txt", temp=None):
-    """The behavioural loop deck and its reference edge times."""
+         f_at_start=None, detune=0.0, table="behaviour.txt", temp=None, cold=None, hot=None):
+    """The behavioural loop deck and its reference edge times.
+
+    temp is the temperature in C, or a source value in volts (1 V for 100 C) such as a PWL ramp;
+    cold and hot are the band's coefficients at -40 C and 125 C for such a ramp.
+    """
     vdd, vddl = params["vdd"], params["vddl"]
     fitted = params["bands"][setting_key(setting)]
     f_start = float(fit.frequency(fitted["coefficients"], fitted["vref"], vctrl_start)) \
@@ -105,6 +109,7 @@ def deck(params, setting, ratio, vctrl_start, first_ref, first_fb, stop, step_in
     filt = params["filter"]
     edges, source = reference(first_ref, stop, step_index, step_s, vddl)
     temperature = params["temp"] if temp is None else temp
+    temperature = f"{temperature / 100:.4f}" if isinstance(temperature, (int, float)) else temperature
     lines = [
         "* Behavioural PLL loop",
         ".control",
@@ -114,14 +119,14 @@ def deck(params, setting, ratio, vctrl_start, first_ref, first_fb, stop, step_in
         "* Supplies and the temperature input, 1 V for 100 C",
         f"vdda vdda 0 {vdd}",
         f"vddl vddl 0 {vddl}",
-        f"vtemp temp 0 {temperature / 100:.4f}",
+        f"vtemp temp 0 {temperature}",
         "",
         "* Reference with 1 ps edges",
         source,
         "",
         "* Oscillator at phase / N; the capacitor's truncation error makes the time step follow the divided edge",
         "nosc vdda vddl 0 vctrl temp outp outn div cycles oscillator",
-        oscillator_card(params, setting, ratio, start, f_at_start, vctrl_start, detune),
+        oscillator_card(params, setting, ratio, start, f_at_start, vctrl_start, detune, cold, hot),
         "cdiv div 0 1p",
         "",
         "* Detector inputs, the divider chain's delay, and the pump's offset as a skew",

@@ -50,8 +50,8 @@ For a run at the reference rate, load div with a capacitor and set rise to a few
 follows the divided edge. The CML outputs can then be left open, since nothing integrates their charge.
 
 At one corner the bench gives the same fit for both temperatures, so the temperature input has no effect. For a
-temperature ramp, fit the band at -40 C and 125 C with `fit.temperature_fits()` and pass both to
-`behaviour.oscillator_card()`.
+temperature ramp, fit the band at -40 C and 125 C with `fit.temperature_fits()` and pass both coefficient lists
+(cold, hot) and a PWL of the temperature input (temp) to `behaviour.deck()`.
 
 ## Running the behavioural loop
 
