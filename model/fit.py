@@ -24,7 +24,6 @@ RANGES = (0, 1)
 PREDICTION_MARGIN = 0.03
 SKEWS = (-20e-12, 0.0, 20e-12)
 PUMP_STEP = 0.025
-CHAIN_RATIO = 32
 CHAIN_SETTLE = 4e-9
 CHAIN_STEPS = 30
 
@@ -380,31 +379,115 @@ def filter_values(ctx):
 def divider_delay(ctx, f_in):
     """Delay from a ring edge to the rising feedback edge that it causes, through the whole chain at ratio 32.
 
-    The chain (tap buffer, two dividers, converter, counter loaded by the detector's input and the logic's
-    counter) runs from a CML source. Each stage's delay is read from its output edge back to the latest
-    input edge before it, which holds while every stage is faster than half its input period.
+    The tap buffer, both dividers and the converter run from a CML source with the replica, the
+    converter loaded by a copy of the counter's clock input; the counter runs in a deck of its own
+    from a clock with the converter's measured edges, loaded by the detector's input and the
+    logic's counter. Each stage's delay is read from its output edge back to the latest input edge
+    before it, which holds while every stage is faster than half its input period.
+    """
+    # Retry with the dividers started in one state, because the operating point fails with it at some corners
+    # and without it at others
+    for held in (False, True):
+        try:
+            chain = converter_delay(ctx, f_in, held)
+            break
+        except SimulationError as problem:
+            if held or "operating point" not in str(problem):
+                raise
+            print("# divider chain: the operating point failed; running again with the dividers held in one state",
+                  flush=True)
+    counter = counter_delay(ctx, 4 / f_in, chain["rise"], chain["fall"])
+    stages = dict(chain["stages"], tspc=counter)
+    return {"delay": float(sum(stages.values())), "stages": stages}
+
+
+def converter_delay(ctx, f_in, held):
+    """Tap buffer, dividers and converter with the replica: each stage's delay and the converter's edges.
+
+    held starts the dividers in one state through a nodeset.
     """
     period = 1 / f_in
-    stop = CHAIN_SETTLE + 1.3 * CHAIN_RATIO * period
+    stop = CHAIN_SETTLE + 12.37 * period
     step = min(period / (CHAIN_STEPS + 0.3183), divchain.LONGEST_STEP)
     table = ctx.folder / "model_chain.txt"
-    codes = {"m0": 0, "m1": 1}
     lines = ["vdda vdda 0 {vdd}", "vddl vddl 0 {vddl}", "vss vss 0 0", BIAS, ringpoints.ring.seed(ctx),
-             divchain.cml_clock(f_in, "inp", "inn")]
-    for name, value in codes.items():
+             divchain.cml_clock(f_in, "inp", "inn"),
+             "xtap vdda vss inp inn ckp ckn vbn tapbuf",
+             "xdiv1 vdda vss ckp ckn q1p q1n vbn div2",
+             "xdiv2 vdda vss q1p q1n q2p q2n vbn div2",
+             "xconv vdda vddl vss q2p q2n clock vbn cml2cmos",
+             "",
+             "* Copy of the counter's clock input",
+             "xclockp clockb clock vddl vddl sg13_lv_pmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06",
+             "xclockn clockb clock vss vss sg13_lv_nmos w=0.5u l=0.13u ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06",
+             "xclockbp clocki clockb vddl vddl sg13_lv_pmos w=4u l=0.13u ad=1.36e-12 as=1.36e-12 pd=8.68e-06 "
+             "ps=8.68e-06",
+             "xclockbn clocki clockb vss vss sg13_lv_nmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06",
+             "",
+             "* Wiring as in the top level",
+             "cwq1p q1p vss 5f   $ wire estimate",
+             "cwq1n q1n vss 5f   $ wire estimate",
+             "cwq2p q2p vss 5f   $ wire estimate",
+             "cwq2n q2n vss 5f   $ wire estimate",
+             "cwclock clock vss 5f   $ wire estimate",
+             "",
+             "* Start the dividers in one state" if held else "",
+             ".nodeset v(q1p)={vdd} v(q1n)={vdd-0.4} v(q2p)={vdd} v(q2n)={vdd-0.4}" if held else "",
+             ".options method=trap",
+             ".control",
+             "set num_threads=1",
+             f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "option numdgt=12",
+             f"wrdata {table} v(inp)-v(inn) v(ckp)-v(ckn) v(q1p)-v(q1n) v(q2p)-v(q2n) v(clock)",
+             ".endc"]
+    ctx.run("model_chain", ctx.deck(f"Divider chain to the converter at {f_in / 1e9:.3f} GHz", "\n".join(lines)))
+    data = divchain.waveforms(table)
+    names = list(data)
+    time = data["time"]
+    stages = [("source", names[1], 0.0, "both"), ("tapbuf", names[2], 0.0, "both"),
+              ("div1", names[3], 0.0, "both"), ("div2", names[4], 0.0, "both"),
+              ("cml2cmos", names[5], ctx.vddl / 2, "rise")]
+    found = trace_delay(time, data, stages, CHAIN_SETTLE)
+    clock = data[names[5]]
+    rise = edge_time(time, clock, 0.1 * ctx.vddl, 0.9 * ctx.vddl, "rise", CHAIN_SETTLE)
+    fall = edge_time(time, clock, 0.9 * ctx.vddl, 0.1 * ctx.vddl, "fall", CHAIN_SETTLE)
+    return dict(found, rise=rise, fall=fall)
+
+
+def edge_time(time, wave, first, second, edge, settle):
+    """Mean 10 to 90% (or 90 to 10%) time of the edges after settle."""
+    starts = crossings(time, wave, first, edge)
+    ends = crossings(time, wave, second, edge)
+    starts = starts[starts > settle]
+    pairs = [ends[ends > t][0] - t for t in starts if np.any(ends > t)]
+    if not pairs:
+        raise MeasurementError(f"no {edge} edge of the converter after {settle:g} s")
+    return float(np.mean(pairs))
+
+
+def counter_delay(ctx, period, rise, fall):
+    """The counter at ratio 8 from a clock with the converter's edges; clock edge to rising feedback edge."""
+    stop = 3.1 * 8 * period
+    step = min(period / 50.3183, divchain.LONGEST_STEP)
+    table = ctx.folder / "model_counter.txt"
+    ramp_rise, ramp_fall = rise / 0.8, fall / 0.8
+    width = period / 2 - (ramp_rise + ramp_fall) / 2
+    lines = ["vddl vddl 0 {vddl}", "vss vss 0 0",
+             "* Clock with the converter's edges through a source impedance",
+             f"vclock source 0 pulse(0 {{vddl}} {period / 2:.6e} {ramp_rise:.6e} {ramp_fall:.6e} {width:.6e} "
+             f"{period:.6e})",
+             "rclock source clock 200",
+             "cwclock clock vss 5f   $ wire estimate"]
+    for name, value in {"m0": 0, "m1": 1}.items():
         lines += [f"v{name} {name}s 0 {'0' if value else '{vddl}'}", f"x{name} {name} {name}s vddl vss sg13g2_inv_1"]
-    lines += ["xtap vdda vss inp inn ckp ckn vbn tapbuf",
-              "xdiv1 vdda vss ckp ckn q1p q1n vbn div2",
-              "xdiv2 vdda vss q1p q1n q2p q2n vbn div2",
-              "xconv vdda vddl vss q2p q2n clock vbn cml2cmos",
-              "xcount vddl vss clock m0 m1 fb tspc",
+    lines += ["xcount vddl vss clock m0 m1 fb tspc",
+              "",
               "* Detector input and the logic's counter input on fb",
               "xpfdin pfdin fb vddl vss sg13g2_buf_1",
               "xlogic logicin fb vddl vss sg13g2_inv_1",
-              "cwfb fb vss 10f",
-              "",
-              "* Start the dividers and the counter in a definite state, without which the operating point fails",
-              ".nodeset v(q1p)={vdd} v(q1n)={vdd-0.4} v(q2p)={vdd} v(q2n)={vdd-0.4} v(clock)=0 v(fb)=0",
+              "cwfb fb vss 10f   $ wire estimate",
               ".options method=trap",
               ".control",
               "set num_threads=1",
@@ -412,16 +495,12 @@ def divider_delay(ctx, f_in):
               "set wr_singlescale",
               "set wr_vecnames",
               "option numdgt=12",
-              f"wrdata {table} v(inp)-v(inn) v(ckp)-v(ckn) v(q1p)-v(q1n) v(q2p)-v(q2n) v(clock) v(fb)",
+              f"wrdata {table} v(clock) v(fb)",
               ".endc"]
-    ctx.run("model_chain", ctx.deck(f"Divider chain delay at {f_in / 1e9:.3f} GHz", "\n".join(lines)))
+    ctx.run("model_counter", ctx.deck(f"Counter delay, clock period {period * 1e9:.3f} ns", "\n".join(lines)))
     data = divchain.waveforms(table)
-    names = list(data)
-    time = data["time"]
-    stages = [("source", names[1], 0.0, "both"), ("tapbuf", names[2], 0.0, "both"),
-              ("div1", names[3], 0.0, "both"), ("div2", names[4], 0.0, "both"),
-              ("cml2cmos", names[5], ctx.vddl / 2, "rise"), ("tspc", names[6], ctx.vddl / 2, "rise")]
-    return trace_delay(time, data, stages, CHAIN_SETTLE)
+    stages = [("clock", "v(clock)", ctx.vddl / 2, "rise"), ("tspc", "v(fb)", ctx.vddl / 2, "rise")]
+    return trace_delay(data["time"], data, stages, 8 * period)["stages"]["tspc"]
 
 
 def trace_delay(time, data, stages, settle):

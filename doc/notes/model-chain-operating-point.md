@@ -1,9 +1,7 @@
-# Model: the divider-chain deck failed its operating point once the counter was added
+# Model: the divider-chain deck with the counter failed its operating point
 
-Cause: the deck of the tap buffer, both dividers, the converter and the TSPC counter stopped at its operating point with "timestep too small" on a replica transistor, after 15 CPU-seconds of gmin and source stepping. The same deck without the counter, and the counter bench on its own, both start. The converter's output settles near mid-rail in the operating point, where the dynamic counter has no well-defined state.
+Cause: one deck of the replica, tap buffer, both dividers, converter and TSPC counter stopped at its operating point with "timestep too small" on a replica transistor. The first Newton iteration already gave NaN on every node, starting at the thermal node of that transistor, and gmin and source stepping could not recover. A nodeset of the clock and feedback nodes low let it start at tt but not at fast; a nodeset of both dividers' outputs as well let it start at fast but not at tt. The same deck without the counter started at every corner, and so does the counter bench, which has no replica.
 
-A nodeset of the clock and feedback nodes low was enough at tt, but at the fast corner the operating point failed in the same way, because the dividers' latches still balanced with both outputs equal.
+Fix: the counter runs in a deck of its own, clocked through 200 Ohm by a pulse with the 10 to 90% edges that the converter shows in the first deck. The first deck loads the converter with a copy of the counter's clock input (its two inverters) and the top level's wire estimates. Should its operating point still fail, it is run once more with the dividers' outputs set to one state by a nodeset. The chain delay at 3.2 GHz is 556 ps at tt, 765 ps at slow and 416 ps at fast, of which the counter takes 267, 377 and 197 ps.
 
-Fix: the deck sets both dividers' outputs to one state as well (`.nodeset v(q1p)={vdd} v(q1n)={vdd-0.4} v(q2p)={vdd} v(q2n)={vdd-0.4} v(clock)=0 v(fb)=0`), with the replica nodes seeded from the replica's own operating point as in the ring bench. The operating point then converges through the transient start at both corners.
-
-Run: fit.divider_delay at tt by hand, and the model bench at fast through signoff sim, whose first run stopped here.
+Run: fit.divider_delay at tt, slow and fast by hand, after the model bench at fast and then at tt had stopped in the single deck.
