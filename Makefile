@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 
-.PHONY: all setup build test pytest signoff logic lock-plot loop-long tuning-plot clean
+.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot clean
 
 all: build
 
@@ -15,9 +15,16 @@ all: build
 setup:
 	bash .ci/setup.sh
 
-# Check every block file and bench parses
-build:
+# Check every block file and bench parses, and compile the model
+build: model
 	$(PYTHON) benches/checknet.py spice/*.spice
+
+# Compile the Verilog-A oscillator of the model
+model: build/model/oscillator.osdi
+
+build/model/oscillator.osdi: model/oscillator.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Run the unit tests, then sign-off on every configuration
 test: setup pytest signoff
