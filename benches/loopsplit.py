@@ -11,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import loop  # noqa: E402
 import pllmeasure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import behaviour  # noqa: E402
+import fit  # noqa: E402
 import ring  # noqa: E402
 from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
 
@@ -20,6 +23,7 @@ SETTLE_EDGES = 2
 FREE = 1e-9
 SETTLE_MAX_STEP = 0.2e-9
 WITHIN = 20e-12
+DETUNE = 0.003
 
 # Typical band step and range ratio, only to choose which setting to measure next
 BAND_STEP = 1.062
@@ -107,12 +111,13 @@ def estimate(setting, anchor, f_anchor):
 def find_preset(ctx, target=loop.F_OUT):
     """The setting nearest the target at vcm, and the vctrl for exactly the target from its quadratic fit."""
     vcm = ctx.vdd / 2
-    measured = {}
+    measured, centres = {}, {}
     anchor, guess = (0, 3), 3.2e9
     for attempt in range(SEARCH_LIMIT):
         if anchor not in measured:
             name = f"fit_r{anchor[0]}_b{anchor[1]}_centre"
-            measured[anchor] = ring_points(ctx, anchor, [vcm], guess / 1.15, guess * 1.15, name)[0]["freq"]
+            centres[anchor] = ring_points(ctx, anchor, [vcm], guess / 1.15, guess * 1.15, name)[0]
+            measured[anchor] = centres[anchor]["freq"]
             print(f"fit: range {anchor[0]} band {anchor[1]} runs {measured[anchor] / 1e9:.4f} GHz at vcm",
                   file=sys.stderr, flush=True)
         settings = [(r, b) for r in (0, 1) for b in range(8)]
@@ -141,8 +146,10 @@ def find_preset(ctx, target=loop.F_OUT):
     print(f"fit: range {best[0]} band {best[1]}, {freqs[0] / 1e9:.4f} / {freqs[1] / 1e9:.4f} / "
           f"{freqs[2] / 1e9:.4f} GHz at the window ends and centre; {target / 1e9:g} GHz at {vctrl:.4f} V, "
           f"{kvco / 1e9:.3f} GHz/V", file=sys.stderr, flush=True)
+    points = [ends[0], centres[best], ends[1]]
     return {"range": best[0], "band": best[1], "vctrl": vctrl, "f0": target, "kvco": kvco,
-            "curve": float(curve), "swing": float(np.interp(vctrl, controls, [p["swing"] for p in ends]))}
+            "curve": float(curve), "swing": float(np.interp(vctrl, [p["vctrl"] for p in points], [p["swing"] for p in points])),
+            "points": points}
 
 
 # Settling run
@@ -307,11 +314,60 @@ def transistor_cycles(ctx, preset, bias, pump):
     }
 
 
+# The model beside the transistors
+
+def model_params(ctx, preset):
+    """The model's parameters at the corner: the preset band as the bench fitted it, and the pump, detector,
+    filter and divider chain from their own decks."""
+    fitted = fit.band_fit(ctx, {"range": preset["range"], "band": preset["band"], "points": preset["points"]})
+    return fit.parts(ctx, {fit.key(preset["range"], preset["band"]): fitted}, preset["vctrl"], preset["f0"])
+
+
+def compare(ctx, params, preset, settled, cycles, detune=0.0):
+    """Largest differences between model and transistors on both scenarios, as shares of the step (%).
+
+    The settling scenario starts from the same release error and takes the step on the same reference
+    edge, and each run's errors after it are referred to its own mean over the 20 cycles before it.
+    The ten-cycle scenario starts from the ten-cycle run's first error with the oscillator at the
+    frequency that the transistor deck showed at the preset.
+    """
+    setting = (preset["range"], preset["band"])
+    tag = "_detuned" if detune else ""
+
+    # Settling scenario
+    origin = behaviour.FIRST_EDGE - min(settled["errors"][0], 0.0)
+    index = int(np.count_nonzero(settled["times"] < settled["step_at"]))
+    after = settled["errors"].size - index
+    model = behaviour.simulate(ctx, params, setting, preset["vctrl"], settled["errors"][0],
+                               origin + (settled["errors"].size + 0.5) * loop.PERIOD,
+                               step_s=loop.STEP, step_at=origin + (index - 0.5) * loop.PERIOD,
+                               detune=detune, name=f"model_settle{tag}")
+    if model["step_index"] != index or model["errors"].size < index + after:
+        raise SimulationError(f"the model's settling scenario has its step on edge {model['step_index']} "
+                              f"with {model['errors'].size} edges, the transistors' on {index} with {index + after}")
+    ours = settled["errors"][index:] - np.mean(settled["errors"][index - loop.CYCLES:index])
+    theirs = model["errors"][index:index + after] - np.mean(model["errors"][index - loop.CYCLES:index])
+    settle_diff = float(np.max(np.abs(ours - theirs)))
+
+    # Ten-cycle scenario
+    count = cycles["errors"].size
+    origin = behaviour.FIRST_EDGE - min(cycles["errors"][0], 0.0)
+    model = behaviour.simulate(ctx, params, setting, preset["vctrl"], cycles["errors"][0],
+                               origin + (count + 0.5) * loop.PERIOD, step_at=None,
+                               f_at_start=cycles["held_freq_ghz"] * 1e9, detune=detune, name=f"model_cycles{tag}")
+    if model["errors"].size < count:
+        raise SimulationError(f"the model's ten-cycle scenario gave {model['errors'].size} edges, {count} needed")
+    cycles_diff = float(np.max(np.abs(cycles["errors"] - model["errors"][:count])))
+    print(f"model{tag}: settling scenario within {settle_diff * 1e12:.1f} ps over {after} cycles after the step, "
+          f"ten-cycle scenario within {cycles_diff * 1e12:.1f} ps", file=sys.stderr, flush=True)
+    return {"settle_step_err_pct": settle_diff / loop.STEP * 100, "cycles_step_err_pct": cycles_diff / loop.STEP * 100}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--extend", type=float, default=0.0,
                         help="seconds to run on after the settling run has settled, to compare its figures")
-    parser.add_argument("--settle-only", action="store_true", help="skip the ten cycles on transistors")
+    parser.add_argument("--settle-only", action="store_true", help="skip the ten cycles on transistors and the model")
     options = parser.parse_args()
     ctx = Context()
     print(f"loop bench at {ctx.corner}", file=sys.stderr, flush=True)
@@ -335,13 +391,25 @@ def main():
     if options.extend:
         figure("extended_hold_diff_ps", abs(settled["extended_hold_err_ps"] - settled["hold_err_ps"]))
         figure("extended_static_diff_ps", abs(settled["extended_static_err_ps"] - settled["static_err_ps"]))
+    if options.settle_only:
+        figure("cpu_s", ctx.cpu_seconds)
+        return
 
     # Ten cycles on transistors
-    if not options.settle_only:
-        cycles = transistor_cycles(ctx, preset, bias, pump)
-        for name in ("count_ok", "correction_ok", "cycles_first_err_ps", "cycles_last_err_ps", "power_mw",
-                     "held_freq_ghz", "fit_diff_pct"):
-            figure(name, cycles[name])
+    cycles = transistor_cycles(ctx, preset, bias, pump)
+    for name in ("count_ok", "correction_ok", "cycles_first_err_ps", "cycles_last_err_ps", "power_mw",
+                 "held_freq_ghz", "fit_diff_pct"):
+        figure(name, cycles[name])
+
+    # The model on both scenarios, and with its oscillator detuned by 0.3%
+    params = model_params(ctx, preset)
+    exact = compare(ctx, params, preset, settled, cycles)
+    detuned = compare(ctx, params, preset, settled, cycles, detune=DETUNE)
+    for name, value in exact.items():
+        figure(name, value)
+    figure("step_err_pct", max(exact.values()))
+    figure("step_err_detuned_pct", max(detuned.values()))
+    figure("detune_shift_pct", abs(max(detuned.values()) - max(exact.values())))
     figure("cpu_s", ctx.cpu_seconds)
 
 

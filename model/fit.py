@@ -289,45 +289,29 @@ def current_at(pump, vctrl):
     return (float(np.interp(vctrl, pump["vctrl"], pump["up"])), float(np.interp(vctrl, pump["vctrl"], pump["dn"])))
 
 
-def pump_charge(ctx, vctrl, skews=None):
+def pump_charge(ctx, vctrl, skews=(-20e-12, 0.0, 20e-12)):
     """Charge per reference cycle against fb delay, from the PFD deck with the pump as load at a held vctrl.
 
-    Without skews, the run with both edges together comes first and one run 20 ps to the side
-    where the charge changes sign follows. Returns the zero-charge fb delay (offset) and the
-    charge gain (slope of charge against delay, in A) on the segment that brackets it, and the
-    reset overlap from the run with both edges together.
+    One transient of the detector bench steps the fb delay through the skews, with both inputs driven
+    as the counter drives fb. Returns the zero-charge fb delay (offset) and the charge gain (slope of
+    charge against delay, in A) on the segment that brackets it, and the reset overlap from the cycle
+    with both edges together.
     """
-    planned = [0.0] if skews is None else list(skews)
-    if 0.0 not in planned:
-        raise SimulationError("the pump runs need one with both edges together for the overlap")
-    done, charges, overlap = [], [], None
-    while planned:
-        skew = planned.pop(0)
-        name = f"model_pump_{int(round(vctrl * 1000))}_{int(round(skew * 1e12)) + 1000}"
-        text = ctx.deck(f"Phase detector and pump at {vctrl:.3f} V, fb late by {skew * 1e12:.0f} ps",
-                        pfd.tran_deck(ctx, vctrl, skew, name))
-        ctx.run(name, text)
-        wave = read_table(ctx.folder / f"{name}.txt")
-        time, current = wave["time"], wave["i(vmeas)"]
-        begin, end = pfd.START + pfd.PERIOD * 0.5, pfd.START + pfd.PERIOD * (pfd.CYCLES - 0.5)
-        keep = (time >= begin) & (time <= end)
-        charge = float(np.trapezoid(current[keep], time[keep]) / (pfd.CYCLES - 1))
-        done.append(skew)
-        charges.append(charge)
-        if skew == 0.0:
-            ups = pfd.pulses(time, wave["v(up)"], ctx.vddl / 2)
-            dns = pfd.pulses(time, wave["v(dn)"], ctx.vddl / 2)
-            if len(ups) < 2 or len(dns) < 2:
-                raise SimulationError(f"{name}: {len(ups)} up and {len(dns)} dn pulses")
-            overlap = float(np.mean([min(u[1], d[1]) - max(u[0], d[0]) for u, d in zip(ups, dns)]))
-            if skews is None:
-                planned.append(20e-12 if charge < 0 else -20e-12)
-        print(f"# pump at {vctrl:.3f} V, fb late by {skew * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC a cycle",
-              flush=True)
+    skews = list(skews)
+    if 0.0 not in skews:
+        raise SimulationError("the pump runs need one cycle with both edges together for the overlap")
+    ref_times = [pfd.START + k * pfd.PERIOD for k in range(len(skews) + 1)]
+    fb_times = [ref_times[0]] + [time + skew for time, skew in zip(ref_times[1:], skews)]
+    name = f"model_pump_{int(round(vctrl * 1000))}"
+    cycles, wave = pfd.run_cycles(ctx, name, f"Phase detector and pump at {vctrl:.3f} V", vctrl, ref_times, fb_times)
+    done = [cycle["skew"] for cycle in cycles]
+    charges = [cycle["charge"] for cycle in cycles]
+    for skew, charge in zip(done, charges):
+        print(f"# pump at {vctrl:.3f} V, fb late by {skew * 1e12:+.1f} ps: {charge * 1e15:+.3f} fC a cycle", flush=True)
+    together = ref_times[1 + skews.index(0.0)]
+    overlap = pfd.overlap_of(wave["time"], wave, ctx.vddl / 2, together)
+    offset, gain = pfd.zero_charge(done, charges)
     order = np.argsort(done)
-    offset, gain = pfd.zero_charge([done[k] for k in order], [charges[k] for k in order])
-    if gain <= 0:
-        raise SimulationError(f"the charge does not rise with the fb delay at {vctrl:.3f} V")
     return {"vctrl": float(vctrl), "offset": float(offset), "gain": float(gain), "overlap": overlap,
             "skews": [done[k] for k in order], "charges": [charges[k] for k in order]}
 
