@@ -60,6 +60,10 @@ xwcp cp b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18
 xcn on cn cap_cmim w=6.9u l=6.9u
 xwcn cn b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
 
+* Hold the range plates at vss while their switches are off
+xrbp cp vss vss rppd w=0.5u l=38.5u   $ 20 kohm, 1.6 ns with the plate; a floating plate kept its history
+xrbn cn vss vss rppd w=0.5u l=38.5u
+
 * wire estimate
 cwp op vss 8f
 * wire estimate
