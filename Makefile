@@ -32,10 +32,13 @@ lock-plot: setup
 	$(PYTHON) benches/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/settle.txt --vctrl "v(vctrl)" \
 		--run "settling run (schematic)"
 
-# Run the ring bench at the typical corner and plot its tuning curves
+# Sweep the ring over seven control points at the typical corner and plot its tuning curves
 tuning-plot: setup
-	signoff sim signoff/pll.toml ring --corner tt
-	$(PYTHON) benches/plot_tuning.py build/signoff/pll.sim.ring/spec/ring/tt/command.log doc/plots/tuning_tt.png tt
+	mkdir -p build/tuning
+	$(PYTHON) benches/handrun.py --corner tt --dir build/tuning --cells ring,replica,buf,tapbuf,div2,divload \
+		$(PYTHON) benches/ring.py --points 7 > build/tuning/ring.log
+	$(PYTHON) benches/plot_tuning.py build/tuning/ring.log doc/plots/tuning_tt.png tt \
+		--run "make tuning-plot (seven-point ring sweep)"
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 """Tuning curves from the ring bench"""
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -9,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HEADER = re.compile(r"^# b3 band\s+f \(GHz\) at vctrl ((?:\s*[0-9.]+)+)")
-ROW = re.compile(r"^# ([01])\s+([0-7])\s+((?:\s*[0-9.]+){7})")
+ROW = re.compile(r"^# ([01])\s+([0-7])\s+((?:\s*[0-9.]+)+)")
 
 
 def read_log(path):
@@ -22,14 +23,16 @@ def read_log(path):
             continue
         row = ROW.match(line)
         if row and controls:
-            values = [float(word) for word in row.group(3).split()][:len(controls)]
-            rows[(int(row.group(1)), int(row.group(2)))] = values
+            values = [float(word) for word in row.group(3).split()]
+            if len(values) < len(controls):
+                raise SystemExit(f"plot_tuning: {path} has a short row for b3 {row.group(1)} band {row.group(2)}")
+            rows[(int(row.group(1)), int(row.group(2)))] = values[:len(controls)]
     if not controls or len(rows) != 16:
         raise SystemExit(f"plot_tuning: {path} holds {len(rows)} of 16 settings")
     return controls, rows
 
 
-def main(log, output, corner):
+def main(log, output, corner, run):
     controls, rows = read_log(log)
 
     # Plot both ranges
@@ -44,7 +47,7 @@ def main(log, output, corner):
     axes.set_ylabel("ring frequency (GHz)")
     axes.plot([], [], "k-", label="b3 = 0")
     axes.plot([], [], "k--", label="b3 = 1")
-    axes.set_title(f"Tuning curves at {corner} (schematic, ring bench)")
+    axes.set_title(f"Tuning curves at {corner}, schematic, {run}", fontsize=10)
     axes.legend(fontsize=7, ncol=3)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -54,6 +57,10 @@ def main(log, output, corner):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        raise SystemExit("usage: plot_tuning.py BENCH_LOG OUTPUT.png [CORNER]")
-    main(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else "tt")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("log", help="ring bench output holding the frequency table")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("--run", default="ring bench", help="the run that made the table, for the title")
+    options = parser.parse_args()
+    main(options.log, options.output, options.corner, options.run)

@@ -1,7 +1,8 @@
 """Ring oscillator bench"""
-import multiprocessing
+import argparse
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -11,33 +12,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from spicerun import Context, SimulationError, figure  # noqa: E402
 from pllmeasure import MeasurementError, coverage, crossings, overlap_min_pct, read_table  # noqa: E402
+from pllmeasure.checks import regular  # noqa: E402
 
 BANDS = range(8)
 RANGES = (0, 1)
-CONTROLS = np.linspace(0.85, 1.65, 7)
-VCM = 1.25
-SWING = 0.4
+WINDOW = 0.4
+POINTS = 3
 PHASES = 5
 
-# Schedule of a band deck, in periods of the band's lowest frequency
-START_PERIODS = 1.5
-SETTLE_PERIODS = 0.6
-MEASURE_PERIODS = 2.1
-TAIL_PERIODS = 0.3
+# Schedule of a sweep deck, in periods of the point's expected frequency
 STEPS_PER_PERIOD = 50
+START_PERIODS = 5
+SETTLE_BAND_PERIODS = 3
+SETTLE_CONTROL_PERIODS = 2
+MEASURE_PERIODS = 8
 EDGE = 30e-12
 HOLD_CURRENT = 1e-3
+RUN_HOLD_CURRENT = 0.1e-3
 START_HOLD = 50e-12
 LATCH_HOLD = 0.5e-9
 
-# First guesses of band 0 (lowest, highest frequency) at typical, for the schedule only
-GUESS = {0: (2.45e9, 3.05e9), 1: (1.77e9, 2.2e9)}
-CORNER_SCALE = {"tt": 1.0, "slow": 0.78, "fast": 1.26}
+# Second reading of the check point at the end of its deck
+CHECK_SETTLE_PERIODS = 8
+CHECK_MEASURE_PERIODS = 12
+
+# First guesses at typical for the schedule only: band 0 at the window ends, the rise of the
+# centre above their geometric mean, and the band step
+GUESS = {0: (2.39e9, 2.96e9), 1: (1.65e9, 2.03e9)}
+RISE = {0: 1.006, 1: 1.006}
+BAND_STEP = {0: 1.063, 1: 1.063}
+CORNER_SCALE = {"tt": 1.0, "slow": 0.77, "fast": 1.29}
+MARGIN = 0.04
 RETRIES = 3
 
-TARGETS = (3.2e9, 2.8e9, 2.4e9)
+# Parsing and the operating point of one deck, in time points of the transient
+DECK_OVERHEAD_POINTS = 300
+
+TARGETS = (2.4e9, 2.8e9, 3.2e9)
 COVER = (2.3e9, 3.3e9)
-LATCH_PERIODS = 30
+LATCH_PERIODS = 14
 LATCH_BAND = 7
 
 NEIGHBOURS = {"selector": "benches/selector.spice", "oscillator": "spice/oscillator.spice",
@@ -89,6 +102,7 @@ def loads():
 
 
 def supplies(control):
+    """Supplies, vcm at vdda/2, and vctrl as a value, expression or PWL."""
     return "\n".join(["* Supplies and window centre",
                       "vdda vdda 0 {vdd}",
                       "vddl vddl 0 {vddl}",
@@ -114,6 +128,7 @@ def start_state(latched):
     operating point does not converge at the fast corner.
     """
     release = LATCH_HOLD if latched else START_HOLD
+    hold = HOLD_CURRENT if latched else RUN_HOLD_CURRENT
     lines = []
     for k in range(PHASES):
         if latched:
@@ -121,34 +136,140 @@ def start_state(latched):
         else:
             share = (1 - np.cos(2 * np.pi * k / 10)) / 2
         for node, fraction in ((f"xosc.op{k}", share), (f"xosc.on{k}", 1 - share)):
-            current = HOLD_CURRENT * fraction
+            current = hold * fraction
             lines.append(f"ihold{node.split('.')[-1]} {node} vss pwl(0 {current:.4g} {release:.4g} {current:.4g} "
                          f"{release + EDGE:.4g} 0)")
     return "\n".join(lines)
 
 
-def band_schedule(flow):
-    """Control steps and measurement windows of one band, from its lowest expected frequency."""
-    period = 1 / flow
-    time = START_PERIODS * period
-    points, windows = [f"0 {CONTROLS[0]:.4f}"], []
-    for index, value in enumerate(CONTROLS):
-        if index:
-            points += [f"{time:.5g} {CONTROLS[index - 1]:.4f}", f"{time + EDGE:.5g} {value:.4f}"]
-            time += SETTLE_PERIODS * period
-        windows.append((value, time, time + MEASURE_PERIODS * period))
-        time += MEASURE_PERIODS * period
-    return "pwl(" + " ".join(points) + ")", windows, time + TAIL_PERIODS * period
+# Schedule
+
+def window_controls(ctx, count=POINTS):
+    """Control points spread evenly over vcm +- WINDOW, vcm = vdda/2."""
+    centre = ctx.vdd / 2
+    return [round(float(value), 4) for value in np.linspace(centre - WINDOW, centre + WINDOW, count)]
 
 
-def band_deck(ctx, range_bit, band, flow, fhigh, nodeset):
-    control, windows, stop = band_schedule(flow)
-    step = 1 / fhigh / STEPS_PER_PERIOD
-    name = f"ring_r{range_bit}_b{band}"
+def expected(ctx, range_bit, band, control):
+    """First guess of the frequency, for the schedule only."""
+    low, high = GUESS[range_bit]
+    offset = (control - ctx.vdd / 2) / WINDOW
+    centre = np.sqrt(low * high) * RISE[range_bit] ** (1 - offset ** 2)
+    scale = CORNER_SCALE.get(ctx.corner, 1.0)
+    return float(centre * scale * BAND_STEP[range_bit] ** band * np.sqrt(high / low) ** offset)
+
+
+def order(points):
+    """Points of one deck band by band, the control points in alternate directions, each with its settle.
+
+    The first point also waits START_PERIODS for the start; a point after a control step waits
+    SETTLE_CONTROL_PERIODS, and one after a band step SETTLE_BAND_PERIODS.
+    """
+    ordered = []
+    for position, band in enumerate(sorted({p["band"] for p in points})):
+        row = sorted((p for p in points if p["band"] == band), key=lambda p: p["vctrl"])
+        ordered += row if position % 2 == 0 else row[::-1]
+    for index, point in enumerate(ordered):
+        if index == 0:
+            point["settle"] = START_PERIODS + SETTLE_BAND_PERIODS
+        elif point["band"] == ordered[index - 1]["band"]:
+            point["settle"] = SETTLE_CONTROL_PERIODS
+        else:
+            point["settle"] = SETTLE_BAND_PERIODS
+    return ordered
+
+
+def segment_lengths(point):
+    """Settle and read times of one point, long enough even when the ring runs MARGIN slower than expected.
+
+    The read starts at the first zero crossing of either direction, at most half a period in,
+    so it needs half a period more than the periods it reads.
+    """
+    slow = point["expect"] * (1 - MARGIN)
+    return point["settle"] / slow, (point["measure"] + 0.5) / slow
+
+
+def deck_step(points):
+    return 1 / (max(p["expect"] for p in points) * (1 + MARGIN) * STEPS_PER_PERIOD)
+
+
+def deck_cost(points):
+    """Time points of a deck, counting its parsing and operating point as DECK_OVERHEAD_POINTS."""
+    total = sum(sum(segment_lengths(p)) for p in order(points))
+    return DECK_OVERHEAD_POINTS + total / deck_step(points)
+
+
+def group(points):
+    """Decks of one range and neighbouring bands each, split at the least estimated cost.
+
+    One deck has one time step, set by its fastest point, so a deck that spans many bands
+    spends steps on its slow points, and each further deck costs a parse, an operating point
+    and a start. The range bit never changes inside a deck, so that its capacitor plates
+    carry no history from a switch.
+    """
+    decks = []
+    for range_bit in sorted({p["range"] for p in points}):
+        bands = sorted({p["band"] for p in points if p["range"] == range_bit})
+        rows = [[p for p in points if p["range"] == range_bit and p["band"] == band] for band in bands]
+        best = [0.0] + [np.inf] * len(rows)
+        cut = [0] * (len(rows) + 1)
+        for end in range(1, len(rows) + 1):
+            for begin in range(end):
+                cost = best[begin] + deck_cost([p for row in rows[begin:end] for p in row])
+                if cost < best[end]:
+                    best[end], cut[end] = cost, begin
+        parts, end = [], len(rows)
+        while end:
+            parts.append([p for row in rows[cut[end]:end] for p in row])
+            end = cut[end]
+        decks += [order(part) for part in parts[::-1]]
+    return decks
+
+
+def schedule(points, step=None):
+    """Segment times of one ordered deck and its time step."""
+    step = step or deck_step(points)
+    time = START_HOLD + EDGE
+    segments = []
+    for point in points:
+        settle, read = segment_lengths(point)
+        segments.append(dict(point, begin=time, read=time + settle, end=time + settle + read, source=point))
+        time += settle + read
+    return segments, step, time
+
+
+def stepped(values, times, name, node):
+    """A PWL source that holds each value from its time and moves to the next within EDGE."""
+    points = [f"0 {values[0]}"]
+    for value, previous, time in zip(values[1:], values, times[1:]):
+        if value != previous:
+            points += [f"{time - EDGE:.6e} {previous}", f"{time:.6e} {value}"]
+    rows = [" ".join(points[k:k + 6]) for k in range(0, len(points), 6)]
+    return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def code_steps(segments):
+    """Code sources that step with the segments, through kit inverters."""
+    lines = ["* Codes through kit inverters, stepped with the sweep"]
+    times = [s["begin"] for s in segments]
+    for bit in range(4):
+        values = [s["range"] if bit == 3 else (s["band"] >> bit) & 1 for s in segments]
+        levels = ["0" if value else "{vddl}" for value in values]
+        if len(set(levels)) == 1:
+            lines.append(f"vcode{bit} code{bit} 0 {levels[0]}")
+        else:
+            lines.append(stepped(levels, times, f"vcode{bit}", f"code{bit}"))
+        lines.append(f"xinv{bit} b{bit} code{bit} vddl vss sg13g2_inv_1")
+    return "\n".join(lines)
+
+
+def sweep_deck(ctx, name, segments, step, stop, nodeset):
+    """One deck that starts the ring once and steps codes and vctrl through the segments."""
     table = ctx.folder / f"{name}.txt"
+    control = stepped([f"{s['vctrl']:.4f}" for s in segments], [s["begin"] for s in segments], "vctrl", "vctrl")
     body = "\n".join([
-        supplies(control),
-        codes(range_bit, band),
+        supplies("0").replace("vctrl vctrl 0 0", control),
+        code_steps(segments),
         loads(),
         nodeset,
         "",
@@ -156,121 +277,131 @@ def band_deck(ctx, range_bit, band, flow, fhigh, nodeset):
         start_state(False),
         "",
         ".options method=trap",
+        ".save v(xosc.op0) v(xosc.on0) i(vring)",
         ".control",
         "set num_threads=1",
-        f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
+        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        "rusage tranpoints trantime",
         "set wr_singlescale",
         "set wr_vecnames",
+        "option numdgt=12",
         f"wrdata {table} v(xosc.op0) v(xosc.on0) i(vring)",
         ".endc"])
-    return name, ctx.deck(f"Ring sweep, range bit {range_bit}, band {band}", body, includes=includes(ctx)), table, \
-        windows, step
+    title = f"Ring sweep, range bit {segments[0]['range']}, {len(segments)} points"
+    return ctx.deck(title, body, includes=includes(ctx)), table
 
 
-def frequency(t, v, start, stop):
-    """Frequency from the rising zero crossings inside a window, at least one whole period.
-
-    The ring is in steady state inside a window, so one period measures it; asking for two
-    would make every window a third longer.
-    """
-    edges = crossings(t, v, 0.0, "rise")
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 2:
-        raise MeasurementError(f"{edges.size} rising edges between {start:g} and {stop:g}, at least 2 needed")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def measure_band(table, windows):
-    """Frequency, swing and ring current in each window; raises when a window holds too few edges."""
-    data = read_table(table)
-    t = data["time"]
+def read_point(t, data, segment):
+    """Frequency, swing and current over the whole periods inside one segment's read window."""
     difference = data["v(xosc.op0)"] - data["v(xosc.on0)"]
-    points = []
-    for control, start, stop in windows:
-        inside = (t >= start) & (t <= stop)
-        value = frequency(t, difference, start, stop)
-        points.append({"vctrl": float(control), "freq": value,
-                       "swing": float(np.ptp(data["v(xosc.op0)"][inside])),
-                       "current": float(np.mean(data["i(vring)"][inside]))})
-    return points
+    rises = crossings(t, difference, 0.0, "rise")
+    falls = crossings(t, difference, 0.0, "fall")
+    rises = rises[(rises >= segment["read"]) & (rises <= segment["end"])]
+    falls = falls[(falls >= segment["read"]) & (falls <= segment["end"])]
+    if not rises.size or not falls.size:
+        raise MeasurementError(f"no crossing read at b3 {segment['range']} band {segment['band']} "
+                               f"vctrl {segment['vctrl']}")
+    edges = rises if rises[0] < falls[0] else falls
+    periods = edges.size - 1
+    where = f"b3 {segment['range']} band {segment['band']} vctrl {segment['vctrl']}"
+    if periods < segment["measure"]:
+        raise MeasurementError(f"{max(periods, 0)} whole periods read at {where}, {segment['measure']} needed")
+    regular(f"crossing at {where}", edges)
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    span = edges[-1] - edges[0]
+    return {"vctrl": segment["vctrl"], "freq": periods / span, "periods": periods,
+            "swing": float(np.ptp(data["v(xosc.op0)"][inside])),
+            "current": float(np.trapezoid(data["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))}
 
 
-def run_range(job):
-    """Every band of one range, each band scheduled from the band below it."""
-    range_bit, nodeset = job
-    ctx = Context()
-    scale = CORNER_SCALE.get(ctx.corner, 1.0)
-    flow, fhigh = (value * scale * margin for value, margin in zip(GUESS[range_bit], (0.9, 1.1)))
-    settings = []
-    for band in BANDS:
-        for attempt in range(RETRIES):
-            name, deck, table, windows, step = band_deck(ctx, range_bit, band, flow, fhigh, nodeset)
-            ctx.run(name, deck)
+def run_deck(ctx, name, points, nodeset):
+    """Run one deck, rescheduling from the measured frequencies when a point ran outside its schedule."""
+    for attempt in range(RETRIES):
+        segments, step, stop = schedule(points)
+        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset)
+        log = ctx.run(name, deck)
+        data = read_table(table)
+        results, late = [], []
+        for segment in segments:
             try:
-                points = measure_band(table, windows)
+                result = read_point(data["time"], data, segment)
             except MeasurementError as problem:
-                print(f"# {name}: {problem}; scheduling again for lower frequencies", flush=True)
-                flow *= 0.7
+                print(f"# {name}: {problem}", flush=True)
+                late.append((segment, None))
                 continue
-            freqs = [p["freq"] for p in points]
-            if max(freqs) * step * STEPS_PER_PERIOD > 1.0:
-                print(f"# {name}: {max(freqs) / 1e9:.3f} GHz is above the time step's reach; "
-                      f"running again", flush=True)
-                fhigh = max(freqs) * 1.02
-                continue
-            break
-        else:
-            raise SimulationError(f"range bit {range_bit} band {band} gave no valid measurement "
-                                  f"in {RETRIES} attempts")
-        print(f"# range bit {range_bit} band {band}: {min(freqs) / 1e9:.3f} to {max(freqs) / 1e9:.3f} GHz",
-              flush=True)
-        settings.append({"range": range_bit, "band": band, "points": points})
-        flow, fhigh = min(freqs), max(freqs) * 1.09
-    return settings, ctx.cpu_seconds
+            settled = (segment["read"] - segment["begin"]) * result["freq"]
+            if result["freq"] * step * STEPS_PER_PERIOD > 1.0 or settled < segment["settle"]:
+                late.append((segment, result["freq"]))
+            results.append(result)
+        if not late:
+            found = re.search(r"Transient timepoints = (\d+)", log)
+            spent = re.search(r"Transient analysis time = ([0-9.eE+-]+)", log)
+            if not found or not spent:
+                raise SimulationError(f"{name}: the log holds no transient time point count")
+            return results, {"name": name, "points": int(found.group(1)), "seconds": float(spent.group(1)),
+                             "step": step, "stop": stop}
+        for segment, value in late:
+            point = segment["source"]
+            point["expect"] = point["expect"] * 0.8 if value is None else value
+            print(f"# {name}: b3 {segment['range']} band {segment['band']} vctrl {segment['vctrl']} ran "
+                  f"outside its schedule; scheduling again from {point['expect'] / 1e9:.3f} GHz", flush=True)
+    raise SimulationError(f"{name} gave no valid measurement in {RETRIES} attempts")
 
 
-def latch_deck(ctx, fhigh):
-    """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top."""
-    step = 1 / fhigh / STEPS_PER_PERIOD
-    stop = LATCH_PERIODS / fhigh
-    table = ctx.folder / "ring_latch.txt"
-    body = "\n".join([
-        ".temp -40",
-        supplies(max(CONTROLS)),
-        codes(0, LATCH_BAND),
-        loads(),
-        seed(ctx, cold=True),
-        "",
-        "* Hold the latched state, then let go",
-        start_state(True),
-        "",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {table} v(xosc.op0) v(xosc.on0)",
-        ".endc"])
-    return ctx.deck("Ring latch start, band 7 of the fast range, -40 C", body, includes=includes(ctx)), table, step, stop
+Sweep = namedtuple("Sweep", "settings decks check")
 
 
-def latch_result(table, stop, reference):
-    """Frequency and swings over the last third; 1 when it oscillates with full swing."""
-    data = read_table(table)
-    t = data["time"]
-    start = stop * 2 / 3
-    inside = t >= start
-    difference = data["v(xosc.op0)"] - data["v(xosc.on0)"]
-    try:
-        value = frequency(t, difference, start, stop)
-    except MeasurementError:
-        value = float("nan")
-    single = float(np.ptp(data["v(xosc.op0)"][inside]))
-    lowest = min(difference[inside].max(), -difference[inside].min())
-    ok = bool(np.isfinite(value)) and single >= 0.8 * reference and lowest >= 0.4 * reference
-    return int(ok), value, single
+def measure(ctx, requests, name="ring_sweep", nodeset=None, check=None):
+    """Frequency, swing and current of the ring with its loads at each requested point.
 
+    requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts.
+    Decks hold one range and neighbouring bands; each starts the ring once and steps the codes and
+    vctrl, and every point is read over at least MEASURE_PERIODS whole periods after a fixed number
+    of periods of the new setting (see order()). check, a (range_bit, band, vctrl) among the
+    requests, is read once more at the end of its deck after CHECK_SETTLE_PERIODS over
+    CHECK_MEASURE_PERIODS.
+
+    Returns Sweep(settings, decks, check). settings holds one dict per request, in order, with
+    range, band and points; points holds one dict per control value, in order, with vctrl (V),
+    freq (Hz), swing (V, single-ended peak to peak of op0), current (A, the oscillator's vdda
+    current) and periods (whole periods read). decks lists each deck's name, transient time
+    points and transient seconds. check is the second reading of the check point, or None.
+    Raises SimulationError when a deck fails or cannot be scheduled.
+    """
+    if nodeset is None:
+        nodeset = seed(ctx)
+    points = []
+    for index, (range_bit, band, controls) in enumerate(requests):
+        for control in controls:
+            points.append({"range": int(range_bit), "band": int(band), "vctrl": round(float(control), 4),
+                           "expect": expected(ctx, range_bit, band, control), "measure": MEASURE_PERIODS,
+                           "request": index})
+    decks = group(points)
+    if check is not None:
+        key = (int(check[0]), int(check[1]), round(float(check[2]), 4))
+        home = next((deck for deck in decks for p in deck if (p["range"], p["band"], p["vctrl"]) == key), None)
+        if home is None:
+            raise SimulationError(f"the check point {key} is not among the requested points")
+        twin = next(p for p in home if (p["range"], p["band"], p["vctrl"]) == key)
+        home.append(dict(twin, settle=CHECK_SETTLE_PERIODS, measure=CHECK_MEASURE_PERIODS, request=None))
+    print(f"# {len(points)} points in {len(decks)} decks: " +
+          ", ".join(f"b3 {d[0]['range']} bands {d[0]['band']}..{d[-1]['band']}" for d in decks), flush=True)
+    found, info, second = {}, [], None
+    for number, deck in enumerate(decks, start=1):
+        results, deck_info = run_deck(ctx, f"{name}_{number}", deck, nodeset)
+        info.append(deck_info)
+        for point, result in zip(deck, results):
+            if point["request"] is None:
+                second = result
+            else:
+                found[id(point)] = result
+    settings = [{"range": int(r), "band": int(b), "points": []} for r, b, _ in requests]
+    for point in points:
+        settings[point["request"]]["points"].append(found[id(point)])
+    return Sweep(settings, info, second)
+
+
+# Replica bias
 
 def replica_deck(ctx, cold=False):
     """Replica bias with the pump's reference diode, and a plain tail unit at 1.4, 1.5 and 1.6 V drain."""
@@ -305,65 +436,166 @@ def replica_deck(ctx, cold=False):
     return deck, table, ctx.run(name, deck)
 
 
-def kvco_at_vcm(points):
-    """Slope at vcm from the neighbouring control points, in Hz/V."""
-    below = max((p for p in points if p["vctrl"] < VCM), key=lambda p: p["vctrl"])
-    above = min((p for p in points if p["vctrl"] > VCM), key=lambda p: p["vctrl"])
-    return (above["freq"] - below["freq"]) / (above["vctrl"] - below["vctrl"])
+# Decks of one band, kept for benches that schedule a band themselves
+
+def band_deck(ctx, range_bit, band, flow, fhigh, nodeset):
+    """One band at the window ends and centre, read as in the sweep, with durations from flow and the step from fhigh."""
+    points = order([{"range": range_bit, "band": band, "vctrl": control, "expect": flow / (1 - MARGIN),
+                     "measure": MEASURE_PERIODS} for control in window_controls(ctx)])
+    step = 1 / fhigh / STEPS_PER_PERIOD
+    segments, _, stop = schedule(points, step)
+    name = f"ring_r{range_bit}_b{band}"
+    deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset)
+    return name, deck, table, segments, step
 
 
-def center(setting):
-    return [p["freq"] for p in setting["points"] if abs(p["vctrl"] - VCM) < 1e-6][0]
+def measure_band(table, windows):
+    """Frequency, swing and ring current of each segment of a band deck; raises when one holds too few periods."""
+    data = read_table(table)
+    return [read_point(data["time"], data, segment) for segment in windows]
 
 
-def preset(settings, target):
-    """Setting whose vcm frequency is nearest the target, and the control voltage for the target."""
-    best = min(settings, key=lambda s: abs(np.log(center(s) / target)))
-    controls = np.array([p["vctrl"] for p in best["points"]])
-    freqs = np.array([p["freq"] for p in best["points"]])
-    order = np.argsort(freqs)
-    if freqs[order[0]] <= target <= freqs[order[-1]]:
-        control = float(np.interp(target, freqs[order], controls[order]))
-    else:
-        control = float("nan")
+# Latch start
+
+def latch_deck(ctx, guess):
+    """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top."""
+    step = 1 / (guess * (1 + MARGIN) * STEPS_PER_PERIOD)
+    stop = LATCH_HOLD + EDGE + LATCH_PERIODS / (guess * (1 - MARGIN))
+    table = ctx.folder / "ring_latch.txt"
+    body = "\n".join([
+        ".temp -40",
+        supplies(f"{{vdd/2+{WINDOW}}}"),
+        codes(0, LATCH_BAND),
+        loads(),
+        seed(ctx, cold=True),
+        "",
+        "* Hold the latched state, then let go",
+        start_state(True),
+        "",
+        ".options method=trap",
+        ".save v(xosc.op0) v(xosc.on0)",
+        ".control",
+        "set num_threads=1",
+        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {table} v(xosc.op0) v(xosc.on0)",
+        ".endc"])
+    return ctx.deck("Ring latch start, band 7 of the fast range, -40 C", body, includes=includes(ctx)), table, step, stop
+
+
+def latch_result(table, stop, reference):
+    """Frequency and swings over the last third; 1 when it oscillates with full swing."""
+    data = read_table(table)
+    t = data["time"]
+    start = stop * 2 / 3
+    inside = t >= start
+    difference = data["v(xosc.op0)"] - data["v(xosc.on0)"]
+    edges = crossings(t, difference, 0.0, "rise") if np.ptp(difference) > 0 else np.array([])
+    edges = edges[edges >= start]
+    value = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else float("nan")
+    single = float(np.ptp(data["v(xosc.op0)"][inside]))
+    lowest = min(difference[inside].max(), -difference[inside].min())
+    ok = bool(np.isfinite(value)) and single >= 0.8 * reference and lowest >= 0.4 * reference
+    return int(ok), value, single
+
+
+def latch_start(ctx, top):
+    """Run the latch deck from the window top of band 7, guessing the -40 C frequency from the corner's."""
+    guess = top["freq"] * (1 + 0.001 * (ctx.temp + 40))
+    for attempt in range(RETRIES):
+        deck, table, step, stop = latch_deck(ctx, guess)
+        ctx.run("ring_latch", deck)
+        ok, value, single = latch_result(table, stop, top["swing"])
+        if np.isfinite(value) and value * step * STEPS_PER_PERIOD > 1.0:
+            print(f"# latch deck ran at {value / 1e9:.3f} GHz, above its step's reach; running again", flush=True)
+            guess = value
+            continue
+        return ok, value, single
+    raise SimulationError(f"the latch deck ran above its step's reach in {RETRIES} attempts")
+
+
+# Tuning figures
+
+def quadratic(setting):
+    """Coefficients of f(vctrl), a quadratic through the setting's points (exact for three)."""
+    controls = [p["vctrl"] for p in setting["points"]]
+    freqs = [p["freq"] for p in setting["points"]]
+    return np.polyfit(controls, freqs, 2)
+
+
+def kvco(setting, control):
+    """Slope of the setting's quadratic at a control voltage, in Hz/V."""
+    return float(np.polyval(np.polyder(quadratic(setting)), control))
+
+
+def at_centre(setting, centre):
+    return float(np.polyval(quadratic(setting), centre))
+
+
+def preset(settings, target, centre):
+    """Setting whose vcm frequency is nearest the target, and the control voltage for the target in it."""
+    best = min(settings, key=lambda s: abs(np.log(at_centre(s, centre) / target)))
+    coefficients = quadratic(best).copy()
+    coefficients[-1] -= target
+    inside = [r.real for r in np.roots(coefficients)
+              if abs(r.imag) < 1e-9 and centre - WINDOW - 1e-6 <= r.real <= centre + WINDOW + 1e-6]
+    control = float(min(inside, key=lambda r: abs(r - centre))) if inside else float("nan")
     return best, control
 
 
+def code_name(setting):
+    return f"{setting['range']}{setting['band']:03b}"
+
+
+def table(settings, controls):
+    """Print the frequency of every setting at every control point, its slope at vcm and its smallest swing."""
+    centre = controls[len(controls) // 2]
+    print("# b3 band   f (GHz) at vctrl " + " ".join(f"{c:.3f}" for c in controls)
+          + "   kvco at vcm (GHz/V)   min swing (mV)   oscillator current (mA)", flush=True)
+    for s in settings:
+        freqs = " ".join(f"{p['freq'] / 1e9:5.3f}" for p in s["points"])
+        swing = min(p["swing"] for p in s["points"]) * 1e3
+        current = np.mean([p["current"] for p in s["points"]]) * 1e3
+        print(f"# {s['range']}  {s['band']}   {freqs}   {kvco(s, centre) / 1e9:5.3f}   {swing:4.0f}   {current:5.3f}",
+              flush=True)
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--points", type=int, default=POINTS,
+                        help="control points over the window, odd (3 for sign-off, 7 for the tuning plot)")
+    options = parser.parse_args()
+    if options.points < 3 or options.points % 2 == 0:
+        raise SimulationError("--points must be odd and at least 3, so that vcm is a point")
     ctx = Context()
-    print(f"# ring bench, corner {ctx.corner}, {ctx.temp:g} C, vdda {ctx.vdd:g} V", flush=True)
+    centre = ctx.vdd / 2
+    controls = window_controls(ctx, options.points)
+    print(f"# ring bench, corner {ctx.corner}, {ctx.temp:g} C, vdda {ctx.vdd:g} V, window {controls[0]:.3f} "
+          f"to {controls[-1]:.3f} V, {options.points} points a setting", flush=True)
 
     # Replica operating point, which also seeds the sweep decks
     nodeset = seed(ctx)
-    table = ctx.folder / "ring_replica.txt"
-    bias = {name: values[1] for name, values in read_table(table).items()}
+    bias = {name: values[1] for name, values in read_table(ctx.folder / "ring_replica.txt").items()}
     figure("replica_swing_mv", bias["swing"] * 1e3)
     figure("unit_current_ua", bias["unit"] * 1e6)
     figure("iref_ua", bias["reference"] * 1e6)
     figure("replica_current_ma", bias["supply"] * 1e3)
     figure("vbn_v", bias["v(vbn)"])
 
-    # Sweep both ranges in parallel, bands in turn
-    with multiprocessing.Pool(len(RANGES)) as pool:
-        done = pool.map(run_range, [(range_bit, nodeset) for range_bit in RANGES])
-    settings = [s for part, _ in done for s in part]
-    cpu = sum(seconds for _, seconds in done)
-
-    # Print the table
-    print("# b3 band   f (GHz) at vctrl " + " ".join(f"{c:.3f}" for c in CONTROLS)
-          + "   kvco at vcm (GHz/V)   min swing (mV)   ring current (mA)")
-    for s in settings:
-        freqs = " ".join(f"{p['freq'] / 1e9:5.3f}" for p in s["points"])
-        swings = min(p["swing"] for p in s["points"]) * 1e3
-        current = np.mean([p["current"] for p in s["points"]]) * 1e3
-        print(f"# {s['range']}  {s['band']}   {freqs}   {kvco_at_vcm(s['points']) / 1e9:5.3f}   "
-              f"{swings:4.0f}   {current:5.3f}")
+    # Sweep every setting, reading the point expected nearest 3.2 GHz twice
+    requests = [(range_bit, band, controls) for range_bit in RANGES for band in BANDS]
+    check = min(((r, b, centre) for r in RANGES for b in BANDS), key=lambda k: abs(np.log(expected(ctx, *k) / 3.2e9)))
+    sweep = measure(ctx, requests, nodeset=nodeset, check=check)
+    settings = sweep.settings
+    table(settings, controls)
 
     # Band steps at vcm within each range
     for range_bit in RANGES:
-        centers = [center(s) for s in settings if s["range"] == range_bit]
-        steps = [100 * (b / a - 1) for a, b in zip(centers, centers[1:])]
-        print(f"# range bit {range_bit}: band steps at vcm " + " ".join(f"{x:.1f}" for x in steps) + " %")
+        centres = [at_centre(s, centre) for s in settings if s["range"] == range_bit]
+        steps = [100 * (b / a - 1) for a, b in zip(centres, centres[1:])]
+        print(f"# range bit {range_bit}: band steps at vcm " + " ".join(f"{x:.1f}" for x in steps) + " %", flush=True)
 
     # Range and overlap
     bands = [(min(p["freq"] for p in s["points"]), max(p["freq"] for p in s["points"])) for s in settings]
@@ -372,40 +604,61 @@ def main():
     figure("overlap_min_pct", overlap_min_pct(bands))
     figure("covers_2g3_3g3", 1 if coverage(bands, *COVER) else 0)
 
-    # Kvco and current
-    nearest = min(settings, key=lambda s: abs(center(s) - 3.2e9))
-    slopes = [kvco_at_vcm(s["points"]) for s in settings]
-    figure("kvco_3g2_ghz_per_v", kvco_at_vcm(nearest["points"]) / 1e9)
+    # Slopes at vcm, the current of the ring with its buffers, and the swing
+    slopes = [kvco(s, centre) for s in settings]
     figure("kvco_min_ghz_per_v", min(slopes) / 1e9)
     figure("kvco_max_ghz_per_v", max(slopes) / 1e9)
-    figure("ring_current_ma", np.mean([p["current"] for s in settings for p in s["points"]]) * 1e3)
+    figure("oscillator_current_ma", np.mean([p["current"] for s in settings for p in s["points"]]) * 1e3)
     figure("ring_swing_min_mv", min(p["swing"] for s in settings for p in s["points"]) * 1e3)
 
     # Presets
     for target in TARGETS:
-        best, control = preset(settings, target)
-        print(f"# preset {target / 1e9:.1f} GHz: b3 {best['range']} band {best['band']} "
-              f"(code b3..b0 {best['range']}{best['band']:03b}, {center(best) / 1e9:.3f} GHz at vcm), "
-              f"vctrl {control:.3f} V", flush=True)
+        best, control = preset(settings, target, centre)
+        label = f"{target / 1e9:.1f}".replace(".", "g")
+        if np.isfinite(control):
+            print(f"# preset {target / 1e9:.1f} GHz: code b3..b0 {code_name(best)} "
+                  f"({at_centre(best, centre) / 1e9:.3f} GHz at vcm), vctrl {control:.3f} V "
+                  f"(vcm {control - centre:+.3f} V), kvco {kvco(best, control) / 1e9:.3f} GHz/V", flush=True)
+            figure(f"preset_{label}_code", int(code_name(best), 2))
+            figure(f"preset_{label}_vctrl_v", control)
+        else:
+            print(f"# preset {target / 1e9:.1f} GHz: code b3..b0 {code_name(best)} "
+                  f"({at_centre(best, centre) / 1e9:.3f} GHz at vcm) does not reach the target inside the window",
+                  flush=True)
+        if target == 3.2e9:
+            figure("kvco_3g2_ghz_per_v", kvco(best, control if np.isfinite(control) else centre) / 1e9)
+            nearest = min(best["points"], key=lambda p: abs(p["freq"] - target))
+            print(f"# swing at 3.2 GHz: the measured point nearest the preset, code {code_name(best)} at vctrl "
+                  f"{nearest['vctrl']:.3f} V, {nearest['freq'] / 1e9:.3f} GHz", flush=True)
+            figure("swing_3g2_mv", nearest["swing"] * 1e3)
+
+    # Two readings of the check point
+    twin = next(p for s in settings if (s["range"], s["band"]) == check[:2] for p in s["points"]
+                if abs(p["vctrl"] - round(check[2], 4)) < 1e-9)
+    print(f"# check point b3 {check[0]} band {check[1]} vctrl {check[2]:.3f} V: {twin['freq'] / 1e9:.5f} GHz over "
+          f"{twin['periods']} periods in the sweep, {sweep.check['freq'] / 1e9:.5f} GHz over "
+          f"{sweep.check['periods']} periods after {CHECK_SETTLE_PERIODS} more at the end of its deck", flush=True)
+    figure("schedule_diff_pct", 100 * abs(sweep.check["freq"] / twin["freq"] - 1))
 
     # Start band 7 of the fast range from the latched state
     fast = max(RANGES, key=lambda r: max(p["freq"] for s in settings if s["range"] == r for p in s["points"]))
     if fast != 0:
         raise SimulationError("range bit 1 gave the higher frequencies; the latch deck assumes range bit 0")
-    top = [s for s in settings if s["range"] == fast and s["band"] == LATCH_BAND][0]["points"][-1]
-    fhigh = top["freq"] * 1.4
-    for attempt in range(RETRIES):
-        deck, table, step, stop = latch_deck(ctx, fhigh)
-        ctx.run("ring_latch", deck)
-        ok, value, single = latch_result(table, stop, top["swing"])
-        if np.isfinite(value) and value * step * STEPS_PER_PERIOD > 1.0:
-            fhigh = value * 1.05
-            continue
-        break
-    print(f"# latch start at -40 C: {value / 1e9:.3f} GHz, swing {single * 1e3:.0f} mV "
-          f"(band 7 at the corner {top['swing'] * 1e3:.0f} mV)", flush=True)
+    top = next(s for s in settings if s["range"] == fast and s["band"] == LATCH_BAND)["points"][-1]
+    ok, value, single = latch_start(ctx, top)
+    print(f"# latch start at -40 C, vctrl {WINDOW:g} V above vdda/2: {value / 1e9:.3f} GHz, swing "
+          f"{single * 1e3:.0f} mV (band 7 at the window top at the corner {top['swing'] * 1e3:.0f} mV)", flush=True)
     figure("latch_start_osc", ok)
-    figure("cpu_s", cpu + ctx.cpu_seconds)
+
+    # Cost of the sweep decks
+    points = sum(d["points"] for d in sweep.decks)
+    seconds = sum(d["seconds"] for d in sweep.decks)
+    for d in sweep.decks:
+        print(f"# {d['name']}: {d['points']} time points, step {d['step'] * 1e12:.2f} ps, "
+              f"{d['seconds']:.1f} s transient, {1e3 * d['seconds'] / d['points']:.1f} ms a point", flush=True)
+    figure("sweep_points", points)
+    figure("step_cost_ms", 1e3 * seconds / points)
+    figure("cpu_s", ctx.cpu_seconds)
 
 
 if __name__ == "__main__":
