@@ -37,12 +37,13 @@ CHECK_SETTLE_PERIODS = 8
 CHECK_MEASURE_PERIODS = 12
 
 # First guesses at typical for the schedule only: band 0 at the window ends, the rise of the
-# centre above their geometric mean, and the band step
-GUESS = {0: (2.39e9, 2.96e9), 1: (1.65e9, 2.03e9)}
-RISE = {0: 1.006, 1: 1.006}
-BAND_STEP = {0: 1.063, 1: 1.063}
-CORNER_SCALE = {"tt": 1.0, "slow": 0.77, "fast": 1.29}
-MARGIN = 0.04
+# centre above their geometric mean, the band step, and the change of the log half-span a band
+GUESS = {0: (2.455e9, 3.042e9), 1: (1.706e9, 2.103e9)}
+RISE = {0: 1.004, 1: 1.0025}
+BAND_STEP = {0: 1.0618, 1: 1.0640}
+SPAN_STEP = {0: -0.0023, 1: -0.0010}
+CORNER_SCALE = {"tt": 1.0, "slow": 0.776, "fast": 1.282}
+MARGIN = 0.03
 RETRIES = 3
 
 # Parsing and the operating point of one deck, in time points of the transient
@@ -154,9 +155,10 @@ def expected(ctx, range_bit, band, control):
     """First guess of the frequency, for the schedule only."""
     low, high = GUESS[range_bit]
     offset = (control - ctx.vdd / 2) / WINDOW
-    centre = np.sqrt(low * high) * RISE[range_bit] ** (1 - offset ** 2)
+    span = np.log(high / low) / 2 + SPAN_STEP[range_bit] * band
+    rise = np.log(RISE[range_bit]) * (1 - offset ** 2)
     scale = CORNER_SCALE.get(ctx.corner, 1.0)
-    return float(centre * scale * BAND_STEP[range_bit] ** band * np.sqrt(high / low) ** offset)
+    return float(np.sqrt(low * high) * scale * BAND_STEP[range_bit] ** band * np.exp(span * offset + rise))
 
 
 def order(points):
@@ -281,7 +283,7 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset):
         ".control",
         "set num_threads=1",
         f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
-        "rusage tranpoints trantime",
+        "rusage tranpoints traniter trantime",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -335,11 +337,12 @@ def run_deck(ctx, name, points, nodeset):
             results.append(result)
         if not late:
             found = re.search(r"Transient timepoints = (\d+)", log)
+            iterations = re.search(r"Transient iterations = (\d+)", log)
             spent = re.search(r"Transient analysis time = ([0-9.eE+-]+)", log)
-            if not found or not spent:
+            if not found or not iterations or not spent:
                 raise SimulationError(f"{name}: the log holds no transient time point count")
-            return results, {"name": name, "points": int(found.group(1)), "seconds": float(spent.group(1)),
-                             "step": step, "stop": stop}
+            return results, {"name": name, "points": int(found.group(1)), "iterations": int(iterations.group(1)),
+                             "seconds": float(spent.group(1)), "step": step, "stop": stop}
         for segment, value in late:
             point = segment["source"]
             point["expect"] = point["expect"] * 0.8 if value is None else value
@@ -385,7 +388,8 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=None):
         twin = next(p for p in home if (p["range"], p["band"], p["vctrl"]) == key)
         home.append(dict(twin, settle=CHECK_SETTLE_PERIODS, measure=CHECK_MEASURE_PERIODS, request=None))
     print(f"# {len(points)} points in {len(decks)} decks: " +
-          ", ".join(f"b3 {d[0]['range']} bands {d[0]['band']}..{d[-1]['band']}" for d in decks), flush=True)
+          ", ".join(f"b3 {d[0]['range']} bands {min(p['band'] for p in d)}..{max(p['band'] for p in d)}"
+                    for d in decks), flush=True)
     found, info, second = {}, [], None
     for number, deck in enumerate(decks, start=1):
         results, deck_info = run_deck(ctx, f"{name}_{number}", deck, nodeset)
@@ -655,7 +659,8 @@ def main():
     seconds = sum(d["seconds"] for d in sweep.decks)
     for d in sweep.decks:
         print(f"# {d['name']}: {d['points']} time points, step {d['step'] * 1e12:.2f} ps, "
-              f"{d['seconds']:.1f} s transient, {1e3 * d['seconds'] / d['points']:.1f} ms a point", flush=True)
+              f"{d['iterations'] / d['points']:.2f} iterations a point, {d['seconds']:.1f} s transient, "
+              f"{1e3 * d['seconds'] / d['points']:.1f} ms a point", flush=True)
     figure("sweep_points", points)
     figure("step_cost_ms", 1e3 * seconds / points)
     figure("cpu_s", ctx.cpu_seconds)

@@ -51,8 +51,8 @@ xscb tp vcm cb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u
 xrc ca cb vss rppd w=1u l=11u   $ 3 kohm spreads the steering over the window
 
 * Slow every node
-xcfp op vdda cap_cmim w=6.4u l=6.4u   $ 62 fF sets the range top near 4.4 GHz at tt
-xcfn on vdda cap_cmim w=6.4u l=6.4u
+xcfp op vdda cap_cmim w=6.2u l=6.2u   $ 58 fF, sized with the range capacitor from the corner spread
+xcfn on vdda cap_cmim w=6.2u l=6.2u
 
 * Add the range capacitors
 xcp op cp cap_cmim w=6.9u l=6.9u   $ 72 fF, sized from the measured corner spread
