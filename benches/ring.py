@@ -22,8 +22,9 @@ PHASES = 5
 
 # Schedule of a sweep deck, in periods of the point's expected frequency
 STEPS_PER_PERIOD = 50
-START_PERIODS = 5
+START_PERIODS = 6
 SETTLE_BAND_PERIODS = 3
+SETTLE_BAND_TIME = 1.5e-9
 SETTLE_CONTROL_PERIODS = 2
 MEASURE_PERIODS = 8
 EDGE = 30e-12
@@ -164,8 +165,9 @@ def expected(ctx, range_bit, band, control):
 def order(points):
     """Points of one deck band by band, the control points in alternate directions, each with its settle.
 
-    The first point also waits START_PERIODS for the start; a point after a control step waits
-    SETTLE_CONTROL_PERIODS, and one after a band step SETTLE_BAND_PERIODS.
+    The first point waits START_PERIODS for the start. A point after a control step waits
+    SETTLE_CONTROL_PERIODS, and one after a band step SETTLE_BAND_PERIODS or SETTLE_BAND_TIME,
+    whichever is longer, because the band bits reach the switch gates through inverters.
     """
     ordered = []
     for position, band in enumerate(sorted({p["band"] for p in points})):
@@ -173,11 +175,11 @@ def order(points):
         ordered += row if position % 2 == 0 else row[::-1]
     for index, point in enumerate(ordered):
         if index == 0:
-            point["settle"] = START_PERIODS + SETTLE_BAND_PERIODS
+            point["settle"] = START_PERIODS
         elif point["band"] == ordered[index - 1]["band"]:
             point["settle"] = SETTLE_CONTROL_PERIODS
         else:
-            point["settle"] = SETTLE_BAND_PERIODS
+            point["settle"] = max(SETTLE_BAND_PERIODS, int(np.ceil(SETTLE_BAND_TIME * point["expect"])))
     return ordered
 
 
@@ -251,7 +253,7 @@ def stepped(values, times, name, node):
 
 
 def code_steps(segments):
-    """Code sources that step with the segments, through kit inverters."""
+    """Code sources that step with the segments, through kit inverters sized for the ring's switch gates."""
     lines = ["* Codes through kit inverters, stepped with the sweep"]
     times = [s["begin"] for s in segments]
     for bit in range(4):
@@ -261,7 +263,7 @@ def code_steps(segments):
             lines.append(f"vcode{bit} code{bit} 0 {levels[0]}")
         else:
             lines.append(stepped(levels, times, f"vcode{bit}", f"code{bit}"))
-        lines.append(f"xinv{bit} b{bit} code{bit} vddl vss sg13g2_inv_1")
+        lines.append(f"xinv{bit} b{bit} code{bit} vddl vss sg13g2_inv_4")
     return "\n".join(lines)
 
 
@@ -311,7 +313,7 @@ def read_point(t, data, segment):
     regular(f"crossing at {where}", edges)
     inside = (t >= edges[0]) & (t <= edges[-1])
     span = edges[-1] - edges[0]
-    return {"vctrl": segment["vctrl"], "freq": periods / span, "periods": periods,
+    return {"vctrl": segment["vctrl"], "freq": float(periods / span), "periods": int(periods),
             "swing": float(np.ptp(data["v(xosc.op0)"][inside])),
             "current": float(np.trapezoid(data["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))}
 
@@ -354,22 +356,27 @@ def run_deck(ctx, name, points, nodeset):
 Sweep = namedtuple("Sweep", "settings decks check")
 
 
-def measure(ctx, requests, name="ring_sweep", nodeset=None, check=None):
+def changed_bits(point, previous):
+    return bin(point["band"] ^ previous["band"]).count("1")
+
+
+def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False):
     """Frequency, swing and current of the ring with its loads at each requested point.
 
     requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts.
     Decks hold one range and neighbouring bands; each starts the ring once and steps the codes and
-    vctrl, and every point is read over at least MEASURE_PERIODS whole periods after a fixed number
-    of periods of the new setting (see order()). check, a (range_bit, band, vctrl) among the
-    requests, is read once more at the end of its deck after CHECK_SETTLE_PERIODS over
-    CHECK_MEASURE_PERIODS.
+    vctrl, and every point is read over at least MEASURE_PERIODS whole periods after a fixed
+    settle (see order()). With check set, the point read first after the band step that changes
+    the most code bits (nearest 3.2 GHz among equals) is read once more at the end of its deck,
+    after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS.
 
     Returns Sweep(settings, decks, check). settings holds one dict per request, in order, with
     range, band and points; points holds one dict per control value, in order, with vctrl (V),
     freq (Hz), swing (V, single-ended peak to peak of op0), current (A, the oscillator's vdda
-    current) and periods (whole periods read). decks lists each deck's name, transient time
-    points and transient seconds. check is the second reading of the check point, or None.
-    Raises SimulationError when a deck fails or cannot be scheduled.
+    current) and periods (whole periods read). decks lists each deck's name, time points,
+    iterations and transient seconds. check is None, or a dict with range, band, vctrl, after (the
+    band read before it), first and second (the two readings). Raises SimulationError when a deck
+    fails or cannot be scheduled.
     """
     if nodeset is None:
         nodeset = seed(ctx)
@@ -380,12 +387,13 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=None):
                            "expect": expected(ctx, range_bit, band, control), "measure": MEASURE_PERIODS,
                            "request": index})
     decks = group(points)
-    if check is not None:
-        key = (int(check[0]), int(check[1]), round(float(check[2]), 4))
-        home = next((deck for deck in decks for p in deck if (p["range"], p["band"], p["vctrl"]) == key), None)
-        if home is None:
-            raise SimulationError(f"the check point {key} is not among the requested points")
-        twin = next(p for p in home if (p["range"], p["band"], p["vctrl"]) == key)
+    twin = None
+    if check:
+        steps = [(deck, point, previous) for deck in decks for previous, point in zip(deck, deck[1:])
+                 if point["band"] != previous["band"]]
+        if not steps:
+            raise SimulationError("no deck holds a band step to check")
+        home, twin, before = max(steps, key=lambda k: (changed_bits(k[1], k[2]), -abs(np.log(k[1]["expect"] / 3.2e9))))
         home.append(dict(twin, settle=CHECK_SETTLE_PERIODS, measure=CHECK_MEASURE_PERIODS, request=None))
     print(f"# {len(points)} points in {len(decks)} decks: " +
           ", ".join(f"b3 {d[0]['range']} bands {min(p['band'] for p in d)}..{max(p['band'] for p in d)}"
@@ -402,7 +410,11 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=None):
     settings = [{"range": int(r), "band": int(b), "points": []} for r, b, _ in requests]
     for point in points:
         settings[point["request"]]["points"].append(found[id(point)])
-    return Sweep(settings, info, second)
+    checked = None
+    if twin is not None:
+        checked = {"range": twin["range"], "band": twin["band"], "vctrl": twin["vctrl"], "after": before["band"],
+                   "first": found[id(twin)], "second": second}
+    return Sweep(settings, info, checked)
 
 
 # Replica bias
@@ -588,10 +600,9 @@ def main():
     figure("replica_current_ma", bias["supply"] * 1e3)
     figure("vbn_v", bias["v(vbn)"])
 
-    # Sweep every setting, reading the point expected nearest 3.2 GHz twice
+    # Sweep every setting, reading one point twice
     requests = [(range_bit, band, controls) for range_bit in RANGES for band in BANDS]
-    check = min(((r, b, centre) for r in RANGES for b in BANDS), key=lambda k: abs(np.log(expected(ctx, *k) / 3.2e9)))
-    sweep = measure(ctx, requests, nodeset=nodeset, check=check)
+    sweep = measure(ctx, requests, nodeset=nodeset, check=True)
     settings = sweep.settings
     table(settings, controls)
 
@@ -637,12 +648,12 @@ def main():
             figure("swing_3g2_mv", nearest["swing"] * 1e3)
 
     # Two readings of the check point
-    twin = next(p for s in settings if (s["range"], s["band"]) == check[:2] for p in s["points"]
-                if abs(p["vctrl"] - round(check[2], 4)) < 1e-9)
-    print(f"# check point b3 {check[0]} band {check[1]} vctrl {check[2]:.3f} V: {twin['freq'] / 1e9:.5f} GHz over "
-          f"{twin['periods']} periods in the sweep, {sweep.check['freq'] / 1e9:.5f} GHz over "
-          f"{sweep.check['periods']} periods after {CHECK_SETTLE_PERIODS} more at the end of its deck", flush=True)
-    figure("schedule_diff_pct", 100 * abs(sweep.check["freq"] / twin["freq"] - 1))
+    check = sweep.check
+    print(f"# check point b3 {check['range']} band {check['band']} vctrl {check['vctrl']:.3f} V, read after band "
+          f"{check['after']}: {check['first']['freq'] / 1e9:.5f} GHz over {check['first']['periods']} periods in the "
+          f"sweep, {check['second']['freq'] / 1e9:.5f} GHz over {check['second']['periods']} periods after "
+          f"{CHECK_SETTLE_PERIODS} more at the end of its deck", flush=True)
+    figure("schedule_diff_pct", 100 * abs(check["second"]["freq"] / check["first"]["freq"] - 1))
 
     # Start band 7 of the fast range from the latched state
     fast = max(RANGES, key=lambda r: max(p["freq"] for s in settings if s["range"] == r for p in s["points"]))

@@ -72,10 +72,10 @@ cwn on vss 8f
 
 .subckt ring vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
 
-* Invert the band bits
+* Invert the band bits, each inverter sized for its five switch gates
 xi0 b0n b0 vddl vss sg13g2_inv_1
-xi1 b1n b1 vddl vss sg13g2_inv_1
-xi2 b2n b2 vddl vss sg13g2_inv_1
+xi1 b1n b1 vddl vss sg13g2_inv_2
+xi2 b2n b2 vddl vss sg13g2_inv_4   $ 16 um of gate a stage; an inv_1 took 1.8 ns to settle a band step
 
 * Close the ring, crossed at the wrap
 xs0 vdda vss on4 op4 on3 op3 op0 on0 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
