@@ -508,7 +508,10 @@ def latch_result(table, stop, reference):
     start = stop * 2 / 3
     inside = t >= start
     difference = data["v(xosc.op0)"] - data["v(xosc.on0)"]
-    edges = crossings(t, difference, 0.0, "rise") if np.ptp(difference) > 0 else np.array([])
+    try:
+        edges = crossings(t, difference, 0.0, "rise")
+    except MeasurementError:
+        edges = np.array([])
     edges = edges[edges >= start]
     value = (edges.size - 1) / (edges[-1] - edges[0]) if edges.size >= 3 else float("nan")
     single = float(np.ptp(data["v(xosc.op0)"][inside]))

@@ -1,11 +1,11 @@
 # Ring oscillator core
 
-The ring is a five-stage feed-forward differential CML oscillator. Each stage sums a primary npn13G2 pair, driven by the previous stage, and a secondary pair, driven by the stage two back, into one pair of 400 ohm rppd loads. The stage's 20 tail units (about 1.0 mA) never change in total. They are shared between the two pairs: band bits b2..b0 move a fixed number of units to the secondary pair, and vctrl steers four more. A larger secondary share gives a larger phase lead and a higher frequency. Range bit b3 adds a 72 fF cap_cmim to every ring node and lowers the frequency by about 1.4. The outputs go in order op0 op1 op2 op3 op4 on0 on1 on2 on3 on4 at 0, 36, ..., 324 degrees.
+The ring is a five-stage feed-forward differential CML oscillator. Each stage sums a primary npn13G2 pair, driven by the previous stage, and a secondary pair, driven by the stage two back, into one pair of 400 ohm rppd loads. The stage's 20 tail units (about 1.0 mA) never change in total. They are shared between the two pairs: band bits b2..b0 move a fixed number of units to the secondary pair, and vctrl steers four more. A larger secondary share gives a larger phase lead and a higher frequency. Range bit b3 adds a 72 fF cap_cmim to every ring node and lowers the frequency by about 1.45. The outputs go in order op0 op1 op2 op3 op4 on0 on1 on2 on3 on4 at 0, 36, ..., 324 degrees.
 
 ```
         vdda ───────┬────────────────────────────┬──────── vdda
                   400 Ω                        400 Ω
-                    on   each node: 62 fF to     op
+                    on   each node: 58 fF to     op
                     │    vdda, 72 fF to vss      │
                     │    through a b3 switch     │
         ┌───────────┴──────┐           ┌─────────┴────────┐
@@ -28,7 +28,9 @@ The ring is a five-stage feed-forward differential CML oscillator. Each stage su
 | Band units b0, b1, b2 | 1, 2, 4 | secondary when the bit is 1, primary when it is 0 |
 | Control steering | 4 (2 on each side of a 3 kohm resistor) | moved from primary to secondary as vctrl rises above vcm |
 
-The secondary share is therefore (1 + band + x)/20, where x runs from about 0 to 4 over the control window, so band 7 at the top of the window gives at most 12/20. Each band unit stands on its own sg13_lv_nmos switch (4 um wide for each unit, under the unit as a cascode), and its twin on the other pair on the complement. The complements come from three sg13g2_inv_1 on a 1.2 V node divided from vdda inside the block. The steering pair is sg13_lv_nmos, because its low threshold keeps the tail drains above 0.7 V over the whole window, where an sg13_hv_nmos tail unit still carries its full current. Its sources are split and joined by 3 kohm, so the steering spreads over the 0.85 to 1.65 V window instead of switching near vcm.
+The secondary share is therefore (1 + band + x)/20, where x runs from about 0 to 4 over the control window, so band 7 at the top of the window gives at most 12/20. Each band unit stands on its own sg13_lv_nmos switch (4 um wide for each unit, under the unit as a cascode), and its twin on the other pair on the complement. The complements come from three kit inverters on vddl inside the block, each sized for the switch gates of five stages (sg13g2_inv_1 for b0, inv_2 for b1, inv_4 for b2), so that a band step settles within about a nanosecond. The steering pair is sg13_lv_nmos, because its low threshold keeps the tail drains above 0.7 V over the whole window, where an sg13_hv_nmos tail unit still carries its full current. Its sources are split and joined by 3 kohm, so the steering spreads over the control window, vcm ± 0.4 V, instead of switching near vcm.
+
+Each range capacitor reaches vss through an sg13_lv_nmos switch on b3. While the switch is off, a 20 kohm rppd holds the capacitor's lower plate at vss, with a time constant of 1.6 ns. A floating plate kept whatever level it had when the switch opened and moved the frequency by 0.2% with its history. The resistor adds under 2% to the node's loss at 3 GHz.
 
 The ring closes with a crossover: stage 0 takes on4/op4 on its primary inputs, and the secondary inputs of stages 0 and 1 (from stages 3 and 4) cross the wrap and are crossed too.
 
@@ -37,69 +39,114 @@ The ring closes with a crossover: stage 0 takes on4/op4 on its primary inputs, a
 | Port | Direction | Description |
 |---|---|---|
 | vdda | supply | 2.5 V analog supply |
+| vddl | supply | 1.2 V logic supply of the band-bit inverters |
 | vss | supply | ground |
-| vctrl | input | control voltage, 0.85 to 1.65 V; higher gives a higher frequency |
-| vcm | input | window centre, 1.25 V, from the pump |
+| vctrl | input | control voltage, vcm ± 0.4 V; higher gives a higher frequency |
+| vcm | input | window centre, vdda / 2, from the pump |
 | b0, b1, b2 | input | band code, 0 / 1.2 V gate drives; band = 4 b2 + 2 b1 + b0 |
 | b3 | input | range bit; 1 adds the range capacitors (lower frequencies) |
 | vbn | input | tail-unit gate voltage from the replica |
 | op0..op4, on0..on4 | output | ring nodes, phases 0 to 144 and 180 to 324 degrees |
 
+The ring's loads, that is the ten output buffers, the five tap buffers, the divider input copies on tap buffers 1 to 4 and the wire estimates between the ring and the buffers, sit in the oscillator subcircuit (`spice/oscillator.spice`). The top level and every bench that runs the ring include that one netlist.
+
 ## Latch safety
 
 The crossed secondary wrap is positive feedback at DC. The pairs are degenerated by 93 ohm a side, so the stage gain with nearly all current in the primary pair is 3.17 at the fast corner (-40 C) and 2.38 at tt. At band 7 the secondary and primary DC gains at the fast corner are 2.25 and 1.99 with vctrl at 1.65 V, a latch loop gain of 0.26, and 2.29 and 1.94 with vctrl at 2.5 V, where all four steered units sit on the secondary pair, a loop gain of 0.35. Both are below the 0.7 allowed, so no control voltage up to vdda can latch the ring. These gains come from a DC sweep of one stage with the first replica, whose tail unit at the fast corner carried 58 uA, 5% more than the final replica's, with the inputs at vdda - 0.2 V. The final replica gives slightly lower gains.
 
-The ring bench starts band 7 of the fast range (b3 = 0) at -40 C from the latched state (op0..op4 held high, low, high, low, high) with vctrl at 1.65 V, the top of the pump's window, and passes when the ring oscillates in the last third of the run with at least 80% of the swing that the same setting shows at the corner. It oscillates at every corner (table below).
+The ring bench starts band 7 of the fast range (b3 = 0) at -40 C from the latched state (op0..op4 held high, low, high, low, high by 1 mA bench currents until 0.5 ns) with vctrl at the top of the window, vdda / 2 + 0.4 V (1.7125 V at the fast corner's supply). It passes when the ring oscillates in the last third of the run with at least 80% of the swing that the same setting shows at the corner. The deck runs at every corner with that corner's models and supply, and the ring starts at all three (table below).
 
 ## Measured results
 
-The figures come from the ring bench (`benches/ring.py`) at each corner, with the final ring sizes (62 fF fixed and 72 fF range capacitors) and the final replica. Frequencies are in GHz. Kvco is the slope at vcm from the control points 1.117 and 1.383 V. The swing is the smallest single-ended peak-to-peak swing of op0 over all settings, and the current is the ring's vdda current including the 20 uA complement supply.
+The figures come from the ring bench (`benches/ring.py`), run as sign-off runs it with `signoff sim signoff/pll.toml ring --corner C`, one corner at a time, on the schematic of the ring, replica, buffers, tap buffers, divider and divider copies with their wire estimates. Frequencies are in GHz. Each frequency is read over eight or more whole periods. Kvco at vcm is the slope of the quadratic through a setting's three points, which equals the difference of the window ends over 0.8 V. The swing is the single-ended peak-to-peak swing of op0, and the current is the vdda current of the whole oscillator subcircuit (ring, ten buffers, five tap buffers and four divider copies).
 
-| Corner | fmin | fmax | Smallest overlap | Band steps at vcm | Kvco, band nearest 3.2 GHz (GHz/V) | Kvco over all bands (GHz/V) | Current (mA) | Smallest swing (mV) | Latch start at -40 C | Bench CPU (s) |
+| Corner | fmin | fmax | Smallest overlap | Band steps at vcm | Kvco at vcm, all settings (GHz/V) | Smallest swing (mV) | Oscillator current (mA) | Latch start at -40 C | Schedule difference | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 2.5 V | 1.705 | 4.538 | 13.2% | 5.7 to 6.4% | 0.82 | 0.51 to 0.97 | 4.89 | 203 | oscillates, 4.84 GHz | 1171 |
-| slow, 125 C, 2.375 V | 1.330 | 3.447 | 12.2% | 5.5 to 6.5% | 0.71 | 0.41 to 0.71 | 4.36 | 185 | oscillates, 4.02 GHz | 1150 |
-| fast, -40 C, 2.625 V | 2.184 | 5.944 | 14.0% | 6.0 to 6.6% | 0.86 | 0.65 to 1.32 | 5.47 | 205 | oscillates, 5.95 GHz | 1233 |
+| tt, 27 C, 2.5 V | 1.699 | 4.558 | 13.6% | 5.8 to 6.5% | 0.49 to 0.94 | 200 | 17.0 | oscillates, 4.87 GHz | 0.008% | 1044 |
+| slow, 125 C, 2.375 V | 1.322 | 3.469 | 12.6% | 5.6 to 6.6% | 0.39 to 0.68 | 181 | 15.1 | oscillates, 4.05 GHz | 0.020% | 1474 |
+| fast, -40 C, 2.625 V | 2.180 | 5.955 | 14.4% | 6.1 to 6.6% | 0.62 to 1.29 | 202 | 19.0 | oscillates, 5.96 GHz | 0.004% | 1648 |
 
-The union of the bands covers 2.3 to 3.3 GHz at every corner, with 4.4% to spare at the slow top and 5.0% at the fast bottom. Each band spans about 23% over the control window and a band step is about 6%, so adjacent bands overlap by more than 12%. At typical the two ranges together run from 1.70 to 4.54 GHz, which contains the planned 1.8 to 4.2 GHz.
+The union of the bands covers 2.3 to 3.3 GHz at every corner, with 5.1% to spare at the slow top and 5.5% at the fast bottom, above the 3% that the design review asks. At typical the two ranges together run from 1.70 to 4.56 GHz, which contains the planned 1.8 to 4.2 GHz. Each band spans about 23% over the control window and a band step is about 6%, so adjacent bands overlap by more than 12%.
 
 Typical, per setting (f in GHz at vctrl 0.85, 1.25 and 1.65 V, Kvco at vcm in GHz/V):
 
 | b3 b2 b1 b0 | 0.85 V | 1.25 V | 1.65 V | Kvco | b3 b2 b1 b0 | 0.85 V | 1.25 V | 1.65 V | Kvco |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 2.461 | 2.763 | 3.051 | 0.76 | 1000 | 1.705 | 1.895 | 2.095 | 0.51 |
-| 0001 | 2.642 | 2.936 | 3.239 | 0.79 | 1001 | 1.816 | 2.015 | 2.227 | 0.55 |
-| 0010 | 2.813 | 3.119 | 3.436 | 0.82 | 1010 | 1.931 | 2.143 | 2.370 | 0.58 |
-| 0011 | 2.992 | 3.311 | 3.643 | 0.86 | 1011 | 2.055 | 2.280 | 2.520 | 0.62 |
-| 0100 | 3.180 | 3.514 | 3.858 | 0.90 | 1100 | 2.189 | 2.427 | 2.679 | 0.65 |
-| 0101 | 3.380 | 3.725 | 4.079 | 0.93 | 1101 | 2.332 | 2.582 | 2.844 | 0.68 |
-| 0110 | 3.588 | 3.944 | 4.306 | 0.95 | 1110 | 2.483 | 2.744 | 3.017 | 0.71 |
-| 0111 | 3.805 | 4.169 | 4.538 | 0.97 | 1111 | 2.644 | 2.914 | 3.195 | 0.73 |
+| 0000 | 2.447 | 2.751 | 3.043 | 0.745 | 1000 | 1.699 | 1.892 | 2.093 | 0.492 |
+| 0001 | 2.628 | 2.926 | 3.234 | 0.757 | 1001 | 1.811 | 2.012 | 2.227 | 0.520 |
+| 0010 | 2.801 | 3.111 | 3.435 | 0.793 | 1010 | 1.927 | 2.141 | 2.370 | 0.554 |
+| 0011 | 2.979 | 3.306 | 3.645 | 0.832 | 1011 | 2.052 | 2.280 | 2.522 | 0.589 |
+| 0100 | 3.172 | 3.512 | 3.864 | 0.865 | 1100 | 2.185 | 2.427 | 2.683 | 0.622 |
+| 0101 | 3.372 | 3.726 | 4.089 | 0.896 | 1101 | 2.330 | 2.585 | 2.852 | 0.652 |
+| 0110 | 3.586 | 3.950 | 4.321 | 0.919 | 1110 | 2.482 | 2.749 | 3.027 | 0.680 |
+| 0111 | 3.804 | 4.178 | 4.558 | 0.942 | 1111 | 2.644 | 2.921 | 3.208 | 0.705 |
 
-Presets that the bench finds for the three outputs (the setting b3 b2 b1 b0 whose vcm frequency is nearest, and the control voltage that gives the target in it):
+The presets below are the setting b3 b2 b1 b0 whose frequency at vcm is nearest the target, and the control voltage for the target from that setting's quadratic. Kvco is the quadratic's slope there.
 
 | Target | tt | slow | fast |
 |---|---|---|---|
-| 3.2 GHz | 0010, 1.349 V | 0111, 1.277 V | 1100, 1.350 V |
-| 2.8 GHz | 0000, 1.299 V | 0101, 1.173 V | 1010, 1.325 V |
-| 2.4 GHz | 1100, 1.208 V | 0010, 1.254 V | 1000, 1.208 V |
+| 2.4 GHz | 1100, 1.206 V (vcm - 0.044) | 0010, 1.200 V (vcm + 0.013) | 1000, 1.278 V (vcm - 0.035) |
+| 2.8 GHz | 0000, 1.316 V (vcm + 0.066) | 0101, 1.099 V (vcm - 0.088) | 1010, 1.395 V (vcm + 0.083) |
+| 3.2 GHz | 0010, 1.362 V (vcm + 0.112) | 0111, 1.199 V (vcm + 0.011) | 1100, 1.418 V (vcm + 0.105) |
+| Kvco at the 3.2 GHz preset (GHz/V) | 0.802 | 0.679 | 0.836 |
+| Swing at 3.2 GHz (mV) | 272 | 203 | 259 |
 
-Note these limits of the first cut:
+The swing at 3.2 GHz is that of the measured point nearest 3.2 GHz in the 3.2 GHz preset setting, which is the setting's point at vcm at every corner (3.111 GHz at tt, 3.192 GHz at slow, 3.113 GHz at fast), not a point at the preset's control voltage. It is printed as swing_3g2_mv, and the phase-spacing and jitter budgets must use it in place of 400 mV.
 
-- The oscillation swing is 185 to 290 mV single-ended peak to peak, not the 400 mV that the replica sets at DC. The nodes do not settle within a half period, and a large secondary share cancels part of the swing, so band 7 has the smallest swing.
-- At the fast corner the top bands of the fast range run above 5.2 GHz (band 4 at vcm is 4.55 GHz and band 7 at 1.65 V is 5.94 GHz). A band search at the fast corner must not rely on the divider above the frequency that the divider bench shows.
-- The bench takes 19 to 21 minutes of CPU a corner against a target of 3 minutes, because of the full load set at 50 steps a period.
+Note these limits of the design:
+
+- The oscillation swing is 181 to 286 mV single-ended peak to peak (the smallest over each setting's three points), below the 400 mV that the replica sets at DC. The nodes do not settle within a half period, and a large secondary share cancels part of the swing, so band 7 has the smallest swing.
+- At the fast corner the top bands of the fast range run above 5.2 GHz (band 7 at the window top is 5.955 GHz). A band search at the fast corner must not rely on the divider above the frequency that the divider bench shows.
+- The bench takes 17 to 28 CPU-minutes a corner against a budget of 7 (see Running the bench).
+
+The seven-point tuning curves at tt (`make tuning-plot`, `doc/plots/tuning_tt.png`) come from the same bench with seven control points a setting. Its frequencies at the window ends and centre agree with the three-point run within 0.05%, and it took 2307 CPU-seconds.
 
 ## Sizing from the corner spread
 
-The range capacitor and the fixed node capacitor were sized from ring bench runs at the three corners. With a 66 fF range capacitor the bench gave 1.754 to 4.544 GHz at tt, 1.359 to 3.433 GHz at slow, and a fast-corner bottom of 2.262 GHz. The slow corner runs at 0.755 of typical at the top and the fast corner at 1.29 of typical at the bottom, a spread of 1.71, wider than the 1.24 and 0.81 that the design review estimated. The fast bottom then had only 1.7% to spare, so the range capacitor went to 72 fF, which moved the fast bottom to 2.199 GHz and left the top of each range where it was. The replica's swing reference was then changed so that the swing no longer follows vdda, which moved the slow top to 3.447 GHz and the fast bottom to 2.184 GHz (the table above). The band step of one tail unit (about 6%) and the steering of four units (about 23% a band) were kept, because they meet the 8% step and give overlaps of more than 12% at every corner.
+The range capacitor and the fixed node capacitor were sized from ring bench runs at the three corners. With a 66 fF range capacitor the bench gave 1.754 to 4.544 GHz at tt, 1.359 to 3.433 GHz at slow, and a fast-corner bottom of 2.262 GHz. The slow corner runs at 0.755 of typical at the top and the fast corner at 1.29 of typical at the bottom, a spread of 1.71, wider than the 1.24 and 0.81 that the design review estimated. The fast bottom then had only 1.7% to spare, so the range capacitor went to 72 fF, which moved the fast bottom to 2.199 GHz and left the top of each range where it was. The replica's swing reference was then changed so that the swing no longer follows vdda, which moved the slow top to 3.447 GHz and the fast bottom to 2.184 GHz.
+
+The shared oscillator netlist then added 5 fF of wire estimate to every ring node, and the plate resistors a little more, which slowed the ring by about 2.3%. With the 62 fF fixed capacitor the slow top fell to 3.378 GHz, 2.4% above 3.3 GHz. The fixed capacitor went to 58 fF (6.2 um x 6.2 um), which gives the slow top and the fast bottom in the table above. The band step of one tail unit (about 6%) and the steering of four units (about 23% a band) were kept, because they meet the 8% step and give overlaps of more than 12% at every corner.
 
 ## Running the bench
 
-You run the bench at a corner with
+You run the bench at a corner as sign-off does with
 
 ```
-python3 benches/handrun.py --corner tt --dir build/ring --cells ring,replica python3 benches/ring.py
+signoff sim signoff/pll.toml ring --corner tt
 ```
 
-It writes one deck for each of the 16 settings and a latch deck, with the replica, the ten output buffers (trims at zero) each loaded by the selector copy, the five tap buffers, the first divider on tap buffer 0 and divider input copies on tap buffers 1 to 4. The codes come from bench sources through sg13g2_inv_1 on vddl. In each deck vctrl steps through seven points from 0.85 to 1.65 V. The ring is held in a running state by bench currents until 50 ps and then released, and the frequency is taken from the rising zero crossings of op0 - on0 over 2.1 periods after 0.6 periods of settling at each point. The frequency follows a control step within one period. The time step is 1/50 of the shortest period expected in the deck. Each band's schedule comes from the band below it, and a deck is run again when a window holds less than one period or the measured frequency is above the step's reach. The two ranges run as two processes. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off and the operating point of the whole deck otherwise fails for some settings at the fast corner.
+or by hand with
+
+```
+python3 benches/handrun.py --corner tt --dir /path/to/run --cells ring,replica,buf,tapbuf,div2,divload python3 benches/ring.py
+```
+
+Each deck holds the replica, the oscillator subcircuit (the ring, ten output buffers with their trims at zero, five tap buffers, divider input copies on tap buffers 1 to 4, wire estimates) with a selector copy on each buffer output and the first divider on tap buffer 0. vcm is vdda / 2 and the window is vcm ± 0.4 V at every corner. The 48 points (16 settings at the window ends and centre) go into six to eight decks, each of one range and two or three neighbouring bands. A deck starts the ring once and then steps the band code (through sg13g2_inv_4 from bench sources) and vctrl. The range bit never changes inside a deck.
+
+A point counts as settled after a fixed number of periods of its own expected frequency:
+
+| Step before the point | Settle |
+|---|---|
+| start of the deck (ring held in its running pattern by 0.1 mA bench currents until 50 ps) | 6 periods |
+| control step of 0.4 V | 2 periods |
+| band step | 3 periods or 1.5 ns, whichever is longer |
+
+The settle runs showed these to be enough. After a control step the second period is within 0.02% of the settled frequency, and after a band step that changes b1 or b2 the frequency is within 0.05% about 1.4 ns after the step. The frequency is then read from the zero crossings of op0 - on0 over at least eight whole periods, starting at the first crossing of either direction, together with the swing and the oscillator current over the same periods. The time step of a deck is 1/50 of the shortest period expected in it. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off.
+
+The schedule comes from first guesses of each point's frequency (a fit of the three corners, good to about 2.5%), with a 3% margin both ways. A deck is run again from the measured frequencies when a point holds fewer than eight periods, settled for fewer periods than it should, or ran above its step's reach.
+
+To check the schedule, the bench reads one point twice. It is the first point after the band step that changes the most code bits, read again at the end of its deck after 8 more periods of settle and over 12 periods. The two readings must agree within 0.1% (row schedule_diff).
+
+Other benches measure the ring through `ring.measure(ctx, requests, name="ring_sweep", nodeset=None, check=False)`. requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts. It returns Sweep(settings, decks, check): settings holds, for each request in order, a dict with range, band and points, and points holds, for each control value in order, vctrl, freq (Hz), swing (V), current (A) and periods. The helpers `loads()`, `supplies(control)`, `codes(range_bit, band)`, `seed(ctx)` and `start_state(latched)` build the same deck parts for other decks.
+
+You draw the seven-point tuning curves with `make tuning-plot`, which runs the bench at tt with `--points 7` and writes `doc/plots/tuning_tt.png`.
+
+### Run time
+
+One time point of the deck costs 25 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 48 x 8 x 50 = 19200 time points, about 9 CPU-minutes at 28 ms, so the 7-minute budget cannot be met with the real loads and 50 steps a period. The sweep takes about 36000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s.
+
+| Corner | Sweep time points | ms a time point | Bench CPU (s) |
+|---|---|---|---|
+| tt | 35971 | 26.5 | 1044 |
+| slow | 35713 | 38.1 | 1474 |
+| fast | 36362 | 41.3 | 1648 |
