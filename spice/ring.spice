@@ -51,14 +51,18 @@ xscb tp vcm cb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u
 xrc ca cb vss rppd w=1u l=11u   $ 3 kohm spreads the steering over the window
 
 * Slow every node
-xcfp op vdda cap_cmim w=6.4u l=6.4u   $ 62 fF sets the range top near 4.4 GHz at tt
-xcfn on vdda cap_cmim w=6.4u l=6.4u
+xcfp op vdda cap_cmim w=6.2u l=6.2u   $ 58 fF, sized with the range capacitor from the corner spread
+xcfn on vdda cap_cmim w=6.2u l=6.2u
 
 * Add the range capacitors
 xcp op cp cap_cmim w=6.9u l=6.9u   $ 72 fF, sized from the measured corner spread
 xwcp cp b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u   $ 125 ohm on
 xcn on cn cap_cmim w=6.9u l=6.9u
 xwcn cn b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
+
+* Hold the range plates at vss while their switches are off
+xrbp cp vss vss rppd w=0.5u l=38.5u   $ 20 kohm, 1.6 ns with the plate; a floating plate kept its history
+xrbn cn vss vss rppd w=0.5u l=38.5u
 
 * wire estimate
 cwp op vss 8f
@@ -68,10 +72,10 @@ cwn on vss 8f
 
 .subckt ring vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
 
-* Invert the band bits
+* Invert the band bits, each inverter sized for its five switch gates
 xi0 b0n b0 vddl vss sg13g2_inv_1
-xi1 b1n b1 vddl vss sg13g2_inv_1
-xi2 b2n b2 vddl vss sg13g2_inv_1
+xi1 b1n b1 vddl vss sg13g2_inv_2
+xi2 b2n b2 vddl vss sg13g2_inv_4   $ 16 um of gate a stage; an inv_1 took 1.8 ns to settle a band step
 
 * Close the ring, crossed at the wrap
 xs0 vdda vss on4 op4 on3 op3 op0 on0 vbn b0 b1 b2 b0n b1n b2n b3 vctrl vcm ring_stage
