@@ -30,9 +30,6 @@ BAND_STEP = 1.062
 RANGE_RATIO = 1.46
 SEARCH_LIMIT = 5
 
-# Ring schedule a point, in periods
-POINT_SETTLE = 2.0
-POINT_MEASURE = 8.0
 
 
 # Find the replica's bias point
@@ -67,41 +64,7 @@ def pump_state(ctx, vctrl):
     return nodes
 
 
-# Measure the ring
-
-def ring_points(ctx, setting, controls, flow, fhigh, name):
-    """Frequency and swing of one setting at each control voltage, over eight periods after two of settling.
-
-    The schedule follows the lowest expected frequency and the time step the highest.
-    """
-    range_bit, band = setting
-    period = 1 / flow
-    time, points, windows = 1.5 * period, ["0 {:.4f}".format(controls[0])], []
-    for index, value in enumerate(controls):
-        if index:
-            points += [f"{time:.5g} {controls[index - 1]:.4f}", f"{time + 30e-12:.5g} {value:.4f}"]
-        time += POINT_SETTLE * period
-        windows.append((value, time, time + POINT_MEASURE * period))
-        time += POINT_MEASURE * period
-    stop = time + 0.3 * period
-    step = 1 / fhigh / ring.STEPS_PER_PERIOD
-    table = ctx.folder / f"{name}.txt"
-    body = "\n".join([ring.supplies("pwl(" + " ".join(points) + ")"), ring.codes(range_bit, band), ring.loads(),
-                      ring.seed(ctx), ring.start_state(False), ".options method=trap", ".control",
-                      "set num_threads=1", f"tran {step:.4g} {stop:.5g} 0 {step:.4g}", "set wr_singlescale",
-                      "set wr_vecnames", f"wrdata {table} v(xosc.op0) v(xosc.on0)", ".endc"])
-    ctx.run(name, ctx.deck(f"Ring, range bit {range_bit}, band {band}", body, includes=ring.includes(ctx)))
-    data = pllmeasure.read_table(table)
-    t, difference = data["time"], data["v(xosc.op0)"] - data["v(xosc.on0)"]
-    result = []
-    for value, start, end in windows:
-        inside = (t >= start) & (t <= end)
-        freq = ring.frequency(t, difference, start, end)
-        if freq * step * ring.STEPS_PER_PERIOD > 1.0:
-            raise SimulationError(f"{name}: {freq / 1e9:.3f} GHz is above the time step's reach")
-        result.append({"vctrl": float(value), "freq": float(freq), "swing": float(np.ptp(data["v(xosc.op0)"][inside]))})
-    return result
-
+# Find the preset
 
 def estimate(setting, anchor, f_anchor):
     """Expected vcm frequency of a setting from a measured one, by the typical band step and range ratio."""
@@ -111,30 +74,29 @@ def estimate(setting, anchor, f_anchor):
 def find_preset(ctx, target=loop.F_OUT):
     """The setting nearest the target at vcm, and the vctrl for exactly the target from its quadratic fit."""
     vcm = ctx.vdd / 2
-    measured, centres = {}, {}
-    anchor, guess = (0, 3), 3.2e9
+    centres = {}
+    anchor = (0, 3)
+    settings = [(r, b) for r in (0, 1) for b in range(8)]
     for attempt in range(SEARCH_LIMIT):
-        if anchor not in measured:
-            name = f"fit_r{anchor[0]}_b{anchor[1]}_centre"
-            centres[anchor] = ring_points(ctx, anchor, [vcm], guess / 1.15, guess * 1.15, name)[0]
-            measured[anchor] = centres[anchor]["freq"]
-            print(f"fit: range {anchor[0]} band {anchor[1]} runs {measured[anchor] / 1e9:.4f} GHz at vcm",
+        if anchor not in centres:
+            sweep = ring.measure(ctx, [(*anchor, [vcm])], name=f"fit_r{anchor[0]}_b{anchor[1]}_centre")
+            centres[anchor] = sweep.settings[0]["points"][0]
+            print(f"fit: range {anchor[0]} band {anchor[1]} runs {centres[anchor]['freq'] / 1e9:.4f} GHz at vcm",
                   file=sys.stderr, flush=True)
-        settings = [(r, b) for r in (0, 1) for b in range(8)]
-        expected = {s: measured.get(s, estimate(s, anchor, measured[anchor])) for s in settings}
+        expected = {s: centres[s]["freq"] if s in centres else estimate(s, anchor, centres[anchor]["freq"])
+                    for s in settings}
         best = min(settings, key=lambda s: abs(np.log(expected[s] / target)))
-        if best in measured:
+        if best in centres:
             break
-        anchor, guess = best, expected[best]
+        anchor = best
     else:
         raise SimulationError(f"no nearest setting found in {SEARCH_LIMIT} measurements")
 
     # Fit a quadratic over the window ends and centre
-    controls = [vcm - 0.4, vcm + 0.4]
-    ends = ring_points(ctx, best, controls, measured[best] / 1.25, measured[best] * 1.25,
-                       f"fit_r{best[0]}_b{best[1]}_ends")
-    volts = np.array([controls[0], vcm, controls[1]])
-    freqs = np.array([ends[0]["freq"], measured[best], ends[1]["freq"]])
+    ends = ring.measure(ctx, [(*best, [vcm - 0.4, vcm + 0.4])], name=f"fit_r{best[0]}_b{best[1]}_ends")
+    points = [ends.settings[0]["points"][0], centres[best], ends.settings[0]["points"][1]]
+    volts = np.array([p["vctrl"] for p in points])
+    freqs = np.array([p["freq"] for p in points])
     curve, slope, offset = np.polyfit(volts, freqs, 2)
     roots = np.roots([curve, slope, offset - target])
     roots = roots[np.isreal(roots)].real
@@ -146,9 +108,8 @@ def find_preset(ctx, target=loop.F_OUT):
     print(f"fit: range {best[0]} band {best[1]}, {freqs[0] / 1e9:.4f} / {freqs[1] / 1e9:.4f} / "
           f"{freqs[2] / 1e9:.4f} GHz at the window ends and centre; {target / 1e9:g} GHz at {vctrl:.4f} V, "
           f"{kvco / 1e9:.3f} GHz/V", file=sys.stderr, flush=True)
-    points = [ends[0], centres[best], ends[1]]
     return {"range": best[0], "band": best[1], "vctrl": vctrl, "f0": target, "kvco": kvco,
-            "curve": float(curve), "swing": float(np.interp(vctrl, [p["vctrl"] for p in points], [p["swing"] for p in points])),
+            "curve": float(curve), "swing": float(np.interp(vctrl, volts, [p["swing"] for p in points])),
             "points": points}
 
 

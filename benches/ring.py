@@ -267,11 +267,12 @@ def code_steps(segments):
     return "\n".join(lines)
 
 
-def sweep_deck(ctx, name, segments, step, stop, nodeset):
+def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None):
     """One deck that starts the ring once and steps codes and vctrl through the segments."""
     table = ctx.folder / f"{name}.txt"
     control = stepped([f"{s['vctrl']:.4f}" for s in segments], [s["begin"] for s in segments], "vctrl", "vctrl")
     body = "\n".join([
+        "" if temp is None else f".temp {temp:g}",
         supplies("0").replace("vctrl vctrl 0 0", control),
         code_steps(segments),
         loads(),
@@ -318,11 +319,11 @@ def read_point(t, data, segment):
             "current": float(np.trapezoid(data["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))}
 
 
-def run_deck(ctx, name, points, nodeset):
+def run_deck(ctx, name, points, nodeset, temp=None):
     """Run one deck, rescheduling from the measured frequencies when a point ran outside its schedule."""
     for attempt in range(RETRIES):
         segments, step, stop = schedule(points)
-        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset)
+        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, temp)
         log = ctx.run(name, deck)
         data = read_table(table)
         results, late = [], []
@@ -360,7 +361,7 @@ def changed_bits(point, previous):
     return bin(point["band"] ^ previous["band"]).count("1")
 
 
-def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False):
+def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None):
     """Frequency, swing and current of the ring with its loads at each requested point.
 
     requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts.
@@ -368,7 +369,8 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False):
     vctrl, and every point is read over at least MEASURE_PERIODS whole periods after a fixed
     settle (see order()). With check set, the point read first after the band step that changes
     the most code bits (nearest 3.2 GHz among equals) is read once more at the end of its deck,
-    after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS.
+    after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given, replaces the corner's
+    temperature (the schedule's first guesses stay those of the corner).
 
     Returns Sweep(settings, decks, check). settings holds one dict per request, in order, with
     range, band and points; points holds one dict per control value, in order, with vctrl (V),
@@ -400,7 +402,7 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False):
                     for d in decks), flush=True)
     found, info, second = {}, [], None
     for number, deck in enumerate(decks, start=1):
-        results, deck_info = run_deck(ctx, f"{name}_{number}", deck, nodeset)
+        results, deck_info = run_deck(ctx, f"{name}_{number}", deck, nodeset, temp)
         info.append(deck_info)
         for point, result in zip(deck, results):
             if point["request"] is None:

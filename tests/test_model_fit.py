@@ -66,18 +66,6 @@ def test_search_keeps_the_band_nearest_at_vcm_in_either_order():
     assert fit.search_choice([], 3.2e9) is None
 
 
-# Ring deck schedule
-
-def test_schedule_gives_each_point_nine_periods_after_settling():
-    control, windows, stop = ringpoints.schedule([0.85, 1.25, 1.65], [2.5e9, 2.8e9, 3.1e9])
-    for (vctrl, start, end), freq in zip(windows, [2.5e9, 2.8e9, 3.1e9]):
-        assert (end - start) * freq == pytest.approx(ringpoints.MEASURE_PERIODS)
-    assert [w[0] for w in windows] == [0.85, 1.25, 1.65]
-    assert windows[1][1] - windows[0][2] == pytest.approx(ringpoints.SETTLE_PERIODS / 2.8e9, rel=1e-6)
-    assert stop > windows[-1][2]
-    assert control.startswith("pwl(0 0.8500")
-
-
 # Band survey with a synthetic ring
 
 def synthetic(range_bit, band, vctrl):
