@@ -9,7 +9,8 @@ from pllmeasure import MeasurementError, crossings
 
 PERIOD = 10e-9
 START = 2e-9
-STEP = 20e-12
+STEP = 50e-12
+RELTOL = 1e-5
 SKEWS = (-20e-12, 0.0, 20e-12)
 LEVEL_STEP = 0.3
 WINDOW_HALF = 0.4
@@ -17,8 +18,9 @@ UNITS = {"u0": 0, "u1": 1, "u2": 1}
 COUNTER_EDGE = 30e-12
 REF_RISES = (50e-12, 100e-12, 200e-12)
 REF_OHMS = (50, 500)
-BRACKET = 10e-12
-INPUT_LOAD = 15e-15
+REACH = 20e-12
+WARMUP = 5
+INPUT_LOAD = 5e-15
 
 
 def window_centre(ctx):
@@ -59,8 +61,9 @@ def dc_deck(ctx, sweep):
                       f"vpull pull 0 {vcm - LEVEL_STEP:.4f}"]
         else:
             lines += [f"vm{side} vctrl ctrl{side} 0"]
+    # Sweep down from the top of the window, because the operating point at the bottom does not converge
     if sweep:
-        analysis = [f"dc vctrl {vcm - WINDOW_HALF:.4f} {vcm + WINDOW_HALF + 1e-6:.6f} 0.05",
+        analysis = [f"dc vctrl {vcm + WINDOW_HALF + 1e-6:.6f} {vcm - WINDOW_HALF:.4f} -0.05",
                     "wrdata pump_dc.txt i(vmup) i(vmdn)"]
     else:
         analysis = [f"dc vctrl {vcm:.4f} {vcm + 0.01:.4f} 0.01",
@@ -92,8 +95,9 @@ def counter_drive(ctx, name, centres):
 def tran_deck(ctx, level, name, ref_times, fb_times, source=None):
     """PFD into the pump at seven units, vctrl held at level, one edge a cycle on each input.
 
-    The first edge of each input only brings the detector into its running state. ref is driven like fb, or
-    with source = (rise times 10-90 % of each edge, ohms) from ramps through a resistor.
+    The first WARMUP edges of each input only bring the detector and pump into their running state, because the
+    pump's bias nodes take about five cycles to settle from the operating point. ref is driven like fb, or with
+    source = (rise times 10-90 % of each edge, ohms) from ramps through a resistor.
     """
     lines = supplies(ctx)
     lines += ["* Output stage of the counter, sizes as in the counter",
@@ -116,7 +120,9 @@ def tran_deck(ctx, level, name, ref_times, fb_times, source=None):
               "xlf pump 0 lf",
               "* Hold vctrl and measure the pump charge",
               f"vmeas pump 0 {level:.4f}",
-              ".options method=trap",
+              "* Tighten reltol, because the offset is a difference of 0.1 % between two 70 fC charges, and start",
+              "* the operating point from gmin stepping, because the direct solve of the pump fails at some corners",
+              f".options method=trap reltol={RELTOL} noopiter",
               ".control",
               f"tran {STEP} {ref_times[-1] + PERIOD / 2:.6e} 0 {STEP}",
               "set wr_singlescale", "set wr_vecnames",
@@ -162,6 +168,15 @@ def zero_charge(skews, charges):
     return float(skews[index] - charges[index] / slope), float(slope)
 
 
+def corrected(cycle, gain):
+    """Skew of zero charge from one cycle, stepped along the gain measured at vcm."""
+    step = cycle["charge"] / gain
+    if abs(step) > REACH:
+        raise MeasurementError(f"the cycle at fb {cycle['skew'] * 1e12:+.1f} ps lies {step * 1e12:+.1f} ps from "
+                               f"zero charge, too far to step along the gain")
+    return cycle["skew"] - step
+
+
 def run_cycles(ctx, name, title, level, ref_times, fb_times, source=None):
     """One transient; per measured cycle the pin skew, the charge, and the ref and fb path delays."""
     ctx.run(name, ctx.deck(title, tran_deck(ctx, level, name, ref_times, fb_times, source)))
@@ -170,14 +185,14 @@ def run_cycles(ctx, name, title, level, ref_times, fb_times, source=None):
     half = ctx.vddl / 2
     edges = {signal: crossings(time, wave[f"v({signal})"], half, "rise") for signal in ("ref", "fb", "up", "dn")}
     cycles = []
-    for ref_time, fb_time in zip(ref_times[1:], fb_times[1:]):
+    for ref_time, fb_time in zip(ref_times[WARMUP:], fb_times[WARMUP:]):
         ref_edge = edge_near(edges["ref"], ref_time, "ref")
         fb_edge = edge_near(edges["fb"], fb_time, "fb")
         up_edge = edge_near(edges["up"], max(ref_edge, fb_edge), "up")
         dn_edge = edge_near(edges["dn"], max(ref_edge, fb_edge), "dn")
         cycles.append({"skew": fb_edge - ref_edge, "ref_delay": up_edge - ref_edge, "fb_delay": dn_edge - fb_edge,
                        "fb_late": fb_edge - fb_time})
-    centres = np.array(ref_times[1:])
+    centres = np.array(ref_times[WARMUP:])
     charges = cycle_charges(time, wave["i(vmeas)"], centres)
     for cycle, charge in zip(cycles, charges):
         cycle["charge"] = charge
@@ -205,10 +220,11 @@ def main():
 
     # Match UP and DN over the window
     ctx.run("pump_dc", ctx.deck("Pump currents over the window", dc_deck(ctx, True)))
-    table = read_table(ctx.folder / "pump_dc.txt")
-    level = table["v-sweep"]
-    source = -table["i(vmup)"]
-    sink = table["i(vmdn)"]
+    table = read_table(ctx.folder / "pump_dc.txt", ordered=False)
+    order = np.argsort(table["v-sweep"])
+    level = table["v-sweep"][order]
+    source = -table["i(vmup)"][order]
+    sink = table["i(vmdn)"][order]
     if np.any(source <= 0) or np.any(sink <= 0):
         raise SimulationError("pump current has the wrong sign")
     if level[0] > vcm - WINDOW_HALF + 1e-3 or level[-1] < vcm + WINDOW_HALF - 1e-3:
@@ -228,61 +244,64 @@ def main():
         figure("hold_offset_mv", float(abs(table["v(ctrlhold)"][0] - table["v(vcmhold)"][0])) * 1e3)
         figure("vcm_v", float(table["v(vcmhold)"][0]))
 
-    # Step the fb delay cycle by cycle at each control level, both inputs driven alike
-    results = {}
-    for volts in levels:
-        centre = abs(volts - vcm) < 1e-9
-        skews = SKEWS if centre else (SKEWS[0], SKEWS[-1])
-        ref_times = [START + k * PERIOD for k in range(len(skews) + 1)]
-        fb_times = [ref_times[0]] + [t + s for t, s in zip(ref_times[1:], skews)]
-        name = f"pump_{int(round(volts * 1000))}"
-        cycles, wave = run_cycles(ctx, name, f"Phase detector and pump at {volts:.3f} V", volts, ref_times, fb_times)
-        for cycle in cycles:
-            print(f"vctrl {volts:.3f} V, fb {cycle['skew'] * 1e12:+.1f} ps after ref: "
-                  f"{cycle['charge'] * 1e15:+.3f} fC", flush=True)
-        offset, gain = zero_charge([c["skew"] for c in cycles], [c["charge"] for c in cycles])
-        print(f"vctrl {volts:.3f} V: gain {gain * 1e6:.1f} uA equivalent, zero charge at fb delay "
-              f"{offset * 1e12:+.2f} ps", flush=True)
-        results[volts] = {"offset": offset, "gain": gain}
-        if centre:
-            coincident = cycles[SKEWS.index(0.0)]
-            middle = ref_times[1 + SKEWS.index(0.0)]
-            time = wave["time"]
-            keep = (time >= middle - PERIOD / 2) & (time <= middle + PERIOD / 2)
-            supply = -np.trapezoid(wave["i(vdda)"][keep], time[keep]) / PERIOD
-            figure("cp_vdda_ua", supply * 1e6)
-            figure("cp_power_mw", supply * ctx.vdd * 1e3)
-            figure("reset_overlap_ns", overlap_of(time, wave, ctx.vddl / 2, middle) * 1e9)
-            skew = coincident["ref_delay"] - coincident["fb_delay"]
-            print(f"ref pin to up {coincident['ref_delay'] * 1e12:.1f} ps, fb pin to dn "
-                  f"{coincident['fb_delay'] * 1e12:.1f} ps, ref path later by {skew * 1e12:+.2f} ps")
-            figure("path_skew_ps", abs(skew) * 1e12)
-            drive_delay = float(np.mean([c["fb_late"] for c in cycles]))
-    figure("static_offset_ps", max(abs(r["offset"]) for r in results.values()) * 1e12)
-    figure("pump_gain_ua", min(r["gain"] for r in results.values()) * 1e6)
+    # Step the fb delay cycle by cycle at vcm, both inputs driven alike
+    skews = [0.0] * WARMUP + list(SKEWS)
+    ref_times = [START + k * PERIOD for k in range(len(skews))]
+    fb_times = [t + s for t, s in zip(ref_times, skews)]
+    cycles, wave = run_cycles(ctx, "pump_vcm", f"Phase detector and pump at {vcm:.3f} V", vcm, ref_times, fb_times)
+    for cycle in cycles:
+        print(f"vctrl {vcm:.3f} V, fb {cycle['skew'] * 1e12:+.1f} ps after ref: "
+              f"{cycle['charge'] * 1e15:+.3f} fC", flush=True)
+    offset, gain = zero_charge([c["skew"] for c in cycles], [c["charge"] for c in cycles])
+    print(f"vctrl {vcm:.3f} V: gain {gain * 1e6:.1f} uA equivalent, zero charge at fb delay "
+          f"{offset * 1e12:+.2f} ps", flush=True)
+    figure("pump_gain_ua", gain * 1e6)
+    offsets = {vcm: offset}
 
-    # Sweep the reference edge at vcm, two cycles a setting with fb either side of the expected zero charge
+    # Read the overlap, the pump's supply and the path skew in the cycle with both edges together
+    coincident = cycles[SKEWS.index(0.0)]
+    middle = ref_times[WARMUP + SKEWS.index(0.0)]
+    time = wave["time"]
+    keep = (time >= middle - PERIOD / 2) & (time <= middle + PERIOD / 2)
+    supply = -np.trapezoid(wave["i(vdda)"][keep], time[keep]) / PERIOD
+    figure("cp_vdda_ua", supply * 1e6)
+    figure("cp_power_mw", supply * ctx.vdd * 1e3)
+    figure("reset_overlap_ns", overlap_of(time, wave, ctx.vddl / 2, middle) * 1e9)
+    skew = coincident["ref_delay"] - coincident["fb_delay"]
+    print(f"ref pin to up {coincident['ref_delay'] * 1e12:.1f} ps, fb pin to dn "
+          f"{coincident['fb_delay'] * 1e12:.1f} ps, ref path later by {skew * 1e12:+.2f} ps")
+    figure("path_skew_ps", abs(skew) * 1e12)
+    drive_delay = float(np.mean([c["fb_late"] for c in cycles]))
+
+    # Take one cycle at each of the other levels, with fb at the offset of vcm
+    for volts in (vcm - LEVEL_STEP, vcm + LEVEL_STEP):
+        ref_times = [START + k * PERIOD for k in range(WARMUP + 1)]
+        fb_times = [t + offsets[vcm] for t in ref_times]
+        cycles, _ = run_cycles(ctx, f"pump_{int(round(volts * 1000))}", f"Phase detector and pump at {volts:.3f} V",
+                               volts, ref_times, fb_times)
+        offsets[volts] = corrected(cycles[0], gain)
+        print(f"vctrl {volts:.3f} V, fb {cycles[0]['skew'] * 1e12:+.1f} ps after ref: "
+              f"{cycles[0]['charge'] * 1e15:+.3f} fC, zero charge at fb delay {offsets[volts] * 1e12:+.2f} ps",
+              flush=True)
+    figure("static_offset_ps", max(abs(value) for value in offsets.values()) * 1e12)
+
+    # Sweep the reference edge at vcm, one cycle a setting with fb near its expected zero charge
     # Aim fb later by the delay that the source resistance and the detector's input load give the ref pin.
-    offsets = []
+    edges = []
     for ohms in REF_OHMS:
-        aim = results[vcm]["offset"] - drive_delay + ohms * INPUT_LOAD
-        ref_times = [START + k * PERIOD for k in range(2 * len(REF_RISES) + 1)]
-        sides = [0.0] + [side for _ in REF_RISES for side in (-BRACKET, BRACKET)]
-        fb_times = [t + aim + side for t, side in zip(ref_times, sides)]
-        rises = [REF_RISES[0]] + [rise for rise in REF_RISES for _ in range(2)]
+        aim = offsets[vcm] - drive_delay + ohms * INPUT_LOAD
+        ref_times = [START + k * PERIOD for k in range(WARMUP + len(REF_RISES))]
+        fb_times = [t + aim for t in ref_times]
+        rises = [REF_RISES[0]] * WARMUP + list(REF_RISES)
         cycles, _ = run_cycles(ctx, f"edge_{ohms}", f"Phase detector and pump, reference from {ohms} Ohm", vcm,
                                ref_times, fb_times, (rises, ohms))
-        for index, rise in enumerate(REF_RISES):
-            pair = cycles[2 * index:2 * index + 2]
-            offset, _ = zero_charge([c["skew"] for c in pair], [c["charge"] for c in pair])
-            offsets.append(offset)
-            skews = ", ".join(f"{c['skew'] * 1e12:+.1f}" for c in pair)
-            charges = ", ".join(f"{c['charge'] * 1e15:+.3f}" for c in pair)
-            delay = np.mean([c["ref_delay"] for c in pair])
-            print(f"ref rise {rise * 1e12:.0f} ps from {ohms} Ohm: ref pin to up {delay * 1e12:.1f} ps, "
-                  f"fb at {skews} ps: {charges} fC, zero charge at fb delay {offset * 1e12:+.2f} ps", flush=True)
-    figure("offset_spread_ps", (max(offsets) - min(offsets)) * 1e12)
-    figure("edge_offset_max_ps", max(abs(o) for o in offsets) * 1e12)
+        for rise, cycle in zip(REF_RISES, cycles):
+            edges.append(corrected(cycle, gain))
+            print(f"ref rise {rise * 1e12:.0f} ps from {ohms} Ohm: ref pin to up {cycle['ref_delay'] * 1e12:.1f} ps, "
+                  f"fb at {cycle['skew'] * 1e12:+.1f} ps: {cycle['charge'] * 1e15:+.3f} fC, "
+                  f"zero charge at fb delay {edges[-1] * 1e12:+.2f} ps", flush=True)
+    figure("offset_spread_ps", (max(edges) - min(edges)) * 1e12)
+    figure("edge_offset_max_ps", max(abs(value) for value in edges) * 1e12)
     figure("cpu_s", ctx.cpu_seconds)
 
 

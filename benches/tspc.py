@@ -4,6 +4,7 @@ import sys
 import numpy as np
 
 from spicerun import Context, SimulationError, figure, read_table
+from pllmeasure import MeasurementError
 
 RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 CLOCKS = {"highest": 1.3e9, "lowest": 0.45e9}
@@ -22,6 +23,7 @@ def body(ctx, frequency):
     period = 1 / frequency
     edge = min(80e-12, 0.1 * period)
     lines = [f"vdd vddl 0 {ctx.vddl}",
+             f"vload vload 0 {ctx.vddl}",
              "* Drive the clock through a source impedance",
              f"vclk src 0 pulse(0 {ctx.vddl} {period / 2} {edge} {edge} {period / 2 - edge} {period})",
              "rclk src clk 200"]
@@ -32,8 +34,11 @@ def body(ctx, frequency):
                   f"xim0_{ratio} m0_{ratio} m0s{ratio} vddl 0 sg13g2_inv_1",
                   f"xim1_{ratio} m1_{ratio} m1s{ratio} vddl 0 sg13g2_inv_1",
                   f"xc{ratio} vddl 0 clk m0_{ratio} m1_{ratio} out{ratio} tspc",
-                  f"* Load with the input buffer of the phase detector",
-                  f"xd{ratio} load{ratio} out{ratio} vddl 0 sg13g2_buf_1"]
+                  "* Load as the top level does: the detector's input stage with its flop, the logic's inverter and the wire",
+                  f"xd{ratio} vload 0 out{ratio} clk{ratio} pfd_input",
+                  f"xf{ratio} q{ratio} clk{ratio} vload vload vload 0 sg13g2_dfrbpq_1",
+                  f"xl{ratio} load{ratio} out{ratio} vload 0 sg13g2_inv_1",
+                  f"cw{ratio} out{ratio} 0 10f $ wire estimate of the top level"]
     lines += [".options method=trap",
               ".control",
               f"tran {period / 50} {CYCLES * period}",
@@ -67,8 +72,12 @@ def main():
             if label == "highest":
                 figure(f"count_ratio{ratio}", float(np.mean(counts)))
     figure("count_error", float(worst))
-    print(f"cpu_s = {ctx.cpu_seconds:.1f}", file=sys.stderr)
+    figure("cpu_s", ctx.cpu_seconds)
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,12 +1,18 @@
 * Tri-state phase-frequency detector
 
 * Input stage, one for each input
-* The wide pull-down and weak pull-up put the switching point at about 0.43 V, well below vddl / 2. A slow
-* edge reaches it early, which offsets most of the delay that a slow edge adds to the stage.
+* A rising input turns xp off against the steady sink of xm and the growing sink of xn. The trip point sits below
+* vddl / 2, so a slow edge reaches it early, and the steady sink pulls mid down at a rate that does not follow the
+* edge. The trip point falls where the stage is slow (ss, low vddl), so the advance grows with the lag.
 .subckt pfd_input vddl vss in out
-xn mid in vss vss sg13_lv_nmos w=6u l=0.13u ad=2.04e-12 as=2.04e-12 pd=1.268e-05 ps=1.268e-05  ; 13 times the pull-up, a fast fall of mid
-xp mid in vddl vddl sg13_lv_pmos w=0.45u l=0.13u ad=1.53e-13 as=1.53e-13 pd=1.58e-06 ps=1.58e-06  ; weak, restores mid within 0.3 ns after the input falls
-xi out mid vddl vss sg13g2_inv_1
+xp mid in vddl vddl sg13_lv_pmos w=1.75u l=0.13u ad=5.95e-13 as=5.95e-13 pd=4.18e-06 ps=4.18e-06  ; its weakness in ss and at low vddl lowers the trip point
+xn mid in vss vss sg13_lv_nmos w=2.1u l=0.13u ad=7.14e-13 as=7.14e-13 pd=4.88e-06 ps=4.88e-06  ; keeps the trip point from rising with temperature
+xm mid vb vss vss sg13_lv_nmos w=2.1u l=0.26u ad=7.14e-13 as=7.14e-13 pd=4.88e-06 ps=4.88e-06  ; about 100 uA while the input is low
+xd vb vb vss vss sg13_lv_nmos w=0.42u l=0.26u ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
+xr vddl vb vss rppd w=0.5u l=68.65u  ; about 36 kOhm, 16 uA into xd
+xc vb vss cap_cmim w=2.58u l=2.58u  ; 10 fF holds vb while mid falls
+xo2n out mid vss vss sg13_lv_nmos w=0.3u l=0.13u ad=1.02e-13 as=1.02e-13 pd=1.28e-06 ps=1.28e-06  ; small, so that mid carries little load
+xo2p out mid vddl vddl sg13_lv_pmos w=0.6u l=0.13u ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
 .ends pfd_input
 
 .subckt pfd vddl vss ref fb up upb dn dnb

@@ -65,7 +65,7 @@ xi2 qb2 q2 vddl vss tspc_inv
 xi3 qb3 q3 vddl vss tspc_inv
 
 * Drive the output
-xpo out qb0 vddl vddl sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; drives the input buffer of the phase detector and wire
+xpo out qb0 vddl vddl sg13_lv_pmos w=2u l=0.13u ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06  ; drives the detector's input stage, the logic's inverter and wire
 xno out qb0 vss vss sg13_lv_nmos w=1u l=0.13u ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 cout out vss 10f  ; wire estimate
 .ends tspc
