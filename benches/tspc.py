@@ -34,7 +34,7 @@ def body(ctx, frequency):
                   f"xim0_{ratio} m0_{ratio} m0s{ratio} vddl 0 sg13g2_inv_1",
                   f"xim1_{ratio} m1_{ratio} m1s{ratio} vddl 0 sg13g2_inv_1",
                   f"xc{ratio} vddl 0 clk m0_{ratio} m1_{ratio} out{ratio} tspc",
-                  "* Load as the top level does: the detector's input stage with its flop, the logic's inverter and the wire",
+                  "* Load as the top level does: the detector's input stage and flop, the logic's inverter, the wire",
                   f"xd{ratio} vload 0 out{ratio} clk{ratio} pfd_input",
                   f"xf{ratio} q{ratio} clk{ratio} vload vload vload 0 sg13g2_dfrbpq_1",
                   f"xl{ratio} load{ratio} out{ratio} vload 0 sg13g2_inv_1",

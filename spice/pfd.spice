@@ -6,7 +6,7 @@
 * edge. The trip point falls where the stage is slow (ss, low vddl), so the advance grows with the lag.
 .subckt pfd_input vddl vss in out
 xp mid in vddl vddl sg13_lv_pmos w=1.75u l=0.13u ad=5.95e-13 as=5.95e-13 pd=4.18e-06 ps=4.18e-06  ; its weakness in ss and at low vddl lowers the trip point
-xn mid in vss vss sg13_lv_nmos w=2.1u l=0.13u ad=7.14e-13 as=7.14e-13 pd=4.88e-06 ps=4.88e-06  ; keeps the trip point from rising with temperature
+xn mid in vss vss sg13_lv_nmos w=2.1u l=0.13u ad=7.14e-13 as=7.14e-13 pd=4.88e-06 ps=4.88e-06  ; limits how far the trip point rises with temperature
 xm mid vb vss vss sg13_lv_nmos w=2.1u l=0.26u ad=7.14e-13 as=7.14e-13 pd=4.88e-06 ps=4.88e-06  ; about 100 uA while the input is low
 xd vb vb vss vss sg13_lv_nmos w=0.42u l=0.26u ad=1.428e-13 as=1.428e-13 pd=1.52e-06 ps=1.52e-06
 xr vddl vb vss rppd w=0.5u l=68.65u  ; about 36 kOhm, 16 uA into xd

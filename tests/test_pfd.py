@@ -108,3 +108,14 @@ def test_overlap_of_pulses_apart_fails():
     wave = {"v(up)": np.where(time < 10e-9, 1.2, 0.0), "v(dn)": np.where(time > 11e-9, 1.2, 0.0)}
     with pytest.raises(SimulationError):
         pfd.overlap_of(time, wave, 0.6, 10.5e-9)
+
+
+def test_one_cycle_steps_along_the_gain():
+    cycle = {"skew": 9 * PS, "charge": 150e-6 * 4 * PS}
+    assert pfd.corrected(cycle, 150e-6) == pytest.approx(5 * PS)
+
+
+def test_one_cycle_too_far_from_zero_charge_fails():
+    cycle = {"skew": 0.0, "charge": 150e-6 * 30 * PS}
+    with pytest.raises(MeasurementError):
+        pfd.corrected(cycle, 150e-6)

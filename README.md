@@ -41,9 +41,11 @@ slow (ss, 125 C, 2.375/1.14 V) and fast (ff, -40 C, 2.625/1.26 V). The loop figu
 | Power, 3.2 GHz, ten buffers (mW) | at most 60 | 52.6 | | | loop bench, ten cycles on transistors |
 | Divider chain counts correctly (GHz in) | 1.0 to 5.2 | 1.0 to 6.0 | 1.0 to 6.0 | 1.0 to 6.0 | divider-chain bench |
 | Counter ratio errors at 1.3 GHz | 0 | 0 | 0 | 0 | counter bench |
-| UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.89 | 0.44 | 0.06 | PFD and pump bench |
-| PFD reset overlap with the pump as load (ns) | reported | 0.52 | 0.73 | 0.38 | PFD and pump bench |
-| PFD and pump offset for zero charge (ps) | reported | 8.7 | 12.9 | 5.3 | PFD and pump bench |
+| UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.14 | 0.37 | 0.04 | PFD and pump bench |
+| PFD reset overlap with the pump as load (ns) | reported | 0.51 | 0.72 | 0.37 | PFD and pump bench |
+| PFD and pump offset for zero charge (ps) | reported | 9.3 | 13.7 | 5.8 | PFD and pump bench |
+| Offset spread over the reference edge range (ps) | at most 5 | 3.06 | 4.12 | 2.59 | PFD and pump bench |
+| PFD path skew, inputs driven alike (ps) | at most 2 | 1.18 | 1.68 | 0.70 | PFD and pump bench |
 | Detector offset left after chopping (% of duty) | at most 0.3 | 0.015 | 0.005 | 0.001 | detector bench |
 | Detector window inputs at 0.95 and 1.55 V | correct | yes | yes | yes | detector bench |
 

@@ -8,9 +8,16 @@ Each input passes through the same input stage, whose output clocks an sg13g2_df
 
 The input stage makes the detector's delay nearly independent of the reference's edge rate. At 1.2 V the lv devices switch close to their threshold, so a kit buffer that switches at vddl / 2 builds up its current slowly on a slow edge. Its delay from the input's mid-point then grows with the rise time. In a hand run of the buffer alone with a flop's clock input as load, an sg13g2_buf_1 took 41 ps longer with a 200 ps edge than with a 50 ps edge at tt. The static phase error moved with it, because the divided clock always arrives with a sharp edge from the counter.
 
-The stage is an inverter of a 6 um sg13_lv_nmos and a 0.45 um sg13_lv_pmos, followed by an sg13g2_inv_1 that clocks the flop. The strong pull-down puts the switching point at 0.43 V at tt (0.40 V at slow, 0.45 V at fast), well below vddl / 2. A slow edge reaches this point early, and that advance cancels most of the delay that the slow edge adds. The weak pull-up restores the stage within 0.3 ns after the input falls, and the stage draws no static current. The fb input has the same stage, so that both paths have the same delay when both inputs have the same edge.
+The stage pulls its inner node mid up through a 1.75 um sg13_lv_pmos gated by the input, and down through two sinks. One is a 2.1 um sg13_lv_nmos gated by the input. The other is a 2.1 um nmos of twice the minimum length that a 0.42 um diode and a 36 kOhm rppd bias to about 100 uA, with 10 fF on its gate. mid drives a small inverter (0.3 um and 0.6 um) that clocks the flop.
 
-Each input loads its source with roughly 10 fF of gate capacitance. When the pull-down switches, its gate-drain capacitance briefly pulls the input back. Through a high source impedance this delays the input's own mid-point crossing, which is part of the offsets measured below.
+| Property | How the stage gets it |
+|---|---|
+| Trip point below vddl / 2 | A slow edge reaches the trip point early, and that advance cancels most of the delay that the slow edge adds. The trip point sits 216 mV below vddl / 2 at tt, 249 mV at slow and 172 mV at fast. |
+| Less lag on a slow edge | The steady sink pulls mid down at a rate that does not follow the edge, so the lag grows less with the rise time than in a plain ratioed inverter. |
+| Trip point that follows the lag | The pull-up's weakness in ss and at low vddl lowers the trip point where the stage is slow. The gated sink limits how far the trip point rises with temperature. |
+| Small input load | The input devices are 3.85 um wide in all, against 6.45 um in the previous stage, so the pull-back through a high source impedance is smaller. |
+
+The fb input has the same stage, so that both paths have the same delay when both inputs have the same edge. While an input is low, its stage draws about 120 uA (100 uA through the pull-up and sink, 16 uA in the bias). While it is high, only the bias draws current. Both stages together take about 0.14 mA from vddl on average, 0.16 mW.
 
 ## Ports
 
@@ -25,30 +32,28 @@ Each input loads its source with roughly 10 fF of gate capacitance. When the pul
 
 ## Reference edge
 
-The IP accepts a reference whose rising edge has a 10-90% rise time of 50 to 200 ps from a source impedance of 50 to 500 Ohm at the ref pin. A PHY clock tree meets this at every corner when its last repeater is a kit sg13g2_buf_16 with at most 200 fF of wire and pin on its output, which gave 24 to 119 ps from 120 to 410 Ohm in a hand run of the cell. A slower edge still clocks the detector, but its offset is not covered by the figures below. The edge time is taken where ref crosses vddl / 2, which is also where the loop's static phase error is measured.
+The IP accepts a reference whose rising edge has a 10-90% rise time of 50 to 200 ps from a source impedance of 50 to 500 Ohm at the ref pin. A PHY clock tree meets this at every corner when its last repeater is a kit sg13g2_buf_16 with 200 to 300 fF of wire and pin on its output, which gave 60 to 170 ps from 130 to 270 Ohm in a hand run of the cell at the three corners. With less load the same cell gives faster edges than the range covers (36 ps with 100 fF at the fast corner). A slower edge still clocks the detector, but its offset is not covered by the figures below. The edge time is taken where ref crosses vddl / 2, which is also where the loop's static phase error is measured.
 
 ## Measured results
 
 The figures come from the PFD and pump bench (benches/pfd.py), run on the schematic by `signoff sim signoff/pll.toml pfd --corner tt` (and slow, fast). The pump runs 7 units into the loop filter with vctrl held by a bench source, and the charge into vctrl is integrated over each reference cycle. See the pump's user guide for the pump figures.
 
-The bench drives fb as the counter does, through a copy of the counter's output stage with the counter's 10 fF, the top level's 10 fF of wire and the logic's sg13g2_inv_1 as load. Each transient steps the fb delay from cycle to cycle after one cycle that brings the detector into its running state.
+The bench drives fb as the counter does, through a copy of the counter's output stage with the counter's 10 fF, the top level's 10 fF of wire and the logic's sg13g2_inv_1 as load. Every transient starts with five cycles that bring the detector and pump into their running state, because the pump's bias nodes take about five cycles to settle from the operating point.
 
-- With both inputs driven alike (ref through a second copy of the counter's stage and loads), fb runs 20 ps early, together and 20 ps late at vcm, and 20 ps early and late at vcm - 0.3 V and vcm + 0.3 V, where vcm = vdda / 2. The offset is the fb delay of zero charge, interpolated on the segment that brackets it. The reset overlap is the time in which up and dn are both above vddl / 2 in the cycle with both edges together, and the path skew is the delay from ref to up minus the delay from fb to dn in that cycle.
-- With ref from a linear ramp through 50 Ohm and through 500 Ohm, the rise time steps through 50, 100 and 200 ps at vcm, two cycles each with fb 10 ps either side of its expected zero charge. The offset of each setting is interpolated between its two cycles, and the spread is the largest offset minus the smallest.
+- With both inputs driven alike (ref through a second copy of the counter's stage and loads), fb runs 20 ps early, together and 20 ps late at vcm, where vcm = vdda / 2. The offset is the fb delay of zero charge, interpolated on the segment that brackets it, and the slope of that segment is the gain. At vcm - 0.3 V and vcm + 0.3 V one cycle with fb at the offset of vcm is stepped along the gain to zero charge. The reset overlap is the time in which up and dn are both above vddl / 2 in the cycle with both edges together, and the path skew is the delay from ref to up minus the delay from fb to dn in that cycle.
+- With ref from a linear ramp through 50 Ohm and through 500 Ohm, the rise time steps through 50, 100 and 200 ps at vcm, one cycle each with fb near its expected zero charge. Each cycle is stepped along the gain to zero charge, and the spread is the largest offset minus the smallest.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Reset overlap, up and dn both above vddl / 2 (ns) | 0.519 | 0.720 | 0.377 |
-| Path skew, ref to up against fb to dn, inputs driven alike (ps) | 1.18 | 1.75 | 0.57 |
-| Offset, inputs driven alike, vcm - 0.3 / vcm / vcm + 0.3 V (ps) | +9.3 / +9.5 / +8.2 | -4.7 / -4.2 / -9.1 | +7.4 / +5.8 / +6.5 |
-| Offset, ref 50 / 100 / 200 ps from 50 Ohm, at vcm (ps) | +3.5 / +5.1 / +6.7 | -15.5 / -12.5 / -10.4 | +4.1 / +2.9 / +3.2 |
-| Offset, ref 50 / 100 / 200 ps from 500 Ohm, at vcm (ps) | +4.0 / +7.7 / +6.4 | -15.4 / -12.1 / -9.2 | +2.7 / +6.1 / -0.2 |
-| Offset spread over the reference edge range (ps) | 4.28 | 6.29 | 6.37 |
-| Largest offset over the reference edge range (ps) | 7.7 | 15.5 | 6.1 |
-| Bench CPU time (s) | 149 | 139 | 149 |
+| Reset overlap, up and dn both above vddl / 2 (ns) | 0.515 | 0.724 | 0.371 |
+| Path skew, ref to up against fb to dn, inputs driven alike (ps) | 1.18 | 1.68 | 0.70 |
+| Offset, inputs driven alike, vcm - 0.3 / vcm / vcm + 0.3 V (ps) | +8.9 / +9.3 / +8.1 | -9.1 / -7.2 / -13.7 | +5.8 / +5.7 / +5.5 |
+| Offset, ref 50 / 100 / 200 ps from 50 Ohm, at vcm (ps) | +4.5 / +7.4 / +5.0 | -13.3 / -9.5 / -12.4 | +3.1 / +5.1 / +3.3 |
+| Offset, ref 50 / 100 / 200 ps from 500 Ohm, at vcm (ps) | +5.1 / +7.5 / +4.5 | -12.9 / -9.2 / -12.9 | +3.6 / +5.3 / +2.7 |
+| Offset spread over the reference edge range (ps) | 3.06 | 4.12 | 2.59 |
+| Largest offset over the reference edge range (ps) | 7.5 | 13.3 | 5.3 |
+| Bench CPU time (s) | 244 | 194 | 238 |
 
-A positive offset means the loop settles with fb that much later than ref, at the pins. The CPU times were taken on a shared, loaded machine, and a second run at tt took 159 s. The budget is a spread under 5 ps and a path skew under 2 ps. The path skew is met at every corner. The spread is met at tt and missed at slow and fast, by 1.3 and 1.4 ps.
+A positive offset means the loop settles with fb that much later than ref, at the pins. The budget is a spread under 5 ps and a path skew under 2 ps, and both are met at every corner. Path skew and spread together stay under 5.8 ps, inside the 7 ps that the static phase error leaves them. The offset with both inputs driven alike comes from the pump and did not change with the input stage (9.3, 13.5 and 5.8 ps with the previous stage in the same bench, whose spread there is 5.85, 11.03 and 5.04 ps). At slow the offsets put the loop's lock with fb 9 to 14 ps before ref, inside the specification's 20 ps of static phase error.
 
-The spread is left because the stage's lag and its switching point do not move together over the corners. At slow the stage is weaker, so a slow edge still costs it about 5 ps more than a fast one. At fast the switching point stays near 0.45 V while vddl / 2 rises to 0.63 V, and with 500 Ohm the input's pull-back delays the pin's mid-point on a slow edge, so the offset falls by 6 ps from 100 to 200 ps. A wider pull-down helps slow and hurts fast. With an 8 um pull-down and a 0.6 um pull-up the spread was 3.5, 4.2 and 8.5 ps at tt, slow and fast. In the hand run of the buffer alone, the kit buffer that the stage replaces moved by 34 to 46 ps over the same edges.
-
-The offset with a source-driven reference is up to 6 ps lower than with both inputs driven alike at tt and fast, and 5 to 11 ps lower at slow. The counter's output stage is a weaker source than the reference, so the pull-back of the fb input delays the fb pin's mid-point more than the ref pin's. At slow the bench therefore puts the loop's lock at vcm with fb 9 to 15 ps before ref, inside the specification's 20 ps but with little margin for the pump's offset elsewhere in the lock range.
+The offset is a difference of about 0.1 % between the UP and DN charges of some 70 fC, so the bench runs with reltol 1e-5 and a 50 ps time step. With the default reltol the spread at tt read 4.3 ps instead of 5.9 ps for the previous stage. Stepping one cycle along the gain agrees with a bracketing pair of cycles within 0.25 ps at tt. The CPU time is over the 2-minute budget because of the five settling cycles in each of the five transients. The CPU times were taken on a shared, loaded machine.

@@ -23,12 +23,12 @@ Four true single-phase-clock flops form a twisted ring. The first flop takes not
 
 ## Measured results
 
-benches/tspc.py drives clk through 200 Ohm with 80 ps edges (at 1.3 GHz) and loads each counter with an sg13g2_buf_1, the phase detector's input buffer. The codes come through sg13g2_inv_1 gates. The bench counts clock edges between consecutive output edges after 12 settling clocks, for each ratio at 1.3 GHz and at 0.45 GHz (the lowest clock that the band search can produce).
+benches/tspc.py drives clk through 200 Ohm with 80 ps edges (at 1.3 GHz) and loads each counter as the top level loads it. The load is the phase detector's input stage, taken from the detector's netlist with the sg13g2_dfrbpq_1 whose clock it drives, together with the logic's sg13g2_inv_1 and 10 fF of wire. The loads run from their own supply, so the vddl current is the counter's alone. The codes come through sg13g2_inv_1 gates. The bench counts clock edges between consecutive output edges after 12 settling clocks, for each ratio at 1.3 GHz and at 0.45 GHz (the lowest clock that the band search can produce).
 
 | Corner | Counts at 1.3 GHz (6 / 7 / 8) | Counts at 0.45 GHz (6 / 7 / 8) | count_error | vddl current at 1.3 GHz (uA) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 150 | 57 |
-| slow | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 139 | 40 |
-| fast | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 163 | 41 |
+| tt | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 153 | 84 |
+| slow | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 142 | 103 |
+| fast | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 166 | 97 |
 
-Each entry lists the clock count of every complete output cycle in the window (benches/tspc.py, run by hand at each corner). The vddl current is the average for one counter with its load buffer and code inverters, over the three ratios. The counts were also right at both clocks in the crossings at 2.375 / 1.14 V (ss at -40 C and ff at 125 C). Self-correction from illegal states was checked by enumerating the logic, not by simulation. The dynamic nodes hold for half a clock period, so the counter is not meant for clocks much below 0.45 GHz.
+Each entry lists the clock count of every complete output cycle in the window, from `signoff sim signoff/pll.toml tspc --corner tt` (and slow, fast) on the schematic. The vddl current is the average for one counter with its code inverters, over the three ratios. The CPU times were taken on a shared, loaded machine. The counts were also right at both clocks in the crossings at 2.375 / 1.14 V (ss at -40 C and ff at 125 C), in an earlier run with an sg13g2_buf_1 as load. Self-correction from illegal states was checked by enumerating the logic, not by simulation. The dynamic nodes hold for half a clock period, so the counter is not meant for clocks much below 0.45 GHz.

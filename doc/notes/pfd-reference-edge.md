@@ -7,3 +7,5 @@ Fix: each input now has its own stage of a 6 um pull-down and a 0.45 um pull-up 
 Two other stages were tried and dropped. A comparator of ref against half of vddl, with a current-limited output so that its edge does not follow the input, switched at the right point. At 1.2 V, however, its input pair runs close to threshold, its delay came to 200 to 400 ps, and its spread was no better. Inverters loaded by self-biased inverters, meant as low-gain linear stages, kept the full lag.
 
 Run: PFD and pump bench at tt, slow and fast through signoff sim, and hand runs of the input stages alone at the three corners over 30 to 400 ps edges from 50 to 1000 Ohm.
+
+The figures above came from a bench whose tolerance was too loose and whose runs started too soon after the pump's operating point. Measured again in the corrected bench, this stage gives 5.85, 11.03 and 5.04 ps (see the note "Detector: second attempt at the reference edge spread").
