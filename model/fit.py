@@ -272,15 +272,18 @@ def pump_currents(ctx):
                   f"{side}u0 {side}u1 {side}u2 {side}hold ctrl{side} vcm{side} cp",
                   f"vm{side} vctrl ctrl{side} 0"]
     table = ctx.folder / "model_pump_dc.txt"
+
+    # Sweep down from above the window, because the operating point below it does not always converge
     lines += [f"vctrl vctrl 0 {ctx.vdd / 2:.4f}", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", f"dc vctrl {start:.4f} {stop:.4f} {PUMP_STEP}",
+              "set wr_vecnames", f"dc vctrl {stop:.4f} {start - 1e-6:.6f} -{PUMP_STEP}",
               f"wrdata {table} i(vmup) i(vmdn)", ".endc"]
     ctx.run("model_pump_dc", ctx.deck("Pump currents over the window, 7 units", "\n".join(lines)))
-    data = read_table(table)
-    up, dn = -data["i(vmup)"], data["i(vmdn)"]
+    data = read_table(table, ordered=False)
+    order = np.argsort(data["v-sweep"])
+    up, dn = -data["i(vmup)"][order], data["i(vmdn)"][order]
     if np.any(up <= 0) or np.any(dn <= 0):
         raise SimulationError("the pump current has the wrong sign somewhere in the window")
-    return {"vctrl": [float(v) for v in data["v-sweep"]], "up": [float(i) for i in up],
+    return {"vctrl": [float(v) for v in data["v-sweep"][order]], "up": [float(i) for i in up],
             "dn": [float(i) for i in dn]}
 
 
@@ -300,15 +303,16 @@ def pump_charge(ctx, vctrl, skews=(-20e-12, 0.0, 20e-12)):
     skews = list(skews)
     if 0.0 not in skews:
         raise SimulationError("the pump runs need one cycle with both edges together for the overlap")
-    ref_times = [pfd.START + k * pfd.PERIOD for k in range(len(skews) + 1)]
-    fb_times = [ref_times[0]] + [time + skew for time, skew in zip(ref_times[1:], skews)]
+    ref_times = [pfd.START + k * pfd.PERIOD for k in range(pfd.WARMUP + len(skews))]
+    offsets = [0.0] * pfd.WARMUP + skews
+    fb_times = [time + skew for time, skew in zip(ref_times, offsets)]
     name = f"model_pump_{int(round(vctrl * 1000))}"
     cycles, wave = pfd.run_cycles(ctx, name, f"Phase detector and pump at {vctrl:.3f} V", vctrl, ref_times, fb_times)
     done = [cycle["skew"] for cycle in cycles]
     charges = [cycle["charge"] for cycle in cycles]
     for skew, charge in zip(done, charges):
         print(f"# pump at {vctrl:.3f} V, fb late by {skew * 1e12:+.1f} ps: {charge * 1e15:+.3f} fC a cycle", flush=True)
-    together = ref_times[1 + skews.index(0.0)]
+    together = ref_times[pfd.WARMUP + skews.index(0.0)]
     overlap = pfd.overlap_of(wave["time"], wave, ctx.vddl / 2, together)
     offset, gain = pfd.zero_charge(done, charges)
     order = np.argsort(done)
