@@ -252,16 +252,16 @@ def transistor_cycles(ctx, preset, bias, pump):
     counts = [int(np.sum((ring_edges >= a) & (ring_edges < b))) for a, b in zip(fb_used, fb_used[1:])]
     counts = counts[:CHECK_CYCLES]
 
-    # Correction: the error must shrink towards zero and vctrl move the right way
+    # Correction: the first pump pulse moves vctrl the way that the first error asks, and the error shrinks
     errors = errors[:CHECK_CYCLES]
-    slope = np.polyfit(np.arange(errors.size), errors, 1)[0]
     vctrl = data["v(xpll.vctrl)"]
-    moved = float(np.mean(vctrl[time > end - 2 * loop.PERIOD]) - np.interp(run.release, time, vctrl))
-    correction = (np.sign(slope) == -np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0])
-                  and np.sign(moved) == np.sign(errors[0]))
+    after_first = (time > run.first + 2e-9) & (time < run.first + 8e-9)
+    moved = float(np.mean(vctrl[after_first]) - np.interp(run.release, time, vctrl))
+    correction = (np.sign(moved) == np.sign(errors[0]) and np.sign(errors[1] - errors[0]) == -np.sign(errors[0])
+                  and abs(errors[-1]) < abs(errors[0]))
     window = (end - 5 * loop.PERIOD, end)
     print(f"cycles: held at {held / 1e9:.4f} GHz; counts {counts}, errors "
-          f"{', '.join(f'{e * 1e12:.1f}' for e in errors)} ps, vctrl moved {moved * 1e3:+.1f} mV",
+          f"{', '.join(f'{e * 1e12:.1f}' for e in errors)} ps, vctrl moved {moved * 1e3:+.2f} mV after the first pulse",
           file=sys.stderr, flush=True)
     return {
         "times": times[:CHECK_CYCLES], "errors": errors,

@@ -129,7 +129,8 @@ xrv1 vdda vcas vss rppd w=1u l=37u  ; 9.6 kOhm, vcas near 0.76 vdda
 xrv2 vcas vgate vss rppd w=1u l=12.3u  ; 3.2 kOhm, vgate near 0.68 vdda
 xrv3 vgate vcm vss rppd w=1u l=27.7u  ; 7.2 kOhm
 xrv4 vcm vlow vss rppd w=1u l=58.5u  ; 15.2 kOhm, vlow near 0.12 vdda
-xrv5 vlow vss vss rppd w=1u l=18.5u  ; 4.8 kOhm, 62 uA in the chain
+xrv5a vlow vtail vss rppd w=1u l=9.25u  ; 4.8 kOhm in two, 62 uA in the chain
+xrv5b vtail vss vss rppd w=1u l=9.25u  ; three strips either side of vcm, so their head resistance cancels
 xcv vcm vss cap_cmim w=51.6u l=51.6u  ; 4 pF
 xcc vcas vss cap_cmim w=25.8u l=25.8u  ; 1 pF
 xcg vgate vss cap_cmim w=51.6u l=51.6u  ; 4 pF takes the switch gate charge
