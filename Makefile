@@ -7,7 +7,7 @@ export PDK := ihp-sg13g2
 LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 
-.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot clean
+.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot coldstart ramp clean
 
 all: build
 
@@ -19,10 +19,10 @@ setup:
 build: model
 	$(PYTHON) benches/checknet.py spice/*.spice
 
-# Compile the Verilog-A oscillator of the model
-model: build/model/oscillator.osdi
+# Compile the Verilog-A oscillators of the model
+model: build/model/oscillator.osdi build/model/oscillator_bank.osdi
 
-build/model/oscillator.osdi: model/oscillator.va
+build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
@@ -56,6 +56,14 @@ tuning-plot: setup
 		$(PYTHON) benches/ring.py --points 7 > build/tuning/ring.log
 	$(PYTHON) benches/plot_tuning.py build/tuning/ring.log doc/plots/tuning_tt.png tt \
 		--run "make tuning-plot (seven-point ring sweep)"
+
+# Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
+coldstart: setup model
+	$(PYTHON) benches/handrun.py --corner tt --dir build/coldstart --cells $(LOOP_CELLS) $(PYTHON) model/coldstart.py
+
+# Lock at -40 C next to a band boundary, then ramp the model's temperature to 125 C, typical corner
+ramp: setup model
+	$(PYTHON) benches/handrun.py --corner tt --dir build/ramp --cells $(LOOP_CELLS) $(PYTHON) model/ramp.py
 
 clean:
 	rm -rf build
