@@ -105,7 +105,7 @@ def main():
     low, vcm, high = fit.window(ctx)
     print(f"# cold start at {ctx.corner}, {ctx.temp:g} C, vdda {ctx.vdd:g} V, window {low:.3f} to {high:.3f} V, "
           f"stop {STOP * 1e6:.0f} us a run")
-    print(f"# detector: duty errors " + " ".join(f"{100 * e:+.1f}%" for e in DETECTOR["errors"])
+    print("# detector: duty errors " + " ".join(f"{100 * e:+.1f}%" for e in DETECTOR["errors"])
           + f", step {100 * DETECTOR['step']:.3f}% a code, trip points {1e3 * DETECTOR['trips'][0]:+.2f} / "
           f"{1e3 * DETECTOR['trips'][1]:+.2f} mV")
 

@@ -44,7 +44,7 @@ PHASES = 10
 
 # Registers and fields
 CTRL, BAND, STATUS, TRIM0 = 0x0, 0x1, 0x2, 0x6
-ENABLE, AUTO_RELOCK, SKIP_TRIM, BAND_OVERRIDE = 0x01, 0x08, 0x10, 0x20
+ENABLE, AUTO_RELOCK, BAND_OVERRIDE = 0x01, 0x08, 0x20
 RATIO_CODE = {24: 0b00, 28: 0b01, 32: 0b10}
 STATUS_BITS = ("locked", "lost_lock", "band_done", "band_fail", "trim_done", "vctrl_edge")
 
@@ -155,7 +155,6 @@ def detector_lines(vdd, vddl, trips):
     trip point of each swap state, trips (V) in swap states 0 and 1; dec = 1 with swap 0 means the
     tap is above the edge by more than the trip point.
     """
-    half = vddl / 2
     lines = ["* vctrl tap of the detector, buffered so that it does not load vctrl",
              "btapin tapin 0 v = v(vctrl)",
              f"rtap tapin tap {TAP_TAU / 1e-12:.6g}",
@@ -163,7 +162,7 @@ def detector_lines(vdd, vddl, trips):
              "",
              "* Window comparisons in each swap state"]
     comparisons = []
-    for index, (edge, share) in enumerate((("low", LOW_EDGE), ("high", HIGH_EDGE))):
+    for index, share in enumerate((LOW_EDGE, HIGH_EDGE)):
         level = share * vdd
         lines += [f"bwindow{2 * index} window{2 * index} 0 v = {vddl} * (v(tap) - {level:.6f} - ({trips[0]:.6e}) > 0)",
                   f"bwindow{2 * index + 1} window{2 * index + 1} 0 v = {vddl} * "
@@ -399,7 +398,6 @@ def summary(data, schedule, vddl):
     result["band_out"] = int(bits(data, "b", 4, level)[end])
     m = int(data["v(m0a)"][end] > level) | int(data["v(m1a)"][end] > level) << 1
     result["ratio_out"] = {0b00: 24, 0b01: 28}.get(m, 32)
-    result["hold_end"] = bool(data["v(holda)"][end] > level)
     return result
 
 

@@ -196,7 +196,7 @@ def judge(ctx, data, schedule, result, cold, hot, target, v_cold, v_hot, ring_cp
         moment = None if not found.size else float(status_time[found[0]])
         print(f"# {name}: " + ("never set" if moment is None else
                                f"first set at {moment * 1e6:.2f} us, {temperature_at(moment):.1f} C"))
-    print(f"# STATUS at the end: " + ", ".join(f"{name} {int(value)}" for name, value in final.items()))
+    print("# STATUS at the end: " + ", ".join(f"{name} {int(value)}" for name, value in final.items()))
 
     checks = [("locked and trimmed at -40 C before the ramp", locked_before and trimmed_before),
               ("band_fail clear", not ever["band_fail"]),

@@ -51,6 +51,39 @@ The phase spacing, the duty cycle after trim, the model rows (bandwidth, phase m
 with the transistors) and the logic rows are not built yet. They are listed in `signoff/pending` with every other
 open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
+### Model runs with the control logic
+
+`make coldstart` and `make ramp` run the behavioural loop (`model/`) at the typical corner with the RTL through
+d_cosim, and with a behavioural duty detector of stated duty errors and comparator offsets. Its oscillator is fitted
+to the ring with its real loads, at 27 C for the cold start, and at -40 C and 125 C for the ramp. The cold start
+enables the PLL over the register bus from power-up, with auto_relock set.
+
+| Figure | N = 24 | N = 28 | N = 32 | Run |
+|---|---|---|---|---|
+| Band found | 1100 | 1110 | 0010 | model at tt with the RTL, `make coldstart` |
+| band_fail | 0 | 0 | 0 | model at tt with the RTL, `make coldstart` |
+| band_done after enable (us) | 23.18 | 23.18 | 20.45 | model at tt with the RTL, `make coldstart` |
+| locked after enable (us) | 33.42 | 33.42 | 30.69 | model at tt with the RTL, `make coldstart` |
+| Lock vctrl (V), vcm 1.25 V | 1.206 | 1.325 | 1.362 | model at tt with the RTL, `make coldstart` |
+| trim_done after enable (us) | 54.55 | 54.55 | 51.82 | model at tt with the RTL, `make coldstart` |
+| Worst phase after trim (trim steps from the detector's 50%) | 0.49 | 0.49 | 0.49 | model at tt with the RTL, `make coldstart` |
+| Verdict | PASS | PASS | PASS | model at tt with the RTL, `make coldstart` |
+
+| Figure (N = 32, 0010 kept at -40 C) | Value | Limit | Run |
+|---|---|---|---|
+| vctrl locked at -40 C (V) | 1.169 | | model at tt with the RTL, `make ramp` |
+| vctrl at 125 C (V) | 1.710 | 0.95 to 1.55 | model at tt with the RTL, `make ramp` |
+| vctrl change, run against the fits' drift (V) | +0.542 / +0.542 | | model at tt with the RTL, `make ramp` |
+| Temperature where vctrl leaves 0.95 to 1.55 V (C) | 78.5 | stays inside | model at tt with the RTL, `make ramp` |
+| vctrl_edge set (C) | 91.1 | | model at tt with the RTL, `make ramp` |
+| lost_lock | clear | clear | model at tt with the RTL, `make ramp` |
+| Verdict | FAIL | | model at tt with the RTL, `make ramp` |
+
+The ramp fails: the ring's frequency falls 12.1% from -40 to 125 C at a fixed vctrl, while a band spans about 23%
+over the window, so vctrl follows the drift out of vcm +- 0.3 V (see the model's guide, section Runs with the
+control logic, and the design notes). The cold start took 1481 CPU-seconds, of which 1116 s were the ring sweep of
+all 16 settings, and the ramp 2027 CPU-seconds, of which 1907 s were its ring decks at -40 C and 125 C.
+
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
@@ -86,7 +119,8 @@ On a fresh machine, from the repository root:
 | `make lock-plot` | installs the Python packages, runs the loop bench at the typical corner through `signoff sim`, and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-`make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. CI runs
+`make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
+and `make ramp` run the model with the control logic (see Results). CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
 `signoff/pending` and the CPU time of every bench run.
 

@@ -49,6 +49,10 @@ within 0.01% and exactly N oscillator cycles in every divided cycle.
 For a run at the reference rate, load div with a capacitor and set rise to a few time steps, so that the time step
 follows the divided edge. The CML outputs can then be left open, since nothing integrates their charge.
 
+`pll_oscillator_bank` (`oscillator_bank.va`) is the same oscillator with the quadratic of all 16 settings, c0_k,
+c1_k and c2_k for k = b3 b2 b1 b0, and without a temperature input. Its ports b0..b3, m0 and m1 take the logic's
+codes and ratio, read at half of vddl, in place of the ratio parameter, and the other parameters are those above.
+
 At one corner the bench gives the same fit for both temperatures, so the temperature input has no effect. For a
 temperature ramp, fit the band at -40 C and 125 C with `fit.temperature_fits()` and pass both coefficient lists
 (cold, hot) and a PWL of the temperature input (temp) to `behaviour.deck()`.
@@ -88,6 +92,92 @@ step is checked against the equations with those same currents.
 The behavioural loop delivers each pump pulse into C2 at once, whereas the equations spread it over the reference
 period, so their responses differ most in the first cycles after the step. The check therefore compares overshoot
 and settling, which a 10% change of loop gain moves by about 10%.
+
+## Runs with the control logic
+
+Two make targets run the behavioural loop at the typical corner with the project's RTL through ngspice's d_cosim
+(Icarus). The oscillator gives its phase / N alone, so the run moves at the reference rate and 100 us of loop take
+about 75 CPU-seconds. Each target measures its ring fits once, and those ring decks take most of its CPU time.
+
+| Target | What it runs | CPU at tt |
+|---|---|---|
+| `make coldstart` | all 16 settings of the ring at the window's ends and centre (one sweep of the ring bench, 48 points), then a cold start from power-up at N = 24, 28 and 32 | 1481 s, of which the ring sweep 1116 s |
+| `make ramp` | every setting at vcm at -40 C, the kept setting at three points at -40 C and 125 C, then a lock at -40 C and a ramp to 125 C at N = 32 | 2027 s, of which the ring decks 1907 s |
+
+The ring decks at -40 C and 125 C take longer than at 27 C, because the ring bench schedules its decks from guesses
+at the corner's own temperature and runs each deck again once a point runs outside its schedule.
+
+### Deck
+
+| Part | Form |
+|---|---|
+| oscillator | cold start: `pll_oscillator_bank` (`oscillator_bank.va`) holds the quadratic of every setting, and b0..b3 and m0, m1 from the logic, read at half of vddl, select the fit and N (24, 28, 32, 32 for m1 m0 = 00, 01, 10, 11, as the counter does); ramp: `pll_oscillator` of the kept setting with its -40 C and 125 C fits, weighted by the temperature input |
+| reference | 100 MHz edges as a digital source at exact times |
+| divider chain and PFD | as in the behavioural loop: the chain's delay on fb, the d_dff pair with the measured reset overlap, the zero-charge offset as a skew; the logic counts the same fb |
+| pump | UP and DN currents of the DC sweep at 7 units as a function of vctrl over the window, scaled by (1 + u0 + 2 u1 + 4 u2) / 7 and off while hold is set; hold ties vctrl to vcm through 1 kOhm, and the current falls to zero within 0.3 V of either rail (both stated, not measured) |
+| filter | R1, C1 and C2 at the corner, both capacitors empty at power-up |
+| logic | `pll_logic_cosim`, wrapped with the detector model in `logic_detector_cosim.sv`, because ngspice holds only one Icarus simulation a run |
+| duty detector | `duty_detector.sv`: each buffer's duty is its stated error plus 0.388% of duty a trim code (the buffer bench's mean step at tt), through its own 22 ns filter, the mux with swap and a 22 ns mux filter, and a comparator at each rising clk with the trip point of the swap state, dec 1 ns later; the window inputs compare vctrl through the 0.8 us tap with 0.38 and 0.62 of vdda in ngspice, at the same trip points |
+| bus | a digital source: reset for 10 cycles, then the writes at falling edges of the reference, CTRL last (enable, ratio, auto_relock, and for the ramp band_override after a write of BAND); the address then rests on STATUS, and BAND, TRIM0..9 and STATUS are read at the end |
+
+The detector's stated values are the duty errors +0.8, -1.1, +1.5, -0.4, +0.2, -1.6, +1.0, -0.7, +0.5 and -1.3% of
+the ten buffers at code 0, and trip points of +20.33 mV (swap 0) and -19.91 mV (swap 1), which are mismatch sample
+1 of the detector at tt, the largest comparator offset of the four samples. The record is sampled once a reference
+cycle, 7.5 ns after each rising edge, and every time below counts from the rising edge that takes the CTRL write.
+
+### Cold start
+
+Each run is 100 us long. A run passes when, at the end, locked and trim_done are set, band_fail has never been set,
+the mean vctrl over the last 2 us lies within 0.2 V of vcm, lost_lock has never been set, the logic's counter code
+gives the run's N, and every phase's duty after trim lies within one trim step of the duty that the averaged
+detector reads as 50%. The results of `make coldstart` (model at tt with the RTL) are:
+
+| N | Band found | band_fail | band_done | locked | Lock vctrl | trim_done | Trim done at | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| 24 | 1100 | 0 | 23.18 us | 33.42 us | 1.2058 V | 1 | 54.55 us | PASS |
+| 28 | 1110 | 0 | 23.18 us | 33.42 us | 1.3251 V | 1 | 54.55 us | PASS |
+| 32 | 0010 | 0 | 20.45 us | 30.69 us | 1.3617 V | 1 | 51.82 us | PASS |
+
+The ring ran at the target within 0.01% over the last 2 us of each run. At N = 28 the search kept 1110 (2.7486 GHz
+at vcm), while 0000 (2.7511 GHz) is 0.09% nearer the target. That is less than one count of the band search
+(0.39%), and the lock point stayed 0.075 V from vcm. The trim codes were the same at every ratio, because the
+detector's values do not depend on N:
+
+| Phase | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Code t4..t0 | 00010 | 10011 | 00100 | 10001 | 10000 | 10100 | 00010 | 10010 | 00001 | 10011 |
+| Trim (codes) | -2 | +3 | -4 | +1 | 0 | +4 | -2 | +2 | -1 | +3 |
+| Duty after trim (%) | +0.024 | +0.064 | -0.052 | -0.012 | +0.200 | -0.048 | +0.224 | +0.076 | +0.112 | -0.136 |
+
+The worst phase ended 0.49 steps from the detector's 50%, so the 20 mV comparator offset was cancelled by the two
+swap states.
+
+### Temperature ramp
+
+The ramp runs at N = 32 with the 100 MHz reference. It measures every setting at vcm at -40 C (tt process, 2.5 V)
+and forces the setting that the band search keeps there, the one whose vcm frequency is nearest the target, through
+BAND and band_override. The logic then counts that setting once, checks its reach, closes the loop, trims and reads
+the vctrl window. The temperature input stays at -40 C for 50 us, ramps to 125 C over 100 us (1.65 C a
+microsecond) and stays at 125 C for 20 us. Only the oscillator follows the temperature; the pump, PFD, divider chain
+and filter keep their values at 27 C. The run passes when the loop has locked and trimmed before the ramp, band_fail
+stays clear, vctrl stays within vcm +- 0.3 V (0.95 to 1.55 V, vcm = 1.25 V) from the start of the ramp to the end,
+and lost_lock stays clear.
+
+At -40 C the search keeps 0010 (3.2694 GHz at vcm). The target lies 2.12% below that and 0.95% above the geometric
+boundary with 0001 (3.0732 GHz), so the loop locks just inside the band on the boundary's side. The fits of 0010
+are 2.9363, 3.2695 and 3.6225 GHz at 0.85, 1.25 and 1.65 V at -40 C and 2.5947, 2.8710 and 3.1564 GHz at 125 C: the
+frequency falls 12.1% at a fixed vctrl. The results of `make ramp` (model at tt with the RTL, setting forced to the
+search's choice at -40 C) are:
+
+| Temperature (C) | -40 | -20 | 0 | 20 | 40 | 60 | 80 | 100 | 120 | 125 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vctrl (V) | 1.1696 | 1.2253 | 1.2829 | 1.3433 | 1.4069 | 1.4721 | 1.5412 | 1.6142 | 1.6897 | 1.7095 |
+| Lock point of the fits (V) | 1.1685 | 1.2247 | 1.2830 | 1.3436 | 1.4067 | 1.4726 | 1.5416 | 1.6140 | 1.6903 | 1.7101 |
+
+vctrl moved by +0.5415 V from -40 to 125 C, where the fits give +0.5416 V, and it left 0.95 to 1.55 V at 78.5 C.
+vctrl_edge was set at 91.1 C, and lost_lock stayed clear. The run therefore fails. Above 110 C vctrl lies above
+the fitted window (1.65 V), where the model continues along the fit's end slope, so lost_lock staying clear there
+is not a measured result. The cause is the ring's drift against its band span (design notes).
 
 ## Swap models of single blocks
 

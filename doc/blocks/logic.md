@@ -131,7 +131,7 @@ While the trim runs, its codes replace any code written over the bus for the pha
 | trim_first[29:0] | t[29:0], buffers 0 to 5 |
 | trim_second[19:0] | t[49:30], buffers 6 to 9 |
 
-You build it with `iverilog -g2012 -o pll_logic_cosim.vvp -s pll_logic_cosim rtl/*.sv` and load it with `.model logic_core d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp"]`. Note that d_cosim lists each port's bits from the most significant, so inputs[16] comes first on the instance line. `tests/logic/cosim.cir` is a working example that writes PUMP and reads PUMP and BAND back.
+You build it with `iverilog -g2012 -o pll_logic_cosim.vvp -s pll_logic_cosim rtl/*.sv` and load it with `.model logic_core d_cosim simulation="ivlng" sim_args=["pll_logic_cosim.vvp"]`. Note that d_cosim lists each port's bits from the most significant, so inputs[16] comes first on the instance line. `tests/logic/cosim.cir` is a working example that writes PUMP and reads PUMP and BAND back. The model's cold start and temperature ramp (`make coldstart`, `make ramp`) run the same wrapper in the behavioural loop, in one Icarus simulation with a behavioural duty detector, and the model's guide gives their results.
 
 ## Testbench
 
