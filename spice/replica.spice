@@ -50,7 +50,7 @@ xrl4 l3 l4 vss rppd w=4u l=5.9u
 xrl5 l4 coll vss rppd w=4u l=5.9u
 xq coll vdda e vss npn13G2 Nx=1   $ base at the ring's high level
 xre e t vss rppd w=4u l=8.1u   $ 465 ohm, same degeneration drop as a ring stage
-xmt t vbn vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.2p as=1.2p pd=10.4u ps=10.4u   $ 4 tail units
+xmt t vbi vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.2p as=1.2p pd=10.4u ps=10.4u   $ 4 tail units
 
 * Shift both inputs down one Vbe
 xfs vdda coll fs vss npn13G2 Nx=1
@@ -58,17 +58,22 @@ xrfs fs vss vss rppd w=1u l=96u   $ 25 kohm, 50 uA
 xfr vdda refh fr vss npn13G2 Nx=1
 xrfr fr vss vss rppd w=1u l=96u
 
-* Compare and drive vbn
+* Compare and drive the loop's output
 xqa1 da fs ea vss npn13G2 Nx=1   $ two instances a side against offset
 xqa2 da fs ea vss npn13G2 Nx=1
-xqa3 vbn fr ea vss npn13G2 Nx=1
-xqa4 vbn fr ea vss npn13G2 Nx=1
+xqa3 vbi fr ea vss npn13G2 Nx=1
+xqa4 vbi fr ea vss npn13G2 Nx=1
 xrta ea vss vss rppd w=1u l=30u   $ 8 kohm, about 60 uA
 xpa da da vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u   $ wide, the hv pmos is weak
-xpb vbn da vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u
+xpb vbi da vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u
 
-* Hold vbn
-xcb vbn vss cap_cmim w=30u l=30u   $ dominant pole with the tail gates
+* Hold the loop's output
+xcb vbi vss cap_cmim w=30u l=30u   $ dominant pole of the replica loop
+
+* Filter vbn for the tails
+* The amplifier's noise on vbn frequency-modulates the ring near the loop's bandwidth.
+xrf vbi vbn vss rppd w=0.5u l=190u   $ about 100 kohm; no DC current flows, so vbn equals vbi
+xcf vbn vss cap_cmim w=80u l=80u   $ about 10 pF, a 160 kHz corner, far below the loop's 3 MHz
 
 * Sink the pump reference, 0.4 of a unit
 xi1 iref vbn i1 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   $ two strings of five units
