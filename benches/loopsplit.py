@@ -29,6 +29,8 @@ DETUNE = 0.003
 BAND_STEP = 1.062
 RANGE_RATIO = 1.46
 SEARCH_LIMIT = 5
+REFINE_LIMIT = 3
+REFINE_TOLERANCE = 5e-4
 
 
 
@@ -72,7 +74,7 @@ def estimate(setting, anchor, f_anchor):
 
 
 def find_preset(ctx, target=loop.F_OUT):
-    """The setting nearest the target at vcm, and the vctrl for exactly the target from its quadratic fit."""
+    """The setting nearest the target at vcm, and the vctrl for the target from its quadratic fit, refined on the ring."""
     vcm = ctx.vdd / 2
     centres = {}
     anchor = (0, 3)
@@ -103,11 +105,26 @@ def find_preset(ctx, target=loop.F_OUT):
     inside = roots[(roots >= volts[0]) & (roots <= volts[-1])]
     if inside.size != 1:
         raise SimulationError(f"range {best[0]} band {best[1]} does not reach {target / 1e9:g} GHz in the window")
-    vctrl = float(inside[0])
+    vctrl = round(float(inside[0]), 4)
     kvco = float(2 * curve * vctrl + slope)
     print(f"fit: range {best[0]} band {best[1]}, {freqs[0] / 1e9:.4f} / {freqs[1] / 1e9:.4f} / "
           f"{freqs[2] / 1e9:.4f} GHz at the window ends and centre; {target / 1e9:g} GHz at {vctrl:.4f} V, "
           f"{kvco / 1e9:.3f} GHz/V", file=sys.stderr, flush=True)
+
+    # Refine vctrl on the ring itself
+    # The quadratic through points 0.4 V apart misses the tuning curve by up to 0.2% between them.
+    for attempt in range(1, REFINE_LIMIT + 1):
+        sweep = ring.measure(ctx, [(*best, [vctrl])], name=f"fit_r{best[0]}_b{best[1]}_refine_{attempt}")
+        found = sweep.settings[0]["points"][0]["freq"]
+        print(f"fit: {found / 1e9:.5f} GHz at {vctrl:.4f} V, {(found / target - 1) * 100:+.3f}% from the target",
+              file=sys.stderr, flush=True)
+        if abs(found / target - 1) <= REFINE_TOLERANCE:
+            break
+        vctrl = round(vctrl + (target - found) / kvco, 4)
+        kvco = float(2 * curve * vctrl + slope)
+    else:
+        raise SimulationError(f"vctrl for {target / 1e9:g} GHz not found within {REFINE_TOLERANCE * 100:g}% "
+                              f"in {REFINE_LIMIT} measurements")
     return {"range": best[0], "band": best[1], "vctrl": vctrl, "f0": target, "kvco": kvco,
             "curve": float(curve), "swing": float(np.interp(vctrl, volts, [p["swing"] for p in points])),
             "points": points}
