@@ -7,7 +7,7 @@ bench therefore makes the two runs that the specification allows in its place, a
 
 | Step | Run | What it gives |
 |---|---|---|
-| fit | ring decks of the real ring with its loads (spice/oscillator.spice), vcm = vdd / 2 | the setting nearest 3.2 GHz at vcm, its quadratic f(vctrl) over the window ends and centre, and the preset vctrl for exactly 3.2 GHz |
+| fit | ring decks of the real ring with its loads (spice/oscillator.spice), vcm = vdd / 2 | the setting nearest 3.2 GHz at vcm, its quadratic f(vctrl) over the window ends and centre, and the preset vctrl for 3.2 GHz, refined on the ring |
 | settle | the fitted oscillator and an ideal divide-by-32 (`model/vcodiv_model.spice`) around the transistor replica, PFD, pump, filter and duty detector (parked on code 12) | hold_err_ps, static_err_ps, ref_spur_dbc, the release and settling figures |
 | cycles | the whole transistor deck (`spice/pll.spice`) for ten reference cycles from the preset | count_ok, correction_ok, power_mw, the ring frequency at the preset |
 
@@ -16,9 +16,11 @@ bench therefore makes the two runs that the specification allows in its place, a
 The bench finds its own preset, so no table of lock points is kept. It measures the ring at vcm in the setting that it
 expects nearest 3.2 GHz, moves to the setting that the measurement points to, and stops when the nearest setting has
 been measured. Each point is read over eight periods after two periods of settling. It then reads that setting at the
-window ends (vcm ± 0.4 V), fits a quadratic through the three points, and solves it for 3.2 GHz. The ten cycles on
-transistors check the fit: the ring frequency in the whole deck, held at the preset, must lie within 0.3% of 3.2 GHz
-(row loop_fit).
+window ends (vcm ± 0.4 V), fits a quadratic through the three points, and solves it for 3.2 GHz. The quadratic
+misses the tuning curve by up to 0.2% between its points, so the bench then reads the ring at that vctrl and moves
+vctrl by the fitted gain until the ring runs within 0.05% of 3.2 GHz (at most three readings). The quadratic keeps
+the gain and curvature of the behavioural oscillator. The ten cycles on transistors check the preset: the ring
+frequency in the whole deck, held at the preset, must lie within 0.3% of 3.2 GHz (row loop_fit).
 
 ## Settling run
 
