@@ -6,6 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
+SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
 .PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot coldstart ramp clean
 
@@ -40,9 +41,14 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # Plot the lock of the settling run that signoff ran at the typical corner
-lock-plot: setup
-	@test -f $(SIGNED_SETTLE) || { echo "lock-plot: $(SIGNED_SETTLE) is missing; run make signoff first" >&2; exit 1; }
-	$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run (schematic)"
+# Take the run of the last signoff run, or run the loop bench alone through signoff sim when there is none.
+lock-plot: setup model
+	@if [ -f $(SIGNED_SETTLE) ]; then \
+		$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run, tt (schematic)"; \
+	else \
+		signoff sim signoff/pll.toml loop --corner tt && \
+		$(PYTHON) benches/plot_lock.py $(SIM_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff sim loop, tt (schematic)"; \
+	fi
 
 # Run the settling run at the typical corner 0.5 us past its settled end and compare its figures
 loop-long: setup

@@ -14,7 +14,7 @@ capacitor to every ring node. A replica holds the CML swing at 400 mV over proce
                  │      │ units, hold          │ vbn   stage 0 tap ▼           ▼
               TSPC ◄─ CML2CMOS ◄─ DIV2 ◄─ DIV2 ◄─ TAPBUF     REPLICA      DUTYDET (DC mux, swap, comparator)
             ÷6/7/8    ≤1.3 GHz   ≤2.6 GHz  ≤5.2 GHz                            │ dec
-                 └──────────── control logic at the reference rate (not built yet)
+                 └──────────── control logic at the reference rate (rtl/)
 ```
 
 The analog supply vdda is 2.5 V and the logic supply vddl 1.2 V, each within 5%, over -40 to 125 C. Every block
@@ -118,7 +118,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make lock-plot` | installs the Python packages, runs the loop bench at the typical corner through `signoff sim`, and writes `doc/plots/lock_transient.png` |
+| `make lock-plot` | installs the Python packages, compiles the model, takes the settling run at the typical corner from the last `signoff run` (or runs the loop bench alone through `signoff sim` when there is none), and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
@@ -132,8 +132,9 @@ and `make ramp` run the model with the control logic (see Results). CI runs
 |---|---|
 | `spice/` | one block a file, and the top level `pll.spice` |
 | `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts |
-| `model/` | behavioural blocks that close the loop without transistors |
+| `model/` | the fitted model: the oscillator in Verilog-A, behavioural blocks, the loop's equations, the fits and the jitter budget |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
 | `pllmeasure/` | edge and waveform measurements used by every bench (`doc/measurements.md`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `tests/` | unit tests, the logic's Icarus benches (`tests/logic/`), planted faults (`tests/faults/`), inputs in `tests/cases/` |
 | `doc/` | block guides, the design review table, design notes and plots |
