@@ -104,7 +104,8 @@ details and the record of the block-by-block swap into the loop.
 
 ## What you need
 
-The project runs on a machine with these tools on its PATH: `ngspice` (45), `make`, Python 3.11 with pip, and
+The project runs on a machine with these tools on its PATH: `ngspice` (45), `make`, Python 3.11 with pip, Icarus
+Verilog (`iverilog`, `vvp`), `yosys` with its built-in SystemVerilog reader, `openvaf` for the model's Verilog-A, and
 `signoff`, the sign-off command of this project's machines. The IHP SG13G2 kit must be under `$PDK_ROOT`
 (default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the set-up step.
 
