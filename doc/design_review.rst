@@ -104,7 +104,9 @@ so and the finding has a row in ``signoff/pending``.
      - Pump current proportional to N moves the crossover from 2.2 to 1.66 MHz across the ratios.
      - minor
      - 7 pump units at every ratio.
-     - The loop bench runs 7 units. Model bandwidth at each ratio: not built yet (pending).
+     - The loop bench runs 7 units. The model bench prints the bandwidth at each ratio in the band that the
+       search keeps and their spread (row bandwidth_ratios, within 5%). It misses at slow, where the top band's
+       gain is a smaller fraction of its frequency than the lower bands' (pending).
    * - S1
      - Two chopped decisions a step follow the comparator's raw offset whenever it exceeds the duty error: with
        10 mV of offset and +8 mV of error, the direct decision sees +18 mV and the swapped one +2 mV, so the
@@ -130,8 +132,8 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - Every ring measurement reads at least eight periods after a fixed settling, and the loop bench sets its
        own preset from its own fit.
-     - Ring bench: the same point read with two schedules (row ring_schedule). Loop bench: preset_vctrl_v from
-       its own fit.
+     - Ring bench: the same point read with two schedules (row schedule_diff, within 0.1%). Loop bench:
+       preset_vctrl_v from its own fit, refined on the ring to within 0.05% of 3.2 GHz.
    * - L3
      - After the release the settling run's error swung from +351 ps to -1.2 ns while vctrl jumped 90 mV.
      - serious
