@@ -97,7 +97,7 @@ def initial_state(preset, prefix, models=()):
 
 
 def holds(preset, bias, prefix, pump, release=None, ramped=True):
-    """Bench switches that hold vctrl, C1, the detector's vctrl tap, vcm, vbn and the pump's capacitor nodes.
+    """Bench switches that hold vctrl, C1, the detector's tap, vcm, vbn, the replica's vbi and the pump's nodes.
 
     They open together when a run sets vrelease to 0. C1 and the tap are charged through switches,
     because .ic does not reach the capacitor inside cap_cmim behind its series resistance, and the
@@ -115,6 +115,7 @@ def holds(preset, bias, prefix, pump, release=None, ramped=True):
              f"stap preset {prefix}xduty.meanctrl release 0 preset_switch",
              f"scentre centre {prefix}vcm release 0 preset_switch",
              f"sbias bias {prefix}vbn release 0 preset_switch",
+             f"sbiasi bias {prefix}xreplica.vbi release 0 preset_switch",
              ".model preset_switch sw vt=0.5 vh=0.1 ron=10 roff=1e14"]
     for name, value in pump:
         lines += [f"vpump_{name} pump_{name} 0 pwl(0 0 {ramp} {value})",

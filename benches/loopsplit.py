@@ -56,6 +56,8 @@ def pump_state(ctx, vctrl):
                       "vup up 0 0", "vupb upb 0 {vddl}", "vdn dn 0 0", "vdnb dnb 0 {vddl}", *codes,
                       "xcp vdda vddl 0 up upb dn dnb iref u0 u1 u2 hold vctrl vcm cp",
                       f"vctrl vctrl 0 {vctrl}",
+                      # Without a shunt on every node the operating point fails at fast from the seed.
+                      ".options rshunt=1e12",
                       ".control", "set num_threads=1", "op", "print all", ".endc"])
     log = ctx.run("pump_state", ctx.deck("Pump operating point", body))
     held = set(re.findall(r"(?m)^x\w+ (\w+) vss cap_cmim", (ROOT / "spice/cp.spice").read_text())) - {"vctrl", "vcm"}
