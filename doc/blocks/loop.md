@@ -10,6 +10,7 @@ bench therefore makes the two runs that the specification allows in its place, a
 | fit | ring decks of the real ring with its loads (spice/oscillator.spice), vcm = vdd / 2 | the setting nearest 3.2 GHz at vcm, its quadratic f(vctrl) over the window ends and centre, and the preset vctrl for 3.2 GHz, refined on the ring |
 | settle | the fitted oscillator and an ideal divide-by-32 (`model/vcodiv_model.spice`) around the transistor replica, PFD, pump, filter and duty detector (parked on code 12) | hold_err_ps, static_err_ps, ref_spur_dbc, the release and settling figures |
 | cycles | the whole transistor deck (`spice/pll.spice`) for ten reference cycles from the preset | count_ok, correction_ok, power_mw, the ring frequency at the preset |
+| model | the behavioural loop (`model/`) on both scenarios, exact and with its oscillator detuned by 0.3% | step_err_pct, detune_shift_pct |
 
 ## Preset
 
@@ -66,6 +67,10 @@ both supplies over the last five cycles, with the selector loads on their own su
 | count_ok, correction_ok | cycles | 1 when every feedback cycle holds 32 ring cycles, and when the error is corrected |
 | power_mw | cycles | power of both supplies, ten buffers running |
 | held_freq_ghz, fit_diff_pct | cycles | ring frequency at the preset in the whole deck, and its distance from the fit |
+| settle_step_err_pct, cycles_step_err_pct | model | largest difference between the model and the transistors after the step, and over the ten cycles, as a share of the 300 ps step |
+| step_err_pct | model | the larger of the two |
+| step_err_detuned_pct | model | the same with the model's oscillator 0.3% fast |
+| detune_shift_pct | model | change of settle_step_err_pct with the detuned oscillator, in points |
 | cpu_s | all | CPU seconds of every simulation of the bench |
 
 ## Results
