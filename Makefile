@@ -8,7 +8,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot coldstart ramp clean
+.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot coldstart ramp crossings clean
 
 all: build
 
@@ -70,6 +70,13 @@ coldstart: setup model
 # Lock at -40 C next to a band boundary, then ramp the model's temperature to 125 C, typical corner
 ramp: setup model
 	$(PYTHON) benches/handrun.py --corner tt --dir build/ramp --cells $(LOOP_CELLS) $(PYTHON) model/ramp.py
+
+# Run each block's shortest bench once at the crossings, one simulation at a time, outside CI
+# Narrow it with CROSSING_CORNERS=cross_sc or CROSSING_BENCHES=pfd,tspc.
+CROSSING_CORNERS ?= cross_sc,cross_fh
+CROSSING_BENCHES ?= divchain,pfd,tspc,dutydet,buf,ring
+crossings: setup
+	$(PYTHON) benches/crossings.py --out build/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

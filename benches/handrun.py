@@ -7,10 +7,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+# MOS, RES, CAP, HBT and diode sections, temperature, vdda and vddl
+# The crossings put the passives against the transistors at the low supply. The kit's diode
+# library has only tt, ss and ff sections, so the diodes follow the MOS corner.
 CORNERS = {
     "tt": ("tt", "typ", "typ", "typ", "tt", 27, 2.5, 1.2),
     "slow": ("ss", "wcs", "wcs", "wcs", "ss", 125, 2.375, 1.14),
     "fast": ("ff", "bcs", "bcs", "bcs", "ff", -40, 2.625, 1.26),
+    "cross_sc": ("ss", "bcs", "bcs", "wcs", "ss", -40, 2.375, 1.14),
+    "cross_fh": ("ff", "wcs", "wcs", "bcs", "ff", 125, 2.375, 1.14),
 }
 
 
