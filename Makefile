@@ -72,11 +72,12 @@ ramp: setup model
 	$(PYTHON) benches/handrun.py --corner tt --dir build/ramp --cells $(LOOP_CELLS) $(PYTHON) model/ramp.py
 
 # Run each block's shortest bench once at the crossings, one simulation at a time, outside CI
-# Narrow it with CROSSING_CORNERS=cross_sc or CROSSING_BENCHES=pfd,tspc.
+# Narrow it with CROSSING_CORNERS=cross_sc or CROSSING_BENCHES=pfd,tspc, and move it with CROSSING_OUT.
 CROSSING_CORNERS ?= cross_sc,cross_fh
 CROSSING_BENCHES ?= divchain,pfd,tspc,dutydet,buf,ring
+CROSSING_OUT ?= build/crossings
 crossings: setup
-	$(PYTHON) benches/crossings.py --out build/crossings --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
+	$(PYTHON) benches/crossings.py --out $(CROSSING_OUT) --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build

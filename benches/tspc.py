@@ -10,6 +10,7 @@ RATIOS = {6: (0, 0), 7: (1, 0), 8: (0, 1)}
 CLOCKS = {"highest": 1.3e9, "lowest": 0.45e9}
 CYCLES = 40
 SETTLE = 12
+RAMP = 1e-9
 
 
 def rising(time, wave, level):
@@ -22,8 +23,9 @@ def rising(time, wave, level):
 def body(ctx, frequency):
     period = 1 / frequency
     edge = min(80e-12, 0.1 * period)
-    lines = [f"vdd vddl 0 {ctx.vddl}",
-             f"vload vload 0 {ctx.vddl}",
+    # Ramp the supplies from zero, because the operating point of the dynamic counters fails at some corners
+    lines = [f"vdd vddl 0 pwl(0 0 {RAMP} {ctx.vddl})",
+             f"vload vload 0 pwl(0 0 {RAMP} {ctx.vddl})",
              "* Drive the clock through a source impedance",
              f"vclk src 0 pulse(0 {ctx.vddl} {period / 2} {edge} {edge} {period / 2 - edge} {period})",
              "rclk src clk 200"]
