@@ -43,7 +43,7 @@ GUESS = {0: (2.455e9, 3.042e9), 1: (1.706e9, 2.103e9)}
 RISE = {0: 1.004, 1: 1.0025}
 BAND_STEP = {0: 1.0618, 1: 1.0640}
 SPAN_STEP = {0: -0.0023, 1: -0.0010}
-CORNER_SCALE = {"tt": 1.0, "slow": 0.776, "fast": 1.282}
+CORNER_SCALE = {"tt": 1.0, "slow": 0.776, "fast": 1.282, "cross_sc": 1.16, "cross_fh": 0.855}
 MARGIN = 0.03
 RETRIES = 3
 
@@ -268,7 +268,12 @@ def code_steps(segments):
 
 
 def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None):
-    """One deck that starts the ring once and steps codes and vctrl through the segments."""
+    """One deck that starts the ring once and steps codes and vctrl through the segments.
+
+    The transient runs half a step past the schedule's end, because where the steps met the
+    end time within rounding, ngspice took one more step of 1e-23 s and stopped with "timestep
+    too small" (deck 7 of the ring bench in the slow and cold crossing).
+    """
     table = ctx.folder / f"{name}.txt"
     control = stepped([f"{s['vctrl']:.4f}" for s in segments], [s["begin"] for s in segments], "vctrl", "vctrl")
     body = "\n".join([
@@ -285,7 +290,7 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None):
         ".save v(xosc.op0) v(xosc.on0) i(vring)",
         ".control",
         "set num_threads=1",
-        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        f"tran {step:.4g} {stop + step / 2:.6e} 0 {step:.4g}",
         "rusage tranpoints traniter trantime",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -494,7 +499,7 @@ def latch_deck(ctx, guess):
         ".save v(xosc.op0) v(xosc.on0)",
         ".control",
         "set num_threads=1",
-        f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
+        f"tran {step:.4g} {stop + step / 2:.6e} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
