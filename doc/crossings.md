@@ -30,11 +30,11 @@ The ring bench runs its full sweep, all 16 settings at the window ends and centr
 | `CROSSING_BENCHES` | divchain,pfd,tspc,dutydet,buf,ring | the benches to run |
 | `CROSSING_OUT` | build/crossings | the output folder |
 
-Each bench's log is `CROSSING_OUT/CORNER/BENCH.log`, and its decks and tables are in `CROSSING_OUT/CORNER/BENCH/`. `CROSSING_OUT/CORNER/summary.txt` lists the figures and CPU time of every bench of that crossing. The command exits non-zero when any bench fails, after running the rest. Both crossings take about 35 CPU-minutes together, two thirds of it in the ring bench.
+Each bench's log is `CROSSING_OUT/CORNER/BENCH.log`, and its decks and tables are in `CROSSING_OUT/CORNER/BENCH/`. `CROSSING_OUT/CORNER/summary.txt` lists the figures and CPU time of every bench of that crossing. The command exits non-zero when any bench fails, after running the rest. Both crossings take about 36 CPU-minutes together, two thirds of it in the ring bench.
 
 ## Slow and cold
 
-The figures come from the schematic. The divider-chain, PFD and pump, detector and buffer figures come from `make crossings`, the counter's from `make crossings CROSSING_CORNERS=cross_sc CROSSING_BENCHES=tspc` after its supply ramp, and the ring's from `make crossings CROSSING_CORNERS=cross_sc CROSSING_BENCHES=ring` after its end-step change (see Bench faults that the crossings found).
+The figures come from one run of `make crossings CROSSING_CORNERS=cross_sc`, on the schematic, with every bench as it now stands. The first run, before the counter and ring benches were mended, stopped in those two benches (see Bench faults that the crossings found) and gave the same figures in the others.
 
 | Bench | Row | Value | Limit | Result |
 |---|---|---|---|---|
@@ -129,12 +129,12 @@ CPU seconds of each bench on one thread, from the runs of the tables above, on a
 
 | Bench | Slow and cold (s) | Fast and hot (s) |
 |---|---|---|
-| divider chain | 43.1 | 42.3 |
-| PFD and pump | 116.3 | 105.4 |
-| counter | 34.1 | 33.2 |
-| detector | 111.1 | 116.5 |
-| buffer | 44.3 | 58.2 |
-| ring | 841.1 | 574.5 |
-| all | 1190.0 | 930.1 |
+| divider chain | 45.6 | 42.3 |
+| PFD and pump | 127.0 | 105.4 |
+| counter | 31.8 | 33.2 |
+| detector | 117.9 | 116.5 |
+| buffer | 49.5 | 58.2 |
+| ring | 867.6 | 574.5 |
+| all | 1239.4 | 930.1 |
 
-At the slow and cold crossing one ring deck ran outside its schedule and was run again. The first runs, before the benches were mended, cost more. The ring bench at the slow and cold crossing failed after 1314 s, and at the fast and hot crossing it took 1503 s, because with the typical schedule guess every deck ran outside its schedule and was run again, some twice.
+At the slow and cold crossing the first ring deck ran outside its schedule and was run again. The first runs, before the benches were mended, cost more. The ring bench at the slow and cold crossing failed after 1314 s, and at the fast and hot crossing it took 1503 s, because with the typical schedule guess every deck ran outside its schedule and was run again, some twice.
