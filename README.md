@@ -123,7 +123,10 @@ On a fresh machine, from the repository root:
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
-and `make ramp` run the model with the control logic (see Results). CI runs
+and `make ramp` run the model with the control logic (see Results). `make crossings` runs each block's shortest
+bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
+at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
+run at tt 0.5 us past its settled end. CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
 `signoff/pending` and the CPU time of every bench run.
 
