@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop  # noqa: E402
 import behaviour  # noqa: E402
 import fit  # noqa: E402
+import jitter  # noqa: E402
 from spicerun import Context, SimulationError, figure  # noqa: E402
 from pllmeasure import MeasurementError  # noqa: E402
 
@@ -25,17 +26,14 @@ CHECK_AFTER = 2e-6
 SETTLE_SHARE = 0.1
 
 
-def jitter_figure(ctx, case, preset, swing):
-    """Random jitter from the jitter budget, or None while its module is not there."""
-    try:
-        import jitter
-    except ModuleNotFoundError as missing:
-        if missing.name != "jitter":
-            raise
-        print("# rj_ps: not computed, because the jitter budget (model/jitter.py) is not there yet",
-              file=sys.stderr, flush=True)
-        return None
-    return jitter.budget(ctx, case, preset, swing)["rj_ps"]
+def jitter_figures(ctx, case, preset, swing, params):
+    """Random jitter from the jitter budget, and each source's share, as figures."""
+    found = jitter.budget(ctx, case, preset, swing, params)
+    for name, value in found["parts_ps"].items():
+        figure(f"rj_{name.replace(' ', '_')}_ps", value)
+    figure("kvbn_ghz_per_v", found["kvbn"] / 1e9)
+    figure("rj_cpu_s", found["cpu_s"])
+    figure("rj_ps", found["rj_ps"])
 
 
 def check_equations():
@@ -168,9 +166,7 @@ def main():
     # Jitter at 3.2 GHz in the band that the search keeps
     preset = {"range": check_band["range"], "band": check_band["band"], "vctrl": check_vctrl}
     case = cases[(CHECK_RATIO, (check_band["range"], check_band["band"]))]
-    rj = jitter_figure(ctx, case, preset, fit.swing_at(check_band, check_vctrl))
-    if rj is not None:
-        figure("rj_ps", rj)
+    jitter_figures(ctx, case, preset, fit.swing_at(check_band, check_vctrl), params)
     figure("cpu_s", ctx.cpu_seconds)
 
 
