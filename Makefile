@@ -8,7 +8,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot coldstart ramp clean
+.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp clean
 
 all: build
 
@@ -62,6 +62,17 @@ tuning-plot: setup
 		$(PYTHON) benches/ring.py --points 7 > build/tuning/ring.log
 	$(PYTHON) benches/plot_tuning.py build/tuning/ring.log doc/plots/tuning_tt.png tt \
 		--run "make tuning-plot (seven-point ring sweep)"
+
+# Run the model bench at one corner (slow by default, the worst) and plot the jitter budget's phase noise by source
+NOISE_CORNER ?= slow
+NOISE_DIR := build/noise-$(NOISE_CORNER)
+noise-plot: setup model
+	@mkdir -p build; if [ ! -f $(NOISE_DIR)/jitter_spectrum.txt ]; then \
+		$(PYTHON) benches/handrun.py --corner $(NOISE_CORNER) --dir $(NOISE_DIR) --cells $(LOOP_CELLS) \
+			$(PYTHON) benches/model.py > $(NOISE_DIR).log; \
+	fi
+	$(PYTHON) benches/plot_noise.py $(NOISE_DIR)/jitter_spectrum.txt \
+		--run "model bench at $(NOISE_CORNER), make noise-plot (model and schematic-level noise estimate)"
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
 coldstart: setup model
