@@ -509,29 +509,29 @@ def stage_decks(ctx, vbn, ring_common, chain_common):
 
 
 def stage_noise(ctx, vbn, ring_common, chain_common):
-    """Input-referred RMS noise voltage (V) of each static stage at its switching point."""
-    stages = stage_decks(ctx, vbn, ring_common, chain_common)
-    lines = [f"vdda vdda 0 {ctx.vdd}", f"vddl vddl 0 {ctx.vddl}", "vss vss 0 0", f"vbias vbn 0 {vbn:.6f}"]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    tables = {}
-    for index, (name, deck, output, source, trip) in enumerate(stages):
+    """Input-referred RMS noise voltage (V) of each static stage at its switching point, one deck a stage.
+
+    Each stage has a deck of its own, because at the slow corner the operating point of all four in one
+    deck did not converge while the sources of the later stages sat away from their switching points.
+    """
+    found = {}
+    for name, deck, output, source, trip in stage_decks(ctx, vbn, ring_common, chain_common):
+        lines = [f"vdda vdda 0 {ctx.vdd}", f"vddl vddl 0 {ctx.vddl}", "vss vss 0 0", f"vbias vbn 0 {vbn:.6f}"]
         lines += deck
+        control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
         if trip is not None:
             low, high, net = trip
             control += [f"dc {source} {low:g} {high:g} {(high - low) / 400:g}",
-                        f"meas dc trip_{index} when v({net})={ctx.vddl / 2:g} cross=1",
-                        f"alter {source} dc = $&trip_{index}"]
-        table = ctx.folder / f"jitter_stage_{name.replace(' ', '_')}.txt"
-        tables[name] = table
-        control += [noise_command(output, source, STAGE_SWEEP), f"setplot noise{2 * index + 1}",
-                    f"wrdata {table} onoise_spectrum inoise_spectrum"]
-    control.append(".endc")
-    log = ctx.run("jitter_stages", ctx.deck("Edge path stages at their switching points",
-                                            "\n".join(lines + control)))
-    if len(re.findall(r"(?m)^trip_\d+\s*=", log)) != sum(1 for stage in stages if stage[4] is not None):
-        raise SimulationError("a stage of the edge path gave no switching point")
-    found = {}
-    for name, table in tables.items():
+                        f"meas dc trip when v({net})={ctx.vddl / 2:g} cross=1",
+                        f"alter {source} dc = $&trip"]
+        label = name.replace(" ", "_")
+        table = ctx.folder / f"jitter_stage_{label}.txt"
+        control += [noise_command(output, source, STAGE_SWEEP), "setplot noise1",
+                    f"wrdata {table} onoise_spectrum inoise_spectrum", ".endc"]
+        log = ctx.run(f"jitter_stage_{label}", ctx.deck(f"Edge path stage {name} at its switching point",
+                                                        "\n".join(lines + control)))
+        if trip is not None and not re.search(r"(?m)^trip\s*=", log):
+            raise SimulationError(f"the edge path stage {name} gave no switching point")
         data = read_table(table)
         gain = data["onoise_spectrum"][0] / data["inoise_spectrum"][0]
         total = np.sqrt(np.trapezoid(data["onoise_spectrum"] ** 2, data["frequency"]))

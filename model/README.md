@@ -81,7 +81,9 @@ The bench prints its figures at the corner that signoff gives it.
 | bw_ratio_spread_pct | how far the three bandwidths spread |
 | model_step_check_pct | larger of the overshoot difference (share of the step) and the relative difference in cycles to stay within 10% of the step, behavioural loop against the equations |
 | step_whole_diff_pct | largest difference of the two step responses at the reference edges, a share of the step |
-| rj_ps | random jitter estimate from the jitter budget |
+| rj_ps | random jitter estimate from 10 kHz to 40 MHz at 3.2 GHz, from the jitter budget (`doc/blocks/jitter.md`) |
+| rj_ring_devices_ps, rj_vbn_bias_ps, rj_pump_ps, rj_vcm_ps, rj_filter_ps, rj_pfd_ps, rj_dividers_ps | each source's share of rj_ps |
+| kvbn_ghz_per_v, rj_cpu_s | the ring's frequency change with vbn at the preset, and the CPU seconds of the budget's decks |
 | cpu_s | CPU seconds of every deck that the bench ran |
 
 The loop equations use the pump's charge gain (the slope of charge per cycle against the feedback delay over

@@ -1,0 +1,91 @@
+# Random jitter budget
+
+The jitter budget (`model/jitter.py`) estimates the PLL's random jitter from 10 kHz to 40 MHz at 3.2 GHz. It runs
+at the end of the model bench, in the band that the band search keeps for 3.2 GHz, at the bench's lock vctrl, with
+the loop equations of that band. ngspice has no periodic noise analysis and its devices are silent in a transient,
+so every figure here is an estimate from simulated sensitivities and device noise, not a measured jitter. The budget
+takes every device's noise from the kit's models through the corner's header and netlist, as the rest of the model
+bench does.
+
+## How the budget works
+
+Each source gives a one-sided phase density at the output, and the budget adds the densities and integrates the sum
+over the band. The rms jitter is the square root of that integral over 2 pi x 3.2 GHz.
+
+| Source | Deck | Density at its input | Shaping to the output |
+|---|---|---|---|
+| ring devices | the ring with its loads at the preset: one transient with 24 charge kicks into op0 (the ISF), and .noise at 20 bias points of one cycle with every ring node held | phase rate, the mean over the bias points of the ISF-weighted sum of the ten node currents | free-running phase, rate / (2 pi f)^2, through 1 / (1 + G) |
+| vbn bias | the replica with its vbn filter and the pump's reference diode, .noise at vbn | vbn noise times (2 pi df/dvbn)^2 | as the ring devices |
+| pump | the pump at 7 units with UP and DN both on and vctrl held, .noise of the current into vctrl | times the share of the reference period for which both switches are on (the measured reset overlap) | Z(s) 2 pi Kvco / s / (1 + G) |
+| vcm | the same deck, .noise at vcm | vcm noise at the ring's steering pair, taken as -Kvco | 2 pi Kvco / s / (1 + G) |
+| filter | the lf cell, .noise at vctrl with the node otherwise open | voltage at vctrl | 2 pi Kvco / s / (1 + G) |
+| pfd | both input stages of the detector at their trip points, .noise | rms noise referred to the input over the input's slope, white edge jitter at 100 MHz | N G / (1 + G) |
+| dividers | the tap buffer at the ring's crossing and the converter at its switching point, .noise | as for the detector | N G / (1 + G) |
+
+G is the open loop of `model/loop.py` with the bench's pump gain, Kvco, filter and divider delay in the kept band,
+so the shaping follows the loop's bandwidth and peaking at the corner.
+
+### Oscillator
+
+The kick run starts the ring with its full loads at the preset and holds vbn from a source at the replica's
+operating point. After ten periods to settle and four quiet ones, a triangular current pulse of 1/20 of a period
+puts a charge of 2% of 150 fF times the swing at the 3.2 GHz point into op0 every three periods, each one 1/24 of a
+cycle later in phase than the last. The run takes 100 steps a period. The ten zero crossings of the five pairs in
+each period are fitted by least squares to a common period plus a time step after each kick, leaving out the
+crossings within one period of a kick while the amplitude settles. The phase step of each kick over its charge is
+the ISF of op0 in rad/C at the phase of the kick, and a Fourier series of six harmonics through the 24 points
+gives it at any phase. Every other node carries the same ISF, delayed by its own delay behind op0 (measured from
+the crossings), and the n side of each pair is half a period later.
+
+For the device noise, a second run of the same deck without kicks saves every node over one period, and 20 decks,
+one for each bias point 1/20 of a period apart, hold the ten ring nodes at their voltages at that moment and start
+every other node from its voltage there. Each deck sums the currents of the ten hold sources, each weighted by its
+node's ISF at that moment, in a B-source, and .noise of that sum from 1 kHz to 1 GHz gives the density of the phase
+rate. The mean of the 20 densities is the white part exactly. The flicker part counts every bias point's flicker
+as uncorrelated with the others, which is an upper bound for its upconversion; at tt it adds about 0.2 ps to the
+ring's share, because the loop suppresses the ring below its bandwidth.
+
+After the kicks, vbn steps 10 mV down and then 10 mV up, and the frequencies read over six periods after four of
+settling give df/dvbn, which turns the replica's vbn noise into a phase rate.
+
+### Edge path
+
+The latches of both dividers, the counter's TSPC flip-flops and the detector's kit flip-flops switch by regeneration
+and have no operating point at their switching instant, so the budget leaves them out. The static stages of the
+edge path are held at their switching points: the tap buffer with its inputs at the ring's crossing level, the
+converter and both detector input stages at the input where their output passes vddl / 2. The slope of each stage's
+input comes from the kick run (tap buffer), from the divider chain's deck of the same model bench (converter), from
+the counter's deck (detector feedback input) and from the reference's stated 100 ps edge (detector reference
+input). The bench prints what 1 ps of white edge jitter a reference cycle gives at the output (0.29 ps at tt), so you
+can judge how much edge jitter the left-out stages could add before the allocation of 0.2 ps is spent.
+
+## Limits of the estimate
+
+| Limit | Effect |
+|---|---|
+| noise from .noise at frozen bias points, not a periodic noise analysis | the white noise of every device near every harmonic counts at its low-frequency density |
+| flicker of every bias point taken as uncorrelated | an upper bound for the ring's flicker upconversion |
+| one ISF for all ten nodes, from kicks into op0 | the small load difference of stage 0 (tap buffer to the divider) is not seen |
+| vcm enters the ring as -Kvco | its own gain at the steering pair is not measured |
+| pump reference from an ideal 20 uA, as in the pump's bench | the replica's noise on iref is not in the pump's share |
+| latches and flip-flops of the edge path left out | see the figure per ps above |
+| reference source noise left out | the reference is outside the IP |
+
+## Results
+
+RESULTS
+
+## Running the budget
+
+The model bench runs the budget after its step check, and fails if `model/jitter.py` is missing or any of its decks
+fails. You run the model bench at a corner with
+
+```
+python3 benches/handrun.py --corner slow --dir build/model-slow \
+    --cells ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet python3 benches/model.py
+```
+
+It prints rj_ps and the share of each source (rj_ring_devices_ps, rj_vbn_bias_ps, rj_pump_ps, rj_vcm_ps,
+rj_filter_ps, rj_pfd_ps, rj_dividers_ps), kvbn_ghz_per_v and rj_cpu_s as figures, and writes the output densities
+of every source to jitter_spectrum.txt in the run folder. `make noise-plot` runs the bench at the slow corner (or
+`NOISE_CORNER=tt`) unless build/noise-slow already holds a spectrum, and draws doc/plots/phase_noise.png.
