@@ -72,7 +72,7 @@ noise-plot: setup model
 			$(PYTHON) benches/model.py > $(NOISE_DIR).log; \
 	fi
 	$(PYTHON) benches/plot_noise.py $(NOISE_DIR)/jitter_spectrum.txt \
-		--run "model bench at $(NOISE_CORNER), make noise-plot (model and schematic-level noise estimate)"
+		--run "model bench at $(NOISE_CORNER), make noise-plot (model and schematic-level estimate)"
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
 coldstart: setup model

@@ -56,7 +56,7 @@ edge path are held at their switching points: the tap buffer with its inputs at 
 converter and both detector input stages at the input where their output passes vddl / 2. The slope of each stage's
 input comes from the kick run (tap buffer), from the divider chain's deck of the same model bench (converter), from
 the counter's deck (detector feedback input) and from the reference's stated 100 ps edge (detector reference
-input). The bench prints what 1 ps of white edge jitter a reference cycle gives at the output (0.29 ps at tt), so you
+input). The bench prints what 1 ps of white edge jitter a reference cycle gives at the output (0.30 ps at tt), so you
 can judge how much edge jitter the left-out stages could add before the allocation of 0.2 ps is spent.
 
 ## Limits of the estimate
@@ -73,7 +73,43 @@ can judge how much edge jitter the left-out stages could add before the allocati
 
 ## Results
 
-RESULTS
+Every figure below is a model and schematic-level noise estimate, from one run of the model bench at each corner
+(`benches/handrun.py --corner C` with every cell, commit 1303a2f), in the band that the band search keeps for
+3.2 GHz at the bench's lock vctrl. Shares add in power, not in ps. The limit is 5 ps and the stretch 3.5 ps.
+
+| Corner | Setting | vctrl (V) | Swing (mV) | Kvco (GHz/V) | df/dvbn (GHz/V) | Ring devices (ps) | vbn bias (ps) | Pump (ps) | vcm (ps) | Filter (ps) | PFD (ps) | Dividers (ps) | rj_ps | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0010 | 1.3609 | 268 | 0.802 | 0.662 | 2.82 | 0.84 | 0.47 | 0.37 | 0.27 | 0.014 | 0.022 | 3.01 | model bench at tt |
+| slow | 0111 | 1.1958 | 203 | 0.678 | 0.781 | 4.00 | 1.55 | 0.54 | 0.38 | 0.29 | 0.019 | 0.035 | 4.35 | model bench at slow |
+| fast | 1100 | 1.4172 | 254 | 0.835 | 0.700 | 2.81 | 0.72 | 0.38 | 0.35 | 0.24 | 0.009 | 0.018 | 2.96 | model bench at fast |
+
+Every corner meets the 5 ps limit. The slow corner, at 4.35 ps, misses the 3.5 ps stretch, and tt and fast meet it.
+The ring's own devices give most of the jitter at every corner, several times their allocation of 0.5 ps, and the
+slow corner's smaller swing (203 mV) raises their share to 4.0 ps. vbn is the second source, 0.72 to 1.55 ps behind
+the replica's filter (see the design notes). The pump, vcm and filter together give 0.57 to 0.72 ps, above their
+0.3 ps allocation, and the PFD and divider stages that the budget holds are far inside theirs. From its devices
+alone the free-running ring has L(1 MHz) of -87.5 dBc/Hz at tt and fast and -85.1 dBc/Hz at slow. In the kick runs the ring ran at 3.207 GHz (tt), 3.202 GHz (slow) and
+3.207 GHz (fast), because the model bench holds the quadratic's lock vctrl without refining it on the ring.
+
+![Phase noise by source at slow](../plots/phase_noise.png)
+
+The plot (`make noise-plot`, from the slow run above) shows the output phase noise of each source. Below about
+30 kHz the pump's flicker leads, vbn leads from there to about 700 kHz with its peak near 300 kHz behind its 160 kHz
+filter, and the ring's devices lead above that, where the loop no longer holds them.
+
+### CPU time
+
+| Corner | Budget's decks (CPU s) | Whole model bench (CPU s) | Wall time |
+|---|---|---|---|
+| tt | 267 | 744 | 12.5 min |
+| slow | 1226 | 1686 | 28.2 min |
+| fast | 322 | 937 | 15.7 min |
+
+The budget was planned at 300 to 400 CPU-seconds a corner. tt and fast stay inside it: the kick run takes about
+110 to 140 s, the states run 15 to 25 s, and each of the 20 noise decks 1 to 10 s. At slow every noise deck takes
+about 38 s, because its operating point does not converge from the saved node voltages at 125 C and ngspice falls
+back to gmin and source stepping, so the budget takes 1226 s there. The whole bench was already over its plan of
+6 CPU-minutes before the budget was added.
 
 ## Running the budget
 
