@@ -41,9 +41,10 @@ For the device noise, a second run of the same deck without kicks saves every no
 one for each bias point 1/20 of a period apart, hold the ten ring nodes at their voltages at that moment and start
 every other node from its voltage there. Each deck sums the currents of the ten hold sources, each weighted by its
 node's ISF at that moment, in a B-source, and .noise of that sum from 1 kHz to 1 GHz gives the density of the phase
-rate. The mean of the 20 densities is the white part exactly. The flicker part counts every bias point's flicker
-as uncorrelated with the others, which is an upper bound for its upconversion; at tt it adds about 0.2 ps to the
-ring's share, because the loop suppresses the ring below its bandwidth.
+rate. For white noise the mean of the 20 densities is the cyclostationary average that the ISF method asks for.
+For flicker it counts every bias point's noise as uncorrelated with the others, which is an upper bound for its
+upconversion. With the white level (the density at 1 GHz) alone, the ring's share in the runs below is 2.63 ps at
+tt and 3.85 ps at slow instead of 2.82 and 4.00 ps, because the loop suppresses the ring below its bandwidth.
 
 After the kicks, vbn steps 10 mV down and then 10 mV up, and the frequencies read over six periods after four of
 settling give df/dvbn, which turns the replica's vbn noise into a phase rate.
@@ -88,8 +89,9 @@ The ring's own devices give most of the jitter at every corner, several times th
 slow corner's smaller swing (203 mV) raises their share to 4.0 ps. vbn is the second source, 0.72 to 1.55 ps behind
 the replica's filter (see the design notes). The pump, vcm and filter together give 0.57 to 0.72 ps, above their
 0.3 ps allocation, and the PFD and divider stages that the budget holds are far inside theirs. From its devices
-alone the free-running ring has L(1 MHz) of -87.5 dBc/Hz at tt and fast and -85.1 dBc/Hz at slow. In the kick runs the ring ran at 3.207 GHz (tt), 3.202 GHz (slow) and
-3.207 GHz (fast), because the model bench holds the quadratic's lock vctrl without refining it on the ring.
+alone the free-running ring has L(1 MHz) of -87.5 dBc/Hz at tt and fast and -85.1 dBc/Hz at slow. In the kick
+runs the ring ran at 3.207 GHz (tt), 3.202 GHz (slow) and 3.207 GHz (fast), because the model bench holds the
+quadratic's lock vctrl without refining it on the ring.
 
 ![Phase noise by source at slow](../plots/phase_noise.png)
 
@@ -105,11 +107,12 @@ filter, and the ring's devices lead above that, where the loop no longer holds t
 | slow | 1226 | 1686 | 28.2 min |
 | fast | 322 | 937 | 15.7 min |
 
-The budget was planned at 300 to 400 CPU-seconds a corner. tt and fast stay inside it: the kick run takes about
-110 to 140 s, the states run 15 to 25 s, and each of the 20 noise decks 1 to 10 s. At slow every noise deck takes
-about 38 s, because its operating point does not converge from the saved node voltages at 125 C and ngspice falls
-back to gmin and source stepping, so the budget takes 1226 s there. The whole bench was already over its plan of
-6 CPU-minutes before the budget was added.
+The budget was planned at 300 to 400 CPU-seconds a corner. tt and fast stay inside it: in these runs, made three
+at a time, the kick run took 181 to 224 s, the states run 24 to 31 s, and each of the 20 noise decks 1.4 to 12 s.
+At slow every noise deck takes 43 to 67 s, because its operating point does not converge directly from the saved
+node voltages at 125 C and ngspice falls back to gmin and source stepping, so the budget took 1226 s there. A
+faster start of those decks is still to be found. The whole bench was already over its plan of 6 CPU-minutes
+before the budget was added.
 
 ## Running the budget
 
