@@ -164,7 +164,8 @@ so and the finding has a row in ``signoff/pending``.
      - The ring swings 200 to 290 mV in oscillation, not the 400 mV of the replica at DC.
      - serious
      - The budgets use the swing measured at the operating point.
-     - Ring bench prints the swing at the 3.2 GHz point; the jitter budget takes it.
+     - Ring bench prints the swing at the 3.2 GHz point (row ring_swing). The jitter budget in the model bench sizes
+       its charge kicks from the swing at that point and checks it against the swing of its own kick run.
    * - L7, P1
      - The benches outgrew CI: the ring bench took 25.6 CPU-minutes a corner and the settling run 24.6.
      - serious
