@@ -24,34 +24,60 @@ is a hand-written SPICE subcircuit in `spice/`, on kit devices only. Each block 
 ## Results
 
 Every figure below comes from the schematic (transistor blocks with junction areas and estimated wire loads, no
-layout), from one `signoff run` of this revision at the three corners of the locked limits: tt (27 C, 2.5/1.2 V),
-slow (ss, 125 C, 2.375/1.14 V) and fast (ff, -40 C, 2.625/1.26 V). The loop figures name their run.
+layout), from the `signoff run` inside one clean-clone CI run (`bash .ci/run`) of revision 7152490, at the three
+corners of the locked limits: tt (27 C, 2.5/1.2 V), slow (ss, 125 C, 2.375/1.14 V) and fast (ff, -40 C,
+2.625/1.26 V). The last column names the bench and the run. The loop and model rows are figures of the behavioural
+model where the run says so, and the jitter is an estimate from device noise and the impulse sensitivity function
+(see `doc/blocks/jitter.md`).
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 2.3 | 1.705 | 1.330 | 2.184 | ring bench |
-| Highest frequency (GHz) | at least 3.3 | 4.538 | 3.447 | 5.944 | ring bench |
-| Smallest overlap of adjacent bands (%) | at least 3 | 13.2 | 12.2 | 14.0 | ring bench |
-| Start from the latched state at -40 C | oscillates | yes | yes | yes | ring bench |
-| Hold error over the last 20 cycles (ps) | at most 50 | 2.2 | 10.1 | 4.8 | loop bench, settling run |
-| Static phase error (ps) | at most 20 | 0.2 | 7.9 | 3.8 | loop bench, settling run |
-| Reference spur (dBc) | at most -32 | -57.3 | -54.4 | -61.7 | loop bench, settling run |
+| Lowest frequency (GHz) | at most 2.3 | 1.700 | 1.323 | 2.180 | ring bench |
+| Highest frequency (GHz) | at least 3.3 | 4.560 | 3.470 | 5.957 | ring bench |
+| Smallest overlap of adjacent bands (%) | at least 3 | 13.5 | 12.5 | 14.4 | ring bench |
+| Start from the latched state | oscillates | yes | yes | yes | ring bench |
+| Single-ended swing at the 3.2 GHz point (mV) | reported | 272 | 204 | 259 | ring bench |
+| Hold error over the last 20 cycles (ps) | at most 50 | 14.4 | 5.8 | 10.3 | loop bench, settling run |
+| Static phase error (ps) | at most 20 | 13.9 | 5.7 | 10.0 | loop bench, settling run |
+| Reference spur (dBc) | at most -32 | -57.9 | -54.8 | -62.0 | loop bench, settling run |
+| Largest overshoot after the release (ps) | reported | 28.6 | 29.1 | 39.5 | loop bench, settling run |
 | Feedback cycles of 32 ring cycles | every one | yes | yes | yes | loop bench, ten cycles on transistors |
 | Error corrected in the right direction | yes | yes | yes | yes | loop bench, ten cycles on transistors |
-| Power, 3.2 GHz, ten buffers (mW) | at most 60 | 52.6 | | | loop bench, ten cycles on transistors |
+| Ring at the preset against the bench's fit (%) | at most 0.3 | 0.18 | 0.22 | 0.15 | loop bench, ten cycles on transistors |
+| Power, 3.2 GHz, ten buffers (mW) | at most 60 at tt | 52.8 | 44.5 | 62.2 | loop bench, ten cycles on transistors |
+| Model against transistors, step_err_pct (%) | at most 20 | 12.1 | 10.7 | 10.9 | loop bench, model on both scenarios |
+| Change with the model's oscillator detuned 0.3% (points) | at most 2 | 0.47 | 0.41 | 0.28 | loop bench, model on the settling scenario |
+| Smallest loop bandwidth (MHz) | at least 1.5 | 2.98 | 3.08 | 2.96 | model bench, loop equations |
+| Largest loop bandwidth (MHz) | at most 6 | 3.52 | 3.74 | 3.64 | model bench, loop equations |
+| Smallest phase margin (deg) | at least 55 | 62.1 | 61.7 | 60.7 | model bench, loop equations |
+| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 6.0 | 20.6 | 1.2 | model bench, loop equations |
+| Linear loop against a behavioural step (%) | at most 10 | 0.93 | 0.69 | 1.17 | model bench, behavioural loop in ngspice |
+| Random jitter, 10 kHz to 40 MHz at 3.2 GHz (ps) | at most 5 | 3.01 | 4.35 | 2.96 | model bench, jitter budget (an estimate) |
 | Divider chain counts correctly (GHz in) | 1.0 to 5.2 | 1.0 to 6.0 | 1.0 to 6.0 | 1.0 to 6.0 | divider-chain bench |
 | Counter ratio errors at 1.3 GHz | 0 | 0 | 0 | 0 | counter bench |
-| UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.14 | 0.37 | 0.04 | PFD and pump bench |
-| PFD reset overlap with the pump as load (ns) | reported | 0.51 | 0.72 | 0.37 | PFD and pump bench |
-| PFD and pump offset for zero charge (ps) | reported | 9.3 | 13.7 | 5.8 | PFD and pump bench |
-| Offset spread over the reference edge range (ps) | at most 5 | 3.06 | 4.12 | 2.59 | PFD and pump bench |
-| PFD path skew, inputs driven alike (ps) | at most 2 | 1.18 | 1.68 | 0.70 | PFD and pump bench |
+| UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.14 | 0.34 | 0.04 | PFD and pump bench |
+| PFD reset overlap with the pump as load (ns) | reported | 0.51 | 0.73 | 0.37 | PFD and pump bench |
+| PFD and pump offset for zero charge (ps) | reported | 9.5 | 13.2 | 5.9 | PFD and pump bench |
+| Offset spread over the reference edge range (ps) | at most 5 | 3.10 | 4.13 | 2.70 | PFD and pump bench |
+| PFD path skew, inputs driven alike (ps) | at most 2 | 1.19 | 1.67 | 0.70 | PFD and pump bench |
 | Detector offset left after chopping (% of duty) | at most 0.3 | 0.015 | 0.005 | 0.001 | detector bench |
-| Detector window inputs at 0.95 and 1.55 V | correct | yes | yes | yes | detector bench |
+| Detector window inputs at vcm +- 0.4 V | correct | yes | yes | yes | detector bench |
 
-The phase spacing, the duty cycle after trim, the model rows (bandwidth, phase margin, random jitter, agreement
-with the transistors) and the logic rows are not built yet. They are listed in `signoff/pending` with every other
-open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The power limit holds at the typical corner, where the specification states it. The bandwidth spread over the three
+ratios misses at tt and slow, and the jitter misses its 3.5 ps stretch at slow.
+
+The logic bench runs in Icarus and Yosys with no process corner.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Logic bench cases run | at least 6 | 27 | logic bench (Icarus, Yosys) |
+| Logic bench cases failed | 0 | 0 | logic bench (Icarus, Yosys) |
+| Output bits x or z after reset | 0 | 0 | logic bench (Icarus, Yosys) |
+| Latches after synthesis | 0 | 0 | logic bench (Icarus, Yosys) |
+| Cells after synthesis (Yosys) | reported | 2030 | logic bench (Icarus, Yosys) |
+
+The phase spacing, the duty cycle after trim and the logic's place-and-route rows are not built yet. They are listed
+in `signoff/pending` with every other open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 ### Model runs with the control logic
 

@@ -75,7 +75,38 @@ both supplies over the last five cycles, with the selector loads on their own su
 
 ## Results
 
-RESULTS
+Every figure below is from the loop bench in the `signoff run` of one clean-clone CI run (`bash .ci/run`) of
+revision 7152490, on the schematic. The settling figures are of the fitted oscillator and divider around the
+transistor replica, PFD, pump and filter; the cycles figures are of the whole transistor deck; the step_err
+figures compare the behavioural model with both.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| preset_vctrl_v | 1.3555 | 1.1968 | 1.4125 |
+| fit_kvco_ghz_per_v | 0.802 | 0.678 | 0.835 |
+| hold_err_ps | 14.4 | 5.8 | 10.3 |
+| static_err_ps | 13.9 | 5.7 | 10.0 |
+| ref_spur_dbc | -57.9 | -54.8 | -62.0 |
+| release_overshoot_ps | 28.6 | 29.1 | 39.5 |
+| release_within_20ps_ns | 490 | 570 | 500 |
+| slope_before_step_ps | 0.046 | 0.048 | 0.022 |
+| slope_at_end_ps | 0.010 | 0.008 | 0.005 |
+| step_time_us | 1.33 | 1.43 | 1.33 |
+| settle_end_us | 2.62 | 2.92 | 2.42 |
+| count_ok | 1 | 1 | 1 |
+| correction_ok | 1 | 1 | 1 |
+| power_mw | 52.8 | 44.5 | 62.2 |
+| held_freq_ghz | 3.2056 | 3.2070 | 3.2049 |
+| fit_diff_pct | 0.18 | 0.22 | 0.15 |
+| settle_step_err_pct | 4.1 | 1.9 | 6.6 |
+| cycles_step_err_pct | 12.1 | 10.7 | 10.9 |
+| step_err_pct | 12.1 | 10.7 | 10.9 |
+| step_err_detuned_pct | 49.8 | 54.6 | 48.6 |
+| detune_shift_pct | 0.47 | 0.41 | 0.28 |
+| cpu_s | 1786 | 1808 | 2252 |
+
+The power limit is stated at tt. At fast the deck draws 62.2 mW. `make loop-long` at tt (0.5 us past the settled end) moved the hold error by 0.82 ps and
+the static error by 0.41 ps in a hand run on the schematic.
 
 ## Running the bench
 
