@@ -116,6 +116,8 @@ all 16 settings, and the ramp 2027 CPU-seconds, of which 1907 s were its ring de
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
+![Phase noise by source at slow](doc/plots/phase_noise.png)
+
 ## The closed loop
 
 The whole transistor deck costs 8.5 to 10 CPU-seconds for each nanosecond at tt, so the 2 us closed loop on
@@ -152,7 +154,8 @@ On a fresh machine, from the repository root:
 and `make ramp` run the model with the control logic (see Results). `make crossings` runs each block's shortest
 bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
 at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
-run at tt 0.5 us past its settled end. CI runs
+run at tt 0.5 us past its settled end, and `make noise-plot` runs the model bench at slow and draws the phase noise
+by source (`doc/plots/phase_noise.png`). CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
 `signoff/pending` and the CPU time of every bench run.
 
