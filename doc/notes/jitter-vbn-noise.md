@@ -11,7 +11,8 @@ and the loop removes it only below its bandwidth of about 3 MHz, so the noise be
 the output almost whole.
 
 Fix: vbn for the tails now comes through an RC filter of 100 kohm rppd and 10 pF cap_cmim (a 160 kHz corner) behind
-the amplifier, outside the replica's own loop, so the loop's stability and start-up do not change. vbn carries
+the amplifier, outside the replica's own loop, so that loop's stability does not change. The loop bench's start did need
+the amplifier's output held as well (see the note on the loop's start with the filtered vbn). vbn carries
 27 nV/rtHz at 1 MHz at tt with the filter, and the vbn share falls to 0.84 ps (tt), 1.55 ps (slow) and 0.72 ps
 (fast), with sums of 3.01, 4.35 and 2.96 ps. A larger filter would lower it further in proportion to its corner above the
 loop's bandwidth, and a quieter amplifier would lower it at every frequency.
