@@ -8,7 +8,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -73,6 +73,12 @@ noise-plot: setup model
 	fi
 	$(PYTHON) benches/plot_noise.py $(NOISE_DIR)/jitter_spectrum.txt \
 		--run "model bench at $(NOISE_CORNER), make noise-plot (model and schematic-level estimate)"
+
+# Compare pump and band choices against the bandwidth spread over ratios, on the fits of the last signoff run
+RATIO_FOLDERS ?= $(wildcard build/signoff/pll/spec/model/tt build/signoff/pll/spec/model/slow build/signoff/pll/spec/model/fast)
+ratio-study:
+	@test -n "$(RATIO_FOLDERS)" || { echo "no model bench folders: run signoff first, or set RATIO_FOLDERS"; exit 1; }
+	$(PYTHON) model/ratio_study.py $(RATIO_FOLDERS)
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
 coldstart: setup model

@@ -110,7 +110,9 @@ so and the finding has a row in ``signoff/pending``.
      - 7 pump units at every ratio.
      - The loop bench runs 7 units. The model bench prints the bandwidth at each ratio in the band that the
        search keeps and their spread (row bandwidth_ratios, within 5%). It misses at slow (20.6%) and tt (6.0%),
-       where the top band's gain is a smaller fraction of its frequency than the lower bands' (pending).
+       where the top band's gain is a smaller fraction of its frequency than the lower bands' and the ratios lock
+       at different points of their bands. `make ratio-study` tried whole pump units for each ratio, the best
+       band choice and half units set from a counted gain on the CI fits, and each misses at slow (pending).
    * - S1
      - Two chopped decisions a step follow the comparator's raw offset whenever it exceeds the duty error: with
        10 mV of offset and +8 mV of error, the direct decision sees +18 mV and the swapped one +2 mV, so the

@@ -64,7 +64,10 @@ model where the run says so, and the jitter is an estimate from device noise and
 | Detector window inputs at vcm +- 0.4 V | correct | yes | yes | yes | detector bench |
 
 The power limit holds at the typical corner, where the specification states it. The bandwidth spread over the three
-ratios misses at tt and slow, and the jitter misses its 3.5 ps stretch at slow.
+ratios misses at tt and slow, and the jitter misses its 3.5 ps stretch at slow. `make ratio-study` takes the model
+bench's fits from the last signoff run and tries the pump and band choices that the logic could make against that
+spread. On the fits of the clean-clone CI run of ae63eaf each choice still misses 5% at slow (best 9.1%), as the
+design notes record.
 
 The logic bench runs in Icarus and Yosys with no process corner.
 

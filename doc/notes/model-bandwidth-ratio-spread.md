@@ -1,7 +1,38 @@
-# Model: the bandwidth spreads by 20% over the ratios at the slow corner
+# Model: the bandwidth spreads by 6 to 21% over the ratios
 
-Cause: a pump current that is the same at every ratio keeps the bandwidth the same only if each band's gain is a fixed fraction of its frequency (design review R14). At the slow corner 3.2 GHz needs band 0111, the top band of the fast range, whose gain at the lock point is 0.668 GHz/V or 0.21 of its frequency a volt, while 2.4 GHz sits in band 0010 with 0.589 GHz/V, 0.245 a volt. Kvco / N is then 20.9 MHz/V at 3.2 GHz and 24.5 MHz/V at 2.4 GHz, and the bandwidths in the bands that the search keeps are 3.00, 3.29 and 3.59 MHz, a spread of 19.8% against 5%. At tt the spread is 3.8%. Every bandwidth stays inside 1.5 to 6 MHz and every phase margin above 61 degrees, so the specification's rows hold.
+Cause: a pump current that is the same at every ratio keeps the bandwidth the same only if each band's gain, at the
+point where the ratio locks, is a fixed fraction of its frequency (design review R14). Two things break that. At the
+slow corner (125 C, 2.375 V) the top bands compress: 3.2 GHz needs band 0111, whose gain at the lock point is
+0.678 GHz/V or 0.212 of its frequency a volt, while 2.4 GHz sits in band 0010 at 0.601 GHz/V, 0.250 a volt. At every
+corner the gain also falls along each band as vctrl rises, and the three ratios lock at different points of their
+bands (1.20, 1.32 and 1.36 V at tt), which alone gives 6.0% at tt. Every bandwidth stays inside 1.5 to 6 MHz and every
+phase margin above 60 degrees, so the specification's bandwidth and margin rows hold.
 
-Fix: none made. The pump's unit enables could raise the current in the top bands (8 units at 3.2 GHz at the slow corner bring that bandwidth to 3.47 MHz in the equations), but that is a choice for the band logic. The row stays and is listed as unmet.
+Figures from the clean-clone CI run of ae63eaf (model bench, schematic), bandwidths at N = 24, 28 and 32 in the bands
+that the search keeps:
 
-Run: model bench at slow through signoff sim.
+| Corner | Bandwidths (MHz) | Spread |
+|---|---|---|
+| tt | 3.388, 3.488, 3.290 | 6.0% |
+| slow | 3.709, 3.391, 3.076 | 20.6% |
+| fast | 3.013, 3.030, 3.049 | 1.2% |
+
+## Attempts
+
+Each attempt was run with `make ratio-study` (model/ratio_study.py) on the fitted bands, pump and filter that the
+model bench saved in that CI run, so the figures come from the loop equations on schematic fits.
+
+1. Pump units chosen for each ratio through the existing enables (whole units, 1 to 8), taking the best of every
+   choice that keeps the bandwidth inside 1.5 to 6 MHz. Best spread 5.0% at tt (4 units each), 9.1% at slow (6, 6
+   and 7 units) and 1.0% at fast. A unit is 14% of the current, too coarse to undo a 20% gain step, so no table of
+   whole units meets 5% at slow, even one chosen for the corner.
+2. Band chosen among every band that holds each ratio, 7 units. Best spread 0.8% at tt, 9.3% at slow and 0.6% at
+   fast. At slow every band that holds 3.2 GHz is compressed, so no band choice meets 5% there.
+3. Half units (10 uA steps), set from the gain that the counter could measure in the searched band, with vctrl held at
+   vcm and then 0.2 V above. Spread 6.0% at tt, 6.3% at slow and 1.2% at fast. The count sees the gain near vcm,
+   not at the lock point, so the 6% that the lock points give at tt stays.
+
+Fix: none found within the pump and the band search. A spread under 5% at every corner needs a tuning curve whose
+gain is a fixed fraction of frequency along each band and up to the top band at slow, which is a change of the ring's
+tuning. The ring is re-sized when it is drawn, and the row is left open (open items) until the whole specification
+is built.
