@@ -99,9 +99,27 @@ The PFD and pump bench misses two rows at the slow and cold crossing. Neither is
 
 The spread comes from the 100 ps edge, which settles 5 to 7 ps later than the 50 and 200 ps edges. The offsets are +8.4, +13.6 and +6.6 ps from 50 Ohm and +9.2, +13.8 and +6.2 ps from 500 Ohm. The same shape is there at tt and slow (+4.5, +7.4 and +5.0 ps at tt), but the detector's input stage cancels the lag of a slow edge with a low trip point, and ss transistors at -40 C and 1.14 V move the lag and the trip point apart. The stage replaced a first stage and eight candidates that the design notes on the reference edge record, so a fix is a new input stage and its reruns at every corner, not a small change. The path skew is the ref path 2.09 ps later than the fb path, 0.09 ps over its limit, and a change to either path would move the spread as well. Spread and skew together are 9.6 ps, against the 7 ps that the static phase error leaves them.
 
-At the fast and hot crossing the PFD and pump offset for zero charge reaches -20.1 ps at vcm + 0.3 V, and up to -21.9 ps over the reference edges, which means that the loop would settle with fb about 20 ps before ref. The row is reported without a limit, but its size is that of the loop's 20 ps limit on the static phase error. The crossings do not run the loop bench, so the static phase error there is not known. At the three locked corners the loop's static error stayed below this bench's offset (7.9 ps at slow against 13.7 ps).
+At the fast and hot crossing the PFD and pump offset for zero charge reaches -20.1 ps at vcm + 0.3 V, and up to -21.9 ps over the reference edges, which means that the loop would settle with fb about 20 ps before ref. The row is reported without a limit, but its size is that of the loop's 20 ps limit on the static phase error. The loop bench, run once at each crossing (next section), settles there with a static phase error of 10.0 ps, half the offset that this bench reports, as at the locked corners, where the loop's static error also stayed below this bench's offset.
 
 The buffer's trim range at the slow and cold crossing, 4.4% of duty each way, is close to the 4.2% of the fast corner, which is already an open item.
+
+## Loop bench at the crossings
+
+`make crossings` leaves the loop bench out, because it costs 20 to 30 CPU-minutes a crossing. It was run once at each crossing by hand, on the schematic, with `python3 benches/handrun.py --corner CROSSING --dir FOLDER --cells ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutydet python3 benches/loopsplit.py`, and every row of the loop bench holds at both.
+
+| Row | Slow and cold | Fast and hot | Limit |
+|---|---|---|---|
+| Static phase error (ps) | 8.9 | 10.0 | at most 20 |
+| Hold error, the lock row (ps) | 9.3 | 10.6 | at most 50 |
+| Reference spur (dBc) | -51.5 | -62.6 | at most -32 |
+| Largest error after the release past its start (ps) | 27.7 | 50.1 | reported |
+| Time to stay within 20 ps after the release (ns) | 430 | 1040 | reported |
+| Error slope before the step, and at the end (ps a cycle) | 0.005, 0.030 | 0.032, 0.072 | at most 0.1 |
+| Ten transistor cycles: count and sign of correction | right, right | right, right | right |
+| Model against transistors, step_err_pct | 14.6 | 12.7 | at most 20 |
+| Model detuned by 0.3%, shift of the settling comparison (points) | 0.002 | 0.60 | at most 2 |
+| Power in the ten transistor cycles (mW) | 55.6 | 44.0 | 60 at tt only |
+| CPU (s) | 1664 | 1209 | |
 
 ## Bench faults that the crossings found
 
