@@ -158,7 +158,8 @@ and `make ramp` run the model with the control logic (see Results). `make crossi
 bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
 at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
 run at tt 0.5 us past its settled end, and `make noise-plot` runs the model bench at slow and draws the phase noise
-by source (`doc/plots/phase_noise.png`). CI runs
+by source (`doc/plots/phase_noise.png`). `make ratio-study` reads the model bench's fits from the last `signoff run`
+and prints the bandwidth spread over ratios for the pump and band choices that the logic could make. CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
 `signoff/pending` and the CPU time of every bench run.
 
