@@ -41,6 +41,14 @@ VBN_MEASURE = 6
 # Bias points of one cycle for the ring's .noise
 BIAS_POINTS = 20
 
+# Operating points of the ring's noise decks
+# The kit's VBIC with self-heating found no operating point by plain Newton from its own junction
+# guess at 80 C and above, even from the exact solution; started off, it converges from a close
+# nodeset. Cold, the off start failed where the junction guess converged.
+HOT_START = 70.0
+COLLECTOR_NODE = "collci"
+STEPPING = "stepping"
+
 # Edge path stages and the reference edge
 REFERENCE_RISE = 100e-12
 
@@ -384,7 +392,11 @@ def states_deck(ctx, preset, vbn, period, begin, end):
 
 
 def ring_states(ctx, preset, vbn, kicked):
-    """Every node voltage of the ring deck at each bias point, from a run of the kick deck's start."""
+    """Every node voltage of the ring deck at the first bias point, and the names of its bipolar devices.
+
+    The voltages come from a run of the kick deck's start. The device names are those of the VBIC
+    instances, read from their internal collector nodes.
+    """
     period = kicked["period"]
     times = kicked["times"]
     deck, raw = states_deck(ctx, preset, vbn, period, times[0] - 2 * period / STEPS_PER_PERIOD,
@@ -395,39 +407,91 @@ def ring_states(ctx, preset, vbn, kicked):
     check = np.interp(times, t, data[f"v({node(0, 'op')})"]) - kicked["states"][node(0, "op")]
     if np.max(np.abs(check)) > 0.01:
         raise MeasurementError(f"the states run departs from the kick run by {np.max(np.abs(check)) * 1e3:.1f} mV at op0")
-    nodes = {name[2:-1]: np.interp(times, t, values) for name, values in data.items()
+    nodes = {name[2:-1]: float(np.interp(times[0], t, values)) for name, values in data.items()
              if name.startswith("v(") and "#" not in name}
-    return nodes
+    bipolar = sorted({name[2:].split("#")[0] for name in data if name.endswith(f"#{COLLECTOR_NODE})")})
+    if not bipolar:
+        raise SimulationError("the states run names no bipolar device")
+    return nodes, bipolar
+
+
+def held_ring(ctx, preset, vbn, kicked, m):
+    """The ring deck with every ring node held at bias point m and weighted by its ISF there."""
+    names = ring_nodes()
+    weights = node_weights(kicked, m)
+    lines = [ring.supplies(f"{preset['vctrl']:.4f}"), ring.codes(preset["range"], preset["band"]),
+             held_loads(f"vbias vbn 0 {vbn:.6f}"), "", "* Hold every ring node and weight its current by its ISF"]
+    for j, name in enumerate(names):
+        lines += [f"vh{j} {name} 0 dc {kicked['states'][name][m]:.6f} ac {1 if j == 0 else 0}",
+                  f"vw{j} w{j} 0 dc {weights[name]:.6e}"]
+    lines.append("brate rate 0 v=" + " + ".join(f"v(w{j})*i(vh{j})" for j in range(len(names))))
+    return lines
+
+
+def nodeset_line(guess):
+    pairs = [f"v({name})={value:.6f}" for name, value in guess.items()]
+    return ".nodeset " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+
+
+def start_lines(ctx, bipolar):
+    """Control lines that start the kit's bipolar devices off when the corner is hot."""
+    if ctx.temp <= HOT_START:
+        return []
+    return [f"alter @{name}[off]=1" for name in bipolar]
+
+
+def operating_point(path, names):
+    """Node voltages of an ngspice operating point written as an ASCII raw file."""
+    data = read_raw(path)
+    missing = [name for name in names if f"v({name})" not in data]
+    if missing:
+        raise MeasurementError(f"{path} holds no voltage of {missing[0]}")
+    return {name: float(data[f"v({name})"][0]) for name in names}
 
 
 def ring_noise(ctx, preset, vbn, kicked):
     """Phase-rate density of the ring's own devices: the ISF-weighted short-circuit node currents at each bias point.
 
-    Each bias point is a deck of its own, started from every node's voltage at that moment of the
-    run, because the held nodes give no operating point from a cold start.
+    Each bias point is a deck of its own. The first operating point starts from every node's
+    voltage at that moment of the run, because the held nodes give no operating point from a cold
+    start. Each deck then starts from the operating point of the bias point before it, which it
+    reaches by plain Newton in a few iterations, and writes its own for the next.
     """
     names = ring_nodes()
-    states = ring_states(ctx, preset, vbn, kicked)
+    states, bipolar = ring_states(ctx, preset, vbn, kicked)
+    guess = {name: value for name, value in states.items()
+             if name not in names and name not in ("vdda", "vddl", "vss", "vcm", "vctrl", "vbn")}
+    starts = start_lines(ctx, bipolar)
+
+    # Operating point of the first bias point from the run's node voltages
+    raw = ctx.folder / "jitter_ring_start.raw"
+    lines = held_ring(ctx, preset, vbn, kicked, 0) + [nodeset_line(guess), ".control", "set num_threads=1"] + starts
+    lines += ["op", "set filetype=ascii", f"write {raw} all", ".endc"]
+    log = ctx.run("jitter_ring_start", ctx.deck("Ring operating point at bias point 0 from the run's node voltages",
+                                                "\n".join(lines), includes=ring.includes(ctx)))
+    stepped = ["start"] if STEPPING in log else []
+    guess = operating_point(raw, guess)
+
+    # Noise at each bias point, started from the one before
     densities, f = [], None
     for m in range(BIAS_POINTS):
-        weights = node_weights(kicked, m)
-        lines = [ring.supplies(f"{preset['vctrl']:.4f}"), ring.codes(preset["range"], preset["band"]),
-                 held_loads(f"vbias vbn 0 {vbn:.6f}"), "", "* Hold every ring node and weight its current by its ISF"]
-        for j, name in enumerate(names):
-            lines += [f"vh{j} {name} 0 dc {kicked['states'][name][m]:.6f} ac {1 if j == 0 else 0}",
-                      f"vw{j} w{j} 0 dc {weights[name]:.6e}"]
-        lines.append("brate rate 0 v=" + " + ".join(f"v(w{j})*i(vh{j})" for j in range(len(names))))
-        guesses = [f"v({name})={values[m]:.6f}" for name, values in states.items()
-                   if name not in names and name not in ("vdda", "vddl", "vss", "vcm", "vctrl", "vbn")]
-        lines.append(".nodeset " + "\n+ ".join(" ".join(guesses[k:k + 6]) for k in range(0, len(guesses), 6)))
+        raw = ctx.folder / f"jitter_ring_noise_{m}.raw"
         table = ctx.folder / f"jitter_ring_noise_{m}.txt"
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-                  noise_command("v(rate)", "vh0"), "setplot noise1", f"wrdata {table} onoise_spectrum", ".endc"]
-        ctx.run(f"jitter_ring_noise_{m}", ctx.deck(f"Ring noise at bias point {m} of one cycle", "\n".join(lines),
-                                                   includes=ring.includes(ctx)))
+        lines = held_ring(ctx, preset, vbn, kicked, m) + [nodeset_line(guess), ".control", "set num_threads=1"] + starts
+        lines += ["op", "set filetype=ascii", f"write {raw} all", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", noise_command("v(rate)", "vh0"), "setplot noise1",
+                  f"wrdata {table} onoise_spectrum", ".endc"]
+        log = ctx.run(f"jitter_ring_noise_{m}", ctx.deck(f"Ring noise at bias point {m} of one cycle", "\n".join(lines),
+                                                         includes=ring.includes(ctx)))
+        if STEPPING in log:
+            stepped.append(str(m))
+        guess = operating_point(raw, guess)
         data = read_table(table)
         f = data["frequency"]
         densities.append(data["onoise_spectrum"] ** 2)
+    start = "started off" if starts else "started from their own junction guess"
+    print(f"# ring noise: bipolar devices {start}; operating points that needed gmin or source stepping: "
+          f"{', '.join(stepped) if stepped else 'none'}", flush=True)
     return f, weighted_rate(densities), densities
 
 
