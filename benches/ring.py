@@ -162,12 +162,13 @@ def expected(ctx, range_bit, band, control):
     return float(np.sqrt(low * high) * scale * BAND_STEP[range_bit] ** band * np.exp(span * offset + rise))
 
 
-def order(points):
+def order(points, start=START_PERIODS, control=SETTLE_CONTROL_PERIODS):
     """Points of one deck band by band, the control points in alternate directions, each with its settle.
 
-    The first point waits START_PERIODS for the start. A point after a control step waits
-    SETTLE_CONTROL_PERIODS, and one after a band step SETTLE_BAND_PERIODS or SETTLE_BAND_TIME,
-    whichever is longer, because the band bits reach the switch gates through inverters.
+    The first point waits start periods for the start (START_PERIODS unless given). A point after
+    a control step waits control periods (SETTLE_CONTROL_PERIODS unless given), and one after a
+    band step SETTLE_BAND_PERIODS or SETTLE_BAND_TIME, whichever is longer, because the band bits
+    reach the switch gates through inverters.
     """
     ordered = []
     for position, band in enumerate(sorted({p["band"] for p in points})):
@@ -175,9 +176,9 @@ def order(points):
         ordered += row if position % 2 == 0 else row[::-1]
     for index, point in enumerate(ordered):
         if index == 0:
-            point["settle"] = START_PERIODS
+            point["settle"] = start
         elif point["band"] == ordered[index - 1]["band"]:
-            point["settle"] = SETTLE_CONTROL_PERIODS
+            point["settle"] = control
         else:
             point["settle"] = max(SETTLE_BAND_PERIODS, int(np.ceil(SETTLE_BAND_TIME * point["expect"])))
     return ordered
@@ -197,13 +198,13 @@ def deck_step(points):
     return 1 / (max(p["expect"] for p in points) * (1 + MARGIN) * STEPS_PER_PERIOD)
 
 
-def deck_cost(points):
+def deck_cost(points, settles=None):
     """Time points of a deck, counting its parsing and operating point as DECK_OVERHEAD_POINTS."""
-    total = sum(sum(segment_lengths(p)) for p in order(points))
+    total = sum(sum(segment_lengths(p)) for p in order(points, **(settles or {})))
     return DECK_OVERHEAD_POINTS + total / deck_step(points)
 
 
-def group(points):
+def group(points, settles=None):
     """Decks of one range and neighbouring bands each, split at the least estimated cost.
 
     One deck has one time step, set by its fastest point, so a deck that spans many bands
@@ -219,14 +220,14 @@ def group(points):
         cut = [0] * (len(rows) + 1)
         for end in range(1, len(rows) + 1):
             for begin in range(end):
-                cost = best[begin] + deck_cost([p for row in rows[begin:end] for p in row])
+                cost = best[begin] + deck_cost([p for row in rows[begin:end] for p in row], settles)
                 if cost < best[end]:
                     best[end], cut[end] = cost, begin
         parts, end = [], len(rows)
         while end:
             parts.append([p for row in rows[cut[end]:end] for p in row])
             end = cut[end]
-        decks += [order(part) for part in parts[::-1]]
+        decks += [order(part, **(settles or {})) for part in parts[::-1]]
     return decks
 
 
@@ -366,7 +367,7 @@ def changed_bits(point, previous):
     return bin(point["band"] ^ previous["band"]).count("1")
 
 
-def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None):
+def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None, settles=None):
     """Frequency, swing and current of the ring with its loads at each requested point.
 
     requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts.
@@ -375,7 +376,8 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=No
     settle (see order()). With check set, the point read first after the band step that changes
     the most code bits (nearest 3.2 GHz among equals) is read once more at the end of its deck,
     after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given, replaces the corner's
-    temperature (the schedule's first guesses stay those of the corner).
+    temperature (the schedule's first guesses stay those of the corner). settles, when given, holds
+    the start and control settles in periods that order() takes instead of its defaults.
 
     Returns Sweep(settings, decks, check). settings holds one dict per request, in order, with
     range, band and points; points holds one dict per control value, in order, with vctrl (V),
@@ -393,7 +395,7 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=No
             points.append({"range": int(range_bit), "band": int(band), "vctrl": round(float(control), 4),
                            "expect": expected(ctx, range_bit, band, control), "measure": MEASURE_PERIODS,
                            "request": index})
-    decks = group(points)
+    decks = group(points, settles)
     twin = None
     if check:
         steps = [(deck, point, previous) for deck in decks for previous, point in zip(deck, deck[1:])

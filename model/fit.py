@@ -134,7 +134,8 @@ class Survey:
         if (range_bit, band) in self.full:
             fitted = self.full[(range_bit, band)]
             return float(frequency(fitted["coefficients"], fitted["vref"], vctrl))
-        return self.single.get((range_bit, band, round(vctrl, 6)))
+        point = self.single.get((range_bit, band, round(vctrl, 6)))
+        return None if point is None else point["freq"]
 
     def band_step(self, range_bit):
         """Measured ratio between neighbouring bands at vcm, or the first guess."""
@@ -175,8 +176,15 @@ class Survey:
         return (self.predict(range_bit, band, self.low), self.predict(range_bit, band, self.high))
 
     def measure_full(self, range_bit, band):
-        print(f"# survey: range bit {range_bit} band {band} at three points", flush=True)
-        fitted = measure_band(self.ctx, range_bit, band, span=self.tight(range_bit, band), nodeset=self.nodeset)
+        """Measure a band at the window's ends and centre, taking a point that a single deck already read."""
+        done = self.single_points(range_bit, band)
+        missing = [v for v in window(self.ctx) if round(v, 4) not in {round(p["vctrl"], 4) for p in done}]
+        reused = f", {len(done)} of them read alone before" if done else ""
+        print(f"# survey: range bit {range_bit} band {band} at three points{reused}", flush=True)
+        measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, missing, self.tight(range_bit, band))],
+                                           nodeset=self.nodeset)[0]
+        measured["points"] = sorted(measured["points"] + done, key=lambda p: p["vctrl"])
+        fitted = band_fit(self.ctx, measured)
         self.full[(range_bit, band)] = fitted
         freqs = [p["freq"] / 1e9 for p in fitted["points"]]
         print(f"# survey: {key(range_bit, band)}: " + " ".join(f"{f:.4f}" for f in freqs) + " GHz", flush=True)
@@ -187,8 +195,11 @@ class Survey:
         measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, [vctrl], (predicted, predicted))],
                                            nodeset=self.nodeset)[0]
         value = measured["points"][0]["freq"]
-        self.single[(range_bit, band, round(vctrl, 6))] = value
+        self.single[(range_bit, band, round(vctrl, 6))] = measured["points"][0]
         print(f"# survey: {key(range_bit, band)}: {value / 1e9:.4f} GHz at {vctrl:.3f} V", flush=True)
+
+    def single_points(self, range_bit, band):
+        return [point for (r, b, _), point in self.single.items() if (r, b) == (range_bit, band)]
 
     def outside(self, range_bit, band):
         """True when measured window ends prove that a band holds no target.

@@ -12,6 +12,11 @@ import ring  # noqa: E402
 # Typical band step, for predictions only
 BAND_STEP = 1.062
 
+# Settles of the model's ring decks in periods: after the start, and after a control step
+# Settle runs at tt, slow and fast read every point of a band within 0.003% of the ring bench's
+# settles (six and two periods).
+SETTLES = {"start": 3, "control": 1}
+
 
 def guess(ctx, range_bit, band):
     """First guess of (lowest, highest) frequency of one setting over the window, for the schedule only."""
@@ -23,7 +28,8 @@ def measure_ring(ctx, requests, temp=None, nodeset=None):
     """Frequency and single-ended swing of the ring with its real loads at each requested point.
 
     requests is a list of (range_bit, band, [vctrl, ...], span); span is not used, because the ring
-    bench's own sweep schedules its decks and reschedules a point that runs outside its guess.
+    bench's own sweep schedules its decks and reschedules a point that runs outside its guess. The
+    decks settle for SETTLES, shorter than the ring bench's own.
     temp overrides the corner's temperature. Returns one dict a request, with range, band and
     points (vctrl, freq in Hz, swing in V), in request order.
     """
@@ -33,7 +39,7 @@ def measure_ring(ctx, requests, temp=None, nodeset=None):
     name += f"_{measure_ring.count}"
     measure_ring.count += 1
     sweep = ring.measure(ctx, [(r, b, controls) for r, b, controls, _ in requests], name=name, nodeset=nodeset,
-                         temp=temp)
+                         temp=temp, settles=SETTLES)
     return [{"range": s["range"], "band": s["band"],
              "points": [{"vctrl": p["vctrl"], "freq": p["freq"], "swing": p["swing"]} for p in s["points"]]}
             for s in sweep.settings]

@@ -114,6 +114,28 @@ def test_survey_proves_its_neighbours_with_one_point(survey):
     assert not wasted
 
 
+def test_survey_measures_only_the_points_that_a_single_deck_left(monkeypatch):
+    calls = []
+
+    def measure_ring(ctx, requests, temp=None, nodeset=None):
+        for range_bit, band, controls, _ in requests:
+            calls.append((range_bit, band, [round(v, 4) for v in controls]))
+        return [{"range": r, "band": b, "points": [{"vctrl": round(v, 4), "freq": synthetic(r, b, v), "swing": 0.25}
+                                                   for v in controls]} for r, b, controls, _ in requests]
+
+    monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
+    monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
+    survey = fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9])
+    survey.measure_single(0, 3, survey.high)
+    survey.measure_full(0, 3)
+    print(f"deck calls {calls}")
+    assert calls == [(0, 3, [1.65]), (0, 3, [0.85, 1.25])]
+    fitted = survey.full[(0, 3)]
+    assert [p["vctrl"] for p in fitted["points"]] == [0.85, 1.25, 1.65]
+    for v in (0.85, 1.25, 1.65):
+        assert fit.frequency(fitted["coefficients"], fitted["vref"], v) == pytest.approx(synthetic(0, 3, v), rel=1e-9)
+
+
 # Divider chain delay
 
 def square(time, period, delay, level=1.0):
