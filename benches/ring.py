@@ -71,13 +71,17 @@ def seed(ctx, cold=False):
 
     The bandgap-like reference in the replica also balances with its diodes off, and the
     operating point of the whole deck fails for some settings at the fast corner unless it
-    starts near the right solution.
+    starts near the right solution. The replica deck runs once a bench run and temperature, and
+    later calls take its seed again.
     """
-    deck, table, log = replica_deck(ctx, cold)
-    nodes = re.findall(r"(?m)^(xreplica\.\w+|vbn) = ([-+0-9.eE]+)\s*$", log)
-    if len(nodes) < 10:
-        raise SimulationError("the replica operating point gave too few node voltages to seed the decks")
-    return ".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes)
+    seeds = ctx.__dict__.setdefault("replica_seeds", {})
+    if cold not in seeds:
+        deck, table, log = replica_deck(ctx, cold)
+        nodes = re.findall(r"(?m)^(xreplica\.\w+|vbn) = ([-+0-9.eE]+)\s*$", log)
+        if len(nodes) < 10:
+            raise SimulationError("the replica operating point gave too few node voltages to seed the decks")
+        seeds[cold] = ".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes)
+    return seeds[cold]
 
 
 def loads():
