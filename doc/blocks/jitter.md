@@ -38,8 +38,10 @@ gives it at any phase. Every other node carries the same ISF, delayed by its own
 the crossings), and the n side of each pair is half a period later.
 
 For the device noise, a second run of the same deck without kicks saves every node over one period, and 20 decks,
-one for each bias point 1/20 of a period apart, hold the ten ring nodes at their voltages at that moment and start
-every other node from its voltage there. Each deck sums the currents of the ten hold sources, each weighted by its
+one for each bias point 1/20 of a period apart, hold the ten ring nodes at their voltages at that moment. One more
+deck finds the operating point of the first bias point from every node's voltage in the run, and each noise deck
+starts from the operating point of the bias point before it and writes its own (see the note on the noise decks'
+operating points). Each deck sums the currents of the ten hold sources, each weighted by its
 node's ISF at that moment, in a B-source, and .noise of that sum from 1 kHz to 1 GHz gives the density of the phase
 rate. For white noise the mean of the 20 densities is the cyclostationary average that the ISF method asks for.
 For flicker it counts every bias point's noise as uncorrelated with the others, which is an upper bound for its
@@ -67,6 +69,7 @@ can judge how much edge jitter the left-out stages could add before the allocati
 | noise from .noise at frozen bias points, not a periodic noise analysis | the white noise of every device near every harmonic counts at its low-frequency density |
 | flicker of every bias point taken as uncorrelated | an upper bound for the ring's flicker upconversion |
 | one ISF for all ten nodes, from kicks into op0 | the small load difference of stage 0 (tap buffer to the divider) is not seen |
+| kicks three periods apart, after ten periods of start | with the kicks two or four periods apart, rj_ring_devices_ps moved by -0.7 to +0.7% (kick runs at tt, slow and fast with only the spacing changed), and with four periods of start instead of ten (and two of vbn settling instead of four) it moved by +1.5% at slow, so the ISF carries about 1% from the schedule |
 | vcm enters the ring as -Kvco | its own gain at the steering pair is not measured |
 | pump reference from an ideal 20 uA, as in the pump's bench | the replica's noise on iref is not in the pump's share |
 | latches and flip-flops of the edge path left out | see the figure per ps above |
@@ -109,10 +112,13 @@ filter, and the ring's devices lead above that, where the loop no longer holds t
 
 The budget was planned at 300 to 400 CPU-seconds a corner. tt and fast stay inside it: in these runs, made three
 at a time, the kick run took 181 to 224 s, the states run 24 to 31 s, and each of the 20 noise decks 1.4 to 12 s.
-At slow every noise deck takes 43 to 67 s, because its operating point does not converge directly from the saved
-node voltages at 125 C and ngspice falls back to gmin and source stepping, so the budget took 1226 s there. A
-faster start of those decks is still to be found. The whole bench was already over its plan of 6 CPU-minutes
-before the budget was added.
+At slow every noise deck took 43 to 67 s, because its operating point did not converge directly from the saved
+node voltages at 125 C and ngspice fell back to gmin and source stepping, so the budget took 1226 s there. The
+whole bench was already over its plan of 6 CPU-minutes before the budget was added.
+
+Since then each noise deck starts from the operating point of the bias point before it. In the model bench by hand
+at commit 6d501a6 (three corners at a time on a shared machine), the budget took 211 s at tt, 246 s at slow and
+275 s at fast, with the kick run at 126, 170 and 186 s, and the whole bench 523, 562 and 672 s.
 
 ## Running the budget
 
