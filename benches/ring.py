@@ -272,12 +272,13 @@ def code_steps(segments):
     return "\n".join(lines)
 
 
-def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None):
+def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=()):
     """One deck that starts the ring once and steps codes and vctrl through the segments.
 
     The transient runs half a step past the schedule's end, because where the steps met the
     end time within rounding, ngspice took one more step of 1e-23 s and stopped with "timestep
-    too small" (deck 7 of the ring bench in the slow and cold crossing).
+    too small" (deck 7 of the ring bench in the slow and cold crossing). starts holds control lines
+    that run before the transient, such as device alterations for its operating point.
     """
     table = ctx.folder / f"{name}.txt"
     control = stepped([f"{s['vctrl']:.4f}" for s in segments], [s["begin"] for s in segments], "vctrl", "vctrl")
@@ -295,6 +296,7 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None):
         ".save v(xosc.op0) v(xosc.on0) i(vring)",
         ".control",
         "set num_threads=1",
+        *starts,
         f"tran {step:.4g} {stop + step / 2:.6e} 0 {step:.4g}",
         "rusage tranpoints traniter trantime",
         "set wr_singlescale",
@@ -329,11 +331,11 @@ def read_point(t, data, segment):
             "current": float(np.trapezoid(data["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))}
 
 
-def run_deck(ctx, name, points, nodeset, temp=None):
+def run_deck(ctx, name, points, nodeset, temp=None, starts=()):
     """Run one deck, rescheduling from the measured frequencies when a point ran outside its schedule."""
     for attempt in range(RETRIES):
         segments, step, stop = schedule(points)
-        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, temp)
+        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, temp, starts)
         log = ctx.run(name, deck)
         data = read_table(table)
         results, late = [], []
@@ -371,7 +373,7 @@ def changed_bits(point, previous):
     return bin(point["band"] ^ previous["band"]).count("1")
 
 
-def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None, settles=None):
+def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None, settles=None, starts=()):
     """Frequency, swing and current of the ring with its loads at each requested point.
 
     requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts.
@@ -381,7 +383,8 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=No
     the most code bits (nearest 3.2 GHz among equals) is read once more at the end of its deck,
     after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given, replaces the corner's
     temperature (the schedule's first guesses stay those of the corner). settles, when given, holds
-    the start and control settles in periods that order() takes instead of its defaults.
+    the start and control settles in periods that order() takes instead of its defaults, and starts
+    the control lines that each deck runs before its transient.
 
     Returns Sweep(settings, decks, check). settings holds one dict per request, in order, with
     range, band and points; points holds one dict per control value, in order, with vctrl (V),
@@ -413,7 +416,7 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=No
                     for d in decks), flush=True)
     found, info, second = {}, [], None
     for number, deck in enumerate(decks, start=1):
-        results, deck_info = run_deck(ctx, f"{name}_{number}", deck, nodeset, temp)
+        results, deck_info = run_deck(ctx, f"{name}_{number}", deck, nodeset, temp, starts)
         info.append(deck_info)
         for point, result in zip(deck, results):
             if point["request"] is None:

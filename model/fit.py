@@ -127,7 +127,7 @@ class Survey:
         self.low, self.vcm, self.high = window(ctx)
         self.full = {}
         self.single = {}
-        self.nodeset = ringpoints.ring.seed(ctx)
+        self.nodeset, self.starts = ringpoints.start_point(ctx, ringpoints.ring.seed(ctx))
 
     def known(self, range_bit, band, vctrl):
         """Measured frequency at a window point, or None."""
@@ -182,7 +182,7 @@ class Survey:
         reused = f", {len(done)} of them read alone before" if done else ""
         print(f"# survey: range bit {range_bit} band {band} at three points{reused}", flush=True)
         measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, missing, self.tight(range_bit, band))],
-                                           nodeset=self.nodeset)[0]
+                                           nodeset=self.nodeset, starts=self.starts)[0]
         measured["points"] = sorted(measured["points"] + done, key=lambda p: p["vctrl"])
         fitted = band_fit(self.ctx, measured)
         self.full[(range_bit, band)] = fitted
@@ -193,7 +193,7 @@ class Survey:
         print(f"# survey: range bit {range_bit} band {band} at {vctrl:.3f} V alone", flush=True)
         predicted = self.predict(range_bit, band, vctrl)
         measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, [vctrl], (predicted, predicted))],
-                                           nodeset=self.nodeset)[0]
+                                           nodeset=self.nodeset, starts=self.starts)[0]
         value = measured["points"][0]["freq"]
         self.single[(range_bit, band, round(vctrl, 6))] = measured["points"][0]
         print(f"# survey: {key(range_bit, band)}: {value / 1e9:.4f} GHz at {vctrl:.3f} V", flush=True)

@@ -11,8 +11,9 @@ for folder in (ROOT / "model", ROOT / "benches", ROOT):
         sys.path.append(str(folder))
 
 import ring  # noqa: E402
+import ringpoints  # noqa: E402
 from spicerun import SimulationError  # noqa: E402
-from pllmeasure import MeasurementError, crossings, read_table  # noqa: E402
+from pllmeasure import MeasurementError, crossings, read_raw, read_table  # noqa: E402
 
 F_REF = 100e6
 BAND = (10e3, 40e6)
@@ -41,12 +42,7 @@ VBN_MEASURE = 6
 # Bias points of one cycle for the ring's .noise
 BIAS_POINTS = 20
 
-# Operating points of the ring's noise decks
-# The kit's VBIC with self-heating found no operating point by plain Newton from its own junction
-# guess at 80 C and above, even from the exact solution; started off, it converges from a close
-# nodeset. Cold, the off start failed where the junction guess converged.
-HOT_START = 70.0
-COLLECTOR_NODE = "collci"
+# Word of ngspice's notes when an operating point needed gmin or source stepping
 STEPPING = "stepping"
 
 # Edge path stages and the reference edge
@@ -351,24 +347,6 @@ def noise_command(output, source, sweep=NOISE_SWEEP):
     return f"noise {output} {source} dec {points} {low:g} {high:g}"
 
 
-def read_raw(path):
-    """Vectors of an ngspice ASCII raw file, by name."""
-    lines = Path(path).read_text().splitlines()
-    try:
-        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
-        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
-        first = lines.index("Variables:") + 1
-        values = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise MeasurementError(f"{path} is not an ngspice ASCII raw file") from None
-    names = [lines[first + k].split()[1] for k in range(count)]
-    numbers = " ".join(lines[values:]).split()
-    if len(numbers) != points * (count + 1):
-        raise MeasurementError(f"{path} holds {len(numbers)} numbers, {points * (count + 1)} expected")
-    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
-    return {name: table[:, k] for k, name in enumerate(names)}
-
-
 def states_deck(ctx, preset, vbn, period, begin, end):
     """The kick deck's start without kicks, every node saved over one period of the base."""
     raw = ctx.folder / "jitter_states.raw"
@@ -409,7 +387,7 @@ def ring_states(ctx, preset, vbn, kicked):
         raise MeasurementError(f"the states run departs from the kick run by {np.max(np.abs(check)) * 1e3:.1f} mV at op0")
     nodes = {name[2:-1]: float(np.interp(times[0], t, values)) for name, values in data.items()
              if name.startswith("v(") and "#" not in name}
-    bipolar = sorted({name[2:].split("#")[0] for name in data if name.endswith(f"#{COLLECTOR_NODE})")})
+    bipolar = ringpoints.bipolar_names(data)
     if not bipolar:
         raise SimulationError("the states run names no bipolar device")
     return nodes, bipolar
@@ -426,18 +404,6 @@ def held_ring(ctx, preset, vbn, kicked, m):
                   f"vw{j} w{j} 0 dc {weights[name]:.6e}"]
     lines.append("brate rate 0 v=" + " + ".join(f"v(w{j})*i(vh{j})" for j in range(len(names))))
     return lines
-
-
-def nodeset_line(guess):
-    pairs = [f"v({name})={value:.6f}" for name, value in guess.items()]
-    return ".nodeset " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
-
-
-def start_lines(ctx, bipolar):
-    """Control lines that start the kit's bipolar devices off when the corner is hot."""
-    if ctx.temp <= HOT_START:
-        return []
-    return [f"alter @{name}[off]=1" for name in bipolar]
 
 
 def operating_point(path, names):
@@ -461,12 +427,13 @@ def ring_noise(ctx, preset, vbn, kicked):
     states, bipolar = ring_states(ctx, preset, vbn, kicked)
     guess = {name: value for name, value in states.items()
              if name not in names and name not in ("vdda", "vddl", "vss", "vcm", "vctrl", "vbn")}
-    starts = start_lines(ctx, bipolar)
+    starts = ringpoints.start_lines(ctx.temp, bipolar)
 
     # Operating point of the first bias point from the run's node voltages
     raw = ctx.folder / "jitter_ring_start.raw"
-    lines = held_ring(ctx, preset, vbn, kicked, 0) + [nodeset_line(guess), ".control", "set num_threads=1"] + starts
-    lines += ["op", "set filetype=ascii", f"write {raw} all", ".endc"]
+    lines = held_ring(ctx, preset, vbn, kicked, 0) + [ringpoints.nodeset_line(guess), ".control",
+                                                       "set num_threads=1"]
+    lines += starts + ["op", "set filetype=ascii", f"write {raw} all", ".endc"]
     log = ctx.run("jitter_ring_start", ctx.deck("Ring operating point at bias point 0 from the run's node voltages",
                                                 "\n".join(lines), includes=ring.includes(ctx)))
     stepped = ["start"] if STEPPING in log else []
@@ -477,8 +444,9 @@ def ring_noise(ctx, preset, vbn, kicked):
     for m in range(BIAS_POINTS):
         raw = ctx.folder / f"jitter_ring_noise_{m}.raw"
         table = ctx.folder / f"jitter_ring_noise_{m}.txt"
-        lines = held_ring(ctx, preset, vbn, kicked, m) + [nodeset_line(guess), ".control", "set num_threads=1"] + starts
-        lines += ["op", "set filetype=ascii", f"write {raw} all", "set wr_singlescale", "set wr_vecnames",
+        lines = held_ring(ctx, preset, vbn, kicked, m) + [ringpoints.nodeset_line(guess), ".control",
+                                                           "set num_threads=1"]
+        lines += starts + ["op", "set filetype=ascii", f"write {raw} all", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=12", noise_command("v(rate)", "vh0"), "setplot noise1",
                   f"wrdata {table} onoise_spectrum", ".endc"]
         log = ctx.run(f"jitter_ring_noise_{m}", ctx.deck(f"Ring noise at bias point {m} of one cycle", "\n".join(lines),

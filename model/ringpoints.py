@@ -8,6 +8,7 @@ for folder in (ROOT / "model", ROOT / "benches", ROOT):
         sys.path.append(str(folder))
 
 import ring  # noqa: E402
+from pllmeasure import read_raw  # noqa: E402
 
 # Typical band step, for predictions only
 BAND_STEP = 1.062
@@ -17,6 +18,14 @@ BAND_STEP = 1.062
 # settles (six and two periods).
 SETTLES = {"start": 3, "control": 1}
 
+# Operating points from a close start
+# The kit's VBIC with self-heating found no operating point by plain Newton from its own junction
+# guess at 80 C and above, even from the exact solution; started off, it converges from close node
+# voltages. Cold, the off start failed where the junction guess converged.
+HOT_START = 70.0
+COLLECTOR_NODE = "collci"
+SOURCES = ("vdda", "vddl", "vss", "vcm", "vctrl", "vbn", "trimin", "code0", "code1", "code2", "code3")
+
 
 def guess(ctx, range_bit, band):
     """First guess of (lowest, highest) frequency of one setting over the window, for the schedule only."""
@@ -24,14 +33,15 @@ def guess(ctx, range_bit, band):
     return ring.expected(ctx, range_bit, band, low), ring.expected(ctx, range_bit, band, high)
 
 
-def measure_ring(ctx, requests, temp=None, nodeset=None):
+def measure_ring(ctx, requests, temp=None, nodeset=None, starts=()):
     """Frequency and single-ended swing of the ring with its real loads at each requested point.
 
     requests is a list of (range_bit, band, [vctrl, ...], span); span is not used, because the ring
     bench's own sweep schedules its decks and reschedules a point that runs outside its guess. The
     decks settle for SETTLES, shorter than the ring bench's own.
-    temp overrides the corner's temperature. Returns one dict a request, with range, band and
-    points (vctrl, freq in Hz, swing in V), in request order.
+    temp overrides the corner's temperature. starts holds control lines that each deck runs before
+    its transient (see start_point). Returns one dict a request, with range, band and points (vctrl,
+    freq in Hz, swing in V), in request order.
     """
     if nodeset is None:
         nodeset = ring.seed(ctx, cold=temp is not None and temp < 0)
@@ -39,10 +49,49 @@ def measure_ring(ctx, requests, temp=None, nodeset=None):
     name += f"_{measure_ring.count}"
     measure_ring.count += 1
     sweep = ring.measure(ctx, [(r, b, controls) for r, b, controls, _ in requests], name=name, nodeset=nodeset,
-                         temp=temp, settles=SETTLES)
+                         temp=temp, settles=SETTLES, starts=starts)
     return [{"range": s["range"], "band": s["band"],
              "points": [{"vctrl": p["vctrl"], "freq": p["freq"], "swing": p["swing"]} for p in s["points"]]}
             for s in sweep.settings]
 
 
 measure_ring.count = 0
+
+
+# Start of the ring decks
+
+def nodeset_line(guess):
+    pairs = [f"v({name})={value:.6f}" for name, value in guess.items()]
+    return ".nodeset " + "\n+ ".join(" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6))
+
+
+def bipolar_names(data):
+    """Names of the VBIC instances in a saved run or operating point, from their internal collector nodes."""
+    return sorted({name[2:].split("#")[0] for name in data if name.endswith(f"#{COLLECTOR_NODE})")})
+
+
+def start_lines(temp, bipolar):
+    """Control lines that start the bipolar devices off when the deck is hot."""
+    return [f"alter @{name}[off]=1" for name in bipolar] if temp > HOT_START else []
+
+
+def start_point(ctx, nodeset):
+    """A .nodeset of every node of the ring decks at the corner, and the control lines that start them.
+
+    One deck solves the operating point of the ring with its loads, held in its running start state,
+    in band 0 of the fast range at vcm, from the replica's nodeset with whatever stepping ngspice
+    needs. From these node voltages, the ring deck of any band reached its own operating point by
+    plain Newton in 20 to 45 iterations at tt, slow and fast, against 550 to 950 through stepping
+    from the replica's nodeset alone.
+    """
+    raw = ctx.folder / "ringpoints_start.raw"
+    segment = {"range": 0, "band": 0, "begin": 0.0}
+    body = "\n".join([ring.supplies("{vdd/2}"), ring.code_steps([segment]), ring.loads(), nodeset, "",
+                      "* Start from a running state", ring.start_state(False), ".options method=trap", ".control",
+                      "set num_threads=1", "op", "set filetype=ascii", f"write {raw} all", ".endc"])
+    ctx.run("ringpoints_start", ctx.deck("Ring operating point for the start of the ring decks", body,
+                                         includes=ring.includes(ctx)))
+    data = read_raw(raw)
+    guess = {name[2:-1]: float(values[0]) for name, values in data.items()
+             if name.startswith("v(") and "#" not in name and name[2:-1] not in SOURCES}
+    return nodeset_line(guess), start_lines(ctx.temp, bipolar_names(data))

@@ -4,10 +4,10 @@ from .edges import crossings, duty_cycle, frequency, phase_spacing_error
 from .errors import MeasurementError
 from .loop import hold_error, phase_errors, ref_spur_dbc, static_error
 from .power import power_mw
-from .table import read_table
+from .table import read_raw, read_table
 
 __all__ = [
-    "MeasurementError", "read_table", "crossings", "frequency", "phase_errors", "hold_error",
+    "MeasurementError", "read_table", "read_raw", "crossings", "frequency", "phase_errors", "hold_error",
     "static_error", "ref_spur_dbc", "duty_cycle", "phase_spacing_error", "overlap_min_pct",
     "coverage", "power_mw",
 ]

@@ -66,3 +66,23 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, by name."""
+    if not Path(path).is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasurementError(f"{path} is not an ngspice ASCII raw file") from None
+    names = [lines[first + k].split()[1] for k in range(count)]
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (count + 1):
+        raise MeasurementError(f"{path} holds {len(numbers)} numbers, {points * (count + 1)} expected")
+    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    return {name: table[:, k] for k, name in enumerate(names)}

@@ -77,7 +77,7 @@ def synthetic(range_bit, band, vctrl):
 def survey(monkeypatch):
     calls = []
 
-    def measure_ring(ctx, requests, temp=None, nodeset=None):
+    def measure_ring(ctx, requests, temp=None, nodeset=None, starts=()):
         found = []
         for range_bit, band, controls, _ in requests:
             calls.append((range_bit, band, len(controls)))
@@ -88,6 +88,7 @@ def survey(monkeypatch):
 
     monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
     monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
+    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: (nodeset, []))
     return fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9]).run(), calls
 
 
@@ -117,7 +118,7 @@ def test_survey_proves_its_neighbours_with_one_point(survey):
 def test_survey_measures_only_the_points_that_a_single_deck_left(monkeypatch):
     calls = []
 
-    def measure_ring(ctx, requests, temp=None, nodeset=None):
+    def measure_ring(ctx, requests, temp=None, nodeset=None, starts=()):
         for range_bit, band, controls, _ in requests:
             calls.append((range_bit, band, [round(v, 4) for v in controls]))
         return [{"range": r, "band": b, "points": [{"vctrl": round(v, 4), "freq": synthetic(r, b, v), "swing": 0.25}
@@ -125,6 +126,7 @@ def test_survey_measures_only_the_points_that_a_single_deck_left(monkeypatch):
 
     monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
     monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
+    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: (nodeset, []))
     survey = fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9])
     survey.measure_single(0, 3, survey.high)
     survey.measure_full(0, 3)
@@ -134,6 +136,22 @@ def test_survey_measures_only_the_points_that_a_single_deck_left(monkeypatch):
     assert [p["vctrl"] for p in fitted["points"]] == [0.85, 1.25, 1.65]
     for v in (0.85, 1.25, 1.65):
         assert fit.frequency(fitted["coefficients"], fitted["vref"], v) == pytest.approx(synthetic(0, 3, v), rel=1e-9)
+
+
+def test_ring_decks_start_their_bipolar_devices_off_only_when_hot():
+    names = ringpoints.bipolar_names({"v(q.xa.qnpn13g2#collci)": 0, "v(q.xa.qnpn13g2#substrate)": 0, "v(xa.t)": 0,
+                                      "v(q.xb.qnpn13g2#collci)": 0})
+    assert names == ["q.xa.qnpn13g2", "q.xb.qnpn13g2"]
+    assert ringpoints.start_lines(125.0, names) == ["alter @q.xa.qnpn13g2[off]=1", "alter @q.xb.qnpn13g2[off]=1"]
+    assert ringpoints.start_lines(27.0, names) == []
+    assert ringpoints.start_lines(-40.0, names) == []
+
+
+def test_nodeset_line_holds_every_node_six_to_a_line():
+    line = ringpoints.nodeset_line({f"n{k}": 0.1 * k for k in range(8)})
+    assert line.splitlines()[0] == ".nodeset v(n0)=0.000000 v(n1)=0.100000 v(n2)=0.200000 v(n3)=0.300000 " \
+                                   "v(n4)=0.400000 v(n5)=0.500000"
+    assert line.splitlines()[1] == "+ v(n6)=0.600000 v(n7)=0.700000"
 
 
 # Divider chain delay
