@@ -127,7 +127,8 @@ class Survey:
         self.low, self.vcm, self.high = window(ctx)
         self.full = {}
         self.single = {}
-        self.nodeset, self.starts = ringpoints.start_point(ctx, ringpoints.ring.seed(ctx))
+        guess, self.starts = ringpoints.start_point(ctx, ringpoints.ring.seed(ctx))
+        self.nodeset = ringpoints.nodeset_line(guess)
 
     def known(self, range_bit, band, vctrl):
         """Measured frequency at a window point, or None."""

@@ -222,6 +222,13 @@ def kick_schedule(period):
     return kicks, end, low, high, stop
 
 
+def ring_start(ctx):
+    """The survey ring decks' .nodeset and start lines, less the replica that these decks replace by a source."""
+    guess, starts = ringpoints.start_point(ctx, ring.seed(ctx))
+    kept = {name: value for name, value in guess.items() if not name.startswith("xreplica.") and name != "iref"}
+    return ringpoints.nodeset_line(kept), starts
+
+
 def kick_deck(ctx, preset, vbn, charge, period):
     """The ring at the preset, kicked at op0 KICKS times across one cycle, then vbn stepped down and up."""
     kicks, end, low, high, stop = kick_schedule(period)
@@ -237,10 +244,12 @@ def kick_deck(ctx, preset, vbn, charge, period):
     step = period / STEPS_PER_PERIOD
     table = ctx.folder / "jitter_kick.txt"
     vectors = " ".join(f"v({name})" for name in ring_nodes())
+    nodeset, starts = ring_start(ctx)
     body = "\n".join([
         ring.supplies(f"{preset['vctrl']:.4f}"),
         ring.codes(preset["range"], preset["band"]),
         held_loads(source),
+        nodeset,
         "",
         "* Start from a running state",
         ring.start_state(False),
@@ -251,6 +260,7 @@ def kick_deck(ctx, preset, vbn, charge, period):
         f".save {vectors}",
         ".control",
         "set num_threads=1",
+        *starts,
         f"tran {step:.4g} {stop:.6e} 0 {step:.4g}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -348,13 +358,18 @@ def noise_command(output, source, sweep=NOISE_SWEEP):
 
 
 def states_deck(ctx, preset, vbn, period, begin, end):
-    """The kick deck's start without kicks, every node saved over one period of the base."""
+    """The kick deck's start without kicks, every node saved over one period of the base.
+
+    Both decks start from the survey's start point (see ring_start), so their runs stay alike.
+    """
     raw = ctx.folder / "jitter_states.raw"
     step = period / STEPS_PER_PERIOD
+    nodeset, starts = ring_start(ctx)
     body = "\n".join([
         ring.supplies(f"{preset['vctrl']:.4f}"),
         ring.codes(preset["range"], preset["band"]),
         held_loads(f"vbias vbn 0 {vbn:.6f}"),
+        nodeset,
         "",
         "* Start from a running state",
         ring.start_state(False),
@@ -362,6 +377,7 @@ def states_deck(ctx, preset, vbn, period, begin, end):
         ".save all",
         ".control",
         "set num_threads=1",
+        *starts,
         f"tran {step:.4g} {end:.6e} {begin:.6e} {step:.4g}",
         "set filetype=ascii",
         f"write {raw}",

@@ -76,22 +76,25 @@ def start_lines(temp, bipolar):
 
 
 def start_point(ctx, nodeset):
-    """A .nodeset of every node of the ring decks at the corner, and the control lines that start them.
+    """Node voltages of the ring with its loads at the corner, and the control lines that start its decks.
 
     One deck solves the operating point of the ring with its loads, held in its running start state,
     in band 0 of the fast range at vcm, from the replica's nodeset with whatever stepping ngspice
     needs. From these node voltages, the ring deck of any band reached its own operating point by
     plain Newton in 20 to 45 iterations at tt, slow and fast, against 550 to 950 through stepping
-    from the replica's nodeset alone.
+    from the replica's nodeset alone. The deck runs once a bench run; later calls take its result.
+    Returns (guess, starts): node name to voltage, and the control lines.
     """
-    raw = ctx.folder / "ringpoints_start.raw"
-    segment = {"range": 0, "band": 0, "begin": 0.0}
-    body = "\n".join([ring.supplies("{vdd/2}"), ring.code_steps([segment]), ring.loads(), nodeset, "",
-                      "* Start from a running state", ring.start_state(False), ".options method=trap", ".control",
-                      "set num_threads=1", "op", "set filetype=ascii", f"write {raw} all", ".endc"])
-    ctx.run("ringpoints_start", ctx.deck("Ring operating point for the start of the ring decks", body,
-                                         includes=ring.includes(ctx)))
-    data = read_raw(raw)
-    guess = {name[2:-1]: float(values[0]) for name, values in data.items()
-             if name.startswith("v(") and "#" not in name and name[2:-1] not in SOURCES}
-    return nodeset_line(guess), start_lines(ctx.temp, bipolar_names(data))
+    if "ring_start" not in ctx.__dict__:
+        raw = ctx.folder / "ringpoints_start.raw"
+        segment = {"range": 0, "band": 0, "begin": 0.0}
+        body = "\n".join([ring.supplies("{vdd/2}"), ring.code_steps([segment]), ring.loads(), nodeset, "",
+                          "* Start from a running state", ring.start_state(False), ".options method=trap", ".control",
+                          "set num_threads=1", "op", "set filetype=ascii", f"write {raw} all", ".endc"])
+        ctx.run("ringpoints_start", ctx.deck("Ring operating point for the start of the ring decks", body,
+                                             includes=ring.includes(ctx)))
+        data = read_raw(raw)
+        guess = {name[2:-1]: float(values[0]) for name, values in data.items()
+                 if name.startswith("v(") and "#" not in name and name[2:-1] not in SOURCES}
+        ctx.ring_start = (guess, start_lines(ctx.temp, bipolar_names(data)))
+    return ctx.ring_start

@@ -88,7 +88,7 @@ def survey(monkeypatch):
 
     monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
     monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
-    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: (nodeset, []))
+    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: ({}, []))
     return fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9]).run(), calls
 
 
@@ -126,7 +126,7 @@ def test_survey_measures_only_the_points_that_a_single_deck_left(monkeypatch):
 
     monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
     monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
-    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: (nodeset, []))
+    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: ({}, []))
     survey = fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9])
     survey.measure_single(0, 3, survey.high)
     survey.measure_full(0, 3)
