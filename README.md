@@ -64,7 +64,10 @@ model where the run says so, and the jitter is an estimate from device noise and
 | Detector window inputs at vcm +- 0.4 V | correct | yes | yes | yes | detector bench |
 
 The power limit holds at the typical corner, where the specification states it. The bandwidth spread over the three
-ratios misses at tt and slow, and the jitter misses its 3.5 ps stretch at slow.
+ratios misses at tt and slow, and the jitter misses its 3.5 ps stretch at slow. `make ratio-study` takes the model
+bench's fits from the last signoff run and tries the pump and band choices that the logic could make against that
+spread. On the fits of the clean-clone CI run of ae63eaf each choice still misses 5% at slow (best 9.1%), as the
+design notes record.
 
 The logic bench runs in Icarus and Yosys with no process corner.
 
@@ -155,7 +158,8 @@ and `make ramp` run the model with the control logic (see Results). `make crossi
 bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
 at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
 run at tt 0.5 us past its settled end, and `make noise-plot` runs the model bench at slow and draws the phase noise
-by source (`doc/plots/phase_noise.png`). CI runs
+by source (`doc/plots/phase_noise.png`). `make ratio-study` reads the model bench's fits from the last `signoff run`
+and prints the bandwidth spread over ratios for the pump and band choices that the logic could make. CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
 `signoff/pending` and the CPU time of every bench run.
 
