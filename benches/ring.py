@@ -47,6 +47,9 @@ CORNER_SCALE = {"tt": 1.0, "slow": 0.776, "fast": 1.282, "cross_sc": 1.16, "cros
 MARGIN = 0.03
 RETRIES = 3
 
+# Vectors that a sweep deck saves
+SAVED = "v(xosc.op0) v(xosc.on0) i(vring)"
+
 # Parsing and the operating point of one deck, in time points of the transient
 DECK_OVERHEAD_POINTS = 300
 
@@ -293,7 +296,7 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=()):
         start_state(False),
         "",
         ".options method=trap",
-        ".save v(xosc.op0) v(xosc.on0) i(vring)",
+        f".save {SAVED}",
         ".control",
         "set num_threads=1",
         *starts,

@@ -127,8 +127,7 @@ class Survey:
         self.low, self.vcm, self.high = window(ctx)
         self.full = {}
         self.single = {}
-        guess, self.starts = ringpoints.start_point(ctx, ringpoints.ring.seed(ctx))
-        self.nodeset = ringpoints.nodeset_line(guess)
+        self.start = ringpoints.start_point(ctx, ringpoints.ring.seed(ctx))
 
     def known(self, range_bit, band, vctrl):
         """Measured frequency at a window point, or None."""
@@ -176,14 +175,19 @@ class Survey:
             return None
         return (self.predict(range_bit, band, self.low), self.predict(range_bit, band, self.high))
 
+    def measure(self, requests):
+        """One request through the ring decks, each started from the operating point of the deck before."""
+        measured = ringpoints.measure_ring(self.ctx, requests, nodeset=self.start.nodeset(), starts=self.start.lines())
+        self.start.passed()
+        return measured[0]
+
     def measure_full(self, range_bit, band):
         """Measure a band at the window's ends and centre, taking a point that a single deck already read."""
         done = self.single_points(range_bit, band)
         missing = [v for v in window(self.ctx) if round(v, 4) not in {round(p["vctrl"], 4) for p in done}]
         reused = f", {len(done)} of them read alone before" if done else ""
         print(f"# survey: range bit {range_bit} band {band} at three points{reused}", flush=True)
-        measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, missing, self.tight(range_bit, band))],
-                                           nodeset=self.nodeset, starts=self.starts)[0]
+        measured = self.measure([(range_bit, band, missing, self.tight(range_bit, band))])
         measured["points"] = sorted(measured["points"] + done, key=lambda p: p["vctrl"])
         fitted = band_fit(self.ctx, measured)
         self.full[(range_bit, band)] = fitted
@@ -193,8 +197,7 @@ class Survey:
     def measure_single(self, range_bit, band, vctrl):
         print(f"# survey: range bit {range_bit} band {band} at {vctrl:.3f} V alone", flush=True)
         predicted = self.predict(range_bit, band, vctrl)
-        measured = ringpoints.measure_ring(self.ctx, [(range_bit, band, [vctrl], (predicted, predicted))],
-                                           nodeset=self.nodeset, starts=self.starts)[0]
+        measured = self.measure([(range_bit, band, [vctrl], (predicted, predicted))])
         value = measured["points"][0]["freq"]
         self.single[(range_bit, band, round(vctrl, 6))] = measured["points"][0]
         print(f"# survey: {key(range_bit, band)}: {value / 1e9:.4f} GHz at {vctrl:.3f} V", flush=True)

@@ -224,9 +224,9 @@ def kick_schedule(period):
 
 def ring_start(ctx):
     """The survey ring decks' .nodeset and start lines, less the replica that these decks replace by a source."""
-    guess, starts = ringpoints.start_point(ctx, ring.seed(ctx))
-    kept = {name: value for name, value in guess.items() if not name.startswith("xreplica.") and name != "iref"}
-    return ringpoints.nodeset_line(kept), starts
+    start = ringpoints.start_point(ctx, ring.seed(ctx))
+    leave = ("xreplica.", "iref")
+    return start.nodeset(leave), start.lines(leave, write=False)
 
 
 def kick_deck(ctx, preset, vbn, charge, period):

@@ -75,26 +75,64 @@ def start_lines(temp, bipolar):
     return [f"alter @{name}[off]=1" for name in bipolar] if temp > HOT_START else []
 
 
+class Start:
+    """Node voltages that the ring decks start from, and the bipolar devices that they start off when hot.
+
+    The first voltages come from one operating point of the ring at the corner (see start_point).
+    Each deck that writes its operating point (lines with write set) passes it on to the next
+    through update(). leave holds instance prefixes of parts that a deck replaces, such as the
+    replica.
+    """
+
+    def __init__(self, ctx, raw):
+        self.ctx = ctx
+        self.raw = raw
+        self.guess, self.bipolar = {}, []
+        self.update()
+
+    def update(self):
+        data = read_raw(self.raw)
+        self.guess = {name[2:-1]: float(values[0]) for name, values in data.items()
+                      if name.startswith("v(") and "#" not in name and name[2:-1] not in SOURCES}
+        self.bipolar = bipolar_names(data)
+
+    def nodeset(self, leave=()):
+        return nodeset_line({name: value for name, value in self.guess.items() if not name.startswith(tuple(leave))})
+
+    def lines(self, leave=(), write=True):
+        kept = [name for name in self.bipolar if not name.startswith(tuple(f"q.{part}" for part in leave))]
+        lines = start_lines(self.ctx.temp, kept)
+        if write:
+            # Save every node for the operating point alone, then only the sweep deck's vectors again
+            lines = ["save all"] + lines + ["op", "set filetype=ascii",
+                                            f"write {self.ctx.folder / 'ringpoints_op.raw'} all", "delete all",
+                                            f"save {ring.SAVED}"]
+        return lines
+
+    def passed(self):
+        """Take the operating point that the last deck wrote as the next start."""
+        self.raw = self.ctx.folder / "ringpoints_op.raw"
+        self.update()
+
+
 def start_point(ctx, nodeset):
-    """Node voltages of the ring with its loads at the corner, and the control lines that start its decks.
+    """The start of the ring decks at the corner, from one operating point of the ring with its loads.
 
     One deck solves the operating point of the ring with its loads, held in its running start state,
-    in band 0 of the fast range at vcm, from the replica's nodeset with whatever stepping ngspice
-    needs. From these node voltages, the ring deck of any band reached its own operating point by
-    plain Newton in 20 to 45 iterations at tt, slow and fast, against 550 to 950 through stepping
-    from the replica's nodeset alone. The deck runs once a bench run; later calls take its result.
-    Returns (guess, starts): node name to voltage, and the control lines.
+    in band 4 of the fast range at the window's low end, from the replica's nodeset with whatever
+    stepping ngspice needs. From node voltages of a neighbouring band, a ring deck reached its own
+    operating point by plain Newton in 20 to 45 iterations at tt, slow and fast, against 550 to 950
+    through stepping from the replica's nodeset alone, so each survey deck then starts from the one
+    before. The first deck runs once a bench run; later calls take the same Start.
     """
     if "ring_start" not in ctx.__dict__:
         raw = ctx.folder / "ringpoints_start.raw"
-        segment = {"range": 0, "band": 0, "begin": 0.0}
-        body = "\n".join([ring.supplies("{vdd/2}"), ring.code_steps([segment]), ring.loads(), nodeset, "",
-                          "* Start from a running state", ring.start_state(False), ".options method=trap", ".control",
-                          "set num_threads=1", "op", "set filetype=ascii", f"write {raw} all", ".endc"])
+        segment = {"range": 0, "band": 4, "begin": 0.0}
+        body = "\n".join([ring.supplies(f"{ctx.vdd / 2 - ring.WINDOW:.4f}"), ring.code_steps([segment]),
+                          ring.loads(), nodeset, "", "* Start from a running state", ring.start_state(False),
+                          ".options method=trap", ".control", "set num_threads=1", "op", "set filetype=ascii",
+                          f"write {raw} all", ".endc"])
         ctx.run("ringpoints_start", ctx.deck("Ring operating point for the start of the ring decks", body,
                                              includes=ring.includes(ctx)))
-        data = read_raw(raw)
-        guess = {name[2:-1]: float(values[0]) for name, values in data.items()
-                 if name.startswith("v(") and "#" not in name and name[2:-1] not in SOURCES}
-        ctx.ring_start = (guess, start_lines(ctx.temp, bipolar_names(data)))
+        ctx.ring_start = Start(ctx, raw)
     return ctx.ring_start

@@ -68,6 +68,8 @@ def test_search_keeps_the_band_nearest_at_vcm_in_either_order():
 
 # Band survey with a synthetic ring
 
+FAKE_START = SimpleNamespace(nodeset=lambda leave=(): "", lines=lambda leave=(), write=True: [], passed=lambda: None)
+
 def synthetic(range_bit, band, vctrl):
     base = 2.70e9 if range_bit == 0 else 1.90e9
     return base * 1.062 ** band * (1 + 0.28 * (vctrl - 1.25) - 0.02 * (vctrl - 1.25) ** 2)
@@ -88,7 +90,7 @@ def survey(monkeypatch):
 
     monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
     monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
-    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: ({}, []))
+    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: FAKE_START)
     return fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9]).run(), calls
 
 
@@ -126,7 +128,7 @@ def test_survey_measures_only_the_points_that_a_single_deck_left(monkeypatch):
 
     monkeypatch.setattr(ringpoints, "measure_ring", measure_ring)
     monkeypatch.setattr(ringpoints.ring, "seed", lambda ctx, cold=False: "")
-    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: ({}, []))
+    monkeypatch.setattr(ringpoints, "start_point", lambda ctx, nodeset: FAKE_START)
     survey = fit.Survey(CTX, [2.4e9, 2.8e9, 3.2e9])
     survey.measure_single(0, 3, survey.high)
     survey.measure_full(0, 3)
