@@ -116,9 +116,11 @@ At slow every noise deck took 43 to 67 s, because its operating point did not co
 node voltages at 125 C and ngspice fell back to gmin and source stepping, so the budget took 1226 s there. The
 whole bench was already over its plan of 6 CPU-minutes before the budget was added.
 
-Since then each noise deck starts from the operating point of the bias point before it. In the model bench by hand
-at commit 6d501a6 (three corners at a time on a shared machine), the budget took 211 s at tt, 246 s at slow and
-275 s at fast, with the kick run at 126, 170 and 186 s, and the whole bench 523, 562 and 672 s.
+Since then each noise deck starts from the operating point of the bias point before it, and the kick and states
+runs from the band survey's last operating point. In the model bench by hand at commit 5fec041, on a machine shared
+with other runs, the budget took 228 s at tt, 261 s at slow and 255 s at fast, with the kick run at 145, 175 and
+168 s, against 222, 1214 and 255 s for the same bench at commit 6eeb24b beside it (see the note on the model bench's
+CPU time).
 
 ## Running the budget
 

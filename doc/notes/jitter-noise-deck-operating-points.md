@@ -20,7 +20,8 @@ converged in 7 to 12 iterations at 27 and 60 C, and it failed at 125 C even with
 The whole noise deck at slow also failed with a .nodeset of its own converged solution, and it converged in one
 second once its VBIC instances started off. A second cause made the saved node voltages a poor start: the buffers,
 tap buffers and dividers lag the ring in the run, so at a bias point their voltages lie 0.1 to 0.2 V from their DC
-values. With those groups taken from the DC solution and everything else from the run, the deck converged directly.
+values. With those groups taken from the DC solution, everything else from the run and the VBIC instances started
+off, the deck converged directly.
 
 Fix: one deck finds the operating point of the first bias point from the run's node voltages, with whatever
 stepping ngspice needs. Each noise deck then takes the operating point of the bias point before it as its .nodeset,

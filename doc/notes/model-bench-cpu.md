@@ -9,31 +9,43 @@ operating point and a start (380, 341 and 523 s). The jitter budget's kick run t
 steps a period (141 to 189 s). At slow, the 20 ring noise decks of the budget fell back to gmin and source stepping
 for their operating points (822 s, see the note on the noise decks' operating points).
 
-Fix: four changes that keep what the bench measures.
+Fix: six changes that keep what the bench measures.
 
 - The ring noise decks start from the operating point of the bias point before them.
 - The survey's decks settle for three periods after the start and one after a control step, instead of the ring
   bench's six and two. Settle runs of one band at tt (0010), slow (0110) and fast (1010) read every point within
   0.003% of the longer settles, and the ring bench keeps its own settles.
 - A band that the survey first read at one window end alone is measured at its two other points only.
+- The survey's decks start from the operating point of the deck before them, the first from one operating point
+  of the ring at the corner, with the bipolar devices started off above 70 C. Each reached its operating point by
+  plain Newton instead of gmin stepping (550 to 950 iterations, 2 to 7 s a deck).
+- The kick and states runs of the jitter budget start from the survey's last operating point in the same way.
 - The replica's operating point runs once a bench run instead of three times.
 
 | Part (CPU s) | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| band survey | 379 | 271 | 341 | 275 | 523 | 340 |
-| kick run | 141 | 126 | 189 | 170 | 163 | 186 |
-| states run | 19 | 16 | 25 | 25 | 20 | 30 |
-| ring noise decks | 45 | 59 | 822 | 45 | 40 | 53 |
-| pump decks | 29 | 25 | 25 | 24 | 38 | 36 |
-| everything else | 29 | 25 | 25 | 23 | 31 | 27 |
-| whole bench | 643 | 523 | 1426 | 562 | 816 | 672 |
+| band survey | 417 | 323 | 460 | 355 | 469 | 342 |
+| kick run | 144 | 145 | 182 | 175 | 178 | 168 |
+| states run | 21 | 19 | 23 | 25 | 23 | 26 |
+| ring noise decks | 47 | 55 | 1001 | 53 | 45 | 54 |
+| pump decks | 29 | 33 | 28 | 33 | 40 | 39 |
+| everything else | 28 | 29 | 28 | 28 | 32 | 28 |
+| whole bench | 686 | 605 | 1723 | 669 | 787 | 657 |
 
-"Before" is the CI run, "after" the model bench by hand at each corner (`benches/handrun.py --corner C`, commit
-6d501a6), both schematic. The hand runs went three corners at a time on a machine shared with other runs, so the
-decks that did not change (kick, states, pump) moved by up to 15% with the load. Every figure of the bench stayed
-within 0.15% of the CI run, except the figures that are differences of close numbers: bw_ratio_spread_pct moved by
-at most 0.11 percentage points (20.61 to 20.72% at slow) and model_step_check_pct by at most 0.015 points (0.930 to
-0.914% at tt). The bands' frequencies moved by at most 0.05%, and rj_ps by at most 0.05%.
+Both columns of a corner come from the model bench by hand (`benches/handrun.py --corner C`), "before" at commit
+6eeb24b and "after" at commit 5fec041, both schematic, run side by side on a machine shared with other runs. The
+load made every deck slower than in the CI run of 7152490 (643, 1426 and 816 s there), and the same deck moved by
+up to 35% between runs, so compare the two columns of one corner. The survey's Newton iterations, which the load
+does not change, fell from 103646 to 82873 at tt, from 74920 to 63797 at slow and from 118702 to 97048 at fast.
+The "before" runs gave every figure of the CI run exactly.
+
+Against the CI run, every figure of the bench stayed within 0.12%, except those of the behavioural step check and
+the bandwidth spread over ratios. The step check settles one reference edge earlier or later on changes of the
+bands' fits below 1e-5 (edge 116 against 115 at tt), and model_step_check_pct then moves by up to 0.03 percentage
+points (0.930 to 0.899% at tt, limit 10%), step_whole_diff_pct by up to 0.34% and step_overshoot_behavioural_pct by
+up to 0.19%. bw_ratio_spread_pct is a difference of close bandwidths and moved by 0.11 percentage points at slow
+(20.61 to 20.72%, limit 5%, failed before and after). The bands' frequencies moved by at most 0.05%, the lock
+vctrl by at most 0.11 mV, and rj_ps by at most 0.05%.
 
 Still over: the bench stays above 360 s at every corner. What is left is close to its floor with these loads: the
 survey's reads of the bands that can hold a ratio (at least 3 x 8.5 periods at 50 steps a period for each of 8 to 10
