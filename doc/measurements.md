@@ -23,6 +23,7 @@ Times are in seconds, frequencies in hertz. `start` and `stop` select a window i
 | Function | What it measures | Definition and sign convention |
 |---|---|---|
 | `read_table(path, ordered=True)` | Columns of a wrdata table | Dict of arrays; the first column is time |
+| `read_raw(path)` | Vectors of an ngspice ASCII raw file (`set filetype=ascii`, then `write`) | Dict from vector name to array, one entry a point; an operating point gives arrays of one value |
 | `crossings(t, v, level, edge="rise")` | Times where `v` crosses `level` | Linear interpolation between the two samples around the crossing. A rise goes from below `level` to `level` or above; a fall goes the other way. `edge` is `"rise"`, `"fall"` or `"both"`. For a differential signal pass `vp - vn` and level 0. Fails when there is no crossing of the kind asked for |
 | `frequency(t, v, level=0, start=None, stop=None)` | Mean frequency | (n - 1) / (t_n - t_1) over the n rising crossings inside the window; at least 3 edges |
 | `duty_cycle(t, vp, vn, start=None, stop=None)` | Mean duty cycle in % | Time that vp - vn spends above 0, summed over the whole periods between the first and last rising crossings in the window, over their total length, x 100. Swapping vp and vn gives 100 minus the duty |
