@@ -175,7 +175,8 @@ so and the finding has a row in ``signoff/pending``.
        decks that start the ring once; the settling run's step grows to 0.2 ns between edges; no bench runs
        simulations in parallel.
      - .ci/run prints each bench's CPU time against its budget and the CPU time of the whole of CI; a bench over
-       its budget stands in signoff/pending.
+       its budget stands in signoff/pending. The clean-clone CI run of c6c479f took 210.8 CPU-minutes, planted
+       faults included.
    * - L8
      - The ring made its own 1.2 V for the band inverters from an rppd divider on vdda.
      - minor

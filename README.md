@@ -24,7 +24,7 @@ is a hand-written SPICE subcircuit in `spice/`, on kit devices only. Each block 
 ## Results
 
 Every figure below comes from the schematic (transistor blocks with junction areas and estimated wire loads, no
-layout), from the `signoff run` inside one clean-clone CI run (`bash .ci/run`) of revision 7152490, at the three
+layout), from the `signoff run` inside one clean-clone CI run (`bash .ci/run`) of revision c6c479f, at the three
 corners of the locked limits: tt (27 C, 2.5/1.2 V), slow (ss, 125 C, 2.375/1.14 V) and fast (ff, -40 C,
 2.625/1.26 V). The last column names the bench and the run. The loop and model rows are figures of the behavioural
 model where the run says so, and the jitter is an estimate from device noise and the impulse sensitivity function
@@ -47,11 +47,11 @@ model where the run says so, and the jitter is an estimate from device noise and
 | Power, 3.2 GHz, ten buffers (mW) | at most 60 at tt | 52.8 | 44.5 | 62.2 | loop bench, ten cycles on transistors |
 | Model against transistors, step_err_pct (%) | at most 20 | 12.1 | 10.7 | 10.9 | loop bench, model on both scenarios |
 | Change with the model's oscillator detuned 0.3% (points) | at most 2 | 0.47 | 0.41 | 0.28 | loop bench, model on the settling scenario |
-| Smallest loop bandwidth (MHz) | at least 1.5 | 2.98 | 3.08 | 2.96 | model bench, loop equations |
+| Smallest loop bandwidth (MHz) | at least 1.5 | 2.98 | 3.07 | 2.96 | model bench, loop equations |
 | Largest loop bandwidth (MHz) | at most 6 | 3.52 | 3.74 | 3.64 | model bench, loop equations |
 | Smallest phase margin (deg) | at least 55 | 62.1 | 61.7 | 60.7 | model bench, loop equations |
-| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 6.0 | 20.6 | 1.2 | model bench, loop equations |
-| Linear loop against a behavioural step (%) | at most 10 | 0.93 | 0.69 | 1.17 | model bench, behavioural loop in ngspice |
+| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 6.0 | 20.7 | 1.2 | model bench, loop equations |
+| Linear loop against a behavioural step (%) | at most 10 | 0.90 | 0.70 | 1.17 | model bench, behavioural loop in ngspice |
 | Random jitter, 10 kHz to 40 MHz at 3.2 GHz (ps) | at most 5 | 3.01 | 4.35 | 2.96 | model bench, jitter budget (an estimate) |
 | Divider chain counts correctly (GHz in) | 1.0 to 5.2 | 1.0 to 6.0 | 1.0 to 6.0 | 1.0 to 6.0 | divider-chain bench |
 | Counter ratio errors at 1.3 GHz | 0 | 0 | 0 | 0 | counter bench |
@@ -161,7 +161,7 @@ run at tt 0.5 us past its settled end, and `make noise-plot` runs the model benc
 by source (`doc/plots/phase_noise.png`). `make ratio-study` reads the model bench's fits from the last `signoff run`
 and prints the bandwidth spread over ratios for the pump and band choices that the logic could make. CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
-`signoff/pending` and the CPU time of every bench run.
+`signoff/pending` and the CPU time of every bench run. The clean-clone CI run of c6c479f, alone on 8 cores, took 210.8 CPU-minutes and 45.8 minutes, the planted faults included, against the budget of 240 CPU-minutes; the one of 02403c6 (same benches but the model bench's ring starts) took 239.3 on a machine that other simulations shared. The loop, ring and model benches and the model fault's three reruns of the model bench take most of it, and five benches stay over their own budgets (`signoff/pending`).
 
 ## Layout of the repository
 

@@ -52,3 +52,8 @@ survey's reads of the bands that can hold a ratio (at least 3 x 8.5 periods at 5
 bands, 15 to 22 ms a time point) and the kick run. Kicks two periods apart instead of three would save about 20% of
 the kick run, but they moved rj_ring_devices_ps by -0.7 to +0.4%, so the schedule stays as it is (see the budget's
 guide, limits of the estimate).
+
+In the clean-clone CI run of c6c479f, with all six changes and alone on the machine, the bench took 611 s (tt),
+530 s (slow) and 773 s (fast), and every figure of the bench equalled that of the CI run of 02403c6 to the printed
+digits except model_step_check_pct (0.90, 0.70 and 1.17% against 0.93, 0.69 and 1.17%) and bw_ratio_spread_pct
+at slow (20.72% both).
