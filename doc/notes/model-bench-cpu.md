@@ -54,6 +54,6 @@ the kick run, but they moved rj_ring_devices_ps by -0.7 to +0.4%, so the schedul
 guide, limits of the estimate).
 
 In the clean-clone CI run of c6c479f, with all six changes and alone on the machine, the bench took 611 s (tt),
-530 s (slow) and 773 s (fast), and every figure of the bench equalled that of the CI run of 02403c6 to the printed
-digits except model_step_check_pct (0.90, 0.70 and 1.17% against 0.93, 0.69 and 1.17%) and bw_ratio_spread_pct
-at slow (20.72% both).
+530 s (slow) and 773 s (fast). Against the CI run of 02403c6, its printed figures moved in the sixth digit at most,
+except those of the behavioural step check: model_step_check_pct went from 0.914, 0.676 and 1.173% to 0.899, 0.703
+and 1.173%, step_whole_diff_pct by at most 0.034 points and step_overshoot_behavioural_pct by at most 0.027 points.
