@@ -15,7 +15,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # Drawing, pin and label datatypes of the routing layers
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "nSD": 7, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
           "Via2": 29, "Metal3": 30, "NWell": 31, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67,
-          "EXTBlock": 111, "TopVia1": 125, "TopMetal1": 126}
+          "EXTBlock": 111, "TopVia1": 125, "TopMetal1": 126, "ThickGateOx": 44}
 PIN, LABEL = 2, 25
 
 

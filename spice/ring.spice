@@ -48,7 +48,7 @@ xmca ca vbn vss vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.6p as=0.6p pd=5.2u ps=5.2u 
 xmcb cb vbn vss vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.6p as=0.6p pd=5.2u ps=5.2u
 xsca ts vctrl ca vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u   $ low threshold keeps the tail drains above 0.7 V
 xscb tp vcm cb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u
-xrc ca cb vss rppd w=1u l=11u   $ 3 kohm spreads the steering over the window
+xrc ca cb vss rppd w=1u l=0.68u b=5 ps=0.3u   $ 3 kohm spreads the steering over the window; six legs, 11 um in the kit's model
 
 * Slow every node
 xcfp op vdda cap_cmim w=6.2u l=6.2u   $ 58 fF, sized with the range capacitor from the corner spread
@@ -61,13 +61,8 @@ xcn on cn cap_cmim w=6.9u l=6.9u
 xwcn cn b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
 
 * Hold the range plates at vss while their switches are off
-xrbp cp vss vss rppd w=0.5u l=38.5u   $ 20 kohm, 1.6 ns with the plate; a floating plate kept its history
-xrbn cn vss vss rppd w=0.5u l=38.5u
-
-* wire estimate
-cwp op vss 8f
-* wire estimate
-cwn on vss 8f
+xrbp cp vss vss rppd w=0.5u l=18.825u b=1 ps=0.3u   $ 20 kohm, 1.6 ns with the plate; a floating plate kept its history; two legs, 38.5 um in the kit's model
+xrbn cn vss vss rppd w=0.5u l=18.825u b=1 ps=0.3u
 .ends ring_stage
 
 .subckt ring vdda vddl vss vctrl vcm b0 b1 b2 b3 vbn op0 op1 op2 op3 op4 on0 on1 on2 on3 on4
