@@ -12,7 +12,7 @@ RANGE_CAP = 6.9
 
 # Rails, shared with the replica beside the ring (y of the lower edge and width, um)
 VSS_RAIL_Y = 0.0
-VDDA_RAIL_Y = 60.2
+VDDA_RAIL_Y = 71.4
 RAIL_WIDTH = 3.0
 HEIGHT = VDDA_RAIL_Y + RAIL_WIDTH
 
@@ -28,7 +28,7 @@ ROW_E = 24.8
 EMITTER_Y = 26.3
 NPN_LOW = 31.8
 NPN_HIGH = NPN_LOW + 7.11
-LOAD_Y = 53.3
+LOAD_Y = 64.5
 
 # Buses of the tail (y of the centre line)
 BAND_B = {"b3": 9.8, "b2": 10.6, "b1": 11.4, "b0": 12.2, "b0n": 13.0, "b1n": 13.8, "b2n": 14.6,
@@ -41,16 +41,16 @@ GATE_LEADS = {"b3": 4.2, "b2": 5.6, "b1": 10.95, "b0": 12.65, "vctrl": 8.3}
 MIRROR_BUS = {"b3": "b3", "b2": "b2n", "b1": "b1n", "b0": "b0n", "vctrl": "vcm"}
 CASCODE_DRAINS = [3.93, 10.13, 13.53]
 
-# Node tracks in phase order between two shields, one track a ring node
+# Node tracks, one a ring node, each between two vdda shields
 NODES = ["op0", "op1", "op2", "op3", "op4", "on0", "on1", "on2", "on3", "on4"]
 TRACK_Y = 43.3
-TRACK_PITCH = 0.8
-TRACKS = {name: TRACK_Y + TRACK_PITCH * (index + 1) for index, name in enumerate(NODES)}
-SHIELDS = [TRACK_Y, TRACK_Y + TRACK_PITCH * (len(NODES) + 1)]
-BAND_TOP = SHIELDS[1] + 0.4
+TRACK_PITCH = 1.0
+TRACKS = {name: TRACK_Y + TRACK_PITCH * (2 * index + 1) for index, name in enumerate(NODES)}
+SHIELDS = [TRACK_Y + TRACK_PITCH * 2 * index for index in range(len(NODES) + 1)]
+BAND_TOP = SHIELDS[-1] + 0.4
 
 # Spines of the left half: output, primary input, secondary input (the right half mirrors them)
-SPINE = {"out": 5.1, "primary": 9.6, "secondary": 9.0}
+SPINE = {"out": 5.1, "primary": 9.6, "secondary": 8.2}
 WIDE = 0.3
 
 # Node connections of each stage: output, primary and secondary inputs of each half, crossed at the wrap
@@ -200,7 +200,7 @@ def half_cell():
     range_x, range_y = CENTRE - 7.0 - RANGE_CAP / 2, (NPN_LOW + NPN_HIGH - RANGE_CAP) / 2
     kit.place(cell, fixed, fixed_x, fixed_y)
     kit.place(cell, ranged, range_x, range_y)
-    island = (SHIELDS[0] + SHIELDS[1]) / 2
+    island = SHIELDS[0] - 2.0
     box(cell, "TopMetal1", range_x - 0.05, range_y - 0.05, range_x + RANGE_CAP + 0.05, range_y + RANGE_CAP + 0.05)
     box(cell, "TopMetal1", out - 0.85, range_y + RANGE_CAP, out + 0.85, fixed_y)
     kit.via(cell, "Metal4", "TopMetal1", out, island)
