@@ -8,7 +8,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: ratio-study all setup build gds layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -16,9 +16,22 @@ all: build
 setup:
 	bash .ci/setup.sh
 
-# Check every block file and bench parses, and compile the model
-build: model
+# Check every block file and bench parses, compile the model and draw the layouts
+build: model gds
 	$(PYTHON) benches/checknet.py spice/*.spice
+
+# Draw each drawn block's GDS from its script
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUTS := build/gds/ring.gds
+
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON_EXE) $< $@
+
+# Draw the ring and render it for its guide
+layout-plot:
+	$(PYTHON_EXE) layout/ring.py build/gds/ring.gds doc/plots/ring_layout.png
 
 # Compile the Verilog-A oscillators of the model
 model: build/model/oscillator.osdi build/model/oscillator_bank.osdi

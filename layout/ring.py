@@ -41,7 +41,9 @@ GATE_LEADS = {"b3": 4.2, "b2": 5.6, "b1": 10.95, "b0": 12.65, "vctrl": 8.3}
 MIRROR_BUS = {"b3": "b3", "b2": "b2n", "b1": "b1n", "b0": "b0n", "vctrl": "vcm"}
 CASCODE_DRAINS = [3.93, 10.13, 13.53]
 
-# Node tracks, one a ring node, each between two vdda shields
+# Node tracks, one a ring node. A track beside another node's couples to a phase 36 degrees away,
+# and the two tracks at the band's edges would have had a supply there instead, so every track
+# lies between two vdda shields.
 NODES = ["op0", "op1", "op2", "op3", "op4", "on0", "on1", "on2", "on3", "on4"]
 TRACK_Y = 43.3
 TRACK_PITCH = 1.0
@@ -68,16 +70,21 @@ STANDARD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g
 INVERTERS = [("sg13g2_inv_1", "b0", 0.47, 0.97), ("sg13g2_inv_2", "b1", 0.445, 1.23),
              ("sg13g2_inv_4", "b2", 1.24, 2.39)]
 
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                                "sg13g2.lyp")
+
 kit = Layout()
 
 
-def standard_cell(name):
-    """A copy of one kit standard cell."""
+def standard_cells(names):
+    """Copies of kit standard cells."""
     library = pya.Layout()
     library.read(STANDARD_CELLS)
-    cell = kit.cell(name)
-    cell.copy_tree(library.cell(name))
-    return cell
+    cells = []
+    for name in names:
+        cells.append(kit.cell(name))
+        cells[-1].copy_tree(library.cell(name))
+    return cells
 
 
 def mirrored(x):
@@ -110,7 +117,6 @@ class Mos:
         kit.place(cell, device, x, y, mirror=flip)
         strips = [x + 0.15 + index * pitch for index in range(fingers + 1)]
         self.sources, self.drains = strips[0::2], strips[1::2]
-        self.right = x + fingers * pitch + 0.3
         self.mid = self.at(self.finger / 2)
 
         # Strap the gates and contact them
@@ -292,7 +298,7 @@ def stage_cell(half):
             box(cell, layer, 0, y, PITCH, y + RAIL_WIDTH)
         for x in (3.0, 11.0, 17.0, 25.0):
             kit.via(cell, "Metal1", "Metal2", x, y + RAIL_WIDTH / 2, columns=6, rows=6)
-    for name, y in list(BAND_B.items()) + [("vbn", BAND_D["vbn"])]:
+    for y in list(BAND_B.values()) + [BAND_D["vbn"]]:
         box(cell, "Metal3", 0, y - BUS / 2, PITCH, y + BUS / 2)
     for name in ("ts", "tp", "ca", "cb"):
         y = BAND_D[name]
@@ -356,6 +362,20 @@ def stage_cell(half):
     return cell
 
 
+def picture(gds, png):
+    """Render the layout with its drawn device and routing layers."""
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    shown = {1, 5, 8, 10, 30, 50, 67, 126, 36}  # Activ, GatPoly, Metal1 to TopMetal1, MIM
+    for layer in view.each_layer():
+        layer.visible = layer.source_layer in shown and layer.source_datatype == 0
+    view.zoom_fit()
+    view.save_image(png, 1500, 760)
+    print(f"wrote {png}")
+
+
 def main():
     path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds"
     half = half_cell()
@@ -363,7 +383,11 @@ def main():
     top = kit.cell("ring")
     right = LEFT + len(STAGES) * PITCH
 
-    # Place the stages and connect each spine to its node's track
+    # Place the stages and connect each spine to its node's track.
+    # Every node has one track across the whole row and three spines: the output spine of its own
+    # stage, a primary spine in the next stage and a secondary spine two stages on. Spines of a kind
+    # are alike in every stage and in both halves, and each crosses the whole band, so every node's
+    # wire is the same metal whatever its stage, and the crossed wrap only moves a spine's via.
     spines = {"on": SPINE["out"], "ip": SPINE["primary"], "sp": SPINE["secondary"]}
     for index, nodes in enumerate(STAGES):
         x = LEFT + index * PITCH
@@ -393,8 +417,8 @@ def main():
     # Invert the band bits on vddl; A and Y lead up to the bit's bus and its complement's
     base = VSS_RAIL_Y + RAIL_WIDTH
     x = 1.0
-    for name, bit, a_x, y_x in INVERTERS:
-        inverter = standard_cell(name)
+    cells = standard_cells([name for name, _, _, _ in INVERTERS])
+    for inverter, (name, bit, a_x, y_x) in zip(cells, INVERTERS):
         kit.place(top, inverter, x, base)
         kit.via(top, "Metal1", "Metal2", x + a_x, base + 1.685)
         box(top, "Metal2", x + a_x - 0.1, base + 1.685, x + a_x + 0.1, BAND_B[bit])
@@ -411,6 +435,8 @@ def main():
     kit.pin(top, "vddl", "Metal2", 0, base + 3.5, 0.8, base + 4.06)
     kit.write(top, path)
     print(f"wrote {path}: {right:.1f} x {HEIGHT:.1f} um")
+    if len(sys.argv) > 2:
+        picture(path, sys.argv[2])
 
 
 if __name__ == "__main__":

@@ -153,7 +153,7 @@ On a fresh machine, from the repository root:
 | `make lock-plot` | installs the Python packages, compiles the model, takes the settling run at the typical corner from the last `signoff run` (or runs the loop bench alone through `signoff sim` when there is none), and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-`make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
+`make gds` draws the ring's layout (`build/gds/ring.gds`, part of `make build`), which `signoff/ring.toml` signs off on its own with DRC, LVS, extraction and the extracted ring's free-running frequency, and `make layout-plot` draws `doc/plots/ring_layout.png` as well. `make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
 and `make ramp` run the model with the control logic (see Results). `make crossings` runs each block's shortest
 bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
 at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
@@ -168,6 +168,7 @@ and prints the bandwidth spread over ratios for the pump and band choices that t
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and the top level `pll.spice` |
+| `layout/` | layout scripts of the drawn blocks, in KLayout's Python on the kit's PCells |
 | `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts |
 | `model/` | the fitted model: the oscillator in Verilog-A, behavioural blocks, the loop's equations, the fits and the jitter budget |
 | `rtl/` | the control logic in SystemVerilog, one module a file |

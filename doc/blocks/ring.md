@@ -150,3 +150,49 @@ One time point of the deck costs 25 to 45 ms of CPU, about 4.1 Newton iterations
 | tt | 35971 | 26.5 | 1044 |
 | slow | 35713 | 38.1 | 1474 |
 | fast | 36362 | 41.3 | 1648 |
+
+## Layout
+
+`layout/ring.py` draws the ring from the kit's PCells, the kit's npn13G2 and ptap1 cells and three kit inverters, and `make gds` writes `build/gds/ring.gds`. The cell is 150 um wide and 74.4 um high: the band-bit inverters at the left end, then five identical stages of 28 um. `signoff run signoff/ring.toml` checks it with DRC, LVS against `spice/ring.spice` and capacitance extraction, and runs the free-running bench on the extracted ring. `make layout-plot` draws the picture below.
+
+![Ring layout](../plots/ring_layout.png)
+
+Each stage is two halves, drawn once and mirrored, each holding the devices of one output node. From the vss rail up, a stage holds the band switches with the range switch and its plate resistor, a bus band for the band bits, vctrl and vcm, the hv cascodes of the band units, a bus band for vbn and the tail nodes with the 3 kohm steering resistor under it, the floor and steering units, a second vss line, the emitter resistors, the secondary and then the primary npn13G2 pairs, the node track band, the loads and the vdda rail. Each npn13G2 of the schematic is its own instance of the kit's cell. The range capacitor lies over the pairs and the fixed capacitor over the load, and one TopMetal1 plate joins both to the output spine just below the track band.
+
+Every ring node has one Metal3 track across the whole row, between two vdda shields, and three Metal4 spines that cross the whole band: the output spine of its own stage, which goes on to the node's pin on the upper edge, a primary input spine in the next stage and a secondary input spine two stages on. Spines of a kind are the same in every stage and in both halves, so every node has the same wire whatever its stage, and the crossed wrap only changes the track on which a spine's via lands. The shields keep every node's neighbourhood the same (see the design notes).
+
+The replica sits beside the ring on the same rails. The script holds the rails and the capacitor sizes as constants at its top. A change of FIXED_CAP or RANGE_CAP must be made in `spice/ring.spice` too.
+
+| Rail | Layers | y (um) |
+|---|---|---|
+| vss | Metal1, Metal2 | 0 to 3.0 |
+| vdda | Metal1, Metal2 | 71.4 to 74.4 |
+
+| Pins | Edge | Layer |
+|---|---|---|
+| op0..op4, on0..on4 | upper, above each stage's two output spines | Metal3 |
+| vctrl, vcm, b0, b1, b2, b3, vbn | left, at the end of each bus | Metal3 |
+| vss, vdda | left, on the rails | Metal2 |
+| vddl | left, on the inverters' rail | Metal2 |
+
+The steering resistor and the plate resistors are drawn bent, and the schematic gives them as the PCell draws them (l of one leg, b bends, ps spacing), sized so that the kit's model sees the length of the straight device. The kit's model counts a bend shorter than LVS does, so a bent resistor drawn to the straight length would simulate low.
+
+### Extracted ring
+
+The wiring capacitance of each node is the sum of the Cw entries on it in the extracted netlist (`signoff extract signoff/ring.toml ring`). Of each node's 42.7 fF, about 20.2 fF go to the vdda shields, 9.7 fF to vss, 1.5 fF to each of the two nodes 36 degrees away through neighbouring input spines, and 1.4 fF to the lower plate of its own range capacitor.
+
+| Node | op0 | op1 | op2 | op3 | op4 | on0 | on1 | on2 | on3 | on4 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Wiring (fF) | 42.71 | 42.66 | 42.60 | 42.60 | 42.61 | 42.61 | 42.63 | 42.66 | 42.72 | 42.86 |
+
+The spread over the ten nodes is 0.26 fF (0.61% of the mean).
+
+The free-running bench (`benches/freerun.py`) runs the extracted ring with the ring bench's loads and the replica's vbn at b3 = 0, band 2 and vctrl = vcm. It starts the ring from its running pattern, lets it settle for six periods and reads the frequency over the last eight, at 50 steps a period. Its row holds the frequency within the ring's span of 1.8 to 4.2 GHz. These figures come from `signoff run signoff/ring.toml` on the extracted layout, which took 64 s of wall time.
+
+| Corner | Frequency (GHz) | Swing of op0 (mV) | Bench CPU (s) |
+|---|---|---|---|
+| tt | 2.579 | 269 | 38.0 |
+| slow | 2.012 | 260 | 46.9 |
+| fast | 3.270 | 270 | 61.9 |
+
+At tt the same setting runs at 3.111 GHz on the schematic with its former 8 fF wire estimate on each node and at 2.579 GHz extracted, both with the ring bench's loads, one thread and 50 steps a period, read over eight periods after settling (hand runs of `ring.measure`). The extracted ring runs at 0.83 of the schematic. The fixed and range capacitors are still the schematic's sizes, so the ring bench's range rows, which still simulate the schematic in `signoff/pll.toml`, say nothing yet about the drawn ring.
