@@ -5,7 +5,7 @@
 xm1 a g vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=32u ps=32u   $ three equal sources, about 25 uA each
 xm2 b g vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=32u ps=32u
 xq1 a a vss vss npn13G2 Nx=1
-xr1 b x vss rppd w=1u l=28.5u   $ 7.5 kohm, the delta-Vbe current
+xr1 b x vss rppd w=1u l=13.355u b=1 ps=0.7u   $ 7.5 kohm, the delta-Vbe current; bent as drawn, 28.5 um in all
 xq2a x x vss vss npn13G2 Nx=1   $ eight instances for the delta-Vbe
 xq2b x x vss vss npn13G2 Nx=1
 xq2c x x vss vss npn13G2 Nx=1
@@ -14,25 +14,25 @@ xq2e x x vss vss npn13G2 Nx=1
 xq2f x x vss vss npn13G2 Nx=1
 xq2g x x vss vss npn13G2 Nx=1
 xq2h x x vss vss npn13G2 Nx=1
-xr2a a vss vss rppd w=1u l=159u   $ 41 kohm, the Vbe current; the ratio to r1 cancels the temperature slope
-xr2b b vss vss rppd w=1u l=159u
+xr2a a vss vss rppd w=1u l=14.29u b=9 ps=0.7u   $ 41 kohm, the Vbe current; the ratio to r1 cancels the temperature slope
+xr2b b vss vss rppd w=1u l=14.29u b=9 ps=0.7u
 
 * Shift the diode nodes up
 xsa sa a vss sa sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xrsa vdda sa vss rppd w=1u l=300u   $ 78 kohm, about 14 uA
+xrsa vdda sa vss rppd w=1u l=14.98u b=17 ps=0.7u   $ 78 kohm, about 14 uA
 xsb sb b vss sb sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
-xrsb vdda sb vss rppd w=1u l=300u
+xrsb vdda sb vss rppd w=1u l=14.98u b=17 ps=0.7u
 
 * Hold the diode nodes equal
 xqh gd sb ge vss npn13G2 Nx=1
 xqg g sa ge vss npn13G2 Nx=1
-xrge ge vss vss rppd w=1u l=80u   $ 21 kohm, about 29 uA
+xrge ge vss vss rppd w=1u l=11.845u b=5 ps=0.7u   $ 21 kohm, about 29 uA
 xph gd gd vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=32u ps=32u
 xpg g gd vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=32u ps=32u
-xcg g vdda cap_cmim w=10u l=10u
+xcg vdda g cap_cmim w=10u l=10u   $ top plate on vdda, so the bottom plate reaches g from below
 
 * Start the reference
-xrsu vdda s vss rppd w=0.5u l=480u   $ 250 kohm
+xrsu vdda s vss rppd w=0.5u l=15.94u b=27 ps=0.7u   $ 250 kohm
 xqd s a vss vss npn13G2 Nx=4   $ pulls s low once the diodes conduct
 xmsu g s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
@@ -40,7 +40,7 @@ xmsu g s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xm3 o g vdda vdda sg13_hv_pmos w=20u l=1u ng=2 ad=6p as=6p pd=32u ps=32u
 xnd o o vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u   $ long for matching
 xnm refh o vss vss sg13_hv_nmos w=2u l=4u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
-xrsw vdda refh vss rppd w=1u l=62u   $ 16 kohm, 400 mV at about 25 uA
+xrsw vdda refh vss rppd w=1u l=14.16u b=3 ps=0.7u   $ 16 kohm, 400 mV at about 25 uA
 
 * Copy a fully switched half-stage
 xrl1 vdda l1 vss rppd w=4u l=5.9u   $ five ring load resistors in series, 2 kohm for 4 units
@@ -54,26 +54,29 @@ xmt t vbi vss vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.2p as=1.2p pd=10.4u ps=10.4u 
 
 * Shift both inputs down one Vbe
 xfs vdda coll fs vss npn13G2 Nx=1
-xrfs fs vss vss rppd w=1u l=96u   $ 25 kohm, 50 uA
+xrfs fs vss vss rppd w=1u l=14.51u b=5 ps=0.7u   $ 25 kohm, 50 uA
 xfr vdda refh fr vss npn13G2 Nx=1
-xrfr fr vss vss rppd w=1u l=96u
+xrfr fr vss vss rppd w=1u l=14.51u b=5 ps=0.7u
 
 * Compare and drive the loop's output
 xqa1 da fs ea vss npn13G2 Nx=1   $ two instances a side against offset
 xqa2 da fs ea vss npn13G2 Nx=1
 xqa3 vbi fr ea vss npn13G2 Nx=1
 xqa4 vbi fr ea vss npn13G2 Nx=1
-xrta ea vss vss rppd w=1u l=30u   $ 8 kohm, about 60 uA
+xrta ea vss vss rppd w=1u l=14.105u b=1 ps=0.7u   $ 8 kohm, about 60 uA
 xpa da da vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u   $ wide, the hv pmos is weak
 xpb vbi da vdda vdda sg13_hv_pmos w=20u l=0.5u ng=4 ad=3p as=3p pd=26u ps=26u
 
 * Hold the loop's output
-xcb vbi vss cap_cmim w=30u l=30u   $ dominant pole of the replica loop
+xcb vss vbi cap_cmim w=30u l=30u   $ dominant pole of the replica loop; top plate on vss
 
 * Filter vbn for the tails
 * The amplifier's noise on vbn frequency-modulates the ring near the loop's bandwidth.
-xrf vbi vbn vss rppd w=0.5u l=190u   $ about 100 kohm; no DC current flows, so vbn equals vbi
-xcf vbn vss cap_cmim w=80u l=80u   $ about 10 pF, a 160 kHz corner, far below the loop's 3 MHz
+xrf vbi vbn vss rppd w=0.5u l=6.11u b=25 ps=0.7u   $ about 100 kohm; no DC current flows, so vbn equals vbi
+xcfa vss vbn cap_cmim w=50u l=32u   $ about 10 pF in four, a 160 kHz corner, far below the loop's 3 MHz
+xcfb vss vbn cap_cmim w=50u l=32u
+xcfc vss vbn cap_cmim w=50u l=32u
+xcfd vss vbn cap_cmim w=50u l=32u
 
 * Sink the pump reference, 0.4 of a unit
 xi1 iref vbn i1 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   $ two strings of five units
