@@ -1,6 +1,7 @@
 # Ten-phase ring PLL
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -8,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: ratio-study all setup build gds model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -16,9 +17,16 @@ all: build
 setup:
 	bash .ci/setup.sh
 
-# Check every block file and bench parses, and compile the model
-build: model
+# Check every block file and bench parses, compile the model and draw the layouts
+build: model gds
 	$(PYTHON) benches/checknet.py spice/*.spice
+
+# Draw the layouts of the drawn blocks with KLayout's Python
+gds: build/gds/replica.gds
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
 
 # Compile the Verilog-A oscillators of the model
 model: build/model/oscillator.osdi build/model/oscillator_bank.osdi

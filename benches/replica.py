@@ -3,9 +3,10 @@ import sys
 
 from spicerun import Context, SimulationError, figure, read_table
 
-# Tail units hung on vbn in the PLL: ring 135, buffers 170, tap buffers 40, divider copies 40,
-# dividers 48, converter 13
-TAIL_UNITS = 450
+# Tail gates on vbn in the PLL: units of w=1u l=1u (ring 135, buffers 170, tap buffers 40, divider
+# copies 40, dividers 48, converter 13) and the buffers' trim sources, 150 um at l=2u
+TAIL_UNITS = 446
+TRIM_WIDTH = 150
 
 
 def body(ctx):
@@ -22,7 +23,9 @@ def body(ctx):
         "* Tail gates of the PLL and one plain unit at a tail's drain voltage",
         "vtails tails vss 1.5",
         f"xtails tails vbn vss vss sg13_hv_nmos w={TAIL_UNITS}u l=1u ng={TAIL_UNITS} "
-        f"ad={0.3 * TAIL_UNITS:.1f}p as={0.3 * TAIL_UNITS:.1f}p pd={2.6 * TAIL_UNITS:.1f}u ps={2.6 * TAIL_UNITS:.1f}u",
+        f"ad={0.34 * TAIL_UNITS:.2f}p as={0.34 * TAIL_UNITS:.2f}p pd={2.68 * TAIL_UNITS:.2f}u ps={2.68 * TAIL_UNITS:.2f}u",
+        f"xtrims tails vbn vss vss sg13_hv_nmos w={TRIM_WIDTH}u l=2u ng={TRIM_WIDTH} "
+        f"ad={0.34 * TRIM_WIDTH:.2f}p as={0.34 * TRIM_WIDTH:.2f}p pd={2.68 * TRIM_WIDTH:.2f}u ps={2.68 * TRIM_WIDTH:.2f}u",
         "vunit unit vss 1.5",
         "xunit unit vbn vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u",
         "",

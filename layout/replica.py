@@ -4,21 +4,23 @@ import sys
 from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import Layout  # noqa: E402
+import pya  # noqa: E402
+from kit import Layout, um  # noqa: E402
 
-# Rails (um): vss along the bottom, vdda along the top of a cell H tall
-H = 43.0
+# Rails (um): vss along the bottom, vdda along the top; the devices need H of at least 42
+H = 42.0
 VSS_Y, VSS_W = 0.0, 4.0
 VDDA_W = 4.0
+VDDA_Y = H - VDDA_W
+WIDTH, LEFT = 253.0, 1.0
 
-# Rows: npn centres and their escape pads, the routing channel, the top row's resistor bodies
-NPN_Y = 8.6
+# Rows: npn centres and their escape pads, the channel's tracks, the top row's resistor heads
+NPN_Y, NPN_PITCH = 8.6, 6.7
 PAD_Y = NPN_Y + 4.1
 TRACK_Y, PITCH, TRACK_W = 14.5, 0.7, 0.34
 HEAD_T = 20.7
-NPN_PITCH = 6.7
 
-# Bent rppd: (w, l of each stripe, bends); the schematic carries the same values
+# Bent rppd as in the schematic: w, l of one stripe, bends
 RESISTORS = {
     "r1": (1, 13.355, 1), "r2a": (1, 14.29, 9), "r2b": (1, 14.29, 9),
     "rsa": (1, 14.98, 17), "rsb": (1, 14.98, 17), "rge": (1, 11.845, 5),
@@ -26,7 +28,7 @@ RESISTORS = {
     "rfr": (1, 14.51, 5), "rta": (1, 14.105, 1), "rf": (0.5, 6.11, 25)}
 SPACE = 0.7
 
-# Channel rows of the nets that cross between devices
+# Channel rows of the nets that run between devices
 TRACKS = {"b": 0, "ge": 0, "fs": 0, "iref": 0,
           "x": 1, "o": 1, "refh": 1, "vbn": 1,
           "a": 2, "sb": 2, "coll": 2,
@@ -60,15 +62,14 @@ def track(net):
     return TRACK_Y + PITCH * TRACKS[net]
 
 
+# Bottom-row pins rise to their tracks on Metal2, top-row pins fall on Metal4, rail taps cross on Metal4
 def rise(net, x, y):
-    """Metal2 from a row-B pad at (x, y) up to the net's track."""
     vline("Metal2", x, y, track(net))
     via("Metal2", "Metal3", x, track(net), 1)
     spans[net].append(x)
 
 
 def fall(net, x, y):
-    """Metal4 from a top-row Metal1 pin at (x, y) down to the net's track."""
     via("Metal1", "Metal4", x, y)
     vline("Metal4", x, track(net), y)
     via("Metal3", "Metal4", x, track(net), 1)
@@ -76,23 +77,21 @@ def fall(net, x, y):
 
 
 def to_vss(x, y, bottom="Metal1"):
-    """Metal4 from a pin down to the vss rail."""
     via(bottom, "Metal4", x, y)
     vline("Metal4", x, VSS_Y + VSS_W / 2, y)
     via("Metal2", "Metal4", x, VSS_Y + VSS_W / 2)
 
 
 def to_vdda(x, y, bottom="Metal1", layer="Metal4"):
-    """Metal4 (or Metal2 in the top row) from a pin up to the vdda rail."""
     via(bottom, layer, x, y)
-    vline(layer, x, y, H - VDDA_W / 2)
+    vline(layer, x, y, VDDA_Y + VDDA_W / 2)
     if layer != "Metal2":
-        via("Metal2", layer, x, H - VDDA_W / 2)
+        via("Metal2", layer, x, VDDA_Y + VDDA_W / 2)
 
 
 def npn(x, cell=None, span=0.0):
-    """An npn13G2 centred at (x, NPN_Y), base and collector brought up on Metal1 to PAD_Y, emitter out to the
-    right on Metal2; span is the extra emitter length of a multi-emitter cell."""
+    """npn13G2 centred at (x, NPN_Y), base and collector up to PAD_Y on Metal1, emitter out to the right on
+    Metal2; span is the emitter length that a cell of four adds."""
     k.place(top, cell or k.primitive("npn13G2"), x, NPN_Y)
     rect("Metal1", x - 2.35, NPN_Y - 1.26, x - 0.9, NPN_Y - 1.02)
     vline("Metal1", x - 2.2, NPN_Y - 1.26, PAD_Y + 0.3)
@@ -102,8 +101,7 @@ def npn(x, cell=None, span=0.0):
 
 
 def mos(kind, x, y, w, l, ng=1):
-    """A MOS PCell with its active area's lower left corner at (x, y); returns the x of its source and drain
-    stripes and of its gates' left and right edges."""
+    """MOS PCell with its active area's corner at (x, y); returns its stripes and its gates' outer edges."""
     k.place(top, k.pcell(kind, w=f"{w}u", l=f"{l}u", ng=ng), x, y)
     pitch = l + 0.38
     stripes = [x + 0.15 + i * pitch for i in range(ng + 1)]
@@ -111,8 +109,7 @@ def mos(kind, x, y, w, l, ng=1):
 
 
 def resistor(name, x, y, flip=False):
-    """A bent rppd with its first stripe's left edge at x and its heads at y; flip turns the heads up.
-    Returns the x of its two heads."""
+    """Bent rppd from x with its heads at y, turned heads up by flip; returns the heads' x."""
     w, l, bends = RESISTORS[name]
     cell = k.pcell("rppd", w=f"{w}u", l=f"{l}u", b=bends, ps=f"{SPACE}u")
     last = bends * (w + SPACE)
@@ -124,8 +121,7 @@ def resistor(name, x, y, flip=False):
 
 
 def pmos_row(x, count, w, l, ng):
-    """hv pmos devices side by side in one NWell, gates strapped below, sources joined above to vdda through
-    ntaps; returns the stripes of each device."""
+    """hv pmos side by side in one NWell, sources joined above to vdda and the ntaps."""
     y = HEAD_T + 0.95
     pitch = ng * (l + 0.38) + 1.24
     devices = [mos("pmosHV", x + i * pitch, y, w, l, ng) for i in range(count)]
@@ -146,17 +142,7 @@ def pmos_row(x, count, w, l, ng):
     return y, devices
 
 
-# Rails
-WIDTH = 252.0
-for y in (VSS_Y, H - VDDA_W):
-    rect("Metal1", 0, y, WIDTH, y + VSS_W)
-    rect("Metal2", 0, y, WIDTH, y + VSS_W)
-    for x in range(3, int(WIDTH) - 2, 6):
-        k.via(top, "Metal1", "Metal2", x, y + VSS_W / 2, 2, 8)
-for x in range(6, int(WIDTH) - 2, 12):
-    k.place(top, k.primitive("ptap1"), x - 0.39, VSS_Y + 0.4)
-
-# Bandgap diodes: 8x around 1x
+# Place the bandgap diodes, eight around one, and tie the eight on a Metal1 bus
 bus = PAD_Y + 0.9
 for i in range(9):
     base, collector, emitter = npn(3.6 + NPN_PITCH * i)
@@ -172,7 +158,7 @@ hline("Metal1", 3.6 - 2.35, 3.6 + 8 * NPN_PITCH + 0.3, bus)
 via("Metal1", "Metal2", 26.0, bus)
 rise("x", 26.0, bus)
 
-# Start-up npn, four emitters in one cell
+# Place the start-up npn, four emitters in the PCell, which passes the deck
 base, collector, emitter = npn(63.9, k.pcell("npn13G2", Nx=4), span=5.55)
 vline("Metal2", emitter, VSS_Y + VSS_W, NPN_Y + 0.3)
 via("Metal1", "Metal2", base, PAD_Y)
@@ -180,7 +166,7 @@ rise("a", base, PAD_Y)
 via("Metal1", "Metal2", collector, PAD_Y)
 rise("s", collector, PAD_Y)
 
-# Start-up switch, gate contacted below and brought up on its left
+# Place the start-up switch, its gate contacted below and brought up on its left
 (source, drain), (gate_left, gate_right) = mos("nmos", 75.0, 6.0, 1, 0.13)
 vline("Metal1", drain, VSS_Y + VSS_W, 6.5)
 vline("Metal1", source, 6.5, PAD_Y + 0.3)
@@ -193,7 +179,7 @@ vline("Metal1", 74.0, 5.25, PAD_Y + 0.3)
 via("Metal1", "Metal2", 74.0, PAD_Y)
 rise("s", 74.0, PAD_Y)
 
-# Amplifier pair that holds the diode nodes equal
+# Place the pair that holds the diode nodes equal, emitters joined
 for x, net_base, net_collector in ((80.5, "sa", "g"), (87.2, "sb", "gd")):
     base, collector, emitter = npn(x)
     via("Metal1", "Metal2", base, PAD_Y)
@@ -203,7 +189,7 @@ for x, net_base, net_collector in ((80.5, "sa", "g"), (87.2, "sb", "gd")):
 hline("Metal2", 80.5 + 2.2, 87.2 - 0.9, NPN_Y, 0.6)
 rise("ge", emitter, NPN_Y)
 
-# Mirror of the reference current, gates strapped above
+# Place the reference mirror, gates strapped above
 (nd_source, nd_drain), _ = mos("nmosHV", 92.5, 6.0, 2, 4)
 (nm_source, nm_drain), _ = mos("nmosHV", 98.6, 6.0, 2, 4)
 rect("GatPoly", 92.84, 8.1, 102.94, 9.0)
@@ -219,13 +205,12 @@ vline("Metal1", nm_drain, 7.5, PAD_Y + 0.3)
 via("Metal1", "Metal2", nm_drain, PAD_Y)
 rise("refh", nm_drain, PAD_Y)
 
-# Half-stage copy: npn with its base at vdda, degeneration, four tail units
+# Place the half-stage: npn with its base at vdda, degeneration on its side, four tail units
 base, collector, emitter = npn(108.2)
 via("Metal1", "Metal2", collector, PAD_Y)
 rise("coll", collector, PAD_Y)
 to_vdda(base, PAD_Y)
-re = k.pcell("rppd", w="4u", l="8.1u")
-k.place(top, re, 120.6, NPN_Y - 2.0, rotation=90)
+k.place(top, k.pcell("rppd", w="4u", l="8.1u"), 120.6, NPN_Y - 2.0, rotation=90)
 hline("Metal2", emitter, 112.22, NPN_Y, 0.6)
 via("Metal1", "Metal2", 112.22, NPN_Y)
 stripes, (gate_left, gate_right) = mos("nmosHV", 122.5, 6.0, 4, 1, 4)
@@ -240,7 +225,7 @@ vline("Metal1", 129.0, 5.15, PAD_Y + 0.3)
 via("Metal1", "Metal2", 129.0, PAD_Y)
 rise("vbi", 129.0, PAD_Y)
 
-# Followers that shift the collector and the reference down one Vbe
+# Place the followers of the collector and the reference
 for x, net_base, net_emitter in ((134.0, "coll", "fs"), (140.7, "refh", "fr")):
     base, collector, emitter = npn(x)
     via("Metal1", "Metal2", base, PAD_Y)
@@ -248,7 +233,7 @@ for x, net_base, net_emitter in ((134.0, "coll", "fs"), (140.7, "refh", "fr")):
     to_vdda(collector, PAD_Y)
     rise(net_emitter, emitter, NPN_Y)
 
-# Error amplifier pair, two devices a side in ABBA order, emitters joined on Metal2
+# Place the error amplifier, two devices a side in ABBA order, emitters joined
 for x, net_base, net_collector in ((148.0, "fs", "da"), (154.7, "fr", "vbi"), (161.4, "fr", "vbi"),
                                    (168.1, "fs", "da")):
     base, collector, emitter = npn(x)
@@ -259,15 +244,15 @@ for x, net_base, net_collector in ((148.0, "fs", "da"), (154.7, "fr", "vbi"), (1
 hline("Metal2", 148.0 + 0.9, emitter, NPN_Y, 0.6)
 rise("ea", emitter, NPN_Y)
 
-# Filter resistor to vbn, heads up under the channel
+# Place the filter resistor, heads up under the channel
 inner, outer = resistor("rf", 172.5, PAD_Y, flip=True)
 via("Metal1", "Metal2", inner, PAD_Y)
 rise("vbi", inner, PAD_Y)
 via("Metal1", "Metal2", outer, PAD_Y)
 rise("vbn", outer, PAD_Y)
 
-# Pump reference sink: two strings of five units, joined at iref in the middle
-# Abut their ThickGateOx, which must merge when closer than 0.86 um
+# Place the pump reference sink, two strings of five joined at iref in the middle
+# Abut the units' ThickGateOx, which must merge when closer than 0.86 um (TGO.e).
 units = [mos("nmosHV", 205.0 + 2.22 * j, 6.0, 1, 1)[0] for j in range(10)]
 vline("Metal1", units[0][0], VSS_Y + VSS_W, 6.5)
 vline("Metal1", units[-1][1], VSS_Y + VSS_W, 6.5)
@@ -283,7 +268,7 @@ iref_x = (units[4][1] + units[5][0]) / 2
 via("Metal1", "Metal2", iref_x, 7.6, 1)
 rise("iref", iref_x, 7.6)
 
-# Top row: r1 and the Vbe resistors
+# Place r1 and the Vbe resistors
 head_b, head_x = resistor("r1", 1.0, HEAD_T)
 fall("b", head_b, HEAD_T)
 fall("x", head_x, HEAD_T)
@@ -294,7 +279,7 @@ head_b, ground = resistor("r2b", 22.0, HEAD_T)
 fall("b", head_b, HEAD_T)
 to_vss(ground, HEAD_T)
 
-# Current sources and the amplifier's mirror: ph pg | m1 m2 m3
+# Place the amplifier's mirror and the three sources: ph pg | m1 m2 m3
 y, ((ph, _), (pg, _), (m1, _), (m2, _), (m3, _)) = pmos_row(41.2, 5, 20, 1, 2)
 rect("GatPoly", ph[0] + 0.19, HEAD_T - 0.35, pg[-1] - 0.19, y - 0.1)
 rect("GatPoly", m1[0] + 0.19, HEAD_T - 0.35, m3[-1] - 0.19, y - 0.1)
@@ -308,7 +293,7 @@ fall("a", m1[1], y + 0.5)
 fall("b", m2[1], y + 0.5)
 fall("o", m3[1], y + 0.5)
 
-# Level shifters, each in its own NWell tied to its source
+# Place the level shifters, each in its own NWell tied to its source
 for x, net_gate, net_source in ((63.6, "a", "sa"), (67.8, "b", "sb")):
     y = HEAD_T + 1.2
     (source, drain), (gate_left, gate_right) = mos("pmos", x, y, 4, 0.5)
@@ -324,7 +309,7 @@ for x, net_gate, net_source in ((63.6, "a", "sa"), (67.8, "b", "sb")):
     hline("Metal1", drain - 0.08, x + 2.0, y - 0.35)
     to_vss(x + 2.0, y - 0.35)
 
-# Diode-node pull-ups and the amplifier's tail resistor
+# Place the shifters' pull-ups and the amplifier's tail resistor
 head_sa, supply = resistor("rsa", 71.0, HEAD_T)
 fall("sa", head_sa, HEAD_T)
 to_vdda(supply, HEAD_T, "Metal1", "Metal2")
@@ -336,7 +321,7 @@ hline("Metal1", head_ge - 0.8, head_ge, HEAD_T)
 fall("ge", head_ge - 0.8, HEAD_T)
 to_vss(ground, HEAD_T)
 
-# Start-up resistor and the swing reference
+# Place the start-up resistor and the swing reference
 head_s, supply = resistor("rsu", 143.5, HEAD_T)
 fall("s", head_s, HEAD_T)
 to_vdda(supply, HEAD_T, "Metal1", "Metal2")
@@ -344,7 +329,7 @@ head_refh, supply = resistor("rsw", 177.6, HEAD_T)
 fall("refh", head_refh, HEAD_T)
 to_vdda(supply, HEAD_T, "Metal1", "Metal2")
 
-# Five ring loads in series, joined head to head
+# Place five ring loads in series, joined head to head
 loads = k.pcell("rppd", w="4u", l="5.9u")
 top_y = HEAD_T + 0.28 + 5.9 + 0.28
 for i in range(5):
@@ -355,7 +340,7 @@ for i in range(4):
 to_vdda(187.0, top_y, "Metal1", "Metal2")
 fall("coll", 207.0, HEAD_T)
 
-# Follower loads and the amplifier tail
+# Place the follower loads and the amplifier's tail
 for x, net in ((210.6, "fs"), (221.0, "fr")):
     head, ground = resistor("r" + net, x, HEAD_T)
     fall(net, head, HEAD_T)
@@ -364,7 +349,7 @@ head_ea, ground = resistor("rta", 231.4, HEAD_T)
 fall("ea", head_ea, HEAD_T)
 to_vss(ground, HEAD_T)
 
-# Amplifier load mirror: pa (diode) and pb, drains joined below, gates strapped
+# Place the amplifier's load mirror, drains joined below the gates
 y, ((pa, _), (pb, _)) = pmos_row(235.6, 2, 20, 0.5, 4)
 rect("GatPoly", pa[0] + 0.19, HEAD_T - 0.35, pb[-1] - 0.19, y - 0.1)
 for stripes in (pa, pb):
@@ -376,13 +361,11 @@ via("GatPoly", "Metal1", pa[2], HEAD_T)
 fall("da", pa[2], HEAD_T)
 fall("vbi", pb[1], y + 0.5)
 
-# Capacitors over the devices, top plates on the rails, bottom plates down to their tracks
+# Lay the capacitors over the devices, bottom plates down to their tracks, top plates to the rails
 CAP_Y = VSS_Y + VSS_W + 1.4
 
 
 def capacitor(x, y, w, l, net, tap_x, strip, rail_y):
-    """cap_cmim with its lower left corner at (x, y); the Metal5 bottom plate goes down to the net's track at
-    tap_x, the top plate over a TopMetal1 strip at strip to the rail at rail_y."""
     k.place(top, k.pcell("cmim", w=f"{w}u", l=f"{l}u"), x, y)
     via("Metal3", "Metal5", tap_x, track(net))
     spans[net].append(tap_x)
@@ -390,28 +373,40 @@ def capacitor(x, y, w, l, net, tap_x, strip, rail_y):
     vline("TopMetal1", strip, min(rail_y, y + l / 2), max(rail_y, y + l / 2), 2.0)
 
 
-capacitor(2.0, 16.0, 10, 10, "g", 8.0, 7.0, H - VDDA_W / 2)
+capacitor(2.0, 16.0, 10, 10, "g", 8.0, 7.0, VDDA_Y + VDDA_W / 2)
 for i in range(4):
     capacitor(14.0 + 51.2 * i, CAP_Y, 50, 32, "vbn", 209.0, 24.0 + 51.2 * i, VSS_Y + VSS_W / 2)
 capacitor(219.6, CAP_Y + 1.0, 30, 30, "vbi", 226.0, 224.6, VSS_Y + VSS_W / 2)
 
-# Channel tracks, vbn and iref run out to the right edge
-spans["vbn"].append(WIDTH - 0.3)
-spans["iref"].append(WIDTH - 0.3)
+# Draw the channel's tracks, vbn and iref out to the right edge
+spans["vbn"].append(WIDTH - LEFT - 0.3)
+spans["iref"].append(WIDTH - LEFT - 0.3)
 for net, xs in spans.items():
     hline("Metal3", min(xs) - 0.3, max(xs) + 0.3, track(net), TRACK_W)
 
-# Check that the tracks sharing a row keep apart
+# Check that tracks sharing a row keep apart
 for row in set(TRACKS.values()):
     ends = sorted((min(spans[net]), max(spans[net]), net) for net in TRACKS if TRACKS[net] == row)
     for (_, right, net), (left, _, other) in zip(ends, ends[1:]):
         if left - right < 1.0:
             raise SystemExit(f"tracks {net} and {other} overlap in row {row}")
 
-# Ports
+# Shift the devices off the left edge, then draw the rails with substrate taps under vss
+top.transform(pya.Trans(um(LEFT), 0))
+for y, width in ((VSS_Y, VSS_W), (VDDA_Y, VDDA_W)):
+    rect("Metal1", 0, y, WIDTH, y + width)
+    rect("Metal2", 0, y, WIDTH, y + width)
+    for x in range(3, int(WIDTH) - 2, 6):
+        k.via(top, "Metal1", "Metal2", x, y + width / 2, 2, int(width / 0.41) - 1)
+for x in range(6, int(WIDTH) - 2, 12):
+    k.place(top, k.primitive("ptap1"), x - 0.39, VSS_Y + 0.4)
+
+# Label the ports
 k.pin(top, "vss", "Metal1", 0, VSS_Y, WIDTH, VSS_Y + VSS_W)
-k.pin(top, "vdda", "Metal1", 0, H - VDDA_W, WIDTH, H)
+k.pin(top, "vdda", "Metal1", 0, VDDA_Y, WIDTH, VDDA_Y + VDDA_W)
 for net in ("vbn", "iref"):
     k.pin(top, net, "Metal3", WIDTH - 2.0, track(net) - TRACK_W / 2, WIDTH, track(net) + TRACK_W / 2)
 
-k.write(top, sys.argv[1] if len(sys.argv) > 1 else "build/gds/replica.gds")
+path = sys.argv[1] if len(sys.argv) > 1 else "build/gds/replica.gds"
+k.write(top, path)
+print(f"replica: {WIDTH:g} x {H:g} um written to {path}")
