@@ -138,7 +138,9 @@ details and the record of the block-by-block swap into the loop.
 The project runs on a machine with these tools on its PATH: `ngspice` (45), `make`, Python 3.11 with pip, Icarus
 Verilog (`iverilog`, `vvp`), `yosys` with its built-in SystemVerilog reader, `openvaf` for the model's Verilog-A, and
 `signoff`, the sign-off command of this project's machines. The IHP SG13G2 kit must be under `$PDK_ROOT`
-(default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the set-up step.
+(default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the set-up step. The layouts are
+drawn by a Python with KLayout's module, `PYTHON_EXE` (default `/opt/eda/bin/python3`), when `make gds` or
+`make build` runs.
 
 `signoff` judges every figure against the specification's limits in `signoff/pll.limits.toml`. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
@@ -171,6 +173,7 @@ and prints the bandwidth spread over ratios for the pump and band choices that t
 | `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts |
 | `model/` | the fitted model: the oscillator in Verilog-A, behavioural blocks, the loop's equations, the fits and the jitter budget |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
+| `layout/` | the layout scripts of the drawn blocks, and their access to the kit's PCells |
 | `pllmeasure/` | edge and waveform measurements used by every bench (`doc/measurements.md`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the logic's Icarus benches (`tests/logic/`), planted faults (`tests/faults/`), inputs in `tests/cases/` |

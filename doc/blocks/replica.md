@@ -23,7 +23,7 @@ The swing reference is refh, a current Iref pulled from vdda through a 16 kohm r
 
 ## Bias loop
 
-The half-stage is one npn13G2 with its base at vdda, a 465 ohm emitter resistor (the same 93 mV drop as a ring stage's degeneration at full current) and four tail units, loaded by five ring load resistors in series (2.0 kohm). Two emitter followers shift the collector and refh down by one Vbe into an npn pair with an sg13_hv_pmos mirror, whose output is vbn. A 1.4 pF cap_cmim on vbn, with the tail gates of the whole PLL, makes the dominant pole. The loop starts by itself, because vbn at 0 leaves the collector at vdda and the amplifier then pulls vbn up. A transient of the replica alone with 2 pF on vbn starts from a 1 us supply ramp at every corner, and from a 1 ns ramp when the time step is held to 10 ps. It follows a 100 mV supply step with a swing change of about 1 mV.
+The half-stage is one npn13G2 with its base at vdda, a 465 ohm emitter resistor (the same 93 mV drop as a ring stage's degeneration at full current) and four tail units, loaded by five ring load resistors in series (2.0 kohm). Two emitter followers shift the collector and refh down by one Vbe into an npn pair with an sg13_hv_pmos mirror, whose output vbi is filtered into vbn by a 100 kohm rppd and about 10 pF. A 1.4 pF cap_cmim on vbi makes the loop's dominant pole. The loop starts by itself, because vbn at 0 leaves the collector at vdda and the amplifier then pulls vbn up. A transient of the replica alone with 2 pF on vbn starts from a 1 us supply ramp at every corner, and from a 1 ns ramp when the time step is held to 10 ps. It follows a 100 mV supply step with a swing change of about 1 mV.
 
 The pump reference current is taken from vbn by two parallel strings of five series tail units, that is 0.4 of a unit. The unit current is the swing reference over the replica's rppd load (400 mV / 2.0 kohm / 4), so the pump current is the swing reference voltage over an rppd resistance, as the loop filter needs. The pump block receives it on a diode-connected sg13_hv_pmos from vdda.
 
@@ -51,3 +51,26 @@ The figures come from the replica operating point in the ring bench (`benches/ri
 | fast, -40 C, 2.625 V | 400.6 | 1.355 | 55.40 | 22.44 | 0.566 |
 
 The swing stays within -1.2% and +0.2% of 400 mV over the three corners. At the crossings, run as operating points of the replica alone, it is 401.7 mV at slow and -40 C and 390.8 mV at fast, 125 C and 2.375 V. The supply current excludes iref, which the pump supplies. With iref added the block takes 0.52 mA at tt against a budget of 0.6 mA.
+
+## Layout
+
+The cell is drawn by `layout/replica.py` in KLayout's Python, from the kit's PCells and the npn13G2 cell of sg13g2_pr.gds, and `make gds` writes it to build/gds/replica.gds. It is 253 um wide and 42 um tall, the smallest height that its devices allow. vss runs along the bottom (y = 0 to 4 um) and vdda along the top (H - 4 um to H), both on Metal1 and Metal2 over the whole width, with substrate taps under vss. The npn13G2 row, the nMOS devices and the filter resistor sit above vss, the hv pMOS, the level shifters and the other resistors sit below vdda, and a channel of Metal3 tracks between the two rows carries the nets that join them. The capacitors lie over the devices on Metal5 and TopMetal1 with their top plates on the rails. To match a taller rail pitch, you change H at the top of the script: the devices keep their places and only the vdda taps grow.
+
+Matched devices are neighbours in one orientation: the eight diodes around the single one, m1 m2 m3, ph pg, nd nm, qg qh, the error amplifier in ABBA order, and the resistor pairs r2a r2b, rsa rsb and rfs rfr.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdda | Metal1, Metal2 | top rail |
+| vss | Metal1, Metal2 | bottom rail |
+| vbn | Metal3 | right edge, y = 15.2 um |
+| iref | Metal3 | right edge, y = 14.5 um |
+
+For layout, the resistors over 16 um are bent, each with its stripe length, bends and spacing in the schematic, and the 80 x 80 um vbn capacitor is four of 50 x 32 um, because one MIM may not exceed 5625 um2 (see the design notes). `signoff run signoff/replica.toml` passes DRC and LVS and extracts 800 fF of wiring capacitance. Its replica bench runs the operating point of the replica with the pump's reference diode on iref, and 446 tail units and the buffers' trim sources on vbn.
+
+| Corner | Swing, schematic (mV) | Swing, extracted (mV) |
+|---|---|---|
+| tt, 27 C, 2.5 V | 398.86 | 398.86 |
+| slow, 125 C, 2.375 V | 395.30 | 395.30 |
+| fast, -40 C, 2.625 V | 400.69 | 400.69 |
+
+The schematic column comes from `signoff sim signoff/replica.toml replica --schematic`, with the bent resistors and the split capacitor, and the extracted column from `signoff run signoff/replica.toml`. The limit is 388 to 412 mV (400 mV within 3%).
