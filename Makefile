@@ -1,6 +1,7 @@
 # Ten-phase ring PLL
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -21,12 +22,12 @@ build: model gds
 	$(PYTHON) benches/checknet.py spice/*.spice
 
 # Draw each drawn block's GDS from its script
-PYTHON_EXE ?= /opt/eda/bin/python3
-LAYOUTS := build/gds/ring.gds
+LAYOUTS := build/gds/ring.gds build/gds/replica.gds
 
 gds: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.py layout/kit.py
+	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
 # Draw the ring and render it for its guide

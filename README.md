@@ -138,7 +138,9 @@ details and the record of the block-by-block swap into the loop.
 The project runs on a machine with these tools on its PATH: `ngspice` (45), `make`, Python 3.11 with pip, Icarus
 Verilog (`iverilog`, `vvp`), `yosys` with its built-in SystemVerilog reader, `openvaf` for the model's Verilog-A, and
 `signoff`, the sign-off command of this project's machines. The IHP SG13G2 kit must be under `$PDK_ROOT`
-(default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the set-up step.
+(default `/opt/pdk`). Python packages (numpy, matplotlib, pytest) are installed by the set-up step. The layouts are
+drawn by a Python with KLayout's module, `PYTHON_EXE` (default `/opt/eda/bin/python3`), when `make gds` or
+`make build` runs.
 
 `signoff` judges every figure against the specification's limits in `signoff/pll.limits.toml`. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
