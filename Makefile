@@ -8,7 +8,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -79,6 +79,11 @@ RATIO_FOLDERS ?= $(wildcard build/signoff/pll/spec/model/tt build/signoff/pll/sp
 ratio-study:
 	@test -n "$(RATIO_FOLDERS)" || { echo "no model bench folders: run signoff first, or set RATIO_FOLDERS"; exit 1; }
 	$(PYTHON) model/ratio_study.py $(RATIO_FOLDERS)
+
+# Write the datasheet from the last signoff run
+# PARTIAL=1 writes rows that the run lacks as not in this run, for a look at a partial run; commit no such file.
+datasheet:
+	$(PYTHON) benches/datasheet.py $(if $(PARTIAL),--partial)
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
 coldstart: setup model

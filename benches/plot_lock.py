@@ -60,7 +60,7 @@ def main():
     figure.tight_layout()
     out = Path(options.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=100)
+    figure.savefig(out, dpi=100, metadata={"Title": top.get_title()})
     print(f"wrote {out}", flush=True)
 
 

@@ -51,7 +51,7 @@ def main():
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
-    figure.savefig(options.out, dpi=90)
+    figure.savefig(options.out, dpi=90, metadata={"Title": axes.get_title().replace("\n", ", ")})
     print(f"wrote {options.out}, sum {rms:.3f} ps from {jitter.BAND[0]:g} to {jitter.BAND[1]:g} Hz", flush=True)
 
 

@@ -52,7 +52,7 @@ def main(log, output, corner, run):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output)
+    figure.savefig(output, metadata={"Title": axes.get_title()})
     print(f"plot_tuning: wrote {output}")
 
 

@@ -144,7 +144,7 @@ Verilog (`iverilog`, `vvp`), `yosys` with its built-in SystemVerilog reader, `op
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 the list of open items in `signoff/pending`.
 
-## Two commands
+## Commands
 
 On a fresh machine, from the repository root:
 
@@ -152,6 +152,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make lock-plot` | installs the Python packages, compiles the model, takes the settling run at the typical corner from the last `signoff run` (or runs the loop bench alone through `signoff sim` when there is none), and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make datasheet` | runs `benches/datasheet.py`, which writes `doc/datasheet.md` from the last whole `signoff run` (`build/signoff/pll`), `signoff/pending` and the plots, and fails when a figure that it needs is missing |
 
 `make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
 and `make ramp` run the model with the control logic (see Results). `make crossings` runs each block's shortest
@@ -168,7 +169,7 @@ and prints the bandwidth spread over ratios for the pump and band choices that t
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, and the top level `pll.spice` |
-| `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts |
+| `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts, the datasheet generator |
 | `model/` | the fitted model: the oscillator in Verilog-A, behavioural blocks, the loop's equations, the fits and the jitter budget |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
 | `pllmeasure/` | edge and waveform measurements used by every bench (`doc/measurements.md`) |
