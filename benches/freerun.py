@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import ring  # noqa: E402
 from pllmeasure import MeasurementError, crossings, read_table  # noqa: E402
 from pllmeasure.checks import regular  # noqa: E402
-from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
+from spicerun import Context, SimulationError, figure  # noqa: E402
 
 RANGE_BIT = 0
 BAND = 2
@@ -20,16 +20,6 @@ MEASURE_PERIODS = 8
 # The run lasts long enough for a ring this much slower than the schematic's first guess
 SLOWEST = 0.7
 RETRIES = 2
-
-
-def with_replica(ctx):
-    """Add the replica's schematic to the cells when the configuration does not list it."""
-    cells = ctx.netlist.read_text()
-    if ".subckt replica " not in cells.lower():
-        path = ctx.folder / "cells_with_replica.spice"
-        path.write_text(cells + "\n" + (ROOT / "spice" / "replica.spice").read_text())
-        ctx.netlist = path
-        print("# replica from its schematic", flush=True)
 
 
 def deck(ctx, nodeset, step, stop, table):
@@ -79,7 +69,6 @@ def main():
     guess = ring.expected(ctx, RANGE_BIT, BAND, control)
     print(f"# free-running ring bench, corner {ctx.corner}, {ctx.temp:g} C, vdda {ctx.vdd:g} V, b3 {RANGE_BIT}, "
           f"band {BAND}, vctrl {control:.4f} V", flush=True)
-    with_replica(ctx)
     nodeset = ring.seed(ctx)
 
     # Run, and again with the measured frequency if the ring ran too fast for the step or too slow to settle

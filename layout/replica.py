@@ -7,10 +7,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya  # noqa: E402
 from kit import Layout, um  # noqa: E402
 
-# Rails (um): vss along the bottom, vdda along the top; the devices need H of at least 42
-H = 42.0
-VSS_Y, VSS_W = 0.0, 4.0
-VDDA_W = 4.0
+# Rails (um): vss along the bottom, vdda along the top, as the ring's, beside which the replica sits
+# The devices need H of at least 42.
+H = 74.4
+VSS_Y, VSS_W = 0.0, 3.0
+VDDA_W = 3.0
 VDDA_Y = H - VDDA_W
 WIDTH, LEFT = 253.0, 1.0
 
