@@ -7,8 +7,8 @@ import pya  # noqa: E402
 from kit import Layout, um  # noqa: E402
 
 # Capacitors of every ring node (cap_cmim sides, um); spice/ring.spice gives the same sizes
-FIXED_CAP = 6.2
-RANGE_CAP = 6.9
+FIXED_CAP = 4.5
+RANGE_CAP = 7.1
 
 # Rails, shared with the replica beside the ring (y of the lower edge and width, um)
 VSS_RAIL_Y = 0.0
@@ -208,7 +208,7 @@ def half_cell():
     kit.place(cell, ranged, range_x, range_y)
     island = SHIELDS[0] - 2.0
     box(cell, "TopMetal1", range_x - 0.05, range_y - 0.05, range_x + RANGE_CAP + 0.05, range_y + RANGE_CAP + 0.05)
-    box(cell, "TopMetal1", out - 0.85, range_y + RANGE_CAP, out + 0.85, fixed_y)
+    box(cell, "TopMetal1", out - 0.85, range_y + RANGE_CAP, out + 0.85, fixed_y + FIXED_CAP / 2)
     kit.via(cell, "Metal4", "TopMetal1", out, island)
 
     # Tie the fixed capacitor's plate to vdda

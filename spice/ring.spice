@@ -51,13 +51,13 @@ xscb tp vcm cb vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=3p as=3p pd=16u ps=16u
 xrc ca cb vss rppd w=1u l=0.68u b=5 ps=0.3u   $ 3 kohm spreads the steering over the window; six legs, 11 um in the kit's model
 
 * Slow every node
-xcfp op vdda cap_cmim w=6.2u l=6.2u   $ 58 fF, sized with the range capacitor from the corner spread
-xcfn on vdda cap_cmim w=6.2u l=6.2u
+xcfp op vdda cap_cmim w=4.5u l=4.5u   $ about 31 fF, with the drawn wiring the schematic's 58 fF and 8 fF estimate
+xcfn on vdda cap_cmim w=4.5u l=4.5u
 
 * Add the range capacitors
-xcp op cp cap_cmim w=6.9u l=6.9u   $ 72 fF, sized from the measured corner spread
+xcp op cp cap_cmim w=7.1u l=7.1u   $ about 77 fF, sized from the measured corner spread on the extracted ring
 xwcp cp b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u   $ 125 ohm on
-xcn on cn cap_cmim w=6.9u l=6.9u
+xcn on cn cap_cmim w=7.1u l=7.1u
 xwcn cn b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
 
 * Hold the range plates at vss while their switches are off
