@@ -1,12 +1,19 @@
 """Kit access for the layout scripts"""
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 KLAYOUT_TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 PRIMITIVES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
                           "sg13g2_pr.gds")
 
 # Load the kit's PCell library
+# It writes preprocessed modules under fixed names in the temporary folder, so two drawings that start
+# together remove each other's files: give each process a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="sg13g2_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python"))
 sys.path.insert(0, os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
 import pya  # noqa: E402
