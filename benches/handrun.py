@@ -19,18 +19,21 @@ CORNERS = {
 }
 
 
-def header(corner):
+def header(corner, seed=None):
+    """Corner sections, with the kit's mismatch sections and a seed when one is given."""
     mos, res, cap, hbt, dio, temp, vdd, vddl = CORNERS[corner]
     hbt = "hbt_typ" if hbt == "typ" else f"hbt_{hbt}"
-    return "\n".join([
-        f"* {corner}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{mos}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{mos}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
-        f".lib {MODELS}/cornerHBT.lib {hbt}",
-        f".lib {MODELS}/cornerDIO.lib dio_{dio}",
-        f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}", ""])
+    drawn = "" if seed is None else "_mismatch"
+    lines = [f"* {corner}" + ("" if seed is None else f" mismatch seed {seed}"),
+             f".lib {MODELS}/cornerMOSlv.lib mos_{mos}{drawn}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{mos}{drawn}",
+             f".lib {MODELS}/cornerRES.lib res_{res}{drawn}",
+             f".lib {MODELS}/cornerCAP.lib cap_{cap}{drawn}",
+             f".lib {MODELS}/cornerHBT.lib {hbt}{drawn}",
+             f".lib {MODELS}/cornerDIO.lib dio_{dio}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}", ""])
 
 
 def main():
@@ -38,11 +41,12 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--cells", required=True, help="comma-separated cells from spice/")
+    parser.add_argument("--seed", type=int, help="mismatch sample: the kit's mismatch sections with this seed")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args()
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(args.corner))
+    (folder / "header.spice").write_text(header(args.corner, args.seed))
     cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in args.cells.split(","))
     (folder / "cells.spice").write_text(cells)
     _, _, _, _, _, temp, vdd, vddl = CORNERS[args.corner]
@@ -50,6 +54,8 @@ def main():
                         "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                         "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": args.corner,
                         "SIGNOFF_TEMP": str(temp), "SIGNOFF_VDD": str(vdd), "SIGNOFF_VDDL": str(vddl)}
+    if args.seed is not None:
+        env["SIGNOFF_SEED"] = str(args.seed)
     sys.exit(subprocess.run(args.command, cwd=ROOT, env=env).returncode)
 
 

@@ -70,13 +70,15 @@ def duty_cycle(t, vp, vn, start=None, stop=None):
     return 100.0 * high.sum() / (rises[-1] - rises[0])
 
 
-def phase_spacing_error(edge_lists, period=None):
-    """Worst |adjacent spacing - T/10| in seconds over the ten phases.
+def pair_spacing_errors(edge_lists, period=None):
+    """Worst signed spacing - T/10 in seconds of each adjacent pair of the ten phases.
 
     edge_lists holds the rising-edge times of phases 0, 36, ..., 324 degrees in that order.
-    Each edge of phase k is paired with the edge of phase k+1 nearest to it plus T/10, and
-    the last phase pairs with the first phase of the next cycle. T is the mean period of the
-    phases unless given.
+    Entry k belongs to the pair of phase k and phase k+1, entry 9 to phase 324 and phase 0 of
+    the next cycle. Each edge of phase k is paired with the edge of phase k+1 nearest to it plus
+    T/10, and the entry is the error of largest magnitude over the cycles, positive where phase
+    k+1 comes late. A pair that shares no cycle inside the lists gives NaN. T is the mean period
+    of the phases unless given.
     """
     if edge_lists is None:
         raise MeasurementError("edge lists are missing")
@@ -93,7 +95,7 @@ def phase_spacing_error(edge_lists, period=None):
 
     # Compare each adjacent pair with T/10
     target = period / PHASES
-    worst = -1.0
+    errors = np.full(PHASES, np.nan)
     for k in range(PHASES):
         here, after = edges[k], edges[(k + 1) % PHASES]
         expected = here + target
@@ -104,9 +106,15 @@ def phase_spacing_error(edge_lists, period=None):
         slot = np.clip(np.searchsorted(after, expected), 1, after.size - 1)
         nearest = np.where(np.abs(after[slot] - expected) < np.abs(after[slot - 1] - expected),
                            after[slot], after[slot - 1])
-        worst = max(worst, float(np.max(np.abs(nearest - expected))))
+        deviation = nearest - expected
+        errors[k] = float(deviation[np.argmax(np.abs(deviation))])
         if k < PHASES - 1 and expected.size < min(here.size, after.size) - 1:
             raise MeasurementError(f"phases {k} and {k + 1} share too few cycles")
-    if worst < 0:
+    if np.all(np.isnan(errors)):
         raise MeasurementError("no adjacent pair of phases shares a cycle")
-    return worst
+    return errors
+
+
+def phase_spacing_error(edge_lists, period=None):
+    """Worst |adjacent spacing - T/10| in seconds over the ten phases (see pair_spacing_errors)."""
+    return float(np.nanmax(np.abs(pair_spacing_errors(edge_lists, period))))

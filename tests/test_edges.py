@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from pllmeasure import (MeasurementError, crossings, duty_cycle, frequency,
-                        phase_spacing_error)
+                        pair_spacing_errors, phase_spacing_error)
 
 PS = 1e-12
 
@@ -238,3 +238,45 @@ def test_spacing_rejects_bad_edge_lists():
         phase_spacing_error(edges, period=-1.0)
     with pytest.raises(MeasurementError, match="glitch or missing"):
         phase_spacing_error(edges, period=600 * PS)
+
+
+# Spacing error of each pair
+def test_pair_errors_place_one_late_phase():
+    # Phase 4 comes 1.5 ps late: the pair before it is long, the pair after it short
+    offsets = np.zeros(10)
+    offsets[4] = 1.5 * PS
+    expected = np.zeros(10)
+    expected[3], expected[4] = 1.5 * PS, -1.5 * PS
+    assert pair_spacing_errors(ten_phases(offsets)) == pytest.approx(expected, abs=1e-4 * PS)
+
+
+def test_pair_errors_of_swapped_phases():
+    # Phases 3 and 4 listed the wrong way round
+    edges = ten_phases(np.zeros(10))
+    edges[3], edges[4] = edges[4], edges[3]
+    step = 31.25 * PS
+    expected = np.zeros(10)
+    expected[2], expected[3], expected[4] = step, -2 * step, step
+    assert pair_spacing_errors(edges) == pytest.approx(expected, abs=1e-4 * PS)
+    assert phase_spacing_error(edges) == pytest.approx(2 * step, abs=1e-4 * PS)
+
+
+def test_pair_errors_agree_with_the_worst():
+    offsets = 0.3 * PS * np.sin(np.arange(10))
+    errors = pair_spacing_errors(ten_phases(offsets))
+    assert np.max(np.abs(errors)) == pytest.approx(phase_spacing_error(ten_phases(offsets)), abs=1e-9 * PS)
+    assert errors[9] == pytest.approx(offsets[0] - offsets[9], abs=1e-4 * PS)
+
+
+def test_pair_errors_reject_garbled_lists():
+    edges = ten_phases(np.zeros(10))
+    with pytest.raises(MeasurementError, match="11 edge lists"):
+        pair_spacing_errors(edges + [edges[0]])
+    glitch = list(edges)
+    glitch[2] = np.sort(np.append(glitch[2], glitch[2][4] + 50 * PS))
+    with pytest.raises(MeasurementError, match="glitch or missing"):
+        pair_spacing_errors(glitch)
+    text = list(edges)
+    text[5] = ["edge"] * 12
+    with pytest.raises(MeasurementError, match="not numeric"):
+        pair_spacing_errors(text)
