@@ -8,7 +8,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: spacing-slow ratio-study all setup build model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -79,6 +79,15 @@ RATIO_FOLDERS ?= $(wildcard build/signoff/pll/spec/model/tt build/signoff/pll/sp
 ratio-study:
 	@test -n "$(RATIO_FOLDERS)" || { echo "no model bench folders: run signoff first, or set RATIO_FOLDERS"; exit 1; }
 	$(PYTHON) model/ratio_study.py $(RATIO_FOLDERS)
+
+# Run the spacing bench's ten mismatch samples at the slow corner through signoff sim
+# The figures of each sample stay in $(SPACING_OUT)/spec/values.csv and the summary in $(SPACING_OUT).log.
+SPACING_OUT ?= build/spacing-slow
+SPACING_JOBS ?= 2
+spacing-slow: setup
+	@mkdir -p $(dir $(SPACING_OUT))
+	signoff sim signoff/pll.toml spacing --corner slow -j $(SPACING_JOBS) --out $(SPACING_OUT) > $(SPACING_OUT).log 2>&1; \
+		status=$$?; cat $(SPACING_OUT).log; exit $$status
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
 coldstart: setup model

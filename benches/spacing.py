@@ -13,8 +13,8 @@ for folder in (ROOT / "benches", ROOT / "model", ROOT):
 import ring  # noqa: E402
 import ringpoints  # noqa: E402
 from spicerun import Context, SimulationError, figure  # noqa: E402
-from pllmeasure import (MeasurementError, crossings, pair_spacing_errors, phase_spacing_error,  # noqa: E402
-                        read_table)
+from pllmeasure import (MeasurementError, crossings, duty_cycle, pair_spacing_errors,  # noqa: E402
+                        phase_spacing_error, read_table)
 
 TARGET = 3.2e9
 PHASES = 10
@@ -24,6 +24,8 @@ FIT_PERIODS = 3
 FIT_SETTLES = {"start": 3, "control": 1}
 
 # Spacing deck
+# Settle runs of 30 periods at tt, with and without mismatch, held every pair within 0.07 ps of its
+# final error from the second period after the release on, so four periods leave a margin.
 STEPS_PER_PERIOD = 200
 SETTLE_PERIODS = 4
 READ_PERIODS = 8
@@ -143,7 +145,8 @@ def measure_spacing(data, begin):
     t = data["time"]
     inside = (t >= begin) & (t <= max(e[-1] for e in lists))
     swings = np.array([np.ptp(data[f"v({node})"][inside]) for node in NODES])
-    return {"worst": worst, "pairs": pairs, "freq": freq, "swings": swings,
+    duties = [duty_cycle(t, data[f"v(xosc.op{k})"], data[f"v(xosc.on{k})"], start=begin) for k in range(5)]
+    return {"worst": worst, "pairs": pairs, "freq": freq, "swings": swings, "duties": duties,
             "periods": min(e.size for e in lists) - 1}
 
 
@@ -184,12 +187,18 @@ def main():
           f"of {period * 1e12:.2f} ps from {begin * 1e9:.3f} ns", flush=True)
     print("# swing (mV): " + " ".join(f"{name} {swing * 1e3:.0f}" for name, swing in zip(names, result["swings"])),
           flush=True)
+
+    # Show each stage's duty, which moves its rising and falling crossings apart
+    print("# duty of opk - onk (%): " + " ".join(f"stage {k} {duty:.3f}" for k, duty in enumerate(result["duties"])),
+          flush=True)
+
+    # Print the figures
     figure("spacing_err_ps", result["worst"] * 1e12)
     figure("freq_ghz", result["freq"] / 1e9)
     figure("swing_mv", float(np.mean(result["swings"])) * 1e3)
     figure("swing_min_mv", float(np.min(result["swings"])) * 1e3)
     figure("vctrl_v", control)
-    figure("code", int(code, 2))
+    figure("band_code", int(code, 2))
     figure("cpu_s", ctx.cpu_seconds)
 
 

@@ -28,6 +28,7 @@ Times are in seconds, frequencies in hertz. `start` and `stop` select a window i
 | `frequency(t, v, level=0, start=None, stop=None)` | Mean frequency | (n - 1) / (t_n - t_1) over the n rising crossings inside the window; at least 3 edges |
 | `duty_cycle(t, vp, vn, start=None, stop=None)` | Mean duty cycle in % | Time that vp - vn spends above 0, summed over the whole periods between the first and last rising crossings in the window, over their total length, x 100. Swapping vp and vn gives 100 minus the duty |
 | `phase_spacing_error(edge_lists, period=None)` | Worst adjacent phase spacing error in seconds | Rising edges of phases 0, 36, ..., 324 degrees in that order. Each edge of phase k is paired with the edge of phase k + 1 nearest to it plus T/10, and phase 324 pairs with phase 0 of the next cycle. The result is the largest \|spacing - T/10\|. T is the mean period of the ten lists unless given |
+| `pair_spacing_errors(edge_lists, period=None)` | Spacing error of each adjacent pair in seconds | The same pairing as `phase_spacing_error`. Entry k is the signed error of largest magnitude over the cycles for phases k and k + 1, positive where phase k + 1 comes late, and entry 9 is phase 324 against phase 0 of the next cycle. A pair that shares no cycle gives NaN. `phase_spacing_error` is the largest magnitude of these |
 | `phase_errors(ref_edges, fb_edges, start=None, stop=None)` | Phase error at the PFD for each reference edge | Returns (times, errors), times being the reference rising edges in the window and error = t_fb - t_ref with the nearest feedback rising edge. Positive means the feedback is late |
 | `hold_error(times, errors, cycles=20)` | Lock hold error | Largest \|error\| over the last `cycles` reference cycles |
 | `static_error(times, errors, cycles)` | Static phase error | \|mean error\| over the last `cycles` reference cycles |
@@ -41,7 +42,7 @@ Times are in seconds, frequencies in hertz. `start` and `stop` select a window i
 | Function | Fails when |
 |---|---|
 | `frequency`, `duty_cycle` | fewer than 3 rising edges in the window, or an edge interval more than 25% away from the mean period (a glitch or a missing edge) |
-| `phase_spacing_error` | not exactly ten lists, a list with fewer than 3 edges, or an interval more than 25% away from T |
+| `phase_spacing_error`, `pair_spacing_errors` | not exactly ten lists, a list with fewer than 3 edges, or an interval more than 25% away from T |
 | `phase_errors` | a reference edge with no feedback edge within half a reference period, one feedback edge paired twice, more or fewer feedback edges than reference edges across the window, or uneven reference edges |
 | `hold_error`, `static_error` | fewer errors than `cycles`, or times and errors of different lengths |
 | `ref_spur_dbc` | fewer than 8 edges, edges spanning fewer than 3 reference periods, an oscillator slower than 4 x `f_ref`, or uneven edges |
@@ -75,4 +76,4 @@ print(f"hold_err_ps = {hold_error(times, errors) * 1e12:.4g}")
 
 ## Tests
 
-The tests build signals with known answers and check each function against them: trapezoid clocks with known edge times, 45% and 55% duty (which must not read the other way round), ten phases with chosen offsets, a 3.2 GHz clock phase-modulated at 100 MHz for spurs of -32, -40 and -55 dBc (within 0.5 dB) and an unmodulated one (below -80 dBc), and supply currents on uneven time steps. Where a function picks a worst value, the tests place unequal values in both orders. Each function also meets missing, empty, NaN, short, glitched and unordered input, which must raise `MeasurementError`. The table `tests/cases/pulse_table.txt` was written by ngspice from the deck beside it: a 100 MHz differential pulse with 45% duty and a 2.5 V supply into 1 kOhm (6.25 mW).
+The tests build signals with known answers and check each function against them: trapezoid clocks with known edge times, 45% and 55% duty (which must not read the other way round), ten phases with chosen offsets (for each pair's error, one late phase and two phases listed the wrong way round), a 3.2 GHz clock phase-modulated at 100 MHz for spurs of -32, -40 and -55 dBc (within 0.5 dB) and an unmodulated one (below -80 dBc), and supply currents on uneven time steps. Where a function picks a worst value, the tests place unequal values in both orders. Each function also meets missing, empty, NaN, short, glitched and unordered input, which must raise `MeasurementError`. The table `tests/cases/pulse_table.txt` was written by ngspice from the deck beside it: a 100 MHz differential pulse with 45% duty and a 2.5 V supply into 1 kOhm (6.25 mW).
