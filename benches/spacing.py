@@ -24,8 +24,8 @@ FIT_PERIODS = 3
 FIT_SETTLES = {"start": 3, "control": 1}
 
 # Spacing deck
-# Settle runs of 30 periods at tt, with and without mismatch, held every pair within 0.07 ps of its
-# final error from the second period after the release on, so four periods leave a margin.
+# Settle runs of 30 periods (tt with and without mismatch, slow with seed 9) put every pair within
+# 0.05 ps of its error at the run's end from the fourth period after the release on, on the high side.
 STEPS_PER_PERIOD = 200
 SETTLE_PERIODS = 4
 READ_PERIODS = 8

@@ -79,7 +79,13 @@ The logic bench runs in Icarus and Yosys with no process corner.
 | Latches after synthesis | 0 | 0 | logic bench (Icarus, Yosys) |
 | Cells after synthesis (Yosys) | reported | 2030 | logic bench (Icarus, Yosys) |
 
-The phase spacing, the duty cycle after trim and the logic's place-and-route rows are not built yet. They are listed
+The phase spacing bench (`doc/blocks/spacing.md`) has not been through a clean-clone CI run yet. On the schematic,
+with the row's ten mismatch seeds through `signoff sim`, its worst adjacent spacing error at 3.2 GHz is 1.48 ps at
+tt against 3 ps, with a swing of 253 to 285 mV. At slow (`make spacing-slow`) it is 3.10 ps, so seed 9 misses by
+0.10 ps at about 205 mV of swing. The row judges tt alone, and the slow miss is an open item of the design review
+(R8).
+
+The duty cycle after trim and the logic's place-and-route rows are not built yet. They are listed
 in `signoff/pending` with every other open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 ### Model runs with the control logic
@@ -158,7 +164,7 @@ and `make ramp` run the model with the control logic (see Results). `make crossi
 bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
 at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
 run at tt 0.5 us past its settled end, and `make noise-plot` runs the model bench at slow and draws the phase noise
-by source (`doc/plots/phase_noise.png`). `make ratio-study` reads the model bench's fits from the last `signoff run`
+by source (`doc/plots/phase_noise.png`). `make spacing-slow` runs the spacing bench's ten mismatch samples at the slow corner. `make ratio-study` reads the model bench's fits from the last `signoff run`
 and prints the bandwidth spread over ratios for the pump and band choices that the logic could make. CI runs
 `bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
 `signoff/pending` and the CPU time of every bench run. The clean-clone CI run of c6c479f, alone on 8 cores, took 210.8 CPU-minutes and 45.8 minutes, the planted faults included, against the budget of 240 CPU-minutes; the one of 02403c6 (same benches but the model bench's ring starts) took 239.3 on a machine that other simulations shared. The loop, ring and model benches and the model fault's three reruns of the model bench take most of it, and five benches stay over their own budgets (`signoff/pending`).
