@@ -21,7 +21,7 @@ The first fit deck measures the setting whose first-guess frequency at vcm lies 
 
 The spacing deck sets that code and vctrl and starts the ring from its running pattern (bench currents released at 50 ps). Phase k is the rising zero crossing of opk - onk for k = 0..4 and of on(k-5) - op(k-5) for k = 5..9, that is op0 op1 op2 op3 op4 on0 on1 on2 on3 on4 at 0, 36, ..., 324 degrees. The crossings from the end of the settle on go to `pllmeasure.phase_spacing_error`, which pairs every edge with the next phase's edge nearest T/10 later, T being the mean period of the ten lists. Each phase must hold at least eight whole periods. The deck must run within 1% of 3.2 GHz, or the bench fails. In the runs below it ran between 0.13% below and 0.29% above 3.2 GHz.
 
-Settle runs of 30 periods (tt without mismatch, tt with seed 1, slow with seed 9) showed every pair within 0.05 ps of its error at the run's end from the fourth period after the release. A slow drift goes on after that, so the read lies 0.03 to 0.04 ps above the value after 30 periods. Without mismatch every pair at tt was within 0.06 ps of T/10 from the fourth period on.
+Settle runs of 30 periods (tt without mismatch, tt with seed 1, slow with seed 9) showed every pair within 0.05 ps of its error at the run's end from the fourth period after the release. A slow drift goes on after that, so the read lies up to 0.04 ps above the worst error after 30 periods. Without mismatch every pair at tt was within 0.06 ps of T/10 from the fourth period on.
 
 ## Figures
 
