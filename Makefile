@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet ratio-study all setup build gds layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -98,6 +98,15 @@ ratio-study:
 # PARTIAL=1 writes rows that the run lacks as not in this run, for a look at a partial run; commit no such file.
 datasheet:
 	$(PYTHON) benches/datasheet.py $(if $(PARTIAL),--partial)
+
+# Run the spacing bench's ten mismatch samples at the slow corner through signoff sim
+# The figures of each sample stay in $(SPACING_OUT)/spec/values.csv and the summary in $(SPACING_OUT).log.
+SPACING_OUT ?= build/spacing-slow
+SPACING_JOBS ?= 2
+spacing-slow: setup
+	@mkdir -p $(dir $(SPACING_OUT))
+	signoff sim signoff/pll.toml spacing --corner slow -j $(SPACING_JOBS) --out $(SPACING_OUT) > $(SPACING_OUT).log 2>&1; \
+		status=$$?; cat $(SPACING_OUT).log; exit $$status
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
 coldstart: setup model
