@@ -442,8 +442,11 @@ def replica_deck(ctx, cold=False):
     """Replica bias with the pump's reference diode, and a plain tail unit at 1.4, 1.5 and 1.6 V drain."""
     name = "ring_replica_cold" if cold else "ring_replica"
     table = ctx.folder / f"{name}.txt"
+    # Start the cold point from the corner's own, because the extracted replica's operating point
+    # at -40 C found no solution from nothing at tt
     body = "\n".join([
         ".temp -40" if cold else "",
+        seed(ctx) if cold else "",
         "vdda vdda 0 {vdd}",
         "vss vss 0 0",
         "xreplica vdda vss vbn iref replica",
