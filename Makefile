@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -18,7 +18,7 @@ setup:
 	bash .ci/setup.sh
 
 # Check every block file and bench parses, compile the model and draw the layouts
-build: model gds
+build: model gds extract
 	$(PYTHON) benches/checknet.py spice/*.spice
 
 # Draw each drawn block's GDS from its script
@@ -29,6 +29,16 @@ gds: $(LAYOUTS)
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
+
+# Extract the drawn blocks, and merge each MOS's extracted fingers into one device
+# Magic extracts every finger as a device of its own, which doubled the ring's cost a time point.
+EXTRACTED := build/extracted/ring_merged.spice build/extracted/replica_merged.spice
+
+extract: $(EXTRACTED)
+
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Draw the ring and render it for its guide
 layout-plot:
