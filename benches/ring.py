@@ -39,11 +39,13 @@ CHECK_MEASURE_PERIODS = 12
 
 # First guesses at typical for the schedule only: band 0 at the window ends, the rise of the
 # centre above their geometric mean, the band step, and the change of the log half-span a band
-GUESS = {0: (2.455e9, 3.042e9), 1: (1.706e9, 2.103e9)}
-RISE = {0: 1.004, 1: 1.0025}
-BAND_STEP = {0: 1.0618, 1: 1.0640}
-SPAN_STEP = {0: -0.0023, 1: -0.0010}
-CORNER_SCALE = {"tt": 1.0, "slow": 0.776, "fast": 1.282, "cross_sc": 1.16, "cross_fh": 0.855}
+# They are a fit to the extracted ring's three corners, set 1.5% low so that every point of those
+# tables lies within the 3% margin, and the bench's own table, not this guess, gives every figure.
+GUESS = {0: (2.384e9, 3.031e9), 1: (1.655e9, 2.067e9)}
+RISE = {0: 1.0065, 1: 1.0025}
+BAND_STEP = {0: 1.0619, 1: 1.0647}
+SPAN_STEP = {0: -0.0057, 1: -0.0026}
+CORNER_SCALE = {"tt": 1.0, "slow": 0.780, "fast": 1.274, "cross_sc": 1.16, "cross_fh": 0.855}
 MARGIN = 0.03
 RETRIES = 3
 
