@@ -68,19 +68,19 @@ logic:
 # Take the run of the last signoff run, or run the loop bench alone through signoff sim when there is none.
 lock-plot: setup model
 	@if [ -f $(SIGNED_SETTLE) ]; then \
-		$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run, tt (schematic)"; \
+		$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run, tt (extracted ring and replica, the rest schematic)"; \
 	else \
 		signoff sim signoff/pll.toml loop --corner tt && \
-		$(PYTHON) benches/plot_lock.py $(SIM_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff sim loop, tt (schematic)"; \
+		$(PYTHON) benches/plot_lock.py $(SIM_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff sim loop, tt (extracted ring and replica, the rest schematic)"; \
 	fi
 
 # Run the settling run at the typical corner 0.5 us past its settled end and compare its figures
-loop-long: setup
+loop-long: setup model extract
 	$(PYTHON) benches/handrun.py --corner tt --dir build/loop-long --cells $(LOOP_CELLS) \
 		$(PYTHON) benches/loopsplit.py --settle-only --extend 0.5e-6
 
 # Sweep the ring over seven control points at the typical corner and plot its tuning curves
-tuning-plot: setup
+tuning-plot: setup extract
 	mkdir -p build/tuning
 	$(PYTHON) benches/handrun.py --corner tt --dir build/tuning --cells ring,replica,buf,tapbuf,div2,divload \
 		$(PYTHON) benches/ring.py --points 7 > build/tuning/ring.log
@@ -90,13 +90,13 @@ tuning-plot: setup
 # Run the model bench at one corner (slow by default, the worst) and plot the jitter budget's phase noise by source
 NOISE_CORNER ?= slow
 NOISE_DIR := build/noise-$(NOISE_CORNER)
-noise-plot: setup model
+noise-plot: setup model extract
 	@mkdir -p build; if [ ! -f $(NOISE_DIR)/jitter_spectrum.txt ]; then \
 		$(PYTHON) benches/handrun.py --corner $(NOISE_CORNER) --dir $(NOISE_DIR) --cells $(LOOP_CELLS) \
 			$(PYTHON) benches/model.py > $(NOISE_DIR).log; \
 	fi
 	$(PYTHON) benches/plot_noise.py $(NOISE_DIR)/jitter_spectrum.txt \
-		--run "model bench at $(NOISE_CORNER), make noise-plot (model and schematic-level estimate)"
+		--run "model bench at $(NOISE_CORNER), make noise-plot (model, and an estimate on the extracted ring and replica with the rest schematic)"
 
 # Compare pump and band choices against the bandwidth spread over ratios, on the fits of the last signoff run
 RATIO_FOLDERS ?= $(wildcard build/signoff/pll/spec/model/tt build/signoff/pll/spec/model/slow build/signoff/pll/spec/model/fast)
@@ -119,11 +119,11 @@ spacing-slow: setup
 		status=$$?; cat $(SPACING_OUT).log; exit $$status
 
 # Cold start of the model with the logic through d_cosim at N = 24, 28 and 32, typical corner
-coldstart: setup model
+coldstart: setup model extract
 	$(PYTHON) benches/handrun.py --corner tt --dir build/coldstart --cells $(LOOP_CELLS) $(PYTHON) model/coldstart.py
 
 # Lock at -40 C next to a band boundary, then ramp the model's temperature to 125 C, typical corner
-ramp: setup model
+ramp: setup model extract
 	$(PYTHON) benches/handrun.py --corner tt --dir build/ramp --cells $(LOOP_CELLS) $(PYTHON) model/ramp.py
 
 # Run each block's shortest bench once at the crossings, one simulation at a time, outside CI
@@ -131,7 +131,7 @@ ramp: setup model
 CROSSING_CORNERS ?= cross_sc,cross_fh
 CROSSING_BENCHES ?= divchain,pfd,tspc,dutydet,buf,ring
 CROSSING_OUT ?= build/crossings
-crossings: setup
+crossings: setup extract
 	$(PYTHON) benches/crossings.py --out $(CROSSING_OUT) --corners $(CROSSING_CORNERS) --benches $(CROSSING_BENCHES)
 
 clean:

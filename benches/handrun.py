@@ -3,6 +3,7 @@ import argparse
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,18 +37,31 @@ def header(corner, seed=None):
     return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}", f".param vddl={vddl}", ""])
 
 
+def netlist(cell):
+    """A cell's netlist as signoff simulates it: the extraction that signoff/pll.toml names for a drawn cell."""
+    config = tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())
+    drawn = {entry["name"]: entry["extracted"] for entry in config.get("cell", []) if "extracted" in entry}
+    if cell not in drawn:
+        return ROOT / "spice" / f"{cell}.spice"
+    path = ROOT / drawn[cell]
+    if not path.is_file():
+        sys.exit(f"handrun: {path} is missing; make extract writes it")
+    print(f"handrun: {cell} from {drawn[cell]}", file=sys.stderr)
+    return path
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--dir", required=True, help="run folder")
-    parser.add_argument("--cells", required=True, help="comma-separated cells from spice/")
+    parser.add_argument("--cells", required=True, help="comma-separated cells, drawn ones extracted")
     parser.add_argument("--seed", type=int, help="mismatch sample: the kit's mismatch sections with this seed")
     parser.add_argument("command", nargs=argparse.REMAINDER)
     args = parser.parse_args()
     folder = Path(args.dir).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(args.corner, args.seed))
-    cells = "".join((ROOT / "spice" / f"{name}.spice").read_text() for name in args.cells.split(","))
+    cells = "".join(netlist(name).read_text() for name in args.cells.split(","))
     (folder / "cells.spice").write_text(cells)
     _, _, _, _, _, temp, vdd, vddl = CORNERS[args.corner]
     env = os.environ | {"SIGNOFF_HEADER": str(folder / "header.spice"),
