@@ -130,7 +130,9 @@ def start_point(ctx, nodeset):
         segment = {"range": 0, "band": 4, "begin": 0.0}
         body = "\n".join([ring.supplies(f"{ctx.vdd / 2 - ring.WINDOW:.4f}"), ring.code_steps([segment]),
                           ring.loads(), nodeset, "", "* Start from a running state", ring.start_state(False),
-                          ".options method=trap", ".control", "set num_threads=1", "op", "set filetype=ascii",
+                          # A 1 Tohm shunt on every node lets the extracted replica's hot operating point
+                          # converge for every mismatch sample; the decks that start from it solve their own.
+                          ".options method=trap rshunt=1e12", ".control", "set num_threads=1", "op", "set filetype=ascii",
                           f"write {raw} all", ".endc"])
         ctx.run("ringpoints_start", ctx.deck("Ring operating point for the start of the ring decks", body,
                                              includes=ring.includes(ctx)))
