@@ -30,15 +30,15 @@ build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) $< $@
 
-# Extract the drawn blocks, and merge each MOS's extracted fingers into one device
+# Extract the drawn blocks, merge each MOS's extracted fingers into one device and ground the smallest coupling
 # Magic extracts every finger as a device of its own, which doubled the ring's cost a time point.
-EXTRACTED := build/extracted/ring_merged.spice build/extracted/replica_merged.spice
+EXTRACTED := build/extracted/ring_reduced.spice build/extracted/replica_reduced.spice
 
 extract: $(EXTRACTED)
 
-build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+build/extracted/%_reduced.spice: build/gds/%.gds layout/reduce.py
 	signoff extract layout/extract.toml $*
-	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
 
 # Draw the ring and render it for its guide
 layout-plot:

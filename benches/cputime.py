@@ -7,7 +7,7 @@ RUN = re.compile(r"^(\S+): ([0-9.]+) s CPU$", re.M)
 
 # Budget of one run in CPU-minutes, from the architecture's run-time table
 BUDGETS = {"ring": 7, "divchain": 2, "pfd": 2, "tspc": 2, "dutydet": 2, "model": 6, "loop": 26, "duty": 3,
-           "spacing": 2, "logic": 2, "flow": 10}
+           "spacing": 2, "logic": 2, "flow": 10, "freerun": 1, "replica": 1}
 LIMIT_MINUTES = 240
 
 

@@ -1,4 +1,4 @@
-"""Merge extracted MOS fingers"""
+"""Reduce an extracted netlist"""
 import re
 import sys
 from pathlib import Path
@@ -6,6 +6,9 @@ from pathlib import Path
 MOS = re.compile(r"sg13_(lv|hv)_(n|p)mos$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 DIFFUSION = ("ad", "as", "pd", "ps")
+SUPPLIES = ("vss", "vdda", "vddl")
+GROUND = "vss"
+COUPLING_FLOOR = 0.1e-15
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
@@ -85,19 +88,39 @@ def merge(text):
     return "\n".join(out) + "\n"
 
 
+def ground_coupling(text, floor=COUPLING_FLOOR):
+    """Move every capacitor under floor between two signal nets to ground at both ends.
+
+    Each net keeps its total capacitance, and only the coupling between the two nets is lost.
+    Capacitors to a supply, and every larger one, are kept as they are.
+    """
+    out, moved = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C") and not set(words[1:3]) & set(SUPPLIES):
+            if value(words[3]) < floor:
+                out += [f"{words[0]}a {words[1]} {GROUND} {words[3]}", f"{words[0]}b {words[2]} {GROUND} {words[3]}"]
+                moved += 1
+                continue
+        out.append(line)
+    return "\n".join(out) + "\n", moved
+
+
 def main(source, target):
     text = Path(source).read_text()
     merged = merge(text)
     before = sum(1 for line in text.splitlines() if device(line))
     after = sum(1 for line in merged.splitlines() if is_mos(line))
-    Path(target).write_text(merged)
-    print(f"{source}: {before} MOS fingers merged into {after} devices in {target}")
+    reduced, moved = ground_coupling(merged)
+    Path(target).write_text(reduced)
+    print(f"{source}: {before} MOS fingers merged into {after} devices, {moved} coupling capacitors under "
+          f"{COUPLING_FLOOR * 1e15:g} fF grounded, in {target}")
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+        sys.exit("usage: reduce.py EXTRACTED.spice REDUCED.spice")
     try:
         main(sys.argv[1], sys.argv[2])
     except NetlistError as problem:
-        sys.exit(f"merge_fingers: {problem}")
+        sys.exit(f"reduce: {problem}")
