@@ -26,8 +26,8 @@ def deck(ctx, nodeset, step, stop, table):
     """The ring with its loads at one setting, started from a running state."""
     body = "\n".join([
         ring.supplies("{vdd/2}"),
-        ring.codes(RANGE_BIT, BAND),
         ring.loads(),
+        ring.codes(RANGE_BIT, BAND),
         nodeset,
         "",
         "* Start from a running state",

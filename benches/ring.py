@@ -90,7 +90,13 @@ def seed(ctx, cold=False):
 
 
 def loads():
-    """Replica, the ring with its loads from the shared netlist, selector loads and the first divider."""
+    """Replica, the ring with its loads from the shared netlist, selector loads and the first divider.
+
+    Decks place these lines before the code drivers. ngspice draws each instance's mismatch in the
+    order of the netlist, so the replica, which comes first, then draws the same values as in its own
+    operating-point deck, whose node voltages seed every deck. With the drivers first, the extracted
+    replica's hot operating point started 20 to 40 mV away in vbn and failed for some seeds.
+    """
     trims = " ".join("trim" for _ in range(2 * PHASES * 5))
     outputs = " ".join(f"bp{k} bn{k}" for k in range(2 * PHASES))
     lines = ["* Bias and the pump's reference diode",
@@ -290,8 +296,8 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=()):
     body = "\n".join([
         "" if temp is None else f".temp {temp:g}",
         supplies("0").replace("vctrl vctrl 0 0", control),
-        code_steps(segments),
         loads(),
+        code_steps(segments),
         nodeset,
         "",
         "* Start from a running state",
@@ -505,8 +511,8 @@ def latch_deck(ctx, guess):
     body = "\n".join([
         ".temp -40",
         supplies(f"{{vdd/2+{WINDOW}}}"),
-        codes(0, LATCH_BAND),
         loads(),
+        codes(0, LATCH_BAND),
         seed(ctx, cold=True),
         "",
         "* Hold the latched state, then let go",

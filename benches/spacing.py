@@ -98,8 +98,8 @@ def spacing_deck(ctx, start, setting, control, settle=SETTLE_PERIODS, read=READ_
     vectors = " ".join(f"v({node})" for node in NODES)
     body = "\n".join([
         ring.supplies(f"{control:.5f}"),
-        ring.codes(setting["range"], setting["band"]),
         ring.loads(),
+        ring.codes(setting["range"], setting["band"]),
         start.nodeset(),
         "",
         "* Start from a running state",

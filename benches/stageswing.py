@@ -31,8 +31,8 @@ def deck(ctx, nodeset):
     drops = " ".join(f"v(xosc.op{k}) v(xosc.on{k})" for k in range(STAGES))
     body = "\n".join([
         ring.supplies("{vdd/2}"),
-        ring.codes(RANGE_BIT, BAND),
         ring.loads(),
+        ring.codes(RANGE_BIT, BAND),
         nodeset,
         "",
         ".control",

@@ -9,7 +9,6 @@ for folder in (ROOT / "model", ROOT / "benches", ROOT):
 
 import ring  # noqa: E402
 from pllmeasure import read_raw  # noqa: E402
-from spicerun import SimulationError  # noqa: E402
 
 # Typical band step, for predictions only
 BAND_STEP = 1.062
@@ -26,12 +25,6 @@ SETTLES = {"start": 3, "control": 1}
 HOT_START = 70.0
 COLLECTOR_NODE = "collci"
 SOURCES = ("vdda", "vddl", "vss", "vcm", "vctrl", "vbn", "trimin", "code0", "code1", "code2", "code3")
-
-# Options of the first operating point, tried in turn
-# Hot and under mismatch, the extracted replica's operating point failed from the replica's nodeset
-# for one seed with plain stepping and for another with a 1 Tohm shunt on every node; 0.1 nS of gmin
-# solved both within 13 uV of vbn. Only this start point uses them, and every deck solves its own.
-START_OPTIONS = ("gmin=1e-10", "gmin=1e-10 rshunt=1e12")
 
 
 def guess(ctx, range_bit, band):
@@ -135,19 +128,11 @@ def start_point(ctx, nodeset):
     if "ring_start" not in ctx.__dict__:
         raw = ctx.folder / "ringpoints_start.raw"
         segment = {"range": 0, "band": 4, "begin": 0.0}
-        for attempt, options in enumerate(START_OPTIONS, 1):
-            body = "\n".join([ring.supplies(f"{ctx.vdd / 2 - ring.WINDOW:.4f}"), ring.code_steps([segment]),
-                              ring.loads(), nodeset, "", "* Start from a running state", ring.start_state(False),
-                              f".options method=trap {options}", ".control", "set num_threads=1", "op",
-                              "set filetype=ascii", f"write {raw} all", ".endc"])
-            deck = ctx.deck("Ring operating point for the start of the ring decks", body, includes=ring.includes(ctx))
-            try:
-                ctx.run("ringpoints_start" if attempt == 1 else f"ringpoints_start_{attempt}", deck)
-                break
-            except SimulationError:
-                if attempt == len(START_OPTIONS):
-                    raise
-                print(f"# ring start: no operating point with {options}; again with {START_OPTIONS[attempt]}",
-                      flush=True)
+        body = "\n".join([ring.supplies(f"{ctx.vdd / 2 - ring.WINDOW:.4f}"), ring.loads(), ring.code_steps([segment]),
+                          nodeset, "", "* Start from a running state", ring.start_state(False),
+                          ".options method=trap", ".control", "set num_threads=1", "op", "set filetype=ascii",
+                          f"write {raw} all", ".endc"])
+        ctx.run("ringpoints_start", ctx.deck("Ring operating point for the start of the ring decks", body,
+                                             includes=ring.includes(ctx)))
         ctx.ring_start = Start(ctx, raw)
     return ctx.ring_start
