@@ -5,3 +5,5 @@ Cause: with seed 9 at the slow corner the worst adjacent spacing error is 3.10 p
 Fix: none yet. The ring's input pairs and loads are unchanged, and the miss stays open under the design review's R8. The row phase_spacing judges tt, where every sample meets 3 ps (1.48 ps at worst).
 
 Run: the spacing bench, ten seeds at tt (`signoff sim signoff/pll.toml spacing -j 2`) and at slow (`make spacing-slow`), schematic; the settle run of seed 9 at slow by hand with `--settle 1 --read 30`.
+
+On the extracted ring and replica, with the replica ahead of the code drivers in every deck (which changes which values each instance draws), the ten seeds at slow give 0.78 to 3.17 ps (`make spacing-slow`). Seed 5 misses by 0.17 ps at the wrap pair op4 -> on0, where stage 0's duty is 48.79%, and the 100 pair errors have an rms of 1.09 ps. The ring swings 180 to 242 mV there.
