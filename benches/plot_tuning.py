@@ -47,7 +47,7 @@ def main(log, output, corner, run):
     axes.set_ylabel("ring frequency (GHz)")
     axes.plot([], [], "k-", label="b3 = 0")
     axes.plot([], [], "k--", label="b3 = 1")
-    axes.set_title(f"Tuning curves at {corner}, extracted ring and replica, {run}", fontsize=10)
+    axes.set_title(f"Tuning curves at {corner}, extracted ring and replica\n{run}", fontsize=10)
     axes.legend(fontsize=7, ncol=3)
     axes.grid(alpha=0.3)
     figure.tight_layout()
