@@ -68,10 +68,10 @@ logic:
 # Take the run of the last signoff run, or run the loop bench alone through signoff sim when there is none.
 lock-plot: setup model
 	@if [ -f $(SIGNED_SETTLE) ]; then \
-		$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run, tt (extracted ring and replica, the rest schematic)"; \
+		$(PYTHON) benches/plot_lock.py $(SIGNED_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff run, extracted ring and replica"; \
 	else \
 		signoff sim signoff/pll.toml loop --corner tt && \
-		$(PYTHON) benches/plot_lock.py $(SIM_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff sim loop, tt (extracted ring and replica, the rest schematic)"; \
+		$(PYTHON) benches/plot_lock.py $(SIM_SETTLE) --vctrl "v(vctrl)" --run "settling run of signoff sim loop, extracted ring and replica"; \
 	fi
 
 # Run the settling run at the typical corner 0.5 us past its settled end and compare its figures
@@ -96,7 +96,7 @@ noise-plot: setup model extract
 			$(PYTHON) benches/model.py > $(NOISE_DIR).log; \
 	fi
 	$(PYTHON) benches/plot_noise.py $(NOISE_DIR)/jitter_spectrum.txt \
-		--run "model bench at $(NOISE_CORNER), make noise-plot (model, and an estimate on the extracted ring and replica with the rest schematic)"
+		--run "model bench at $(NOISE_CORNER), make noise-plot, extracted ring and replica"
 
 # Compare pump and band choices against the bandwidth spread over ratios, on the fits of the last signoff run
 RATIO_FOLDERS ?= $(wildcard build/signoff/pll/spec/model/tt build/signoff/pll/spec/model/slow build/signoff/pll/spec/model/fast)

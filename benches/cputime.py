@@ -6,8 +6,9 @@ from pathlib import Path
 RUN = re.compile(r"^(\S+): ([0-9.]+) s CPU$", re.M)
 
 # Budget of one run in CPU-minutes, from the architecture's run-time table
+# The drawn blocks' configuration has 5 minutes in all for its three corners of each bench.
 BUDGETS = {"ring": 7, "divchain": 2, "pfd": 2, "tspc": 2, "dutydet": 2, "model": 6, "loop": 26, "duty": 3,
-           "spacing": 2, "logic": 2, "flow": 10, "freerun": 1, "replica": 1}
+           "spacing": 2, "logic": 2, "flow": 10, "freerun": 1.5, "replica": 0.1}
 LIMIT_MINUTES = 240
 
 

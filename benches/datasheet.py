@@ -87,8 +87,14 @@ PLOTS = [
     ("tuning_tt.png", "Tuning curves at tt", "make tuning-plot"),
     ("lock_transient.png", "Lock transient at tt", "make lock-plot"),
     ("phase_noise.png", "Phase noise by source", "make noise-plot"),
-    ("ring_layout.png", "Layout of the ring and replica", None),
+    ("ring_layout.png", "Layout of the ring", None),
 ]
+
+# The drawn blocks' own configuration and its checks of the layout
+DRAWN_RUN = "build/signoff/ring"
+DRAWN_CONFIG = "signoff/ring.toml"
+DRAWN_CHECKS = (("drc", "DRC, the kit's KLayout deck"), ("lvs", "LVS against the schematic"),
+                ("pex", "capacitance extraction"))
 
 
 @dataclass
@@ -781,7 +787,7 @@ def plots(folder, drawn):
         path = Path(folder) / name
         if not path.is_file():
             continue
-        title = png_text(path).get("Title", "").replace("\n", " ").strip()
+        title = png_text(path).get("Title", "").replace("\n", ", ").strip()
         if target is None:
             files = ", ".join(f"`{one}`" for one in drawn.values())
             source = (f"The benches simulate the extraction of {files}." if drawn
@@ -802,6 +808,46 @@ def plots(folder, drawn):
             raise DatasheetError(f"{path} is not a plot that the datasheet knows, and records no title")
         found.append((path.name, f"{title}."))
     return found
+
+
+def drawn_blocks(folder, config_path, root=ROOT):
+    """Lines on the drawn blocks' own sign-off: each cell's layout checks, the rows of its run, its faults."""
+    folder = Path(folder)
+    print(f"datasheet: reading the drawn blocks' run in {folder}", flush=True)
+    report = read_report(folder / "report.json")
+    config = load_config(config_path, root)
+    rows = spec_rows(config)
+    values = read_values(folder / "spec" / "values.csv", rows)
+    names = [corner.name for corner in corners_of(config)]
+    lines = ["## Drawn blocks", "",
+             f"The drawn cells have a configuration of their own (`{display_path(config_path)}`), whose run ended "
+             f"SIGNOFF {report['verdict']}. It checks each layout and runs short benches on the extracted cells "
+             "alone, with any other block that loads them from its schematic.", "",
+             "| Cell | Check | Result |", "|---|---|---|"]
+    for key, what in DRAWN_CHECKS:
+        check = report["checks"].get(key)
+        if not isinstance(check, dict) or not check.get("items"):
+            raise DatasheetError(f"{folder / 'report.json'} has no {key} check with its items")
+        for item in check["items"]:
+            lines.append(f"| {escape(item['name'])} | {what} | {escape(item['status'])}: {escape(item['text'])} |")
+    lines += ["", "| Row | Limit | " + " | ".join(names) + " | Verdict | Run |",
+              "|---|---|" + "---|" * len(names) + "---|---|"]
+    cells = {bench["name"]: bench.get("cell", []) for bench in config.get("bench", [])}
+    for row in rows:
+        found = {corner: value for corner, sample, value, _, _ in values.get(row.name, []) if sample is None}
+        if set(found) != set(names):
+            raise DatasheetError(f"{folder}: row {row.name} has values at {sorted(found)}, not at {names}")
+        texts = [f"{number(found[name])} ({signed(row.margin(found[name]))})" for name in names]
+        verdict = "met" if all(row.margin(value) >= 0 for value in found.values()) else "missed"
+        simulated = cells.get(row.bench, [])
+        simulated = cell_words([simulated] if isinstance(simulated, str) else simulated)
+        lines.append(f"| `{row.name}` {escape(row.about)} | {row.limit_text()} | " + " | ".join(texts)
+                     + f" | {verdict} | {row.bench} bench, extracted {simulated} |")
+    faults = report["checks"].get("faults", {}).get("items", [])
+    if faults:
+        lines += ["", "Planted layout faults:", ""]
+        lines += [f"- `{item['name']}`: {item['status']}, {item['text']}" for item in faults]
+    return lines + [""]
 
 
 # Write the document
@@ -864,7 +910,7 @@ def describe_ip(config, corners, drawn):
     ]
 
 
-def render(config, results, identity, ports, pending, plot_list, folder, partial):
+def render(config, results, identity, ports, pending, plot_list, folder, partial, drawn_lines=()):
     corners = corners_of(config)
     drawn = layout_cells(config)
     benches = benches_of(config)
@@ -977,6 +1023,8 @@ def render(config, results, identity, ports, pending, plot_list, folder, partial
         if notes:
             lines += [" ".join(notes), ""]
 
+    lines += list(drawn_lines)
+
     # Open items
     lines += ["## Open items", "",
               "These are the open items of the sign-off (`signoff/pending`) as they stand when this file is "
@@ -994,7 +1042,7 @@ def render(config, results, identity, ports, pending, plot_list, folder, partial
 
 
 def build(folder, config_path, pending_path, spice_folder, guide_folder, plot_folder, partial=False, root=ROOT,
-          revision=None):
+          revision=None, drawn_run=None, drawn_config=None):
     folder = Path(folder)
     print(f"datasheet: reading {config_path}", flush=True)
     config = load_config(config_path, root)
@@ -1013,7 +1061,8 @@ def build(folder, config_path, pending_path, spice_folder, guide_folder, plot_fo
     ports = top_ports(spice_folder, guide_folder)
     plot_list = plots(plot_folder, layout_cells(config))
     print(f"datasheet: {len(plot_list)} plots", flush=True)
-    return render(config, results, identity, ports, pending, plot_list, folder, partial)
+    drawn_lines = drawn_blocks(drawn_run, drawn_config, root) if drawn_run is not None else []
+    return render(config, results, identity, ports, pending, plot_list, folder, partial, drawn_lines)
 
 
 def main():
@@ -1022,12 +1071,15 @@ def main():
     parser.add_argument("--config", default="signoff/pll.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--drawn-run", default=DRAWN_RUN, help="folder of the drawn blocks' signoff run")
+    parser.add_argument("--drawn-config", default=DRAWN_CONFIG)
     parser.add_argument("--partial", action="store_true",
                         help="write rows that the run lacks as not in this run, for a look at a partial run")
     options = parser.parse_args()
     try:
         text = build(ROOT / options.run, ROOT / options.config, ROOT / options.pending, ROOT / "spice",
-                     ROOT / "doc" / "blocks", ROOT / "doc" / "plots", options.partial)
+                     ROOT / "doc" / "blocks", ROOT / "doc" / "plots", options.partial,
+                     drawn_run=ROOT / options.drawn_run, drawn_config=ROOT / options.drawn_config)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -65,9 +65,10 @@ so and the finding has a row in ``signoff/pending``.
      - One 10% area factor per npn13G2 instance gives 0.84 ps sigma per spacing at 300 mV swing.
      - serious
      - 400 mV ring swing, two or more instances per input transistor, dummy tap-buffer loads.
-     - Spacing bench with ten seeds on the schematic: at tt every seed meets 3 ps, 1.48 ps at worst (row
-       phase_spacing); at slow 0.89 to 3.10 ps, and seed 9 misses by 0.10 ps at about 205 mV of swing
-       (``make spacing-slow``; unmet, pending).
+     - Spacing bench with ten seeds on the schematic before layout: at tt 0.74 to 1.48 ps, at slow 0.89 to
+       3.10 ps. On the extracted ring and replica: at tt 0.63 to 1.96 ps in the sign-off run of cae5c1d (row phase_spacing);
+       at slow 0.78 to 3.17 ps, and seed 5 misses by 0.17 ps at about 190 mV of swing (``make spacing-slow``;
+       unmet, pending).
    * - R9
      - A chopper on vdda steers only tails, so the selected pair's offset (about 2% of duty) is never removed.
      - serious

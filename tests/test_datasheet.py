@@ -1,4 +1,5 @@
 """Tests of the datasheet generator"""
+import json
 import shutil
 import struct
 import sys
@@ -178,7 +179,7 @@ def test_layout_plot_names_the_drawn_files(tmp_path):
     plots.mkdir()
     (plots / "ring_layout.png").write_bytes(png([]))
     text = build(case, plots=plots)
-    assert ("Layout of the ring and replica. The benches simulate the extraction of `build/gds/ring.gds`, "
+    assert ("Layout of the ring. The benches simulate the extraction of `build/gds/ring.gds`, "
             "`build/gds/replica.gds`.") in text
 
 
@@ -323,3 +324,36 @@ def test_number(value, text):
 def test_number_refuses_nan():
     with pytest.raises(DatasheetError):
         datasheet.number(float("nan"))
+
+
+# Drawn blocks
+def drawn_case(tmp_path):
+    case = tmp_path / "drawn"
+    shutil.copytree(CASE / "drawn", case)
+    return case
+
+
+def test_drawn_blocks_give_checks_rows_and_faults(tmp_path):
+    case = drawn_case(tmp_path)
+    text = "\n".join(datasheet.drawn_blocks(case, case / "ring.toml", root=case))
+    assert "SIGNOFF FAIL" in text
+    assert "| ring | LVS against the schematic | pass: 211 devices and 20 ports match |" in text
+    # 3.1 GHz lies 1.1 inside the lower bound, 4.3 GHz 0.1 outside the upper one
+    assert "| 3.1 (+1.1) | 4.3 (-0.1) | missed | freerun bench, extracted ring and replica |" in text
+    assert "- `wrap`: pass, caught by lvs:ring" in text
+
+
+def test_drawn_blocks_without_an_lvs_check_fail(tmp_path):
+    case = drawn_case(tmp_path)
+    report = json.loads((case / "report.json").read_text())
+    del report["checks"]["lvs"]
+    (case / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError, match="no lvs check"):
+        datasheet.drawn_blocks(case, case / "ring.toml", root=case)
+
+
+def test_drawn_row_missing_a_corner_fails(tmp_path):
+    case = drawn_case(tmp_path)
+    (case / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfreerun,tt,3.1,GHz,layout\n")
+    with pytest.raises(datasheet.DatasheetError, match="not at"):
+        datasheet.drawn_blocks(case, case / "ring.toml", root=case)

@@ -23,36 +23,39 @@ is a hand-written SPICE subcircuit in `spice/`, on kit devices only. Each block 
 
 ## Results
 
-Every figure below comes from the schematic (transistor blocks with junction areas and estimated wire loads, no
-layout), from the `signoff run` inside one clean-clone CI run (`bash .ci/run`) of revision c6c479f, at the three
-corners of the locked limits: tt (27 C, 2.5/1.2 V), slow (ss, 125 C, 2.375/1.14 V) and fast (ff, -40 C,
-2.625/1.26 V). The last column names the bench and the run. The loop and model rows are figures of the behavioural
-model where the run says so, and the jitter is an estimate from device noise and the impulse sensitivity function
-(see `doc/blocks/jitter.md`).
+The ring and its replica are drawn (`layout/`), and every bench simulates them as extracted: Magic's capacitance
+extraction of the layout, with each MOS's fingers merged back into one device and coupling under 0.1 fF moved to
+ground (see the ring's guide). The other blocks are simulated from their schematics, with junction areas and
+estimated wire loads. Every figure below comes from the `signoff run` inside one clean-clone CI run (`bash .ci/run`)
+of revision cae5c1d, at the three corners of the locked limits: tt (27 C, 2.5/1.2 V), slow (ss, 125 C,
+2.375/1.14 V) and fast (ff, -40 C, 2.625/1.26 V), except where the last column names a make target. The last column
+names the bench and the run. The loop and model rows are figures of the behavioural model where the run says so,
+and the jitter is an estimate from device noise and the impulse sensitivity function (see `doc/blocks/jitter.md`).
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 2.3 | 1.700 | 1.323 | 2.180 | ring bench |
-| Highest frequency (GHz) | at least 3.3 | 4.560 | 3.470 | 5.957 | ring bench |
-| Smallest overlap of adjacent bands (%) | at least 3 | 13.5 | 12.5 | 14.4 | ring bench |
+| Lowest frequency (GHz) | at most 2.3 | 1.666 | 1.310 | 2.110 | ring bench |
+| Highest frequency (GHz) | at least 3.3 | 4.479 | 3.440 | 5.758 | ring bench |
+| Smallest overlap of adjacent bands (%) | at least 3 | 12.6 | 11.8 | 13.2 | ring bench |
 | Start from the latched state | oscillates | yes | yes | yes | ring bench |
-| Single-ended swing at the 3.2 GHz point (mV) | reported | 272 | 204 | 259 | ring bench |
-| Hold error over the last 20 cycles (ps) | at most 50 | 14.4 | 5.8 | 10.3 | loop bench, settling run |
-| Static phase error (ps) | at most 20 | 13.9 | 5.7 | 10.0 | loop bench, settling run |
-| Reference spur (dBc) | at most -32 | -57.9 | -54.8 | -62.0 | loop bench, settling run |
-| Largest overshoot after the release (ps) | reported | 28.6 | 29.1 | 39.5 | loop bench, settling run |
+| Single-ended swing at the 3.2 GHz point (mV) | reported | 265 | 200 | 238 | ring bench |
+| Worst adjacent phase spacing error at 3.2 GHz, ten mismatch samples (ps) | at most 3 | 1.96 | 3.17 | not run | spacing bench; slow from `make spacing-slow` |
+| Hold error over the last 20 cycles (ps) | at most 50 | 14.3 | 5.2 | 10.2 | loop bench, settling run |
+| Static phase error (ps) | at most 20 | 13.8 | 5.0 | 9.9 | loop bench, settling run |
+| Reference spur (dBc) | at most -32 | -57.7 | -55.5 | -62.3 | loop bench, settling run |
+| Largest overshoot after the release (ps) | reported | 28.3 | 31.8 | 38.9 | loop bench, settling run |
 | Feedback cycles of 32 ring cycles | every one | yes | yes | yes | loop bench, ten cycles on transistors |
 | Error corrected in the right direction | yes | yes | yes | yes | loop bench, ten cycles on transistors |
-| Ring at the preset against the bench's fit (%) | at most 0.3 | 0.18 | 0.22 | 0.15 | loop bench, ten cycles on transistors |
-| Power, 3.2 GHz, ten buffers (mW) | at most 60 at tt | 52.8 | 44.5 | 62.2 | loop bench, ten cycles on transistors |
-| Model against transistors, step_err_pct (%) | at most 20 | 12.1 | 10.7 | 10.9 | loop bench, model on both scenarios |
-| Change with the model's oscillator detuned 0.3% (points) | at most 2 | 0.47 | 0.41 | 0.28 | loop bench, model on the settling scenario |
-| Smallest loop bandwidth (MHz) | at least 1.5 | 2.98 | 3.07 | 2.96 | model bench, loop equations |
-| Largest loop bandwidth (MHz) | at most 6 | 3.52 | 3.74 | 3.64 | model bench, loop equations |
-| Smallest phase margin (deg) | at least 55 | 62.1 | 61.7 | 60.7 | model bench, loop equations |
-| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 6.0 | 20.7 | 1.2 | model bench, loop equations |
-| Linear loop against a behavioural step (%) | at most 10 | 0.90 | 0.70 | 1.17 | model bench, behavioural loop in ngspice |
-| Random jitter, 10 kHz to 40 MHz at 3.2 GHz (ps) | at most 5 | 3.01 | 4.35 | 2.96 | model bench, jitter budget (an estimate) |
+| Ring at the preset against the bench's fit (%) | at most 0.3 | 0.18 | 0.25 | 0.17 | loop bench, ten cycles on transistors |
+| Power, 3.2 GHz, ten buffers (mW) | at most 60 at tt | 52.8 | 44.5 | 62.1 | loop bench, ten cycles on transistors |
+| Model against transistors, step_err_pct (%) | at most 20 | 12.0 | 8.9 | 9.8 | loop bench, model on both scenarios |
+| Change with the model's oscillator detuned 0.3% (points) | at most 2 | 0.41 | 0.54 | 0.10 | loop bench, model on the settling scenario |
+| Smallest loop bandwidth (MHz) | at least 1.5 | 3.10 | 2.85 | 3.02 | model bench, loop equations |
+| Largest loop bandwidth (MHz) | at most 6 | 5.86 | 3.77 | 4.67 | model bench, loop equations |
+| Smallest phase margin (deg) | at least 55 | 58.9 | 61.6 | 60.8 | model bench, loop equations |
+| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 7.3 | 32.3 | 10.2 | model bench, loop equations |
+| Linear loop against a behavioural step (%) | at most 10 | 0.93 | 0.69 | 1.92 | model bench, behavioural loop in ngspice |
+| Random jitter, 10 kHz to 40 MHz at 3.2 GHz (ps) | at most 5 | 3.03 | 4.47 | 3.12 | model bench, jitter budget (an estimate) |
 | Divider chain counts correctly (GHz in) | 1.0 to 5.2 | 1.0 to 6.0 | 1.0 to 6.0 | 1.0 to 6.0 | divider-chain bench |
 | Counter ratio errors at 1.3 GHz | 0 | 0 | 0 | 0 | counter bench |
 | UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.14 | 0.34 | 0.04 | PFD and pump bench |
@@ -63,11 +66,27 @@ model where the run says so, and the jitter is an estimate from device noise and
 | Detector offset left after chopping (% of duty) | at most 0.3 | 0.015 | 0.005 | 0.001 | detector bench |
 | Detector window inputs at vcm +- 0.4 V | correct | yes | yes | yes | detector bench |
 
-The power limit holds at the typical corner, where the specification states it. The bandwidth spread over the three
-ratios misses at tt and slow, and the jitter misses its 3.5 ps stretch at slow. `make ratio-study` takes the model
-bench's fits from the last signoff run and tries the pump and band choices that the logic could make against that
-spread. On the fits of the clean-clone CI run of ae63eaf each choice still misses 5% at slow (best 9.1%), as the
-design notes record.
+The power limit holds at the typical corner, where the specification states it. The phase spacing row is judged at
+tt, where every sample meets 3 ps; at slow one of the ten samples misses by 0.17 ps, which stays open under the
+design review's R8. The bandwidth spread over the three ratios misses at every corner, and the jitter misses its
+3.5 ps stretch at slow. `make ratio-study` takes the model bench's fits from the last signoff run and tries the pump
+and band choices that the logic could make against that spread. On the fits of the clean-clone CI run of ae63eaf
+(schematic ring) each choice still missed 5% at slow (best 9.1%), as the design notes record. The largest bandwidth
+at tt (5.86 MHz) belongs to N = 24 locked at the low end of band 0000, a band that the search does not keep (see the
+filter's guide).
+
+The drawn blocks have a sign-off configuration of their own, `signoff/ring.toml`, which the same CI run passed
+(`SIGNOFF PASS`): DRC with the kit's KLayout deck, LVS against the schematics, capacitance extraction, and two rows
+of the extracted cells alone. The planted layout fault (stage 1's secondary wrap left uncrossed) is caught by LVS.
+
+| Figure | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| DRC errors, ring and replica | 0 | 0 | | | drawn-block configuration |
+| LVS, ring and replica against their schematics | match | match | | | drawn-block configuration |
+| Ring, b3 = 0, band 2, vctrl at vcm (GHz) | 1.8 to 4.2 | 3.119 | 2.416 | 3.964 | free-running bench, extracted |
+| Replica's held DC swing (mV) | 388 to 412 | 398.9 | 395.3 | 400.7 | replica bench, extracted |
+| Ring area (um2) | reported | 11160 | | | drawn-block configuration |
+| Replica area (um2) | reported | 18823 | | | drawn-block configuration |
 
 The logic bench runs in Icarus and Yosys with no process corner.
 
@@ -79,12 +98,6 @@ The logic bench runs in Icarus and Yosys with no process corner.
 | Latches after synthesis | 0 | 0 | logic bench (Icarus, Yosys) |
 | Cells after synthesis (Yosys) | reported | 2030 | logic bench (Icarus, Yosys) |
 
-The phase spacing bench (`doc/blocks/spacing.md`) has not been through a clean-clone CI run yet. On the schematic,
-with the row's ten mismatch seeds through `signoff sim`, its worst adjacent spacing error at 3.2 GHz is 1.48 ps at
-tt against 3 ps, with a swing of 253 to 285 mV. At slow (`make spacing-slow`) it is 3.10 ps, so seed 9 misses by
-0.10 ps at about 205 mV of swing. The row judges tt alone, and the slow miss is an open item of the design review
-(R8).
-
 The duty cycle after trim and the logic's place-and-route rows are not built yet. They are listed
 in `signoff/pending` with every other open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
@@ -92,7 +105,8 @@ in `signoff/pending` with every other open item, and the verdict is therefore `S
 
 `make coldstart` and `make ramp` run the behavioural loop (`model/`) at the typical corner with the RTL through
 d_cosim, and with a behavioural duty detector of stated duty errors and comparator offsets. Its oscillator is fitted
-to the ring with its real loads, at 27 C for the cold start, and at -40 C and 125 C for the ramp. The cold start
+to the ring with its real loads, at 27 C for the cold start, and at -40 C and 125 C for the ramp. The figures below
+come from runs on the schematic ring, before it was drawn; neither target has run on the extracted ring yet. The cold start
 enables the PLL over the register bus from power-up, with auto_relock set.
 
 | Figure | N = 24 | N = 28 | N = 32 | Run |
@@ -126,6 +140,8 @@ all 16 settings, and the ramp 2027 CPU-seconds, of which 1907 s were its ring de
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
 ![Phase noise by source at slow](doc/plots/phase_noise.png)
+
+![Ring layout](doc/plots/ring_layout.png)
 
 ## The closed loop
 
@@ -162,15 +178,27 @@ On a fresh machine, from the repository root:
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make datasheet` | runs `benches/datasheet.py`, which writes `doc/datasheet.md` from the last whole `signoff run` (`build/signoff/pll`), `signoff/pending` and the plots, and fails when a figure that it needs is missing |
 
-`make gds` draws the ring's layout (`build/gds/ring.gds`, part of `make build`), which `signoff/ring.toml` signs off on its own with DRC, LVS, extraction and the extracted ring's free-running frequency, and `make layout-plot` draws `doc/plots/ring_layout.png` as well. `make tuning-plot` runs the ring bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart`
-and `make ramp` run the model with the control logic (see Results). `make crossings` runs each block's shortest
-bench at the two corner crossings (slow transistors with fast passives at -40 C, fast transistors with slow passives
-at 125 C, both at 2.375 V), outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling
-run at tt 0.5 us past its settled end, and `make noise-plot` runs the model bench at slow and draws the phase noise
-by source (`doc/plots/phase_noise.png`). `make spacing-slow` runs the spacing bench's ten mismatch samples at the slow corner. `make ratio-study` reads the model bench's fits from the last `signoff run`
-and prints the bandwidth spread over ratios for the pump and band choices that the logic could make. CI runs
-`bash .ci/run`, which installs, checks every block netlist (`make build`), runs `make test`, prints
-`signoff/pending` and the CPU time of every bench run. The clean-clone CI run of c6c479f, alone on 8 cores, took 210.8 CPU-minutes and 45.8 minutes, the planted faults included, against the budget of 240 CPU-minutes; the one of 02403c6 (same benches but the model bench's ring starts) took 239.3 on a machine that other simulations shared. The loop, ring and model benches and the model fault's three reruns of the model bench take most of it, and five benches stay over their own budgets (`signoff/pending`).
+`make gds` draws the ring's and the replica's layouts (`build/gds/`), and `make extract` extracts them and reduces
+the netlists that every bench simulates (`build/extracted/*_reduced.spice`); both are part of `make build`.
+`signoff/ring.toml` signs the drawn cells off on their own with DRC, LVS, extraction, the extracted ring's
+free-running frequency and the replica's swing. `make layout-plot` draws `doc/plots/ring_layout.png`. Hand runs
+(`benches/handrun.py`) take the drawn cells from their extraction, as signoff does. `make tuning-plot` runs the ring
+bench at the typical corner and writes `doc/plots/tuning_tt.png`. `make coldstart` and `make ramp` run the model
+with the control logic (see Results). `make crossings` runs each block's shortest bench at the two corner crossings
+(slow transistors with fast passives at -40 C, fast transistors with slow passives at 125 C, both at 2.375 V),
+outside CI. `doc/crossings.md` records them. `make loop-long` runs the loop's settling run at tt 0.5 us past its
+settled end, and `make noise-plot` runs the model bench at slow and draws the phase noise by source
+(`doc/plots/phase_noise.png`). `make spacing-slow` runs the spacing bench's ten mismatch samples at the slow corner.
+`make ratio-study` reads the model bench's fits from the last `signoff run` and prints the bandwidth spread over
+ratios for the pump and band choices that the logic could make. CI runs `bash .ci/run`, which installs, builds
+(`make build`), runs `make test`, prints `signoff/pending` and the CPU time of every bench run. The clean-clone CI
+run of cae5c1d, alone on 8 cores, took 214.5 CPU-minutes and 44.5 minutes, the planted faults included, against the
+budget of 240 CPU-minutes. The loop, ring and model benches and the model fault's three reruns of the model bench
+take most of it, and three benches stay over their own budgets (`signoff/pending`).
+
+The plots in the README name their runs: the tuning curves come from `make tuning-plot` at revision cc7711a (the same layout and
+extraction as cae5c1d), the lock transient from the settling run at tt and the phase noise from the model bench at slow, both in the clean-clone CI
+of cae5c1d, all on the extracted ring and replica.
 
 ## Layout of the repository
 

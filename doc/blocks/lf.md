@@ -21,4 +21,16 @@ The values are parameters of the subcircuit (r1, c1, c2), so you can change them
 
 A DC and AC deck at tt (27 C) gave 3500 Ohm for R1 with the length formula above and 94.2 pF total capacitance at 1 kHz. The filter carries no DC current. It adds 20 fF of estimated wiring on each of its two nodes.
 
-R1, C1 and C2 are first-cut values from the planned loop budget (0.9 GHz/V, 140 uA). They must be derived again from the oscillator gain measured on the ring bench.
+R1, C1 and C2 were first chosen from the planned loop budget (0.9 GHz/V, 140 uA).
+
+## Check against the extracted ring's gain
+
+The model bench measures the oscillator gain of every band that can hold each ratio inside the window, on the extracted ring and replica at each corner, and puts it into the loop's equations with the pump current that the pump deck measures (151 to 154 uA for 7 units). In the clean-clone CI of cae5c1d those bands had gains of 0.53 to 1.24 GHz/V, and the filter above gave the following bandwidths and margins (model, loop equations).
+
+| Corner | Bandwidth (MHz) | Smallest phase margin (deg) | Widest case |
+|---|---|---|---|
+| tt | 3.10 to 5.86 | 58.9 | N = 24 in 0000 at 0.888 V, 1.00 GHz/V |
+| slow | 2.85 to 3.77 | 61.6 | N = 24 in 0010 at 1.160 V, 0.61 GHz/V |
+| fast | 3.02 to 4.67 | 60.8 | N = 32 in 0000 at 1.089 V, 1.24 GHz/V |
+
+Every case lies within 1.5 to 6 MHz with at least 55 degrees, so R1, C1 and C2 are kept. The margin is smallest at the top: band 0 of the fast range bends down at the low end of the window on the extracted ring, and at tt N = 24 can lock there (0.888 V) with 1.00 GHz/V, where the loop reaches 5.86 MHz, 2.3% below the limit. The band search keeps 1100 for N = 24 (3.35 MHz), so that case needs a forced band. A lower R1 or pump current would buy margin at the top at the cost of the bottom (2.85 MHz at slow) and the phase margin, and would move every loop figure of the CI.

@@ -58,48 +58,50 @@ The ring bench starts band 7 of the fast range (b3 = 0) at -40 C from the latche
 
 ## Measured results
 
-The figures come from the ring bench (`benches/ring.py`), run as sign-off runs it with `signoff sim signoff/pll.toml ring --corner C`, one corner at a time, on the schematic of the ring, replica, buffers, tap buffers, divider and divider copies with their wire estimates. Frequencies are in GHz. Each frequency is read over eight or more whole periods. Kvco at vcm is the slope of the quadratic through a setting's three points, which equals the difference of the window ends over 0.8 V. The swing is the single-ended peak-to-peak swing of op0, and the current is the vdda current of the whole oscillator subcircuit (ring, ten buffers, five tap buffers and four divider copies).
+The figures come from the ring bench (`benches/ring.py`) in the signoff run of the clean-clone CI of cae5c1d, on the extracted ring and replica (see Extracted ring below) with the schematics of the buffers, tap buffers, divider and divider copies and their wire estimates. Frequencies are in GHz. Each frequency is read over eight or more whole periods. Kvco at vcm is the slope of the quadratic through a setting's three points, which equals the difference of the window ends over 0.8 V. The swing is the single-ended peak-to-peak swing of op0, and the current is the vdda current of the whole oscillator subcircuit (ring, ten buffers, five tap buffers and four divider copies).
 
 | Corner | fmin | fmax | Smallest overlap | Band steps at vcm | Kvco at vcm, all settings (GHz/V) | Smallest swing (mV) | Oscillator current (mA) | Latch start at -40 C | Schedule difference | Bench CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 27 C, 2.5 V | 1.699 | 4.558 | 13.6% | 5.8 to 6.5% | 0.49 to 0.94 | 200 | 17.0 | oscillates, 4.87 GHz | 0.008% | 1044 |
-| slow, 125 C, 2.375 V | 1.322 | 3.469 | 12.6% | 5.6 to 6.6% | 0.39 to 0.68 | 181 | 15.1 | oscillates, 4.05 GHz | 0.020% | 1474 |
-| fast, -40 C, 2.625 V | 2.180 | 5.955 | 14.4% | 6.1 to 6.6% | 0.62 to 1.29 | 202 | 19.0 | oscillates, 5.96 GHz | 0.004% | 1648 |
+| tt, 27 C, 2.5 V | 1.666 | 4.479 | 12.6% | 5.4 to 7.0% | 0.53 to 0.87 | 195 | 17.0 | oscillates, 4.82 GHz | 0.012% | 763 |
+| slow, 125 C, 2.375 V | 1.310 | 3.440 | 11.8% | 5.2 to 6.8% | 0.42 to 0.65 | 177 | 15.1 | oscillates, 4.09 GHz | 0.025% | 845 |
+| fast, -40 C, 2.625 V | 2.110 | 5.758 | 13.2% | 5.6 to 7.3% | 0.68 to 1.15 | 197 | 19.1 | oscillates, 5.76 GHz | 0.007% | 940 |
 
-The union of the bands covers 2.3 to 3.3 GHz at every corner, with 5.1% to spare at the slow top and 5.5% at the fast bottom, above the 3% that the design review asks. At typical the two ranges together run from 1.70 to 4.56 GHz, which contains the planned 1.8 to 4.2 GHz. Each band spans about 23% over the control window and a band step is about 6%, so adjacent bands overlap by more than 12%.
+The union of the bands covers 2.3 to 3.3 GHz at every corner, with 4.2% to spare at the slow top and 9.0% at the fast bottom, above the 3% that the design review asks. At typical the two ranges together run from 1.67 to 4.48 GHz, which contains the planned 1.8 to 4.2 GHz. Each band spans about 23 to 26% over the control window and a band step is about 6%, so adjacent bands overlap by more than 11%.
 
 Typical, per setting (f in GHz at vctrl 0.85, 1.25 and 1.65 V, Kvco at vcm in GHz/V):
 
 | b3 b2 b1 b0 | 0.85 V | 1.25 V | 1.65 V | Kvco | b3 b2 b1 b0 | 0.85 V | 1.25 V | 1.65 V | Kvco |
 |---|---|---|---|---|---|---|---|---|---|
-| 0000 | 2.447 | 2.751 | 3.043 | 0.745 | 1000 | 1.699 | 1.892 | 2.093 | 0.492 |
-| 0001 | 2.628 | 2.926 | 3.234 | 0.757 | 1001 | 1.811 | 2.012 | 2.227 | 0.520 |
-| 0010 | 2.801 | 3.111 | 3.435 | 0.793 | 1010 | 1.927 | 2.141 | 2.370 | 0.554 |
-| 0011 | 2.979 | 3.306 | 3.645 | 0.832 | 1011 | 2.052 | 2.280 | 2.522 | 0.589 |
-| 0100 | 3.172 | 3.512 | 3.864 | 0.865 | 1100 | 2.185 | 2.427 | 2.683 | 0.622 |
-| 0101 | 3.372 | 3.726 | 4.089 | 0.896 | 1101 | 2.330 | 2.585 | 2.852 | 0.652 |
-| 0110 | 3.586 | 3.950 | 4.321 | 0.919 | 1110 | 2.482 | 2.749 | 3.027 | 0.680 |
-| 0111 | 3.804 | 4.178 | 4.558 | 0.942 | 1111 | 2.644 | 2.921 | 3.208 | 0.705 |
+| 0000 | 2.362 | 2.739 | 3.055 | 0.866 | 1000 | 1.666 | 1.885 | 2.093 | 0.533 |
+| 0001 | 2.591 | 2.930 | 3.246 | 0.818 | 1001 | 1.801 | 2.009 | 2.228 | 0.533 |
+| 0010 | 2.796 | 3.120 | 3.442 | 0.808 | 1010 | 1.925 | 2.139 | 2.371 | 0.557 |
+| 0011 | 2.988 | 3.314 | 3.644 | 0.819 | 1011 | 2.052 | 2.278 | 2.522 | 0.586 |
+| 0100 | 3.182 | 3.514 | 3.849 | 0.835 | 1100 | 2.188 | 2.425 | 2.679 | 0.614 |
+| 0101 | 3.379 | 3.718 | 4.057 | 0.847 | 1101 | 2.331 | 2.579 | 2.841 | 0.637 |
+| 0110 | 3.583 | 3.927 | 4.268 | 0.856 | 1110 | 2.483 | 2.739 | 3.009 | 0.658 |
+| 0111 | 3.791 | 4.138 | 4.479 | 0.861 | 1111 | 2.640 | 2.904 | 3.181 | 0.676 |
+
+Band 0 of the fast range bends down at the low end of the window more than on the schematic (2.362 GHz at 0.85 V against 2.447 GHz), so its slope there is the steepest of any setting, and the loop's bandwidth is widest there (see the filter's guide).
 
 The presets below are the setting b3 b2 b1 b0 whose frequency at vcm is nearest the target, and the control voltage for the target from that setting's quadratic. Kvco is the quadratic's slope there.
 
 | Target | tt | slow | fast |
 |---|---|---|---|
-| 2.4 GHz | 1100, 1.206 V (vcm - 0.044) | 0010, 1.200 V (vcm + 0.013) | 1000, 1.278 V (vcm - 0.035) |
-| 2.8 GHz | 0000, 1.316 V (vcm + 0.066) | 0101, 1.099 V (vcm - 0.088) | 1010, 1.395 V (vcm + 0.083) |
-| 3.2 GHz | 0010, 1.362 V (vcm + 0.112) | 0111, 1.199 V (vcm + 0.011) | 1100, 1.418 V (vcm + 0.105) |
-| Kvco at the 3.2 GHz preset (GHz/V) | 0.802 | 0.679 | 0.836 |
-| Swing at 3.2 GHz (mV) | 272 | 203 | 259 |
+| 2.4 GHz | 1100, 1.209 V (vcm - 0.041) | 0010, 1.160 V (vcm - 0.028) | 1000, 1.323 V (vcm + 0.010) |
+| 2.8 GHz | 0000, 1.321 V (vcm + 0.071) | 0101, 1.074 V (vcm - 0.113) | 1010, 1.426 V (vcm + 0.114) |
+| 3.2 GHz | 0010, 1.349 V (vcm + 0.099) | 0111, 1.211 V (vcm + 0.023) | 1101, 1.204 V (vcm - 0.108) |
+| Kvco at the 3.2 GHz preset (GHz/V) | 0.806 | 0.630 | 0.829 |
+| Swing at 3.2 GHz (mV) | 265 | 200 | 238 |
 
-The swing at 3.2 GHz is that of the measured point nearest 3.2 GHz in the 3.2 GHz preset setting, which is the setting's point at vcm at every corner (3.111 GHz at tt, 3.192 GHz at slow, 3.113 GHz at fast), not a point at the preset's control voltage. It is printed as swing_3g2_mv, and the phase-spacing and jitter budgets must use it in place of 400 mV.
+The swing at 3.2 GHz is that of the measured point nearest 3.2 GHz in the 3.2 GHz preset setting, which is the setting's point at vcm at every corner (3.120 GHz at tt, 3.185 GHz at slow, 3.290 GHz at fast), not a point at the preset's control voltage. It is printed as swing_3g2_mv, and the phase-spacing and jitter budgets must use it in place of 400 mV.
 
 Note these limits of the design:
 
-- The oscillation swing is 181 to 286 mV single-ended peak to peak (the smallest over each setting's three points), below the 400 mV that the replica sets at DC. The nodes do not settle within a half period, and a large secondary share cancels part of the swing, so band 7 has the smallest swing.
-- At the fast corner the top bands of the fast range run above 5.2 GHz (band 7 at the window top is 5.955 GHz). A band search at the fast corner must not rely on the divider above the frequency that the divider bench shows.
-- The bench takes 17 to 28 CPU-minutes a corner against a budget of 7 (see Running the bench).
+- The oscillation swing is 177 to 277 mV single-ended peak to peak (the smallest over each setting's three points), below the 400 mV that the replica sets at DC. The nodes do not settle within a half period, and a large secondary share cancels part of the swing, so band 7 has the smallest swing.
+- At the fast corner the top bands of the fast range run above 5.2 GHz (band 7 at the window top is 5.758 GHz). A band search at the fast corner must not rely on the divider above the frequency that the divider bench shows.
+- The bench takes 13 to 16 CPU-minutes a corner against a budget of 7 (see Running the bench).
 
-The seven-point tuning curves at tt (`make tuning-plot`, `doc/plots/tuning_tt.png`) come from the same bench with seven control points a setting. Its frequencies at the window ends and centre agree with the three-point run within 0.05%, and it took 2307 CPU-seconds.
+The seven-point tuning curves at tt (`make tuning-plot`, `doc/plots/tuning_tt.png`, extracted ring and replica) come from the same bench with seven control points a setting. Its frequencies at the window ends and centre agree with the three-point run of the CI within 0.05%.
 
 ## Sizing from the corner spread
 
@@ -115,7 +117,7 @@ You run the bench at a corner as sign-off does with
 signoff sim signoff/pll.toml ring --corner tt
 ```
 
-or by hand with
+or by hand (the drawn cells come from their extraction, `make extract`) with
 
 ```
 python3 benches/handrun.py --corner tt --dir /path/to/run --cells ring,replica,buf,tapbuf,div2,divload python3 benches/ring.py
@@ -133,7 +135,7 @@ A point counts as settled after a fixed number of periods of its own expected fr
 
 The settle runs showed these to be enough. After a control step the second period is within 0.02% of the settled frequency, and after a band step that changes b1 or b2 the frequency is within 0.05% about 1.4 ns after the step. The frequency is then read from the zero crossings of op0 - on0 over at least eight whole periods, starting at the first crossing of either direction, together with the swing and the oscillator current over the same periods. The time step of a deck is 1/50 of the shortest period expected in it. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off.
 
-The schedule comes from first guesses of each point's frequency (a fit of the three corners, good to about 2.5%), with a 3% margin both ways. A deck is run again from the measured frequencies when a point holds fewer than eight periods, settled for fewer periods than it should, or ran above its step's reach.
+The schedule comes from first guesses of each point's frequency (a fit to the extracted ring's three corners, set 1.5% low, which put every point of the runs it came from within 3% of its guess), with a 3% margin both ways. A deck is run again from the measured frequencies when a point holds fewer than eight periods, settled for fewer periods than it should, or ran above its step's reach.
 
 To check the schedule, the bench reads one point twice. It is the first point after the band step that changes the most code bits, read again at the end of its deck after 8 more periods of settle and over 12 periods. The two readings must agree within 0.1% (row schedule_diff).
 
@@ -143,13 +145,13 @@ You draw the seven-point tuning curves with `make tuning-plot`, which runs the b
 
 ### Run time
 
-One time point of the deck costs 25 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 48 x 8 x 50 = 19200 time points, about 9 CPU-minutes at 28 ms, so the 7-minute budget cannot be met with the real loads and 50 steps a period. The sweep takes about 36000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s.
+One time point of the deck costs 19 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 48 x 8 x 50 = 19200 time points, about 7 CPU-minutes at 22 ms, so the 7-minute budget cannot be met with the real loads and 50 steps a period. The sweep takes about 36000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s. The figures below come from the clean-clone CI of cae5c1d, on the extracted ring and replica.
 
 | Corner | Sweep time points | ms a time point | Bench CPU (s) |
 |---|---|---|---|
-| tt | 35971 | 26.5 | 1044 |
-| slow | 35713 | 38.1 | 1474 |
-| fast | 36362 | 41.3 | 1648 |
+| tt | 36153 | 19.4 | 763 |
+| slow | 35669 | 21.7 | 845 |
+| fast | 36593 | 24.5 | 940 |
 
 ## Layout
 
@@ -179,20 +181,24 @@ The steering resistor and the plate resistors are drawn bent, and the schematic 
 
 ### Extracted ring
 
-The wiring capacitance of each node is the sum of the Cw entries on it in the extracted netlist (`signoff extract signoff/ring.toml ring`). Of each node's 42.7 fF, about 20.2 fF go to the vdda shields, 9.7 fF to vss, 1.5 fF to each of the two nodes 36 degrees away through neighbouring input spines, and 1.4 fF to the lower plate of its own range capacitor.
+Every bench of `signoff/pll.toml` that runs the ring simulates the drawn ring and replica, not their schematics. `make extract` has Magic extract each drawn cell with capacitance only (`signoff extract layout/extract.toml`), and `layout/reduce.py` then merges the fingers of each multi-finger MOS back into one device with ng fingers and moves every capacitor under 0.1 fF between two signal nets to vss at both of its ends. Both configurations take that netlist as the project's own extraction (`extracted` key), and signoff checks that it matches the schematic and holds Magic's capacitance. Without the merge a time point cost twice the schematic's, and the design notes give the reduction's effect on frequency (under 0.3%).
+
+The wiring capacitance of each node is the sum of Magic's Cw entries on it. Of each node's 42.0 fF, about 19.8 fF go to the vdda shields, 9.7 fF to vss, 1.5 fF to each of the two nodes 36 degrees away through neighbouring input spines, and 1.4 fF to the lower plate of its own range capacitor.
 
 | Node | op0 | op1 | op2 | op3 | op4 | on0 | on1 | on2 | on3 | on4 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Wiring (fF) | 42.71 | 42.66 | 42.60 | 42.60 | 42.61 | 42.61 | 42.63 | 42.66 | 42.72 | 42.86 |
+| Wiring (fF) | 42.05 | 42.00 | 41.93 | 41.93 | 41.94 | 41.94 | 41.95 | 41.98 | 42.02 | 42.13 |
 
-The spread over the ten nodes is 0.26 fF (0.61% of the mean).
+The spread over the ten nodes is 0.20 fF (0.47% of the mean).
 
-The free-running bench (`benches/freerun.py`) runs the extracted ring with the ring bench's loads and the replica's vbn at b3 = 0, band 2 and vctrl = vcm. It starts the ring from its running pattern, lets it settle for six periods and reads the frequency over the last eight, at 50 steps a period. Its row holds the frequency within the ring's span of 1.8 to 4.2 GHz. These figures come from `signoff run signoff/ring.toml` on the extracted layout, which took 64 s of wall time.
+As first drawn, with the schematic's capacitors, the extracted ring ran at 0.83 of the schematic. The fixed capacitor then shrank from 6.2 to 4.5 um a side and the range capacitor grew from 6.9 to 7.1 um, which brought both ranges back to the schematic's frequencies at tt (3.110 and 2.145 GHz in band 2 at vcm against 3.111 and 2.141 GHz, see the design notes). The tables above in this guide and the tuning plot of the README come from the extracted ring.
 
-| Corner | Frequency (GHz) | Swing of op0 (mV) | Bench CPU (s) |
-|---|---|---|---|
-| tt | 2.579 | 269 | 38.0 |
-| slow | 2.012 | 260 | 46.9 |
-| fast | 3.270 | 270 | 61.9 |
+The free-running bench (`benches/freerun.py`) runs the extracted ring and replica with the ring bench's loads at b3 = 0, band 2 and vctrl = vcm. It starts the ring from its running pattern, lets it settle for six periods and reads the frequency over the last eight, at 50 steps a period. Its row holds the frequency within the ring's span of 1.8 to 4.2 GHz. The replica bench holds the extracted replica's DC swing within 400 mV +- 3%. Both rows, DRC, LVS and the planted layout fault run in `signoff run signoff/ring.toml`. The figures below come from the clean-clone CI run of cae5c1d (extracted layout).
 
-At tt the same setting runs at 3.111 GHz on the schematic with its former 8 fF wire estimate on each node and at 2.579 GHz extracted, both with the ring bench's loads, one thread and 50 steps a period, read over eight periods after settling (hand runs of `ring.measure`). The extracted ring runs at 0.83 of the schematic. The fixed and range capacitors are still the schematic's sizes, so the ring bench's range rows, which still simulate the schematic in `signoff/pll.toml`, say nothing yet about the drawn ring.
+| Corner | Frequency (GHz) | Swing of op0 (mV) | Replica swing (mV) | Bench CPU (s) |
+|---|---|---|---|---|
+| tt | 3.119 | 265 | 398.9 | 39.2 |
+| slow | 2.416 | 255 | 395.3 | 61.9 |
+| fast | 3.964 | 265 | 400.7 | 52.1 |
+
+The planted layout fault (`tests/faults/ring_wrap_uncrossed.patch`) leaves stage 1's secondary wrap uncrossed in the layout script, and LVS of the drawn ring finds the two npn13G2 pairs wired to op4 and on4 the wrong way round.

@@ -2,7 +2,7 @@
 
 The spacing bench (`benches/spacing.py`) measures how evenly the ten ring phases are spaced at 3.2 GHz. It runs the ring with its real loads, with the kit's mismatch of the sample that signoff gives it, and prints the worst error of any adjacent spacing against T/10 (row phase_spacing, at most 3 ps over ten samples). The phases are read at the ring nodes, ahead of the output buffers and without any duty trim.
 
-The ring decks hold the replica on vbn, the pump's reference diode, and the oscillator subcircuit (`spice/oscillator.spice`) with the ten output buffers and their trims at zero, a selector copy on each buffer output, the five tap buffers, the first divider on tap buffer 0 and divider input copies on the others. vcm is vdda / 2. These are the ring bench's deck parts (`ring.loads()`, `ring.supplies()`, `ring.codes()`, `ring.start_state()`), imported from it. The bench reads only the oscillator's nets op0..op4 and on0..on4, so it runs unchanged on the extracted ring once signoff passes it in through `$SIGNOFF_NETLIST`.
+The ring decks hold the replica on vbn, the pump's reference diode, and the oscillator subcircuit (`spice/oscillator.spice`) with the ten output buffers and their trims at zero, a selector copy on each buffer output, the five tap buffers, the first divider on tap buffer 0 and divider input copies on the others. vcm is vdda / 2. These are the ring bench's deck parts (`ring.loads()`, `ring.supplies()`, `ring.codes()`, `ring.start_state()`), imported from it. The bench reads only the oscillator's nets op0..op4 and on0..on4, so it runs unchanged on the extracted ring and replica, which signoff passes in through `$SIGNOFF_NETLIST`.
 
 ## How the bench works
 
@@ -37,9 +37,45 @@ Settle runs of 30 periods (tt without mismatch, tt with seed 1, slow with seed 9
 
 The bench also prints the signed error of each pair (`pllmeasure.pair_spacing_errors`), the worst pair, the swing of each node, and the duty of each stage's differential output opk - onk. A stage whose duty is off 50% has its rising crossing early and its falling crossing late, or the other way round, so the pairs on either side of it move in opposite directions on the op and on halves of the ring.
 
-## Results on the schematic
+## Results on the extracted ring
 
-All figures come from the schematic of the ring, replica, buffers, tap buffers, divider and divider copies, with the wire estimates of the oscillator netlist. The tt run is `signoff sim signoff/pll.toml spacing -j 2` (the row's ten samples at tt), and the slow run is `make spacing-slow` (`signoff sim signoff/pll.toml spacing --corner slow -j 2`), both on revision 97faec8 of the bench with the kit's MOS, resistor, capacitor and HBT mismatch and seeds 1 to 10.
+The ring and replica are simulated as drawn (their reduced extraction, see the ring's guide), with the schematics and wire estimates of the buffers, tap buffers, divider and divider copies. The tt run is the signoff run in the clean-clone CI of cae5c1d (row phase_spacing), and the slow run is `make spacing-slow` on the same revision of the bench (afa1d72), seeds 1 to 10 of the kit's MOS, resistor, capacitor and HBT mismatch. Every ring deck now places the replica ahead of the code drivers, so each seed draws other values than in the schematic runs below.
+
+Typical corner (tt, 27 C, 2.5 V):
+
+| Seed | Spacing error (ps) | Worst pair | Frequency (GHz) | Swing, mean / smallest (mV) | Setting b3..b0 | vctrl (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | 0.85 | on3 -> on4 | 3.196 | 251 / 248 | 0011 | 1.142 | 61 |
+| 2 | 1.06 | op3 -> op4 | 3.197 | 246 / 242 | 0011 | 1.154 | 72 |
+| 3 | 0.89 | on4 -> op0 | 3.195 | 248 / 245 | 0011 | 1.131 | 87 |
+| 4 | 1.15 | op4 -> on0 | 3.206 | 270 / 266 | 0010 | 1.343 | 110 |
+| 5 | 1.29 | op3 -> op4 | 3.197 | 254 / 248 | 0011 | 1.155 | 68 |
+| 6 | 1.10 | op2 -> op3 | 3.207 | 257 / 256 | 0010 | 1.359 | 84 |
+| 7 | 1.96 | on2 -> on3 | 3.197 | 248 / 243 | 0011 | 1.162 | 60 |
+| 8 | 0.63 | op4 -> on0 | 3.197 | 258 / 255 | 0011 | 1.149 | 64 |
+| 9 | 0.69 | op0 -> op1 | 3.206 | 259 / 257 | 0010 | 1.349 | 84 |
+| 10 | 1.24 | on0 -> on1 | 3.204 | 301 / 295 | 0010 | 1.298 | 111 |
+
+Slow corner (ss, 125 C, 2.375 V):
+
+| Seed | Spacing error (ps) | Worst pair | Frequency (GHz) | Swing, mean / smallest (mV) | Setting b3..b0 | vctrl (V) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| 1 | 1.27 | op3 -> op4 | 3.208 | 187 / 185 | 0111 | 1.268 | 55 |
+| 2 | 2.11 | on3 -> on4 | 3.210 | 180 / 176 | 0111 | 1.292 | 50 |
+| 3 | 1.12 | on4 -> op0 | 3.206 | 187 / 185 | 0111 | 1.245 | 52 |
+| 4 | 2.02 | on1 -> on2 | 3.203 | 206 / 203 | 0111 | 1.194 | 50 |
+| 5 | 3.17 | op4 -> on0 | 3.208 | 192 / 186 | 0111 | 1.271 | 53 |
+| 6 | 1.36 | op2 -> op3 | 3.205 | 195 / 193 | 0111 | 1.225 | 54 |
+| 7 | 2.68 | op2 -> op3 | 3.210 | 182 / 177 | 0111 | 1.291 | 53 |
+| 8 | 0.91 | op1 -> op2 | 3.206 | 198 / 196 | 0111 | 1.254 | 53 |
+| 9 | 0.78 | op0 -> op1 | 3.205 | 196 / 193 | 0111 | 1.219 | 49 |
+| 10 | 1.72 | on0 -> on1 | 3.197 | 242 / 236 | 0111 | 1.076 | 47 |
+
+At tt every sample meets 3 ps, with 1.96 ps at worst, so the row is met. At slow, seed 5 misses 3 ps by 0.17 ps at the wrap pair op4 -> on0, where stage 0's differential output has a duty of 48.79%. The 100 pair errors have an rms of 1.09 ps at slow. The miss stays open under the design review's R8, as on the schematic.
+
+## Results on the schematic, before layout
+
+These figures come from the schematic of the ring, replica, buffers, tap buffers, divider and divider copies, with the wire estimates of the oscillator netlist. The tt run is `signoff sim signoff/pll.toml spacing -j 2` (the row's ten samples at tt), and the slow run is `make spacing-slow` (`signoff sim signoff/pll.toml spacing --corner slow -j 2`), both on revision 97faec8 of the bench with the kit's MOS, resistor, capacitor and HBT mismatch and seeds 1 to 10.
 
 Typical corner (tt, 27 C, 2.5 V):
 
@@ -77,7 +113,7 @@ At slow, seed 9 misses 3 ps by 0.10 ps. The pair op2 -> op3 is 3.10 ps short and
 
 ## Run time
 
-The architecture gives the bench 2 CPU-minutes a sample. The samples took 50 to 79 s at tt and 49 to 97 s at slow. The spacing deck is 2683 time points at 10 to 11 ms a point, 28 to 38 s with its operating point. A fit deck costs 14 to 20 s, so a sample at tt that needs the neighbouring band (seeds 5 and 7 to 10) takes about 20 s more. At slow, seed 3's fit deck ran outside its schedule and was run twice more, which took 97 s in all. The row's ten samples are about 10 CPU-minutes at either corner.
+The architecture gives the bench 2 CPU-minutes a sample. On the extracted ring the samples took 60 to 111 s at tt in the CI of cae5c1d and 47 to 55 s at slow in `make spacing-slow` (a quieter machine). On the schematic they took 50 to 79 s at tt and 49 to 97 s at slow. The spacing deck is 2683 time points at 10 to 11 ms a point, 28 to 38 s with its operating point. A fit deck costs 14 to 20 s, so a sample at tt that needs the neighbouring band (seeds 5 and 7 to 10) takes about 20 s more. At slow, seed 3's fit deck ran outside its schedule and was run twice more, which took 97 s in all. The row's ten samples are about 10 CPU-minutes at either corner.
 
 ## Running the bench
 

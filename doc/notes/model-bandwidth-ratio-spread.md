@@ -36,3 +36,5 @@ Fix: none found within the pump and the band search. A spread under 5% at every 
 gain is a fixed fraction of frequency along each band and up to the top band at slow, which is a change of the ring's
 tuning. The ring is re-sized when it is drawn, and the row is left open (open items) until the whole specification
 is built.
+
+On the extracted ring, re-centred to the schematic's frequencies, the spread grew. In the clean-clone CI of cae5c1d the bands that the search keeps give 3.77, 3.24 and 2.85 MHz at 2.4, 2.8 and 3.2 GHz at slow (32.3%), and the spread is 7.3% at tt and 10.2% at fast (model, loop equations). At slow 3.2 GHz now locks in band 7 of the fast range, whose gain (0.63 GHz/V) is the compressed top of the tuning, while 2.4 GHz locks in 0010 (0.61 GHz/V at 2.4 GHz, a larger share of its frequency). No attempt was made on the extracted ring: the next means is still a change of the ring's tuning, which the re-sizing for temperature drift changes again.
