@@ -36,7 +36,7 @@ EXTRACTED := build/extracted/ring_reduced.spice build/extracted/replica_reduced.
 
 extract: $(EXTRACTED)
 
-build/extracted/%_reduced.spice: build/gds/%.gds layout/reduce.py
+build/extracted/%_reduced.spice: build/gds/%.gds spice/%.spice layout/extract.toml layout/reduce.py
 	signoff extract layout/extract.toml $*
 	$(PYTHON) layout/reduce.py build/extracted/$*.spice $@
 
@@ -113,7 +113,7 @@ datasheet:
 # The figures of each sample stay in $(SPACING_OUT)/spec/values.csv and the summary in $(SPACING_OUT).log.
 SPACING_OUT ?= build/spacing-slow
 SPACING_JOBS ?= 2
-spacing-slow: setup
+spacing-slow: setup extract
 	@mkdir -p $(dir $(SPACING_OUT))
 	signoff sim signoff/pll.toml spacing --corner slow -j $(SPACING_JOBS) --out $(SPACING_OUT) > $(SPACING_OUT).log 2>&1; \
 		status=$$?; cat $(SPACING_OUT).log; exit $$status

@@ -55,7 +55,7 @@ xcfp op vdda cap_cmim w=4.5u l=4.5u   $ about 31 fF, with the drawn wiring the s
 xcfn on vdda cap_cmim w=4.5u l=4.5u
 
 * Add the range capacitors
-xcp op cp cap_cmim w=7.1u l=7.1u   $ about 77 fF, sized from the measured corner spread on the extracted ring
+xcp op cp cap_cmim w=7.1u l=7.1u   $ about 77 fF, keeps the schematic's ratio of the two ranges on the extracted ring
 xwcp cp b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u   $ 125 ohm on
 xcn on cn cap_cmim w=7.1u l=7.1u
 xwcn cn b3 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.4p as=2.4p pd=18.4u ps=18.4u
