@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -78,6 +78,17 @@ lock-plot: setup model
 loop-long: setup model extract
 	$(PYTHON) benches/handrun.py --corner tt --dir build/loop-long --cells $(LOOP_CELLS) \
 		$(PYTHON) benches/loopsplit.py --settle-only --extend 0.5e-6
+
+# Run the settling run and the model's settling scenario at N = 24 and 28 at the typical corner
+# Each ratio takes about 15 CPU-minutes on one core; the logs are build/loop-ratio-24.log and build/loop-ratio-28.log.
+loop-ratios: setup model extract
+	@set -e; for ratio in 24 28; do \
+		echo "loop bench at N = $$ratio, tt: build/loop-ratio-$$ratio.log"; \
+		$(PYTHON) benches/handrun.py --corner tt --dir build/loop-ratio-$$ratio --cells $(LOOP_CELLS) \
+			$(PYTHON) benches/loopsplit.py --ratio $$ratio > build/loop-ratio-$$ratio.log 2>&1 || \
+			{ tail -20 build/loop-ratio-$$ratio.log; exit 1; }; \
+		grep -E "^[a-z_0-9]+ = " build/loop-ratio-$$ratio.log; \
+	done
 
 # Sweep the ring over seven control points at the typical corner and plot its tuning curves
 tuning-plot: setup extract

@@ -75,8 +75,20 @@ def estimate(setting, anchor, f_anchor):
     return f_anchor * BAND_STEP ** (setting[1] - anchor[1]) * RANGE_RATIO ** (anchor[0] - setting[0])
 
 
-def find_preset(ctx, target=loop.F_OUT):
+# Counter codes (m0, m1) of each ratio
+RATIO_CODES = {24: (0, 0), 28: (1, 0), 32: (0, 1)}
+
+
+def set_ratio(ratio):
+    """Set the divide ratio, the target and the counter's code of every deck."""
+    loop.RATIO = ratio
+    loop.F_OUT = ratio * loop.F_REF
+    loop.CODES["m0"], loop.CODES["m1"] = RATIO_CODES[ratio]
+
+
+def find_preset(ctx, target=None):
     """The setting nearest the target at vcm, and the vctrl for the target from its quadratic fit, refined on the ring."""
+    target = target or loop.F_OUT
     vcm = ctx.vdd / 2
     centres = {}
     anchor = (0, 3)
@@ -321,20 +333,25 @@ def compare(ctx, params, preset, settled, cycles, detune=0.0):
     model = behaviour.simulate(ctx, params, setting, preset["vctrl"], settled["errors"][0],
                                origin + (settled["errors"].size + 0.5) * loop.PERIOD,
                                step_s=loop.STEP, step_at=origin + (index - 0.5) * loop.PERIOD,
-                               detune=detune, name=f"model_settle{tag}")
+                               detune=detune, ratio=loop.RATIO, name=f"model_settle{tag}")
     if model["step_index"] != index or model["errors"].size < index + after:
         raise SimulationError(f"the model's settling scenario has its step on edge {model['step_index']} "
                               f"with {model['errors'].size} edges, the transistors' on {index} with {index + after}")
     ours = settled["errors"][index:] - np.mean(settled["errors"][index - loop.CYCLES:index])
     theirs = model["errors"][index:index + after] - np.mean(model["errors"][index - loop.CYCLES:index])
     settle_diff = float(np.max(np.abs(ours - theirs)))
+    if cycles is None:
+        print(f"model{tag}: settling scenario within {settle_diff * 1e12:.1f} ps over {after} cycles after the step",
+              file=sys.stderr, flush=True)
+        return {"settle_step_err_pct": settle_diff / loop.STEP * 100}
 
     # Ten-cycle scenario
     count = cycles["errors"].size
     origin = behaviour.FIRST_EDGE - min(cycles["errors"][0], 0.0)
     model = behaviour.simulate(ctx, params, setting, preset["vctrl"], cycles["errors"][0],
                                origin + (count + 0.5) * loop.PERIOD, step_at=None,
-                               f_at_start=cycles["held_freq_ghz"] * 1e9, detune=detune, name=f"model_cycles{tag}")
+                               f_at_start=cycles["held_freq_ghz"] * 1e9, detune=detune, ratio=loop.RATIO,
+                               name=f"model_cycles{tag}")
     if model["errors"].size < count:
         raise SimulationError(f"the model's ten-cycle scenario gave {model['errors'].size} edges, {count} needed")
     cycles_diff = float(np.max(np.abs(cycles["errors"] - model["errors"][:count])))
@@ -348,9 +365,13 @@ def main():
     parser.add_argument("--extend", type=float, default=0.0,
                         help="seconds to run on after the settling run has settled, to compare its figures")
     parser.add_argument("--settle-only", action="store_true", help="skip the ten cycles on transistors and the model")
+    parser.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=loop.RATIO,
+                        help="divide ratio N; below 32 the bench runs the settling run and the model's settling "
+                             "scenario alone")
     options = parser.parse_args()
+    set_ratio(options.ratio)
     ctx = Context()
-    print(f"loop bench at {ctx.corner}", file=sys.stderr, flush=True)
+    print(f"loop bench at {ctx.corner}, N = {loop.RATIO}", file=sys.stderr, flush=True)
 
     # Fit the oscillator and find the preset
     preset = find_preset(ctx)
@@ -372,6 +393,12 @@ def main():
         figure("extended_hold_diff_ps", abs(settled["extended_hold_err_ps"] - settled["hold_err_ps"]))
         figure("extended_static_diff_ps", abs(settled["extended_static_err_ps"] - settled["static_err_ps"]))
     if options.settle_only:
+        figure("cpu_s", ctx.cpu_seconds)
+        return
+
+    # The model on the settling scenario alone at the lower ratios
+    if loop.RATIO != 32:
+        figure("settle_step_err_pct", compare(ctx, model_params(ctx, preset), preset, settled, None)["settle_step_err_pct"])
         figure("cpu_s", ctx.cpu_seconds)
         return
 
