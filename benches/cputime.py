@@ -7,8 +7,11 @@ RUN = re.compile(r"^(\S+): ([0-9.]+) s CPU$", re.M)
 
 # Budget of one run in CPU-minutes, from the architecture's run-time table
 # The drawn blocks' configuration has 5 minutes in all for its three corners of each bench.
-BUDGETS = {"ring": 7, "divchain": 2, "pfd": 2, "tspc": 2, "dutydet": 2, "model": 6, "loop": 26, "duty": 3,
-           "spacing": 2, "logic": 2, "flow": 10, "freerun": 1.5, "replica": 0.1}
+BUDGETS = {"ring": 10, "model": 9, "loop": 24, "duty": 2, "spacing": 2, "logic": 1, "flow": 10,
+           "freerun": 1.5, "replica": 0.1}
+
+# Budget in CPU-minutes that benches share over all their runs
+SHARED = {("divchain", "pfd", "tspc", "dutydet"): 16}
 LIMIT_MINUTES = 240
 
 
@@ -34,15 +37,28 @@ def main(folder):
         return 1
     print(f"{'bench':<12} {'corner':<14} {'decks':>5} {'CPU s':>9} {'budget s':>9}")
     total = 0.0
+    shared = dict.fromkeys(SHARED, 0.0)
     for log in logs:
         runs = RUN.findall(log.read_text(errors="replace"))
         seconds = sum(float(value) for _, value in runs)
         total += seconds
         bench, corner = log.parent.parent.name, log.parent.name
-        budget = BUDGETS.get(bench)
-        flag = "" if budget is None or seconds <= budget * 60 else "  over budget"
-        print(f"{bench:<12} {corner:<14} {len(runs):>5} {seconds:>9.1f} "
-              f"{'' if budget is None else budget * 60:>9}{flag}")
+        group = next((names for names in SHARED if bench in names), None)
+        if group:
+            shared[group] += seconds
+            budget, flag = "shared", ""
+        elif bench in BUDGETS:
+            budget = f"{BUDGETS[bench] * 60:.0f}"
+            flag = "" if seconds <= BUDGETS[bench] * 60 else "  over budget"
+        else:
+            budget, flag = "", "  no budget"
+        print(f"{bench:<12} {corner:<14} {len(runs):>5} {seconds:>9.1f} {budget:>9}{flag}")
+
+    # Report the shared budgets
+    for names, minutes in SHARED.items():
+        if shared[names]:
+            verdict = "within" if shared[names] <= minutes * 60 else "over"
+            print(f"{', '.join(names)}: {shared[names] / 60:.1f} CPU-minutes in all, {verdict} their {minutes}")
     print(f"total of these runs: {total / 60:.1f} CPU-minutes")
     return 0
 
