@@ -75,6 +75,22 @@ and band choices that the logic could make against that spread. On the fits of t
 at tt (5.86 MHz) belongs to N = 24 locked at the low end of band 0000, a band that the search does not keep (see the
 filter's guide).
 
+The loop bench runs at N = 32 alone. `make loop-ratios` runs its settling run and the model's settling scenario
+at N = 24 and 28 at the typical corner, each from the setting nearest its target at vcm, with the extracted ring
+and replica. The figures below come from that target's hand runs at revision d3e6a8c.
+
+| Figure | Limit | N = 24 | N = 28 | Run |
+|---|---|---|---|---|
+| Preset setting (range, band) | | 1, 4 | 0, 0 | `make loop-ratios`, tt |
+| Preset vctrl (V) | 0.95 to 1.55 | 1.2135 | 1.3228 | `make loop-ratios`, tt |
+| Oscillator gain at the preset (GHz/V) | | 0.609 | 0.838 | `make loop-ratios`, tt |
+| Hold error over the last 20 cycles (ps) | at most 50 | 15.2 | 16.0 | `make loop-ratios`, settling run |
+| Static phase error (ps) | at most 20 | 14.6 | 15.4 | `make loop-ratios`, settling run |
+| Reference spur (dBc) | at most -32 | -60.1 | -57.1 | `make loop-ratios`, settling run |
+| Slope before the step and at the end (ps a cycle) | at most 0.1 | 0.012, 0.004 | 0.017, 0.039 | `make loop-ratios`, settling run |
+| Model against transistors on the settling scenario (% of the step) | at most 20 | 3.7 | 4.0 | `make loop-ratios`, model |
+| CPU time (s) | | 639 | 601 | `make loop-ratios` |
+
 The drawn blocks have a sign-off configuration of their own, `signoff/ring.toml`, which the same CI run passed
 (`SIGNOFF PASS`): DRC with the kit's KLayout deck, LVS against the schematics, capacitance extraction, and two rows
 of the extracted cells alone. The planted layout fault (stage 1's secondary wrap left uncrossed) is caught by LVS.
