@@ -121,17 +121,17 @@ in `signoff/pending` with every other open item, and the verdict is therefore `S
 
 `make coldstart` and `make ramp` run the behavioural loop (`model/`) at the typical corner with the RTL through
 d_cosim, and with a behavioural duty detector of stated duty errors and comparator offsets. Its oscillator is fitted
-to the ring with its real loads, at 27 C for the cold start, and at -40 C and 125 C for the ramp. The figures below
-come from runs on the schematic ring, before it was drawn; neither target has run on the extracted ring yet. The cold start
-enables the PLL over the register bus from power-up, with auto_relock set.
+to the extracted ring with its real loads, at 27 C for the cold start, and at -40 C and 125 C for the ramp. The cold
+start enables the PLL over the register bus from power-up, with auto_relock set. The cold start figures come from
+`make coldstart` at revision d3e6a8c, which took 625 CPU-seconds, 451 s of them in the ring sweep of all 16 settings.
 
 | Figure | N = 24 | N = 28 | N = 32 | Run |
 |---|---|---|---|---|
-| Band found | 1100 | 1110 | 0010 | model at tt with the RTL, `make coldstart` |
+| Band found | 1100 | 0000 | 0010 | model at tt with the RTL, `make coldstart` |
 | band_fail | 0 | 0 | 0 | model at tt with the RTL, `make coldstart` |
 | band_done after enable (us) | 23.18 | 23.18 | 20.45 | model at tt with the RTL, `make coldstart` |
 | locked after enable (us) | 33.42 | 33.42 | 30.69 | model at tt with the RTL, `make coldstart` |
-| Lock vctrl (V), vcm 1.25 V | 1.206 | 1.325 | 1.362 | model at tt with the RTL, `make coldstart` |
+| Lock vctrl (V), vcm 1.25 V | 1.209 | 1.321 | 1.349 | model at tt with the RTL, `make coldstart` |
 | trim_done after enable (us) | 54.55 | 54.55 | 51.82 | model at tt with the RTL, `make coldstart` |
 | Worst phase after trim (trim steps from the detector's 50%) | 0.49 | 0.49 | 0.49 | model at tt with the RTL, `make coldstart` |
 | Verdict | PASS | PASS | PASS | model at tt with the RTL, `make coldstart` |
