@@ -56,6 +56,15 @@ SAVED = "v(xosc.op0) v(xosc.on0) i(vring)"
 DECK_OVERHEAD_POINTS = 300
 
 TARGETS = (2.4e9, 2.8e9, 3.2e9)
+
+# Centre reads for the presets
+# A setting is read at vcm in the sweep when its guessed vcm frequency lies within GUESS_REACH of a
+# target, and after the sweep when its vcm frequency, estimated from its window ends, lies within
+# CONTEND of the nearest setting's. The estimate from the ends missed band 0 by 1.3% at tt, because
+# its curvature differs from the other bands', so CONTEND is 2%.
+GUESS_LOW = 0.015
+GUESS_REACH = 0.05
+CONTEND = 0.02
 COVER = (2.3e9, 3.3e9)
 LATCH_PERIODS = 14
 LATCH_BAND = 7
@@ -571,11 +580,24 @@ def quadratic(setting):
     """Coefficients of f(vctrl), a quadratic through the setting's points (exact for three)."""
     controls = [p["vctrl"] for p in setting["points"]]
     freqs = [p["freq"] for p in setting["points"]]
+    if len(controls) < 3:
+        raise SimulationError(f"setting {code_name(setting)} was read at {len(controls)} points, 3 needed for its fit")
     return np.polyfit(controls, freqs, 2)
 
 
 def kvco(setting, control):
-    """Slope of the setting's quadratic at a control voltage, in Hz/V."""
+    """Slope of the setting's quadratic at a control voltage, in Hz/V.
+
+    A setting read at the window ends alone gives its chord, which equals the slope at the window
+    centre of the quadratic through the ends and any centre value, and no slope elsewhere.
+    """
+    points = setting["points"]
+    if len(points) == 2:
+        low, high = points
+        if abs(control - (low["vctrl"] + high["vctrl"]) / 2) > 1e-6:
+            raise SimulationError(f"setting {code_name(setting)} was read at the window ends alone, "
+                                  f"so it has no slope at {control:.4f} V")
+        return float((high["freq"] - low["freq"]) / (high["vctrl"] - low["vctrl"]))
     return float(np.polyval(np.polyder(quadratic(setting)), control))
 
 
@@ -583,9 +605,42 @@ def at_centre(setting, centre):
     return float(np.polyval(quadratic(setting), centre))
 
 
+def centre_guess(setting):
+    """vcm frequency of a setting from its window ends, with the schedule's rise of the centre."""
+    ends = setting["points"][0]["freq"] * setting["points"][-1]["freq"]
+    return float(np.sqrt(ends) * RISE[setting["range"]])
+
+
+def centre_value(setting, centre):
+    """vcm frequency from the setting's fit when it was read at vcm, otherwise the guess from its ends."""
+    return at_centre(setting, centre) if len(setting["points"]) >= 3 else centre_guess(setting)
+
+
+def centre_reads(ctx, centre):
+    """Settings read at vcm in the sweep: those whose first guess lies near a preset target."""
+    wanted = set()
+    for range_bit in RANGES:
+        for band in BANDS:
+            guess = expected(ctx, range_bit, band, centre) / (1 - GUESS_LOW)
+            if any(abs(np.log(guess / target)) <= GUESS_REACH for target in TARGETS):
+                wanted.add((range_bit, band))
+    return wanted
+
+
+def contenders(settings, target, centre):
+    """Settings that may hold the vcm frequency nearest the target, each estimated from its ends where unread."""
+    distance = {id(s): abs(np.log(centre_value(s, centre) / target)) for s in settings}
+    nearest = min(distance.values())
+    return [s for s in settings if distance[id(s)] <= nearest + CONTEND]
+
+
 def preset(settings, target, centre):
     """Setting whose vcm frequency is nearest the target, and the control voltage for the target in it."""
-    best = min(settings, key=lambda s: abs(np.log(at_centre(s, centre) / target)))
+    near = contenders(settings, target, centre)
+    unread = [code_name(s) for s in near if len(s["points"]) < 3]
+    if unread:
+        raise SimulationError(f"settings {', '.join(unread)} near {target / 1e9:.1f} GHz were not read at vcm")
+    best = min(near, key=lambda s: abs(np.log(at_centre(s, centre) / target)))
     coefficients = quadratic(best).copy()
     coefficients[-1] -= target
     inside = [r.real for r in np.roots(coefficients)
@@ -604,7 +659,8 @@ def table(settings, controls):
     print("# b3 band   f (GHz) at vctrl " + " ".join(f"{c:.3f}" for c in controls)
           + "   kvco at vcm (GHz/V)   min swing (mV)   oscillator current (mA)", flush=True)
     for s in settings:
-        freqs = " ".join(f"{p['freq'] / 1e9:5.3f}" for p in s["points"])
+        read = {p["vctrl"]: p["freq"] for p in s["points"]}
+        freqs = " ".join(f"{read[c] / 1e9:5.3f}" if c in read else "  -  " for c in controls)
         swing = min(p["swing"] for p in s["points"]) * 1e3
         current = np.mean([p["current"] for p in s["points"]]) * 1e3
         print(f"# {s['range']}  {s['band']}   {freqs}   {kvco(s, centre) / 1e9:5.3f}   {swing:4.0f}   {current:5.3f}",
@@ -634,16 +690,41 @@ def main():
     figure("vbn_v", bias["v(vbn)"])
 
     # Sweep every setting, reading one point twice
-    requests = [(range_bit, band, controls) for range_bit in RANGES for band in BANDS]
+    # At three points a setting, vcm is read only where a preset may need it, because no range
+    # figure uses the centre and its reads were a quarter of the sweep.
+    ends = options.points == POINTS
+    wanted = centre_reads(ctx, centre) if ends else None
+    requests = [(range_bit, band, controls if not ends or (range_bit, band) in wanted else [controls[0], controls[-1]])
+                for range_bit in RANGES for band in BANDS]
     sweep = measure(ctx, requests, nodeset=nodeset, check=True)
     settings = sweep.settings
+
+    # Read vcm of any setting that may be nearest a target and was not read there
+    if ends:
+        print("# read at vcm in the sweep: " + ", ".join(code_name(s) for s in settings if len(s["points"]) >= 3),
+              flush=True)
+        for attempt in range(1, RETRIES + 1):
+            unread = {id(s): s for target in TARGETS for s in contenders(settings, target, centre)
+                      if len(s["points"]) < 3}
+            if not unread:
+                break
+            print(f"# read at vcm after the sweep: {', '.join(code_name(s) for s in unread.values())}", flush=True)
+            extra = measure(ctx, [(s["range"], s["band"], [centre]) for s in unread.values()],
+                            name=f"ring_centre_{attempt}", nodeset=nodeset)
+            for s, found in zip(unread.values(), extra.settings):
+                s["points"] = sorted(s["points"] + found["points"], key=lambda p: p["vctrl"])
+            sweep.decks.extend(extra.decks)
     table(settings, controls)
 
-    # Band steps at vcm within each range
+    # Band steps within each range, at vcm where every setting was read there, else at the ends' geometric mean
     for range_bit in RANGES:
-        centres = [at_centre(s, centre) for s in settings if s["range"] == range_bit]
+        row = [s for s in settings if s["range"] == range_bit]
+        whole = all(len(s["points"]) >= 3 for s in row)
+        centres = [at_centre(s, centre) if whole else np.sqrt(s["points"][0]["freq"] * s["points"][-1]["freq"])
+                   for s in row]
         steps = [100 * (b / a - 1) for a, b in zip(centres, centres[1:])]
-        print(f"# range bit {range_bit}: band steps at vcm " + " ".join(f"{x:.1f}" for x in steps) + " %", flush=True)
+        where = "at vcm" if whole else "at the window ends' geometric mean"
+        print(f"# range bit {range_bit}: band steps {where} " + " ".join(f"{x:.1f}" for x in steps) + " %", flush=True)
 
     # Range and overlap
     bands = [(min(p["freq"] for p in s["points"]), max(p["freq"] for p in s["points"])) for s in settings]
@@ -652,11 +733,11 @@ def main():
     figure("overlap_min_pct", overlap_min_pct(bands))
     figure("covers_2g3_3g3", 1 if coverage(bands, *COVER) else 0)
 
-    # Slopes at vcm, the current of the ring with its buffers, and the swing
+    # Slopes at vcm, the current of the ring with its buffers at the window ends, and the swing
     slopes = [kvco(s, centre) for s in settings]
     figure("kvco_min_ghz_per_v", min(slopes) / 1e9)
     figure("kvco_max_ghz_per_v", max(slopes) / 1e9)
-    figure("oscillator_current_ma", np.mean([p["current"] for s in settings for p in s["points"]]) * 1e3)
+    figure("oscillator_current_ma", np.mean([s["points"][k]["current"] for s in settings for k in (0, -1)]) * 1e3)
     figure("ring_swing_min_mv", min(p["swing"] for s in settings for p in s["points"]) * 1e3)
 
     # Presets

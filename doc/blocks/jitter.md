@@ -14,7 +14,7 @@ over the band. The rms jitter is the square root of that integral over 2 pi x 3.
 
 | Source | Deck | Density at its input | Shaping to the output |
 |---|---|---|---|
-| ring devices | the ring with its loads at the preset: one transient with 24 charge kicks into op0 (the ISF), and .noise at 20 bias points of one cycle with every ring node held | phase rate, the mean over the bias points of the ISF-weighted sum of the ten node currents | free-running phase, rate / (2 pi f)^2, through 1 / (1 + G) |
+| ring devices | the ring with its loads at the preset: one transient with 20 charge kicks into op0 (the ISF), and .noise at 20 bias points of one cycle with every ring node held | phase rate, the mean over the bias points of the ISF-weighted sum of the ten node currents | free-running phase, rate / (2 pi f)^2, through 1 / (1 + G) |
 | vbn bias | the replica with its vbn filter and the pump's reference diode, .noise at vbn | vbn noise times (2 pi df/dvbn)^2 | as the ring devices |
 | pump | the pump at 7 units with UP and DN both on and vctrl held, .noise of the current into vctrl | times the share of the reference period for which both switches are on (the measured reset overlap) | Z(s) 2 pi Kvco / s / (1 + G) |
 | vcm | the same deck, .noise at vcm | vcm noise at the ring's steering pair, taken as -Kvco | 2 pi Kvco / s / (1 + G) |
@@ -29,11 +29,11 @@ so the shaping follows the loop's bandwidth and peaking at the corner.
 
 The kick run starts the ring with its full loads at the preset and holds vbn from a source at the replica's
 operating point. After ten periods to settle and four quiet ones, a triangular current pulse of 1/20 of a period
-puts a charge of 2% of 150 fF times the swing at the 3.2 GHz point into op0 every three periods, each one 1/24 of a
+puts a charge of 2% of 150 fF times the swing at the 3.2 GHz point into op0 every two periods, each one 1/20 of a
 cycle later in phase than the last. The run takes 100 steps a period. The ten zero crossings of the five pairs in
 each period are fitted by least squares to a common period plus a time step after each kick, leaving out the
 crossings within one period of a kick while the amplitude settles. The phase step of each kick over its charge is
-the ISF of op0 in rad/C at the phase of the kick, and a Fourier series of six harmonics through the 24 points
+the ISF of op0 in rad/C at the phase of the kick, and a Fourier series of six harmonics through the 20 points
 gives it at any phase. Every other node carries the same ISF, delayed by its own delay behind op0 (measured from
 the crossings), and the n side of each pair is half a period later.
 
@@ -69,7 +69,7 @@ can judge how much edge jitter the left-out stages could add before the allocati
 | noise from .noise at frozen bias points, not a periodic noise analysis | the white noise of every device near every harmonic counts at its low-frequency density |
 | flicker of every bias point taken as uncorrelated | an upper bound for the ring's flicker upconversion |
 | one ISF for all ten nodes, from kicks into op0 | the small load difference of stage 0 (tap buffer to the divider) is not seen |
-| kicks three periods apart, after ten periods of start | with the kicks two or four periods apart, rj_ring_devices_ps moved by -0.7 to +0.7% (kick runs at tt, slow and fast with only the spacing changed), and with four periods of start instead of ten (and two of vbn settling instead of four) it moved by +1.5% at slow, so the ISF carries about 1% from the schedule |
+| 20 kicks two periods apart, after ten periods of start | with the kicks two or four periods apart, rj_ring_devices_ps moved by -0.7 to +0.7% (kick runs at tt, slow and fast with only the spacing changed), and with four periods of start instead of ten (and two of vbn settling instead of four) it moved by +1.5% at slow, so the ISF carries about 1% from the schedule |
 | vcm enters the ring as -Kvco | its own gain at the steering pair is not measured |
 | pump reference from an ideal 20 uA, as in the pump's bench | the replica's noise on iref is not in the pump's share |
 | latches and flip-flops of the edge path left out | see the figure per ps above |

@@ -123,7 +123,7 @@ or by hand (the drawn cells come from their extraction, `make extract`) with
 python3 benches/handrun.py --corner tt --dir /path/to/run --cells ring,replica,buf,tapbuf,div2,divload python3 benches/ring.py
 ```
 
-Each deck holds the replica, the oscillator subcircuit (the ring, ten output buffers with their trims at zero, five tap buffers, divider input copies on tap buffers 1 to 4, wire estimates) with a selector copy on each buffer output and the first divider on tap buffer 0. vcm is vdda / 2 and the window is vcm ± 0.4 V at every corner. The 48 points (16 settings at the window ends and centre) go into six to eight decks, each of one range and two or three neighbouring bands. A deck starts the ring once and then steps the band code (through sg13g2_inv_4 from bench sources) and vctrl. The range bit never changes inside a deck.
+Each deck holds the replica, the oscillator subcircuit (the ring, ten output buffers with their trims at zero, five tap buffers, divider input copies on tap buffers 1 to 4, wire estimates) with a selector copy on each buffer output and the first divider on tap buffer 0. vcm is vdda / 2 and the window is vcm ± 0.4 V at every corner. The 16 settings are read at the window ends, and at vcm only where a preset may need it (see the note on the ring bench's CPU time), so at tt 39 points go into six decks; the seven-point sweep reads every point. The points go into six to eight decks, each of one range and two or three neighbouring bands. A deck starts the ring once and then steps the band code (through sg13g2_inv_4 from bench sources) and vctrl. The range bit never changes inside a deck.
 
 A point counts as settled after a fixed number of periods of its own expected frequency:
 

@@ -27,3 +27,17 @@ would save about 8% of the deck and leave its currents unchanged. Nothing within
 and ten reference cycles on transistors started in lock, about 100 ns or 15 CPU-minutes) is the way to meet the row.
 
 Runs: run folder s1, s2, s3, s5 (first runs, loop_pre), c_s3, c_duty, c_pump (12 ns), klu (4 ns).
+
+## Preset search in fewer decks
+
+A preset search that reads each setting at the window ends and centre in one deck, starting from the setting that
+the ring bench's first guesses put nearest 3.2 GHz, was tried at tt (`signoff sim signoff/pll.toml loop --corner tt`,
+extracted ring and replica, against the same bench at commit 67a042d). The guess put 0011 first, so the search read
+0011 and 0010 at three points each (27.2 and 29.0 s) and refined twice (12.8 and 12.5 s), 81.5 CPU-seconds against
+85.3 s for the five decks of the search at 67a042d (16.1, 15.4, 24.4, 14.0 and 15.4 s). The preset vctrl stayed at
+1.3459 V, but the centre read inside a deck moved fit_kvco_ghz_per_v by -0.1%, and the settling run's hold_err_ps and
+static_err_ps by +1.3 and +1.2 ps (14.31 to 15.63 and 13.80 to 14.99 ps). It saved 4 s and moved figures, so it was
+not kept. The search takes 80 to 90 of the bench's 1160 to 1390 CPU-seconds at tt, and the settling run (578 s) and
+the ten transistor cycles (686 s) take the rest.
+
+Runs: loop bench at tt at commit 67a042d and with the search above (figures above).

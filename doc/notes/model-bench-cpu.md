@@ -57,3 +57,29 @@ In the clean-clone CI run of c6c479f, with all six changes and alone on the mach
 530 s (slow) and 773 s (fast). Against the CI run of 02403c6, its printed figures moved in the sixth digit at most,
 except those of the behavioural step check: model_step_check_pct went from 0.914, 0.676 and 1.173% to 0.899, 0.703
 and 1.173%, step_whole_diff_pct by at most 0.034 points and step_overshoot_behavioural_pct by at most 0.027 points.
+
+## Shorter kick run
+
+The kick run of the jitter budget now puts 20 kicks two periods apart into op0 instead of 24 kicks three periods
+apart, with the same ten periods of start, four quiet periods, vbn steps and 100 steps a period. The run falls from
+109 to 76 periods. The model bench before and after, each through `signoff sim signoff/pll.toml model --corner C` on
+the extracted ring and replica, run beside one other bench ("before" at commit 67a042d):
+
+| Figure | tt before | tt after | slow before | slow after |
+|---|---|---|---|---|
+| kick run (CPU s) | 110.6 | 75.3 | 122.9 | 69.3 |
+| rj_cpu_s | 176.4 | 137.0 | 181.6 | 121.2 |
+| cpu_s | 505.9 | 435.4 | 442.0 | 355.8 |
+| rj_ps | 3.0267 | 3.0433 (+0.55%) | 4.4656 | 4.4938 (+0.63%) |
+| rj_ring_devices_ps | 2.7602 | 2.7781 (+0.65%) | 3.9380 | 3.9704 (+0.82%) |
+| rj_vbn_bias_ps | 1.0517 | 1.0524 | 1.9828 | 1.9819 |
+| kvbn_ghz_per_v | 0.8413 | 0.8419 | 0.9430 | 0.9425 |
+
+Every other figure of the bench (the survey, the pump, filter and divider figures, the bandwidths and margins, the
+step check and the other jitter shares) came out the same to every printed digit, because the kick run comes after
+them. The kick run took 32% (tt) and 44% (slow) less CPU, and rj_ps moved by +0.6%, inside the 1% that the budget's
+schedule already carries. Part of the difference in the whole bench's time is the load of the machine (the survey
+moved by some tens of seconds between the runs of one corner). At the clean-clone CI's 202 to 241 s a kick run, the
+cut saves about 65 to 100 CPU-seconds a run, six runs a CI with the filter fault's three reruns.
+
+Runs: model bench at tt and slow before and after (figures above).
