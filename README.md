@@ -136,20 +136,24 @@ start enables the PLL over the register bus from power-up, with auto_relock set.
 | Worst phase after trim (trim steps from the detector's 50%) | 0.49 | 0.49 | 0.49 | model at tt with the RTL, `make coldstart` |
 | Verdict | PASS | PASS | PASS | model at tt with the RTL, `make coldstart` |
 
-| Figure (N = 32, 0010 kept at -40 C) | Value | Limit | Run |
+The ramp figures come from `make ramp` at revision d3e6a8c, which took 994 CPU-seconds, 913 s of them in its ring
+decks at -40 C and 125 C. At -40 C the target lies 0.02% below the boundary between bands 0001 and 0010, and the
+ramp keeps 0001.
+
+| Figure (N = 32, 0001 kept at -40 C) | Value | Limit | Run |
 |---|---|---|---|
-| vctrl locked at -40 C (V) | 1.169 | | model at tt with the RTL, `make ramp` |
-| vctrl at 125 C (V) | 1.710 | 0.95 to 1.55 | model at tt with the RTL, `make ramp` |
-| vctrl change, run against the fits' drift (V) | +0.542 / +0.542 | | model at tt with the RTL, `make ramp` |
-| Temperature where vctrl leaves 0.95 to 1.55 V (C) | 78.5 | stays inside | model at tt with the RTL, `make ramp` |
-| vctrl_edge set (C) | 91.1 | | model at tt with the RTL, `make ramp` |
+| vctrl locked at -40 C (V) | 1.362 | | model at tt with the RTL, `make ramp` |
+| vctrl at 125 C (V) | 2.013 | 0.95 to 1.55 | model at tt with the RTL, `make ramp` |
+| vctrl change, run against the fits' drift (V) | +0.650 / +0.650 | | model at tt with the RTL, `make ramp` |
+| Ring drift at the -40 C lock point, -40 to 125 C (%) | -13.8 | | ring decks of `make ramp` |
+| Temperature where vctrl leaves 0.95 to 1.55 V (C) | 13.0 | stays inside | model at tt with the RTL, `make ramp` |
+| vctrl_edge set (C) | 27.4 | | model at tt with the RTL, `make ramp` |
 | lost_lock | clear | clear | model at tt with the RTL, `make ramp` |
 | Verdict | FAIL | | model at tt with the RTL, `make ramp` |
 
-The ramp fails: the ring's frequency falls 12.1% from -40 to 125 C at a fixed vctrl, while a band spans about 23%
-over the window, so vctrl follows the drift out of vcm +- 0.3 V (see the model's guide, section Runs with the
-control logic, and the design notes). The cold start took 1481 CPU-seconds, of which 1116 s were the ring sweep of
-all 16 settings, and the ramp 2027 CPU-seconds, of which 1907 s were its ring decks at -40 C and 125 C.
+The ramp fails: the extracted ring's frequency falls 13.8% from -40 to 125 C at a fixed vctrl, while a band spans
+about 23% over the window, so vctrl follows the drift out of vcm +- 0.3 V (see the model's guide, section Runs with
+the control logic, and the design notes).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 
