@@ -48,8 +48,8 @@ so and the finding has a row in ``signoff/pending``.
      - Nearest-band search, a band span of the step plus twice the drift plus 4%, and two detector inputs that
        flag vctrl at the window edges (vctrl_edge).
      - Detector window inputs: dutydet bench (row detector_window). The logic's reads of them: logic bench case
-       window_edges. Model temperature ramp: `make ramp`, which fails at tt: vctrl leaves 0.95 to 1.55 V at 78.5 C,
-       because the ring drifts 12% over temperature (pending, design notes).
+       window_edges. Model temperature ramp: `make ramp`, which fails at tt: on the extracted ring vctrl leaves 0.95 to 1.55 V
+       at 13.0 C, because the ring drifts 13.8% over temperature (pending, design notes).
    * - R6
      - A ring 1.25% short of the target counts 63 or 64 in every 64-cycle window, so lock is declared while it
        slips.

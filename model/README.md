@@ -165,7 +165,7 @@ and filter keep their values at 27 C. The run passes when the loop has locked an
 stays clear, vctrl stays within vcm +- 0.3 V (0.95 to 1.55 V, vcm = 1.25 V) from the start of the ramp to the end,
 and lost_lock stays clear.
 
-At -40 C the search keeps 0010 (3.2694 GHz at vcm). The target lies 2.12% below that and 0.95% above the geometric
+The figures in this paragraph and the first table come from the schematic ring, before it was drawn. At -40 C the search keeps 0010 (3.2694 GHz at vcm). The target lies 2.12% below that and 0.95% above the geometric
 boundary with 0001 (3.0732 GHz), so the loop locks just inside the band on the boundary's side. The fits of 0010
 are 2.9363, 3.2695 and 3.6225 GHz at 0.85, 1.25 and 1.65 V at -40 C and 2.5947, 2.8710 and 3.1564 GHz at 125 C: the
 frequency falls 12.1% at a fixed vctrl. The results of `make ramp` (model at tt with the RTL, setting forced to the
@@ -180,6 +180,18 @@ vctrl moved by +0.5415 V from -40 to 125 C, where the fits give +0.5416 V, and i
 vctrl_edge was set at 91.1 C, and lost_lock stayed clear. The run therefore fails. Above 110 C vctrl lies above
 the fitted window (1.65 V), where the model continues along the fit's end slope, so lost_lock staying clear there
 is not a measured result. The cause is the ring's drift against its band span (design notes).
+
+On the extracted ring and replica (`make ramp` at revision d3e6a8c) the search keeps 0001 at -40 C, with the target
+0.02% below the boundary with 0010. The ring falls 13.8% at the lock point from -40 to 125 C, and vctrl moves from
+1.362 V to 2.013 V, as the fits predict to within 1 mV.
+
+| Temperature (C) | -40 | -20 | 0 | 20 | 40 | 60 | 80 | 100 | 120 | 125 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| vctrl (V) | 1.3629 | 1.4246 | 1.4910 | 1.5627 | 1.6379 | 1.7195 | 1.8038 | 1.8933 | 1.9878 | 2.0128 |
+| Lock point of the fits (V) | 1.3622 | 1.4247 | 1.4914 | 1.5626 | 1.6386 | 1.7193 | 1.8042 | 1.8937 | 1.9881 | 2.0125 |
+
+vctrl left 0.95 to 1.55 V at 13.0 C and vctrl_edge was set at 27.4 C. lost_lock stayed clear, but above about 50 C
+the model runs beyond the fitted window, so that is not a measured result either. The run fails.
 
 ## Swap models of single blocks
 

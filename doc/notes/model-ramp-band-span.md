@@ -7,3 +7,5 @@ Cause: at tt process and 2.5 V the ring's frequency falls 12.1% from -40 to 125 
 Fix: none in the logic or the model, which behave as designed. The ring needs a smaller temperature drift or a wider band span, or the architecture needs a response to vctrl_edge, such as a new band search, which the plan does not have.
 
 Run: `make ramp`, typical corner, and the fits that it prints.
+
+On the extracted ring and replica the same run (`make ramp` at revision d3e6a8c) kept 0001 at -40 C, 0.02% below the boundary with 0010. The ring fell 13.8% at the lock point, vctrl went from 1.362 V to 2.013 V, and it left 0.95 to 1.55 V at 13.0 C. The fix is not in yet.
