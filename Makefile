@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow lock-plot loop-long tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -63,6 +63,11 @@ signoff:
 # Run the logic bench: Icarus cases, reset test, d_cosim run and Yosys synthesis
 logic:
 	$(PYTHON) benches/logic.py
+
+# Run the flow bench: the stock OpenROAD flow on the logic in build/flow, then timing at slow and fast
+# The routed design is build/flow/results/ihp-sg13g2/pll_logic/base/6_final.{odb,gds,v}, the timing reports build/flow/sta/.
+flow:
+	NUM_CORES=1 $(PYTHON) benches/flow.py
 
 # Plot the lock of the settling run that signoff ran at the typical corner
 # Take the run of the last signoff run, or run the loop bench alone through signoff sim when there is none.

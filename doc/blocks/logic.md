@@ -189,8 +189,37 @@ You run the bench with `make logic`, or as sign-off runs it with `signoff sim si
 
 A planted fault, `tests/faults/lock_count_kept.patch`, keeps the lock detector's count of good cycles across a slip. The capped_oscillator case then sees locked assert, and the logic bench reports one failed case.
 
+## Layout flow
+
+The flow bench takes the logic from RTL to a routed layout through the kit's stock OpenROAD-flow-scripts flow (platform ihp-sg13g2) and then times the routed design itself. You run it with `make flow`, or as sign-off runs it with `signoff sim signoff/pll.toml flow`. The flow works in `build/flow/`, where the routed design is `results/ihp-sg13g2/pll_logic/base/6_final.odb` (and `6_final.gds`), and the timing reports go to `build/flow/sta/`.
+
+Yosys reads `rtl/` through read_slang and maps it to sg13g2_stdcell. The design configuration is `flow/config.mk`, and the constraints are `flow/pll_logic.sdc`, which clocks the reference at 10 ns (100 MHz) and fb at 4 ns, the divider's fastest output at N = 24. The settings that matter are these:
+
+| Setting | Value | Reason |
+|---|---|---|
+| CORNERS | slow fast | the stock flow repairs one corner unless both are given |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | repair leaves room for the derated sign-off timing |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | room for repair buffers and an easy detailed route |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
+| MAKE_TRACKS, FASTROUTE_TCL | `flow/tracks.tcl`, `flow/fastroute.tcl` | tracks on the cells' grid (0.48 by 0.42 um) and 30% of each layer held back for the detailed router |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | the platform's list holds decap cells |
+| PRE_CTS_TCL | `flow/pre_cts.tcl` | the port buffer of clk sits on the reference net and would make the tree builder skip it |
+
+The flow's own `make lvs` fails as installed, so the bench does not run it.
+
+After the flow, `flow/sta.tcl` times the routed design once at each Liberty corner, in its own OpenROAD session with only that corner's Liberty loaded. Parasitics are extracted with the flow's extraction rules and scaled to max RC at slow (1.11) and min RC at fast (0.89). Clocks are propagated, every cell and net delay gets a 5% derate, early and late, and recovery and removal checks are on. The bench reads the worst slacks from each corner's report_worst_slack lines and the derate from the constraints as written back by write_sdc, and it prints the worse corner. It reads the routing violations (DRC errors of the detailed router plus antenna-violating nets) from the flow's routing metrics, which must agree with the DRC report, and the die area from the final metrics. A missing report or a line that does not parse stops the bench with an error.
+
+| Figure | Limit | Value | Corner |
+|---|---|---|---|
+| setup_slack_ns | at least 0 | 0.9731 ns | slow |
+| hold_slack_ns | at least 0 | 0.0733 ns | fast |
+| derate_pct | at least 5 | 5% | both |
+| route_violations | at most 0 | 0 | |
+| area_um2 | reported | 127000 um² | |
+
+The figures come from the run `signoff sim signoff/pll.toml flow --out build/flow-sim`. The other corner gave a setup slack of 2.5985 ns at fast and a hold slack of 0.2866 ns at slow. The design has 2917 cells (43457 um² of cells, 42.7% utilisation), and the bench took 633 s of CPU, over its 600 s budget. The detailed router alone took 496 s of it.
+
 ## Limits
 
 - The testbench runs the loop at the typical corner only. The band search's assumption on the overlap of the ranges should be checked against the ring bench's tables at slow and fast.
 - The comparator noise is assumed, because the detector bench does not measure it.
-- The logic gets its timing from the flow, which is a separate bench.
