@@ -9,13 +9,16 @@ export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT)/rtl/*.sv))
 export SDC_FILE = $(PROJECT)/flow/pll_logic.sdc
 
-# Floorplan: about 2,000 cells at a utilisation that leaves room for repair and routing
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# Floorplan: about 2,900 cells after repair. At 30% and a site of padding beside each cell in detailed
+# placement, pin access took 15 s instead of 50 s and detailed routing one iteration less than at 40%
+# without padding (doc/notes/flow-route-cpu.md), which keeps the run inside its 10 CPU-minutes
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.50
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Repair for both Liberty corners, with hold margin over sign-off's
+# Repair for both Liberty corners, with margin over the 5% derate and corner RC that the bench's timing adds
 export CORNERS = slow fast
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.15
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
@@ -29,4 +32,6 @@ export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
 
 # Filler cells only: the platform's list holds decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# The clock output's port buffer must not stop the reference's tree (doc/notes/flow-clock-port-buffer.md)
 export PRE_CTS_TCL = $(PROJECT)/flow/pre_cts.tcl

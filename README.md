@@ -97,8 +97,15 @@ The logic bench runs in Icarus and Yosys with no process corner.
 | Output bits x or z after reset | 0 | 0 | logic bench (Icarus, Yosys) |
 | Latches after synthesis | 0 | 0 | logic bench (Icarus, Yosys) |
 | Cells after synthesis (Yosys) | reported | 2030 | logic bench (Icarus, Yosys) |
+| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 0.7236 (slow) | signoff sim flow, routed logic |
+| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.1214 (fast) | signoff sim flow, routed logic |
+| Derate applied (%) | at least 5 | 5 | signoff sim flow, routed logic |
+| Routing violations | 0 | 0 | signoff sim flow, routed logic |
+| Logic area, die (um2) | reported | 164909 | signoff sim flow, routed logic |
 
-The duty cycle after trim and the logic's place-and-route rows are not built yet. They are listed
+The flow bench (`make flow`) takes the logic through the kit's stock OpenROAD flow in `build/flow/` and times the
+routed design at the slow and fast Liberty corners itself (see the logic's guide); it took 399 CPU-seconds.
+The duty cycle after trim is not built yet. It is listed
 in `signoff/pending` with every other open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
 ### Model runs with the control logic
@@ -209,6 +216,7 @@ of cae5c1d, all on the extracted ring and replica.
 | `benches/` | bench commands (Python writing plain ngspice decks), the selector load, plot scripts, the datasheet generator |
 | `model/` | the fitted model: the oscillator in Verilog-A, behavioural blocks, the loop's equations, the fits and the jitter budget |
 | `rtl/` | the control logic in SystemVerilog, one module a file |
+| `flow/` | the logic's OpenROAD flow configuration, constraints and timing script |
 | `pllmeasure/` | edge and waveform measurements used by every bench (`doc/measurements.md`) |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests, the logic's Icarus benches (`tests/logic/`), planted faults (`tests/faults/`), inputs in `tests/cases/` |

@@ -193,13 +193,14 @@ A planted fault, `tests/faults/lock_count_kept.patch`, keeps the lock detector's
 
 The flow bench takes the logic from RTL to a routed layout through the kit's stock OpenROAD-flow-scripts flow (platform ihp-sg13g2) and then times the routed design itself. You run it with `make flow`, or as sign-off runs it with `signoff sim signoff/pll.toml flow`. The flow works in `build/flow/`, where the routed design is `results/ihp-sg13g2/pll_logic/base/6_final.odb` (and `6_final.gds`), and the timing reports go to `build/flow/sta/`.
 
-Yosys reads `rtl/` through read_slang and maps it to sg13g2_stdcell. The design configuration is `flow/config.mk`, and the constraints are `flow/pll_logic.sdc`, which clocks the reference at 10 ns (100 MHz) and fb at 4 ns, the divider's fastest output at N = 24. The settings that matter are these:
+Yosys reads `rtl/` through read_slang and maps it to sg13g2_stdcell. The design configuration is `flow/config.mk`, and the constraints are `flow/pll_logic.sdc`, which clocks the reference at 10 ns (100 MHz) and fb at 4 ns, the divider's fastest output at N = 24. The bus inputs and the code outputs take 2 ns (20% of the cycle) outside the block. reset and dec are asynchronous and the Gray count crosses from fb to the reference, so each keeps a bound of one fb period without the trees' latencies (set_max_delay -ignore_clock_latency) and no hold check. The settings that matter are these:
 
 | Setting | Value | Reason |
 |---|---|---|
 | CORNERS | slow fast | the stock flow repairs one corner unless both are given |
-| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns | repair leaves room for the derated sign-off timing |
-| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.60 | room for repair buffers and an easy detailed route |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.1 ns, 0.15 ns | repair leaves room for the 5% derate and the corner RC of the bench's own timing |
+| CORE_UTILIZATION, PLACE_DENSITY | 30%, 0.50 | room for repair buffers and a short detailed route |
+| CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1 | one free site beside each cell: pin access takes 16 s instead of 49 s, which keeps the bench inside its 10 CPU-minutes |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | Liberty's fanout limit of 8 holds on the clock tree too |
 | MAKE_TRACKS, FASTROUTE_TCL | `flow/tracks.tcl`, `flow/fastroute.tcl` | tracks on the cells' grid (0.48 by 0.42 um) and 30% of each layer held back for the detailed router |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | the platform's list holds decap cells |
@@ -211,15 +212,19 @@ After the flow, `flow/sta.tcl` times the routed design once at each Liberty corn
 
 | Figure | Limit | Value | Corner |
 |---|---|---|---|
-| setup_slack_ns | at least 0 | 0.9731 ns | slow |
-| hold_slack_ns | at least 0 | 0.0733 ns | fast |
+| setup_slack_ns | at least 0 | 0.7236 ns | slow |
+| hold_slack_ns | at least 0 | 0.1214 ns | fast |
 | derate_pct | at least 5 | 5% | both |
 | route_violations | at most 0 | 0 | |
-| area_um2 | reported | 127000 um² | |
+| area_um2 | reported | 164909 um² (die) | |
 
-The figures come from the run `signoff sim signoff/pll.toml flow --out build/flow-sim`. The other corner gave a setup slack of 2.5985 ns at fast and a hold slack of 0.2866 ns at slow. The design has 2917 cells (43457 um² of cells, 42.7% utilisation), and the bench took 633 s of CPU, over its 600 s budget. The detailed router alone took 496 s of it.
+The figures come from the run `signoff sim signoff/pll.toml flow --out build/flow-sim` (routed logic, flow/config.mk at 30% utilisation with one site of padding). The other corner gave a setup slack of 2.5876 ns at fast and a hold slack of 0.3575 ns at slow. The worst setup path runs from the band search's state through its count comparison into search.best_count at slow (9.4 ns of logic in the 10 ns cycle), and the worst hold path from count.last to count.delta in the count synchroniser at fast. The design has 2947 cells (44068 um² of cells, 32.4% of the core), and the bench took 399 s of CPU with one core against its 600 s budget: 396 s in the flow, 277 s of them in the detailed router, and 1.4 s for each corner's timing.
+
+At 40% utilisation without padding the same flow met every row (setup 0.9731 ns, hold 0.0733 ns, 127000 um²) but took 633 s of CPU, over the budget (see the design notes).
 
 ## Limits
 
 - The testbench runs the loop at the typical corner only. The band search's assumption on the overlap of the ranges should be checked against the ring bench's tables at slow and fast.
 - The comparator noise is assumed, because the detector bench does not measure it.
+- The routed logic gets no LVS (the flow's `make lvs` fails as installed) and no KLayout DRC: route_violations counts the detailed router's own DRC and antenna checks.
+- Its timing takes the flow's OpenRCX rules scaled by 1.11 and 0.89 for the RC corners, not a separate extraction at each corner, and the bus and code ports' 2 ns budgets are assumed, not taken from the analog blocks.
