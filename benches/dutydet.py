@@ -108,13 +108,17 @@ def static_inputs(ctx, indices):
     return text
 
 
-def search_deck(ctx):
-    """Search the trip point of input 2, held at the mean of a 50% clock, in each swap state."""
+def search_deck(ctx, count=12, repeats=4, cycles=3):
+    """Search the trip point of input 2, held at the mean of a 50% clock, in each swap state.
+
+    The offset takes count steps from 12 mV down, each 0.65 of the one before, then repeats more
+    at the smallest, with cycles decisions between steps.
+    """
     ns = 1e-9
     start = 20 * ns
-    # Search like the logic: step, wait three decisions for the filters, step again
-    search = [12.0 * 0.65 ** k for k in range(12)]
-    search += [search[-1]] * 4
+    # Search like the logic: step, wait for the filters, step again
+    search = [12.0 * 0.65 ** k for k in range(count)]
+    search += [search[-1]] * repeats
     states, rate, reset = [], [(0, 0.0)], [(0, 0.0)]
     time = start
     for swap in (0, 1):
@@ -125,7 +129,7 @@ def search_deck(ctx):
         begin = time
         updates = []
         for step in search:
-            time += 3 * CYCLE
+            time += cycles * CYCLE
             # Step 5 ns after the clock edge, as a decision near the trip point can take a few ns
             update = time - CYCLE + 10 * ns
             rate += [(update, 0.0), (update + 0.05 * ns, step), (update + 1 * ns, step), (update + 1.05 * ns, 0.0)]

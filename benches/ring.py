@@ -89,15 +89,21 @@ def seed(ctx, cold=False):
     return seeds[cold]
 
 
-def loads():
+def loads(trims=None):
     """Replica, the ring with its loads from the shared netlist, selector loads and the first divider.
 
     Decks place these lines before the code drivers. ngspice draws each instance's mismatch in the
     order of the netlist, so the replica, which comes first, then draws the same values as in its own
     operating-point deck, whose node voltages seed every deck. With the drivers first, the extracted
     replica's hot operating point started 20 to 40 mV away in vbn and failed for some seeds.
+    trims names the 50 trim nets of the buffers (t0..t4 of buffer 0 first); by default every trim is
+    at zero. The zero-trim inverter stays in either case, so that every later instance draws the same
+    mismatch as in the other ring decks.
     """
-    trims = " ".join("trim" for _ in range(2 * PHASES * 5))
+    trims = trims or ["trim"] * (2 * PHASES * 5)
+    if len(trims) != 2 * PHASES * 5:
+        raise ValueError(f"{len(trims)} trim nets given, {2 * PHASES * 5} needed")
+    trims = " ".join(trims)
     outputs = " ".join(f"bp{k} bn{k}" for k in range(2 * PHASES))
     lines = ["* Bias and the pump's reference diode",
              "xreplica vdda vss vbn iref replica",

@@ -1,7 +1,7 @@
 """Edges, frequency, duty cycle and phase spacing"""
 import numpy as np
 
-from .checks import increasing, number, regular, waveform, window
+from .checks import increasing, number, regular, samples, waveform, window
 from .errors import MeasurementError
 
 EDGES = ("rise", "fall", "both")
@@ -68,6 +68,16 @@ def duty_cycle(t, vp, vn, start=None, stop=None):
                                f"1 expected (glitch or missing edge)")
     high = falls[inside] - rises[slots[inside] - 1]
     return 100.0 * high.sum() / (rises[-1] - rises[0])
+
+
+def worst_duty_error(duties):
+    """Index and signed error in % (duty - 50) of the duty cycle farthest from 50%; the first wins a tie."""
+    values = samples("duty cycles", duties)
+    if np.any((values <= 0) | (values >= 100)):
+        raise MeasurementError("a duty cycle lies outside 0 to 100%")
+    errors = values - 50.0
+    worst = int(np.argmax(np.abs(errors)))
+    return worst, float(errors[worst])
 
 
 def pair_spacing_errors(edge_lists, period=None):

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from pllmeasure import (MeasurementError, crossings, duty_cycle, frequency,
-                        pair_spacing_errors, phase_spacing_error)
+                        pair_spacing_errors, phase_spacing_error, worst_duty_error)
 
 PS = 1e-12
 
@@ -158,6 +158,29 @@ def test_duty_cycle_rejects_glitch_and_short_input():
         duty_cycle(t, nan, 0.5 + 0 * t)
     with pytest.raises(MeasurementError, match="never crosses"):
         duty_cycle(t, d, 2.0 + 0 * t)
+
+
+# Read a short window at a coarse time step
+def test_duty_cycle_two_periods_coarse_steps():
+    period = 312.5 * PS
+    t = np.linspace(0, 6 * period, 6 * 100 + 1)
+    d, _ = clock(t, period, 0.487, 40 * PS, delay=11 * PS)
+    assert duty_cycle(t, d, 0.5 + 0 * t, start=2 * period, stop=4.2 * period) == pytest.approx(48.7, abs=0.02)
+
+
+# Pick the worst duty cycle
+def test_worst_duty_error_known_values():
+    print("worst duty error")
+    assert worst_duty_error([50.2, 48.9, 51.0, 49.5]) == (1, pytest.approx(-1.1))
+    assert worst_duty_error([49.5, 51.0, 48.9, 50.2]) == (2, pytest.approx(-1.1))
+    assert worst_duty_error([48.9, 51.2]) == (1, pytest.approx(1.2))
+    assert worst_duty_error([51.2, 48.9]) == (0, pytest.approx(1.2))
+
+
+@pytest.mark.parametrize("duties", [None, [], [50.0, float("nan")], [50.0, 100.0], [-1.0], "fifty"])
+def test_worst_duty_error_rejects_garbled_input(duties):
+    with pytest.raises(MeasurementError):
+        worst_duty_error(duties)
 
 
 # Measure phase spacing
