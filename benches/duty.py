@@ -31,17 +31,18 @@ READ_PERIODS = 3.1
 
 # Code drivers at vddl levels
 # Each trim input is pulled to vddl or to ground through a logic output's resistance, and a bit is
-# changed by altering the two resistors. An altered source made the transient stop with "timestep
-# too small" at the second resume after the alteration, while altered resistors run on.
+# changed by altering the two resistors, so every code edge is an RC edge of about 90 ps.
 CODE_OHMS = 2e3
 OFF_OHMS = 1e9
 CODE_FARADS = 20e-15
 CODE_EDGE = 2.2 * CODE_OHMS * CODE_FARADS
 
 # Detector deck: a shorter trip search than the detector bench's
+# Keep three clock cycles between offset steps, as the detector bench does. With two, the 17 ns
+# input filters lagged the search and one mismatch sample at tt had not settled by its last step.
 TRIP_STEPS = 8
 TRIP_REPEATS = 6
-TRIP_CYCLES = 2
+TRIP_CYCLES = 3
 
 NAMES = [f"t{k}{bit}" for k in range(BUFFERS) for bit in range(BITS)]
 OUTPUTS = [f"v(bp{k})" for k in range(BUFFERS)] + [f"v(bn{k})" for k in range(BUFFERS)]
@@ -139,9 +140,11 @@ class Trim:
             change, sign_moved = self.apply(values)
             begin = change + CODE_EDGE + (SIGN_SETTLE if sign_moved else CODE_SETTLE_PERIODS * self.period)
         end = begin + READ_PERIODS * self.period
-        self.session.advance(end)
+        self.session.advance(end, retry_stall=True)
         self.data = self.session.table(OUTPUTS + RING_NODES, "trim.txt")
         t = self.data["time"]
+        if t[-1] < end:
+            raise SimulationError(f"the trim transient stopped at {t[-1] * 1e9:.4f} ns, before {end * 1e9:.4f} ns")
         self.now = float(t[-1])
         duties, swings = [], []
         for k in range(BUFFERS):
@@ -258,6 +261,7 @@ def main():
     figure("freq_ghz", freq / 1e9)
     figure("vctrl_v", control)
     figure("band_code", int(code, 2))
+    figure("stalled_resumes", session.stalls)
     figure("cpu_s", ctx.cpu_seconds)
 
 

@@ -121,6 +121,8 @@ class Session:
         self.count = 0
         self.running = False
         self.finished = False
+        self.stopped = None
+        self.stalls = 0
         print(f"running {name} ({ctx.corner}) interactively", file=sys.stderr, flush=True)
         self.process = subprocess.Popen(["ngspice", "-p"], cwd=ctx.folder, env=env, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -161,10 +163,26 @@ class Session:
         check_log(self.name, text, 0)
         return text
 
-    def advance(self, until):
-        """Run or resume the transient until just past the given time."""
-        self.command("delete all", f"stop when time > {until:.6e}", "resume" if self.running else "run")
+    def advance(self, until, retry_stall=False):
+        """Run or resume the transient until just past the given time.
+
+        With retry_stall, a resume that stalls on its first step at the last stop point is resumed once
+        more. After an alter, ngspice-45 can give up on the first step of a later resume with "timestep
+        too small" although nothing has changed there; the step is dropped and the next resume runs on.
+        """
+        try:
+            self.command("delete all", f"stop when time > {until:.6e}", "resume" if self.running else "run")
+        except SimulationError as problem:
+            stalled = STALL.search(str(problem))
+            if not (retry_stall and self.running and stalled and self.stopped is not None
+                    and abs(float(stalled.group(1)) - self.stopped) < STALL_WINDOW):
+                raise
+            print(f"{self.name}: resume stalled at {float(stalled.group(1)) * 1e9:.5f} ns, resumed again",
+                  file=sys.stderr, flush=True)
+            self.stalls += 1
+            self.command("resume")
         self.running = True
+        self.stopped = until
 
     def table(self, vectors, file_name):
         """Write the vectors so far and read them back."""
@@ -197,6 +215,8 @@ class Session:
 
 FATAL = re.compile(r"(?im)^.*(error|singular matrix|timestep too small|could not find|"
                    r"unknown subckt|no such|aborted|fatal).*$")
+STALL = re.compile(r"(?i)timestep too small; time = ([-+0-9.e]+)")
+STALL_WINDOW = 1e-12
 HARMLESS = re.compile(r"(?i)(warning|error\(s\) in .spiceinit)")
 
 

@@ -1,9 +1,9 @@
-# Duty bench: the trim transient stops at the second resume after a code change
+# Duty bench: a resume after a code change stalls on its first step
 
-The duty bench runs its ten parallel searches in one transient and pauses it after every code change to read the buffer outputs. The run stops with "Timestep too small" (timestep 3.9e-24 s, reported at the replica's xqd) at the first time point of the second resume after any real change to the circuit, whatever was altered and whenever the pause falls.
+The duty bench runs its ten parallel searches in one transient and pauses it after every code change to read the buffer outputs. After the first alteration of the session, a later resume gave up on its very first step with "Timestep too small" (timestep 3.9e-24 s, reported at the replica's xqd), at the time point where the previous pause had stopped.
 
-Cause: not found yet. The same deck resumes three times without a fault when nothing is altered, and after a change of one resistor from 2000 to 2001 Ohm. A single altered trim source, ten altered sources, altered pulse sources, a stop condition set before the alteration, and trim inputs switched by altering their pull-up and pull-down resistors between 2 kOhm and 1 GOhm all fail in the same way at the same time point.
+Cause: the stall comes from ngspice-45's resume after an alter, not from the circuit or the code edge. The same deck resumes without a fault when nothing is altered. Every kind of change tried stalls in the same way: one or ten altered dc sources, a PWL source altered to a new PWL with a 40 ps edge, and pull-up and pull-down resistors switched between 2 kOhm and 1 GOhm. In each probe the stall happened once, at the second resume after the first alteration. A plain `resume` issued right after the stall ran on from the same point, and in the PWL probe a second alteration and two more resumes then ran without a stall. The exact mechanism inside ngspice was not found.
 
-Fix: none yet. A way around it is still to be found, for example one transient for each code step started from a saved state, or code drivers that take their values from the logic through d_cosim.
+Fix: the session resumes once more when a resume stalls within 1 ps of the last pause (`retry_stall` in the interactive session of benches/spicerun.py). A second stall, or a stall anywhere else, still fails the run. The trim transient checks that every read window was reached, and the bench prints the count of such resumes as `stalled_resumes`. The trim inputs stay behind 2 kOhm pull resistors and 20 fF, so every code change is an RC edge.
 
-Runs: hand runs of benches/duty.py at tt with mismatch seed 1 (extracted ring and replica, through benches/handrun.py), and probe sessions of its trim deck that resumed at 2.3, 5.0 or 6.36 ns and 7 and 8 ns.
+Runs: benches/duty.py at tt with mismatch seed 1 through benches/handrun.py (extracted ring and replica), which stalled after its second code change, and two probe sessions of its trim deck at tt, each altering the drivers at 2.3 ns and resuming at 4, 5, 6 and 7 ns (resistor drivers, and PWL drivers altered twice).
