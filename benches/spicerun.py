@@ -168,7 +168,8 @@ class Session:
 
         With retry_stall, a resume that stalls on its first step at the last stop point is resumed once
         more. After an alter, ngspice-45 can give up on the first step of a later resume with "timestep
-        too small" although nothing has changed there; the step is dropped and the next resume runs on.
+        too small". The next resume then restarts the transient from time zero with the altered values
+        in force, so the data up to the stop comes from one fresh run at the present values.
         """
         try:
             self.command("delete all", f"stop when time > {until:.6e}", "resume" if self.running else "run")
@@ -177,7 +178,7 @@ class Session:
             if not (retry_stall and self.running and stalled and self.stopped is not None
                     and abs(float(stalled.group(1)) - self.stopped) < STALL_WINDOW):
                 raise
-            print(f"{self.name}: resume stalled at {float(stalled.group(1)) * 1e9:.5f} ns, resumed again",
+            print(f"{self.name}: resume stalled at {float(stalled.group(1)) * 1e9:.5f} ns, restarted from time zero",
                   file=sys.stderr, flush=True)
             self.stalls += 1
             self.command("resume")
