@@ -1,0 +1,55 @@
+# Duty trim bench (duty)
+
+The duty bench trims the ten output buffers on transistors and reports the worst duty error before and after trim. It runs the extracted ring and replica with all ten buffers (buf), each loaded by its PHY selector copy (benches/selector.spice), the tap buffer, the divider and its load, at the band and vctrl that the spacing fit finds for 3.2 GHz. Every device takes the kit's mismatch with the sample's seed, so the buffers, the ring and the detector differ from sample to sample.
+
+## Operation
+
+You run it through signoff like any other bench:
+
+```
+signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3
+```
+
+Each sample runs three steps in one command:
+
+1. A short detector deck (the offset search of the detector bench, 8 geometric steps from 12 mV and 6 repeats of the smallest, three clock cycles a step) finds the comparator's trip point in each swap state. The trip point is the mean of the last five offsets.
+2. The spacing fit finds the band and vctrl for 3.2 GHz on this sample's ring.
+3. A trim transient runs the ten searches in parallel. The bench pauses the run after every code change, reads each buffer's duty from the zero crossings of outp - outn over 3.1 periods, and decides the next trial bit.
+
+The searches follow the logic's rule (rtl/duty_trim.sv). Each phase has two 5-bit successive-approximation searches in offset binary, one in each swap state, and swap inverts the decision. The stored code is the mean of the two codes as the logic computes it, (a + b + 1) / 2 in signed values with a half rounded towards zero. The detector's trip point of each swap state enters every decision of that state's search, converted to duty through the buffer's own swing (1% of duty is 2 x swing / 100 at the detector, 6 mV at 300 mV). A search therefore ends on the code where the duty error equals that state's trip point, and the mean of the two codes cancels the common part of the offset.
+
+The bench runs the whole swap-0 search before the swap-1 search, so the sign bit moves only a few times. A read starts one period after a magnitude change and 3 ns after a sign change, which the sign stage needs to settle. The final codes are read the same way.
+
+The trim inputs are driven like logic outputs: each is pulled to vddl or to ground through 2 kOhm into 20 fF, and a bit is changed by altering the two pull resistors. After an alteration ngspice-45 stalls on the first step of a later resume. The session then resumes once more, and ngspice restarts the transient from time zero with the codes in force, so each read after such a stall comes from a fresh run of the whole deck at that trial's codes (see the note on the duty bench's resume). The readings stay valid, but the CPU time grows with the square of the number of reads.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| trim_err_pct | worst \|duty - 50%\| over the ten outputs at the stored codes |
+| untrim_err_pct | the same at code zero |
+| trip0_mv, trip1_mv | detector trip point in swap state 0 and 1 (line p - n) |
+| trip_residual_pct | mean of the two trip points in % of duty, the offset that the two searches leave |
+| freq_ghz, vctrl_v, band_code | the ring's operating point during the trim |
+| stalled_resumes | resumes repeated after a stall |
+| cpu_s | CPU seconds of all decks of the sample |
+
+The bench also prints each phase's two search codes, its stored code and its duty at code zero and after trim.
+
+## Results
+
+The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3`, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The slow and fast corners have not been run yet.
+
+| Sample (tt) | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| untrim_err_pct (%) | 0.828 | 1.105 | 0.839 | 1.005 |
+| trim_err_pct (%) | 0.348 | 0.327 | 0.456 | 0.231 |
+| trip0_mv / trip1_mv (mV) | +16.31 / -16.90 | -10.33 / +9.74 | +17.49 / -18.07 | -6.95 / +7.23 |
+| trip_residual_pct (%) | -0.051 | -0.053 | -0.052 | +0.023 |
+| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 -1 0 1 1 | 0 1 1 1 0 0 -2 -1 0 1 | 0 -1 1 -1 0 2 -1 -1 0 0 | 1 0 0 0 0 0 -2 0 2 1 |
+| freq_ghz during the trim | 3.196 | 3.196 | 3.195 | 3.205 |
+| cpu_s (the trim transient alone) | 850 (783) | 775 (697) | 871 (783) | 883 (758) |
+
+Every sample trims within the specification's 1.5% and its 0.8% stretch at tt. The detector's trip points are 7 to 18 mV (1.2 to 3.2% of duty) and of opposite sign in the two swap states, so the two searches of a phase end 4 to 14 codes apart and their mean cancels all but about 0.05% of duty. No phase reached the end of its trim range. The buffer swing in this bench is 273 to 285 mV in the samples that run band 0011 and 298 to 305 mV in the one that runs band 0010.
+
+The bench takes 775 to 883 CPU seconds a sample at tt, far over its budget of 2 CPU-minutes. Every sample stalled 8 times, and each stall restarted the trim transient from time zero, so the 23 ns of the final run cost about 125 ns of simulation in all (roughly 6 CPU seconds a nanosecond).
