@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -93,6 +93,19 @@ loop-ratios: setup model extract
 			$(PYTHON) benches/loopsplit.py --ratio $$ratio > build/loop-ratio-$$ratio.log 2>&1 || \
 			{ tail -20 build/loop-ratio-$$ratio.log; exit 1; }; \
 		grep -E "^[a-z_0-9]+ = " build/loop-ratio-$$ratio.log; \
+	done
+
+# Run the duty bench's four mismatch samples at one corner, outside CI
+# A sample takes about 15 CPU-minutes, because ngspice restarts the trim transient after a code change.
+DUTY_CORNER ?= tt
+DUTY_CELLS := ring,replica,buf,tapbuf,div2,divload,dutydet
+duty: setup extract
+	@set -e; for seed in 1 2 3 4; do \
+		log=build/duty-$(DUTY_CORNER)-$$seed.log; \
+		echo "duty bench at $(DUTY_CORNER), mismatch seed $$seed: $$log"; \
+		$(PYTHON) benches/handrun.py --corner $(DUTY_CORNER) --seed $$seed --dir build/duty-$(DUTY_CORNER)-$$seed \
+			--cells $(DUTY_CELLS) $(PYTHON) benches/duty.py > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
+		grep -E "^(trim_err_pct|untrim_err_pct|cpu_s) = " $$log; \
 	done
 
 # Sweep the ring over seven control points at the typical corner and plot its tuning curves

@@ -4,11 +4,10 @@ The duty bench trims the ten output buffers on transistors and reports the worst
 
 ## Operation
 
-You run it through signoff like any other bench:
-
-```
-signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3
-```
+You run its four mismatch samples at one corner with `make duty` (tt by default, `make duty DUTY_CORNER=slow` for
+another). The bench is not in `signoff/pll.toml`, so CI does not run it: a sample takes 13 to 15 CPU-minutes against
+its budget of 2 (see below), and the twelve samples would not fit the CI's time. The duty rows therefore stay open
+in `signoff/pending`.
 
 Each sample runs three steps in one command:
 
@@ -38,7 +37,8 @@ The bench also prints each phase's two search codes, its stored code and its dut
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3`, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The slow and fast corners have not been run yet.
+The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3` at revision
+1887fb7, when the bench still had its entry in `signoff/pll.toml`, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The slow and fast corners have not been run yet.
 
 | Sample (tt) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
