@@ -121,8 +121,17 @@ The logic bench runs in Icarus and Yosys with no process corner.
 
 The flow bench (`make flow`) takes the logic through the kit's stock OpenROAD flow in `build/flow/` and times the
 routed design at the slow and fast Liberty corners itself (see the logic's guide); it took 399 CPU-seconds.
-The duty cycle after trim is not built yet. It is listed
-in `signoff/pending` with every other open item, and the verdict is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+Four planted faults, each a patch that signoff applies to a copy of the project, check that the benches catch a
+designer's slip. Each must fail the row named below at every corner.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/lf_r1_length.patch` | the filter's R1 strip takes the length of a 1 um strip while it stays 2 um wide | model bench, row phase_margin |
+| `tests/faults/tspc_code_bits_swapped.patch` | the counter's ratio decode takes m1 for m0 and m0 for m1 | counter bench, row counter_ratio |
+| `tests/faults/lock_count_kept.patch` | the lock detector keeps its count of good cycles across a slip | logic bench, row logic_bench |
+| `tests/faults/ring_wrap_uncrossed.patch` | stage 1's secondary wrap is drawn uncrossed | LVS of the drawn ring (`signoff/ring.toml`) |
+
+DUTY_PARAGRAPH
 
 ### Model runs with the control logic
 

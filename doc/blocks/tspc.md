@@ -32,3 +32,5 @@ benches/tspc.py drives clk through 200 Ohm with 80 ps edges (at 1.3 GHz) and loa
 | fast | 6 6 6 6 / 7 7 7 / 8 8 | 6 6 6 6 / 7 7 7 / 8 8 | 0 | 166 | 97 |
 
 Each entry lists the clock count of every complete output cycle in the window, from `signoff sim signoff/pll.toml tspc --corner tt` (and slow, fast) on the schematic. The vddl current is the average for one counter with its code inverters, over the three ratios. The CPU times were taken on a shared, loaded machine. The bench now ramps vddl and the loads' supply from zero over the first 1 ns, because the operating point of the three counters failed in the slow and cold crossing (see the design notes). With the ramp the same runs gave count_error 0 and 152, 141 and 166 uA at tt, slow and fast, and at 0.45 GHz three whole cycles of each ratio fall in the read window instead of four, three and two. The counts at both crossings at 2.375 / 1.14 V (ss at -40 C, ff at 125 C) with this load are in the guide Corner crossings. Self-correction from illegal states was checked by enumerating the logic, not by simulation. The dynamic nodes hold for half a clock period, so the counter is not meant for clocks much below 0.45 GHz.
+
+The planted fault `tests/faults/tspc_code_bits_swapped.patch` swaps m0 and m1 at the ratio decode. The counter then divides by 8 at code 7 and by 7 at code 8, and the counter bench's count_error becomes 1, which fails the row counter_ratio. A hand run of the patched copy at tt (`signoff sim signoff/pll.toml tspc --corner tt`, schematic) gave counts of 6, 8 and 7 for the codes of 6, 7 and 8.
