@@ -38,7 +38,7 @@ The bench also prints each phase's two search codes, its stored code and its dut
 ## Results
 
 The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3` at revision
-1887fb7, when the bench still had its entry in `signoff/pll.toml`, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The slow and fast corners have not been run yet.
+1887fb7, when the bench still had its entry in `signoff/pll.toml`, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The slow and fast tables come from the same command with --corner slow and --corner fast, with the bench's time-out raised from 20 to 45 minutes.
 
 | Sample (tt) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
@@ -49,6 +49,26 @@ The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out
 | Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 -1 0 1 1 | 0 1 1 1 0 0 -2 -1 0 1 | 0 -1 1 -1 0 2 -1 -1 0 0 | 1 0 0 0 0 0 -2 0 2 1 |
 | freq_ghz during the trim | 3.196 | 3.196 | 3.195 | 3.205 |
 | cpu_s (the trim transient alone) | 850 (783) | 775 (697) | 871 (783) | 883 (758) |
+
+| Sample (slow) | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| untrim_err_pct (%) | 1.567 | 1.726 | 1.546 | 2.142 |
+| trim_err_pct (%) | 0.616 | 0.577 | 0.665 | 0.719 |
+| trip0_mv / trip1_mv (mV) | +15.60 / -15.52 | -11.54 / +11.81 | +16.31 / -16.48 | -7.31 / +7.47 |
+| freq_ghz during the trim | 3.207 | 3.211 | 3.205 | 3.202 |
+| stalled_resumes | 6 | 4 | 6 | 4 |
+| cpu_s | 648 | 343 | 638 | 331 |
+
+| Sample (fast) | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|
+| untrim_err_pct (%) | 0.795 | 0.893 | 0.692 | 0.931 |
+| trim_err_pct (%) | 0.218 | 0.232 | 0.151 | 0.261 |
+| trip0_mv / trip1_mv (mV) | +16.31 / -17.13 | -13.95 / +13.82 | +20.01 / -20.62 | -6.25 / +6.99 |
+| freq_ghz during the trim | 3.198 | 3.198 | 3.197 | 3.197 |
+| stalled_resumes | 8 | 8 | 8 | 8 |
+| cpu_s | 947 | 737 | 911 | 838 |
+
+Every one of the twelve samples trims within the specification's 1.5% and its 0.8% stretch. The stored codes stay within 3 steps of zero, but at fast the search of one swap state reaches 13 of its 15 steps in sample 3, where the comparator trips at 20 mV, so the comparator's offset rather than the buffers' duty error sets how much of the trim range is used.
 
 Every sample trims within the specification's 1.5% and its 0.8% stretch at tt. The detector's trip points are 7 to 18 mV (1.2 to 3.2% of duty) and of opposite sign in the two swap states, so the two searches of a phase end 4 to 14 codes apart and their mean cancels all but about 0.05% of duty. No phase reached the end of its trim range. The buffer swing in this bench is 273 to 285 mV in the samples that run band 0011 and 298 to 305 mV in the one that runs band 0010.
 
