@@ -68,3 +68,8 @@ setting read at its ends alone, and the band steps line gives the steps of the e
 holds such a setting.
 
 Runs: ring bench at tt before and after (figures above).
+
+With the centre reads cut, `signoff sim signoff/pll.toml ring --corner slow` and `--corner fast` (at revision 16a043a,
+extracted ring and replica, on a machine running other simulations) gave the same fmin, fmax, overlap, latch start and
+3.2 GHz swing as the clean-clone CI of cae5c1d (1.310 / 3.440 GHz and 11.8% at slow, 2.110 / 5.758 GHz and 13.2% at
+fast) and the same preset settings, in 805 s and 883 s of CPU against 845 s and 940 s in that CI.
