@@ -130,6 +130,26 @@ so and the finding has a row in ``signoff/pending``.
        trims with a raw offset of 20 mV in each swap state (case duty_offset, row logic_bench). The duty bench
        (``make duty``) applies each sample's raw trip points inside both searches and leaves at most 0.07% of duty;
        it runs outside CI for its CPU time (pending).
+   * - S2
+     - A static error read while the phase error still moves reports the settling tail, not the loop's offset.
+     - serious
+     - The static error is the mean over the last 20 cycles of a run whose slope there is under 0.1 ps a cycle.
+     - Loop bench (rows loop_settled_before_step, loop_settled_at_end), as for L4 and P2.
+   * - S3
+     - A preset that clears the trims also clears codes written over the bus, so a part trimmed at test loses
+       them at every relock.
+     - minor
+     - skip_trim keeps the bus trim codes through preset; without it, preset clears them.
+     - Logic bench, case registers ("skip_trim keeps the bus trim codes through preset", "preset clears the trim
+       codes"; row logic_bench).
+   * - S4
+     - Selecting a window input straight after a phase code shares the mux's charge with vctrl and kicks the
+       locked loop.
+     - serious
+     - The logic parks the detector's mux at vcm (codes 12 to 15) for 16 cycles before it reads code 10 or 11.
+     - Logic bench: the detector plant counts every window read that did not follow 16 cycles of parking, and
+       the cases cold_start, duty_offset and window_edges check that the count is zero (row logic_bench). The
+       detector bench prints the charge that vctrl gives to the mux after parking (figure vctrl_charge_fc).
    * - L1
      - The top level adds 5 fF on every ring node and takes vcm = vdda / 2 from the pump, while the ring bench and
        the loop's fit had neither, so the whole deck ran 1.5 to 3.6% below the fitted frequency at the preset.
