@@ -14,6 +14,7 @@ RANGE_GHZ = (1.0, 5.2)
 SETTLE_CYCLES = 8
 COUNT_CYCLES = 24
 LONGEST_STEP = 10e-12
+STEPS_PER_PERIOD = 30.3183
 TOLERANCE = 1e-3
 
 # Bias every tail from the replica, with its pump reference current drawn from vdda.
@@ -52,7 +53,7 @@ def chain_deck(ctx, frequency):
     # Cap the step, because the HBT model stalls at the slow corner with 20 ps steps. Keep the
     # step from dividing the period exactly: a step that lands on the clock's breakpoint within
     # rounding leaves a 1e-24 s remainder, and the run stops with 'timestep too small'.
-    step = min(period / 50.3183, LONGEST_STEP)
+    step = min(period / STEPS_PER_PERIOD, LONGEST_STEP)
     body = f"""
 vdda vdda 0 {{vdd}}
 vddl vddl 0 {{vddl}}

@@ -15,7 +15,7 @@ SWING = 0.3
 MV_PER_PCT = 6.0
 DUTIES = {0: 0.48, 1: 0.52, 2: 0.50}
 LOW_EDGE, HIGH_EDGE = 0.38, 0.62
-STEP_CLOCKED = PERIOD / 20
+STEP_CLOCKED = PERIOD / 10
 SELECT_WINDOW = 120e-9
 
 
@@ -108,16 +108,16 @@ def static_inputs(ctx, indices):
     return text
 
 
-def search_deck(ctx, count=12, repeats=4, cycles=3):
+def search_deck(ctx, count=8, repeats=4, cycles=3, ratio=0.5):
     """Search the trip point of input 2, held at the mean of a 50% clock, in each swap state.
 
-    The offset takes count steps from 12 mV down, each 0.65 of the one before, then repeats more
+    The offset takes count steps from 12 mV down, each ratio of the one before, then repeats more
     at the smallest, with cycles decisions between steps.
     """
     ns = 1e-9
     start = 20 * ns
     # Search like the logic: step, wait for the filters, step again
-    search = [12.0 * 0.65 ** k for k in range(count)]
+    search = [12.0 * ratio ** k for k in range(count)]
     search += [search[-1]] * repeats
     states, rate, reset = [], [(0, 0.0)], [(0, 0.0)]
     time = start
@@ -165,16 +165,20 @@ wrdata search.txt v(dec) v(offset)
 
 
 def steps_deck(ctx):
-    """Read inputs 0 and 1, clocked at 48% and 52%, in both swap states."""
+    """Read inputs 0 and 1, clocked at 48% and 52%, in both swap states.
+
+    A newly selected input waits three decisions for its filter, and a swap on the same input one.
+    """
     ns = 1e-9
     checks, codes, swaps = [], [], []
     time = 0.0
-    for code, swap in ((0, 0), (0, 1), (1, 1), (1, 0)):
+    for code, swap, wait in ((0, 0, 3), (0, 1, 1), (1, 1, 3), (1, 0, 1)):
         codes.append((time, code))
         swaps.append((time, swap))
         checks.append({"swap": swap, "code": code, "begin": time,
-                       "samples": [time + (3 + k) * CYCLE + 4 * ns for k in range(2)]})
-        time += 5 * CYCLE
+                       "samples": [time + (wait + k) * CYCLE + 4 * ns for k in range(2)],
+                       "duty": (time + (wait - 1) * CYCLE, time + (wait + 1) * CYCLE)})
+        time += (wait + 2) * CYCLE
     stop = time
     body = common(ctx)
     body += cml_input(0, DUTIES[0], ctx.vdd, [(0, checks[2]["begin"])])
@@ -294,8 +298,7 @@ def main():
     for check in checks:
         index = check["code"]
         sampled = [level_at(time, wave["v(dec)"], t) for t in check["samples"]]
-        begin = check["begin"] + CYCLE
-        duty = duty_cycle(time, wave[f"v(i{index}p)"], wave[f"v(i{index}n)"], begin, begin + 2 * CYCLE) / 100
+        duty = duty_cycle(time, wave[f"v(i{index}p)"], wave[f"v(i{index}n)"], *check["duty"]) / 100
         want = (duty > 0.5) != bool(check["swap"])
         got = [level > vddl / 2 for level in sampled]
         if any(abs(level - vddl / 2) < 0.3 * vddl for level in sampled):

@@ -1,5 +1,6 @@
 """Phase detector and charge pump bench"""
 import argparse
+import re
 import sys
 
 import numpy as np
@@ -20,6 +21,8 @@ REF_RISES = (50e-12, 100e-12, 200e-12)
 REF_OHMS = (50, 500)
 REACH = 20e-12
 WARMUP = 5
+RESUMED_WARMUP = 1
+CARRIED = re.compile(r"(xcp|xpfd)\.[^#]+$")
 INPUT_LOAD = 5e-15
 
 
@@ -92,12 +95,14 @@ def counter_drive(ctx, name, centres):
             f"xl{name} l{name} {name} vddl 0 sg13g2_inv_1"]
 
 
-def tran_deck(ctx, level, name, ref_times, fb_times, source=None):
+def tran_deck(ctx, level, name, ref_times, fb_times, source=None, start=None, carried=(), quiet=None):
     """PFD into the pump at seven units, vctrl held at level, one edge a cycle on each input.
 
-    The first WARMUP edges of each input only bring the detector and pump into their running state, because the
-    pump's bias nodes take about five cycles to settle from the operating point. ref is driven like fb, or with
-    source = (rise times 10-90 % of each edge, ohms) from ramps through a resistor.
+    The first edges of each input only bring the detector and pump into their running state. From the operating
+    point that takes five cycles, because the pump's bias nodes settle slowly; start, the nets of the pump and
+    detector at a quiet moment of a settled run, lets a run begin in that state. The carried nets are read at the
+    time quiet. ref is driven like fb, or with source = (rise times 10-90 % of each edge, ohms) from ramps through
+    a resistor.
     """
     lines = supplies(ctx)
     lines += ["* Output stage of the counter, sizes as in the counter",
@@ -122,13 +127,31 @@ def tran_deck(ctx, level, name, ref_times, fb_times, source=None):
               f"vmeas pump 0 {level:.4f}",
               "* Tighten reltol, because the offset is a difference of 0.1 % between two 70 fC charges, and start",
               "* the operating point from gmin stepping, because the direct solve of the pump fails at some corners",
-              f".options method=trap reltol={RELTOL} noopiter",
-              ".control",
+              f".options method=trap reltol={RELTOL} noopiter"]
+    if start:
+        lines += ["* Start the pump and detector in the state of a settled run"]
+        values = [f"v({node})={volts:.7g}" for node, volts in start.items()]
+        lines += [("+ " if k else ".ic ") + " ".join(values[k:k + 6]) for k in range(0, len(values), 6)]
+    lines += [".control",
               f"tran {STEP} {ref_times[-1] + PERIOD / 2:.6e} 0 {STEP}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(vmeas) i(vdda)",
-              ".endc"]
+              f"wrdata {name}.txt v(ref) v(fb) v(up) v(dn) i(vmeas) i(vdda)"]
+    lines += [f"meas tran carried{k} find v({node}) at={quiet:.6e}" for k, node in enumerate(carried)]
+    lines += [".endc"]
     return "\n".join(lines)
+
+
+def carried_nodes(ctx, body):
+    """The nets of the pump and detector, as ngspice names them in the deck's operating point."""
+    control = body.index(".control")
+    deck = body[:control] + "\n".join([".control", "op", "set wr_singlescale", "set wr_vecnames",
+                                        "wrdata pump_nodes.txt all", ".endc"])
+    ctx.run("pump_nodes", ctx.deck("Pump and detector nets", deck))
+    names = (ctx.folder / "pump_nodes.txt").read_text().split("\n")[0].split()
+    nodes = [name for name in names if CARRIED.match(name)]
+    if not nodes:
+        raise SimulationError("no pump or detector nets in the operating point")
+    return nodes
 
 
 def edge_near(edges, when, name):
@@ -177,26 +200,35 @@ def corrected(cycle, gain):
     return cycle["skew"] - step
 
 
-def run_cycles(ctx, name, title, level, ref_times, fb_times, source=None):
-    """One transient; per measured cycle the pin skew, the charge, and the ref and fb path delays."""
-    ctx.run(name, ctx.deck(title, tran_deck(ctx, level, name, ref_times, fb_times, source)))
+def run_cycles(ctx, name, title, level, ref_times, fb_times, source=None, start=None, warmup=WARMUP,
+               carried=(), quiet=None):
+    """One transient; per measured cycle the pin skew, the charge, and the ref and fb path delays.
+
+    With carried, also the state of those nets at the time quiet.
+    """
+    log = ctx.run(name, ctx.deck(title, tran_deck(ctx, level, name, ref_times, fb_times, source, start, carried,
+                                                  quiet)))
+    found = dict((int(k), float(v)) for k, v in re.findall(r"(?m)^carried(\d+)\s*=\s*(\S+)", log))
+    if len(found) != len(carried):
+        raise SimulationError(f"{name}: {len(found)} of {len(carried)} carried nets read")
+    state = {node: found[k] for k, node in enumerate(carried)}
     wave = read_table(ctx.folder / f"{name}.txt")
     time = wave["time"]
     half = ctx.vddl / 2
     edges = {signal: crossings(time, wave[f"v({signal})"], half, "rise") for signal in ("ref", "fb", "up", "dn")}
     cycles = []
-    for ref_time, fb_time in zip(ref_times[WARMUP:], fb_times[WARMUP:]):
+    for ref_time, fb_time in zip(ref_times[warmup:], fb_times[warmup:]):
         ref_edge = edge_near(edges["ref"], ref_time, "ref")
         fb_edge = edge_near(edges["fb"], fb_time, "fb")
         up_edge = edge_near(edges["up"], max(ref_edge, fb_edge), "up")
         dn_edge = edge_near(edges["dn"], max(ref_edge, fb_edge), "dn")
         cycles.append({"skew": fb_edge - ref_edge, "ref_delay": up_edge - ref_edge, "fb_delay": dn_edge - fb_edge,
                        "fb_late": fb_edge - fb_time})
-    centres = np.array(ref_times[WARMUP:])
+    centres = np.array(ref_times[warmup:])
     charges = cycle_charges(time, wave["i(vmeas)"], centres)
     for cycle, charge in zip(cycles, charges):
         cycle["charge"] = charge
-    return cycles, wave
+    return cycles, wave, state
 
 
 def overlap_of(time, wave, level, centre):
@@ -245,10 +277,14 @@ def main():
         figure("vcm_v", float(table["v(vcmhold)"][0]))
 
     # Step the fb delay cycle by cycle at vcm, both inputs driven alike
+    # Keep the state of the pump and detector where the first measured cycle starts, for the edge runs below.
     skews = [0.0] * WARMUP + list(SKEWS)
     ref_times = [START + k * PERIOD for k in range(len(skews))]
     fb_times = [t + s for t, s in zip(ref_times, skews)]
-    cycles, wave = run_cycles(ctx, "pump_vcm", f"Phase detector and pump at {vcm:.3f} V", vcm, ref_times, fb_times)
+    title = f"Phase detector and pump at {vcm:.3f} V"
+    nodes = carried_nodes(ctx, tran_deck(ctx, vcm, "pump_vcm", ref_times, fb_times))
+    cycles, wave, settled = run_cycles(ctx, "pump_vcm", title, vcm, ref_times, fb_times, carried=nodes,
+                                       quiet=ref_times[WARMUP] - START)
     for cycle in cycles:
         print(f"vctrl {vcm:.3f} V, fb {cycle['skew'] * 1e12:+.1f} ps after ref: "
               f"{cycle['charge'] * 1e15:+.3f} fC", flush=True)
@@ -277,8 +313,8 @@ def main():
     for volts in (vcm - LEVEL_STEP, vcm + LEVEL_STEP):
         ref_times = [START + k * PERIOD for k in range(WARMUP + 1)]
         fb_times = [t + offsets[vcm] for t in ref_times]
-        cycles, _ = run_cycles(ctx, f"pump_{int(round(volts * 1000))}", f"Phase detector and pump at {volts:.3f} V",
-                               volts, ref_times, fb_times)
+        cycles, _, _ = run_cycles(ctx, f"pump_{int(round(volts * 1000))}",
+                                  f"Phase detector and pump at {volts:.3f} V", volts, ref_times, fb_times)
         offsets[volts] = corrected(cycles[0], gain)
         print(f"vctrl {volts:.3f} V, fb {cycles[0]['skew'] * 1e12:+.1f} ps after ref: "
               f"{cycles[0]['charge'] * 1e15:+.3f} fC, zero charge at fb delay {offsets[volts] * 1e12:+.2f} ps",
@@ -286,15 +322,16 @@ def main():
     figure("static_offset_ps", max(abs(value) for value in offsets.values()) * 1e12)
 
     # Sweep the reference edge at vcm, one cycle a setting with fb near its expected zero charge
-    # Aim fb later by the delay that the source resistance and the detector's input load give the ref pin.
+    # Aim fb later by the delay that the source resistance and the detector's input load give the ref pin. Each run
+    # starts where the first run's measured cycles started, so one warm-up cycle brings in the new drive.
     edges = []
     for ohms in REF_OHMS:
         aim = offsets[vcm] - drive_delay + ohms * INPUT_LOAD
-        ref_times = [START + k * PERIOD for k in range(WARMUP + len(REF_RISES))]
+        ref_times = [START + k * PERIOD for k in range(RESUMED_WARMUP + len(REF_RISES))]
         fb_times = [t + aim for t in ref_times]
-        rises = [REF_RISES[0]] * WARMUP + list(REF_RISES)
-        cycles, _ = run_cycles(ctx, f"edge_{ohms}", f"Phase detector and pump, reference from {ohms} Ohm", vcm,
-                               ref_times, fb_times, (rises, ohms))
+        rises = [REF_RISES[0]] * RESUMED_WARMUP + list(REF_RISES)
+        cycles, _, _ = run_cycles(ctx, f"edge_{ohms}", f"Phase detector and pump, reference from {ohms} Ohm", vcm,
+                                  ref_times, fb_times, (rises, ohms), settled, RESUMED_WARMUP)
         for rise, cycle in zip(REF_RISES, cycles):
             edges.append(corrected(cycle, gain))
             print(f"ref rise {rise * 1e12:.0f} ps from {ohms} Ohm: ref pin to up {cycle['ref_delay'] * 1e12:.1f} ps, "

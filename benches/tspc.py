@@ -11,6 +11,8 @@ CLOCKS = {"highest": 1.3e9, "lowest": 0.45e9}
 CYCLES = 40
 SETTLE = 12
 RAMP = 1e-9
+# Largest time step, a share of the clock period; the simulator takes smaller ones at the edges
+STEPS_PER_PERIOD = 25
 
 
 def rising(time, wave, level):
@@ -43,7 +45,7 @@ def body(ctx, frequency):
                   f"cw{ratio} out{ratio} 0 10f $ wire estimate of the top level"]
     lines += [".options method=trap",
               ".control",
-              f"tran {period / 50} {CYCLES * period}",
+              f"tran {period / STEPS_PER_PERIOD} {CYCLES * period}",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata tspc_{int(frequency / 1e6)}.txt v(clk) v(out6) v(out7) v(out8) i(vdd)",
               ".endc"]
