@@ -20,7 +20,7 @@ One netlist serves both positions. It draws 1.16 mA at tt, within the 1.2 mA bud
 
 ## Measured results
 
-The divider-chain bench (benches/divchain.py) runs tap buffer, two dividers and the converter into two kit inverters, biased by the replica. A ring-like CML source (1 mA steered into 400 ohm loads to vdda, 20 fF a node, 25% edges) drives the tap buffer. At each input frequency the bench counts the converter's rising edges over 24 input periods after 8 periods of settling. A point divides correctly when it finds exactly 6 edges and their mean spacing is 4 input periods within 0.1%. The bench prints fin_min_ok_ghz and fin_max_ok_ghz, the ends of the run of correct points that starts at the lowest one, and divchain_ok, which is 1 only when every point from 1.0 to 5.2 GHz divides correctly.
+The divider-chain bench (benches/divchain.py) runs tap buffer, two dividers and the converter into two kit inverters, biased by the replica. A ring-like CML source (1 mA steered into 400 ohm loads to vdda, 20 fF a node, 25% edges) drives the tap buffer. At each input frequency the bench counts the converter's rising edges over 24 input periods after 8 periods of settling, with a largest time step of a thirtieth of the input period and at most 10 ps. A point divides correctly when it finds exactly 6 edges and their mean spacing is 4 input periods within 0.1%. The bench prints fin_min_ok_ghz and fin_max_ok_ghz, the ends of the run of correct points that starts at the lowest one, and divchain_ok, which is 1 only when every point from 1.0 to 5.2 GHz divides correctly.
 
 | Corner | Points (GHz) | fin_min_ok_ghz | fin_max_ok_ghz | divchain_ok | CPU (s) |
 |---|---|---|---|---|---|

@@ -60,8 +60,8 @@ The figures come from the duty detector bench (benches/dutydet.py), run by hand 
 
 The bench has four parts:
 
-- Trip points: input 2 is held at the mean of a 50% clock, and a known DC offset is added between its lines. In each swap state the bench searches the trip point like the logic, stepping the offset, waiting three decisions for the filters and stepping again (12 steps from 12 mV down to 0.1 mV, each 0.65 of the one before, then four more at the smallest step). Each search starts from zero offset. The trip point is the mean offset over the last five steps, and the bench fails when those steps do not move both ways. raw_offset_mv is the larger of the two trip points, and residual_offset_pct is their mean in % of duty (6 mV = 1%).
-- Duty steps: inputs 0 and 1 are driven with 2.4 GHz differential CML clocks of 48% and 52% duty from 375 ohm sources with 30 ps edges and 40 fF loads, at 20 time steps a period. dec_ok is 1 when dec gives the sign of the duty (measured on the input waveform) in both swap states.
+- Trip points: input 2 is held at the mean of a 50% clock, and a known DC offset is added between its lines. In each swap state the bench searches the trip point like the logic, stepping the offset, waiting three decisions for the filters and stepping again (8 steps from 12 mV down to 0.09 mV, each half the one before, then four more at the smallest step). Each search starts from zero offset. The trip point is the mean offset over the last five steps, and the bench fails when those steps do not move both ways. raw_offset_mv is the larger of the two trip points, and residual_offset_pct is their mean in % of duty (6 mV = 1%).
+- Duty steps: inputs 0 and 1 are driven with 2.4 GHz differential CML clocks of 48% and 52% duty from 375 ohm sources with 30 ps edges and 40 fF loads, with a largest time step of a tenth of the period. A newly selected input is read after three decisions, and the same input after a swap after one. dec_ok is 1 when dec gives the sign of the duty (measured on the input waveform) in both swap states.
 - Window: vctrl is held 0.35 V below, at and above the window centre (half of vdda), and codes 10 and 11 are read. window_ok is 1 when every decision is right.
 - Charge into vctrl: the bench selects code 12 after code 0, then code 10 110 ns later, while vctrl sits on the loop filter (3.5 kOhm, 90 pF, 4 pF) with the pump idle. It reports the charge that flows between vctrl and the block in the 250 ns after code 10 is selected, and its peak current. A current i into the loop filter looks to the loop like a phase offset of i x 10 ns / 140 uA.
 
@@ -81,7 +81,7 @@ The trip points are searched on DC inputs, not on a running clock, because of th
 | vdda_current_ma (clocked, 100 MHz) | 0.080 | 0.074 | 0.090 |
 | CPU time of the bench (s) | 161 | 165 | 172 |
 
-After the bench's window inputs and vctrl sources were tied to half of vdda, a run through `signoff sim signoff/pll.toml dutydet --corner tt` gave the same tt figures, in 268 CPU-seconds on a loaded machine.
+After the bench's window inputs and vctrl sources were tied to half of vdda, a run through `signoff sim signoff/pll.toml dutydet --corner tt` gave the same tt figures, in 268 CPU-seconds on a loaded machine. With the shorter search and duty-step deck of the present bench, the same command at tt, slow and fast gave trip points within 0.13 mV of the table's, residual_offset_pct of 0.004, 0.007 and 0.001, the same decisions, window and vctrl charge, and vdda currents of 0.080, 0.074 and 0.090 mA, in 223, 204 and 226 CPU-seconds on a machine running eight other simulations (see the design notes).
 
 The peak current into vctrl corresponds to a phase offset of 5 ps at tt and 7 ps at fast while it lasts, and it decays with the 0.8 us time constant of the tap.
 

@@ -38,7 +38,7 @@ The IP accepts a reference whose rising edge has a 10-90% rise time of 50 to 200
 
 The figures come from the PFD and pump bench (benches/pfd.py), run on the schematic by `signoff sim signoff/pll.toml pfd --corner tt` (and slow, fast). The pump runs 7 units into the loop filter with vctrl held by a bench source, and the charge into vctrl is integrated over each reference cycle. See the pump's user guide for the pump figures.
 
-The bench drives fb as the counter does, through a copy of the counter's output stage with the counter's 10 fF, the top level's 10 fF of wire and the logic's sg13g2_inv_1 as load. Every transient starts with five cycles that bring the detector and pump into their running state, because the pump's bias nodes take about five cycles to settle from the operating point.
+The bench drives fb as the counter does, through a copy of the counter's output stage with the counter's 10 fF, the top level's 10 fF of wire and the logic's sg13g2_inv_1 as load. A transient from the operating point starts with five cycles that bring the detector and pump into their running state, because the pump's bias nodes (the gate rails and the dump node) take about five cycles to settle. The two reference-edge transients instead start from the nets of the pump and detector as the first transient left them at the end of its warm-up, set with `.ic`, and need one warm-up cycle for their own drive.
 
 - With both inputs driven alike (ref through a second copy of the counter's stage and loads), fb runs 20 ps early, together and 20 ps late at vcm, where vcm = vdda / 2. The offset is the fb delay of zero charge, interpolated on the segment that brackets it, and the slope of that segment is the gain. At vcm - 0.3 V and vcm + 0.3 V one cycle with fb at the offset of vcm is stepped along the gain to zero charge. The reset overlap is the time in which up and dn are both above vddl / 2 in the cycle with both edges together, and the path skew is the delay from ref to up minus the delay from fb to dn in that cycle.
 - With ref from a linear ramp through 50 Ohm and through 500 Ohm, the rise time steps through 50, 100 and 200 ps at vcm, one cycle each with fb near its expected zero charge. Each cycle is stepped along the gain to zero charge, and the spread is the largest offset minus the smallest.
@@ -56,4 +56,4 @@ The bench drives fb as the counter does, through a copy of the counter's output 
 
 A positive offset means the loop settles with fb that much later than ref, at the pins. The budget is a spread under 5 ps and a path skew under 2 ps, and both are met at every corner. Path skew and spread together stay under 5.8 ps, inside the 7 ps that the static phase error leaves them. The offset with both inputs driven alike comes from the pump and did not change with the input stage (9.3, 13.5 and 5.8 ps with the previous stage in the same bench, whose spread there is 5.85, 11.03 and 5.04 ps). At slow the offsets put the loop's lock with fb 9 to 14 ps before ref, inside the specification's 20 ps of static phase error.
 
-The offset is a difference of about 0.1 % between the UP and DN charges of some 70 fC, so the bench runs with reltol 1e-5 and a 50 ps time step. With the default reltol the spread at tt read 4.3 ps instead of 5.9 ps for the previous stage. Stepping one cycle along the gain agrees with a bracketing pair of cycles within 0.25 ps at tt. The CPU time is over the 2-minute budget because of the five settling cycles in each of the five transients. The CPU times were taken on a shared, loaded machine.
+The offset is a difference of about 0.1 % between the UP and DN charges of some 70 fC, so the bench runs with reltol 1e-5 and a 50 ps time step. With the default reltol the spread at tt read 4.3 ps instead of 5.9 ps for the previous stage. Stepping one cycle along the gain agrees with a bracketing pair of cycles within 0.25 ps at tt. The figures in the table come from the bench before its reference-edge transients started from the first transient's state. With that start, `signoff sim signoff/pll.toml pfd` at tt, slow and fast gave a spread of 3.07, 4.24 and 2.78 ps and a largest offset over the edge range of 7.7, 13.3 and 5.4 ps, with every other figure unchanged, in 14073, 13182 and 14566 time points instead of 18356, 17184 and 18913 (see the design notes). The CPU times were taken on a shared, loaded machine.
