@@ -20,7 +20,7 @@ TARGET = 3.2e9
 PHASES = 10
 
 # Fit decks: three window points of one setting, short reads at the ring bench's 50 steps a period
-FIT_PERIODS = 2
+FIT_PERIODS = 3
 FIT_SETTLES = {"start": 3, "control": 1}
 
 # Spacing deck
