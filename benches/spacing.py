@@ -26,8 +26,7 @@ FIT_SETTLES = {"start": 3, "control": 1}
 # Spacing deck
 # Settle runs of 30 periods (tt with and without mismatch, slow with seed 9) put every pair within
 # 0.05 ps of its error at the run's end from the fourth period after the release on, on the high side.
-# At 100 steps a period every pair error of a sample stayed within 0.01 ps of its value at 200.
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 200
 SETTLE_PERIODS = 4
 READ_PERIODS = 8
 
