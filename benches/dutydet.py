@@ -108,7 +108,7 @@ def static_inputs(ctx, indices):
     return text
 
 
-def search_deck(ctx, count=8, repeats=4, cycles=3, ratio=0.5):
+def search_deck(ctx, count=12, repeats=4, cycles=3, ratio=0.65):
     """Search the trip point of input 2, held at the mean of a 50% clock, in each swap state.
 
     The offset takes count steps from 12 mV down, each ratio of the one before, then repeats more
@@ -270,7 +270,7 @@ def main():
     vddl = ctx.vddl
 
     print("trip points", file=sys.stderr, flush=True)
-    deck, states = search_deck(ctx)
+    deck, states = search_deck(ctx, count=8, ratio=0.5)
     (ctx.folder / "search.txt").unlink(missing_ok=True)
     ctx.run("dutydet_search", deck)
     wave = table(ctx.folder / "search.txt")

@@ -12,8 +12,8 @@ The bench makes four to five ngspice runs a sample, one after the other:
 |---|---|---|
 | replica operating point | the replica alone, to seed the next deck (`ring.seed()`) | |
 | ring operating point | the ring with its loads in band 4 of the fast range (`ringpoints.start_point()`) | |
-| one or two fit decks | one setting at vcm - 0.4 V, vcm and vcm + 0.4 V, read over 2 periods each, after 3 periods from the start and 1 period after each vctrl step | 50 |
-| spacing deck | the chosen setting and vctrl, 4 periods to settle after the start, then at least 8 periods read | 100 |
+| one or two fit decks | one setting at vcm - 0.4 V, vcm and vcm + 0.4 V, read over 3 periods each, after 3 periods from the start and 1 period after each vctrl step | 50 |
+| spacing deck | the chosen setting and vctrl, 4 periods to settle after the start, then at least 8 periods read | 200 |
 
 Every deck starts from the operating point that the deck before it wrote, as the model bench's ring decks do, and at 125 C its bipolar devices start off for the operating point.
 
@@ -115,7 +115,7 @@ At slow, seed 9 misses 3 ps by 0.10 ps. The pair op2 -> op3 is 3.10 ps short and
 
 The architecture gives the bench 2 CPU-minutes a sample. On the extracted ring the samples took 60 to 111 s at tt in the CI of cae5c1d and 47 to 55 s at slow in `make spacing-slow` (a quieter machine). On the schematic they took 50 to 79 s at tt and 49 to 97 s at slow. The spacing deck is 2683 time points at 10 to 11 ms a point, 28 to 38 s with its operating point. A fit deck costs 14 to 20 s, so a sample at tt that needs the neighbouring band (seeds 5 and 7 to 10) takes about 20 s more. At slow, seed 3's fit deck ran outside its schedule and was run twice more, which took 97 s in all. The row's ten samples are about 10 CPU-minutes at either corner.
 
-On a machine running eight other simulations, two samples at tt (`signoff sim signoff/pll.toml spacing --samples 2 --seed 4`, seeds 40001 and 40002, extracted ring and replica) took 180 and 150 CPU-seconds, over the budget, with fit decks at 37 to 41 ms a time point. The bench now reads each fit point over two periods instead of three and runs the spacing deck at 100 steps a period instead of 200. Seed 40002, run by hand with `benches/handrun.py --seed 40002`, then needed 2942 time points instead of 4628 (two fit decks of 797 and 795, the spacing deck 1350) and read a spacing error of 0.962 ps against 0.954 ps, 3.2053 GHz against 3.2062 GHz and vctrl 1.3501 V against 1.3504 V. Its pair errors moved by at most 0.01 ps. Run one after the other on the same loaded machine, the spacing deck of that sample took 73 CPU-seconds at 200 steps a period and 52 s at 100. The whole sample took 140 s against 150 s, because its fit decks met a busier machine (50 ms a point).
+On a machine running eight other simulations, two samples at tt (`signoff sim signoff/pll.toml spacing --samples 2 --seed 4`, seeds 40001 and 40002, extracted ring and replica) took 180 and 150 CPU-seconds, with fit decks at 37 to 41 ms a time point, against 60 to 111 s in the CI of cae5c1d. The overrun follows the machine's load. A spacing deck at 100 steps a period and fit reads over two periods cut seed 40002's time points from 4628 to 2942 and moved its pair errors by at most 0.01 ps, but they were not kept, because the spacing deck keeps 200 steps a cycle and a frequency read over two periods is the case that design review L2 found noisy.
 
 ## Running the bench
 

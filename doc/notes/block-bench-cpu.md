@@ -93,6 +93,6 @@ The planted counter fault, applied to a copy of the tree (`signoff sim signoff/p
 
 ## Spacing bench
 
-The spacing bench has 2 CPU-minutes a sample. Two samples at tt on the extracted ring and replica (`signoff sim signoff/pll.toml spacing --samples 2 --seed 4`, seeds 40001 and 40002) took 180 and 150 CPU-seconds on the same loaded machine, both needing the neighbouring band's fit. Each fit point is now read over two periods instead of three, and the spacing deck runs at 100 steps a period instead of 200. For seed 40002 (by hand, `benches/handrun.py --seed 40002`) the sample's time points fell from 4628 to 2942. The spacing error read 0.962 ps against 0.954 ps, the frequency 3.2053 against 3.2062 GHz and vctrl 1.3501 against 1.3504 V, and every pair error moved by at most 0.01 ps. Run one after the other, the spacing deck took 73 CPU-seconds before and 52 s after. The whole sample took 140 s against 150 s, because its fit decks met a busier machine. The row's ten samples were not run again.
+The spacing bench has 2 CPU-minutes a sample. Two samples at tt on the extracted ring and replica (`signoff sim signoff/pll.toml spacing --samples 2 --seed 4`, seeds 40001 and 40002) took 180 and 150 CPU-seconds on the same loaded machine, both needing the neighbouring band's fit, against 60 to 111 s in the clean-clone CI of cae5c1d. Fit points read over two periods instead of three, and the spacing deck at 100 steps a period instead of 200, cut seed 40002's time points from 4628 to 2942 (by hand, `benches/handrun.py --seed 40002`). The spacing error read 0.962 ps against 0.954 ps, and every pair error moved by at most 0.01 ps. Neither change was kept: the spacing deck keeps its 200 steps a cycle, and a frequency read over two periods is the noisy read of design review L2. The overrun of the loaded runs follows the machine's load.
 
 Runs: the runs named in the tables; hand runs of single decks at tt and slow for the step and warm-up choices (PFD edge runs with 1, 2 and 12 warm-up cycles, with the rails alone and with every pump and detector net carried; divider-chain points from 2.6 to 6.0 GHz at 30 steps a period at slow; the counter decks at 25 steps a period; the detector's duty-step deck at 10 steps a period and its search with two decisions a step and with halving steps).
