@@ -22,7 +22,7 @@ PHASES = 5
 
 # Schedule of a sweep deck, in periods of the point's expected frequency
 STEPS_PER_PERIOD = 50
-START_PERIODS = 6
+START_PERIODS = 4
 SETTLE_BAND_PERIODS = 3
 SETTLE_BAND_TIME = 1.5e-9
 SETTLE_CONTROL_PERIODS = 2
@@ -53,7 +53,11 @@ RETRIES = 3
 SAVED = "v(xosc.op0) v(xosc.on0) i(vring)"
 
 # Parsing and the operating point of one deck, in time points of the transient
-DECK_OVERHEAD_POINTS = 300
+DECK_OVERHEAD_POINTS = 500
+
+# Solver of the ring decks, and the stops after which a deck runs again with the default solver
+SOLVER = "klu"
+SOLVER_STOP = re.compile(r"(?i)timestep too small|singular matrix")
 
 TARGETS = (2.4e9, 2.8e9, 3.2e9)
 
@@ -298,7 +302,7 @@ def code_steps(segments):
     return "\n".join(lines)
 
 
-def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=()):
+def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=(), solver=SOLVER):
     """One deck that starts the ring once and steps codes and vctrl through the segments.
 
     The transient runs half a step past the schedule's end, because where the steps met the
@@ -318,7 +322,7 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=()):
         "* Start from a running state",
         start_state(False),
         "",
-        ".options method=trap",
+        f".options method=trap {solver}",
         f".save {SAVED}",
         ".control",
         "set num_threads=1",
@@ -357,12 +361,29 @@ def read_point(t, data, segment):
             "current": float(np.trapezoid(data["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))}
 
 
+def run_solved(ctx, name, build):
+    """Run the deck that build(solver) gives with KLU, and with the default solver when KLU stops it.
+
+    KLU once stopped a ring deck at its first step (see the design notes), so a stop is not taken
+    as the deck's verdict until the default solver has run it too.
+    """
+    try:
+        return ctx.run(name, build(SOLVER))
+    except SimulationError as problem:
+        if not SOLVER_STOP.search(str(problem)):
+            raise
+        first = str(problem).splitlines()[-1]
+        print(f"# {name}: stopped with {SOLVER} ({first}); running again with the default solver", flush=True)
+        return ctx.run(name, build(""))
+
+
 def run_deck(ctx, name, points, nodeset, temp=None, starts=()):
     """Run one deck, rescheduling from the measured frequencies when a point ran outside its schedule."""
     for attempt in range(RETRIES):
         segments, step, stop = schedule(points)
-        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, temp, starts)
-        log = ctx.run(name, deck)
+        table = ctx.folder / f"{name}.txt"
+        log = run_solved(ctx, name, lambda solver: sweep_deck(ctx, name, segments, step, stop, nodeset, temp,
+                                                               starts, solver)[0])
         data = read_table(table)
         results, late = [], []
         for segment in segments:
@@ -506,7 +527,7 @@ def band_deck(ctx, range_bit, band, flow, fhigh, nodeset):
     step = 1 / fhigh / STEPS_PER_PERIOD
     segments, _, stop = schedule(points, step)
     name = f"ring_r{range_bit}_b{band}"
-    deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset)
+    deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, solver="")
     return name, deck, table, segments, step
 
 
@@ -518,7 +539,7 @@ def measure_band(table, windows):
 
 # Latch start
 
-def latch_deck(ctx, guess):
+def latch_deck(ctx, guess, solver=SOLVER):
     """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top."""
     step = 1 / (guess * (1 + MARGIN) * STEPS_PER_PERIOD)
     stop = LATCH_HOLD + EDGE + LATCH_PERIODS / (guess * (1 - MARGIN))
@@ -533,7 +554,7 @@ def latch_deck(ctx, guess):
         "* Hold the latched state, then let go",
         start_state(True),
         "",
-        ".options method=trap",
+        f".options method=trap {solver}",
         ".save v(xosc.op0) v(xosc.on0)",
         ".control",
         "set num_threads=1",
@@ -569,8 +590,8 @@ def latch_start(ctx, top):
     """Run the latch deck from the window top of band 7, guessing the -40 C frequency from the corner's."""
     guess = top["freq"] * (1 + 0.001 * (ctx.temp + 40))
     for attempt in range(RETRIES):
-        deck, table, step, stop = latch_deck(ctx, guess)
-        ctx.run("ring_latch", deck)
+        _, table, step, stop = latch_deck(ctx, guess)
+        run_solved(ctx, "ring_latch", lambda solver: latch_deck(ctx, guess, solver)[0])
         ok, value, single = latch_result(table, stop, top["swing"])
         if np.isfinite(value) and value * step * STEPS_PER_PERIOD > 1.0:
             print(f"# latch deck ran at {value / 1e9:.3f} GHz, above its step's reach; running again", flush=True)
