@@ -57,7 +57,7 @@ DECK_OVERHEAD_POINTS = 500
 
 # Solver of the ring decks, and the stops after which a deck runs again with the default solver
 SOLVER = "klu"
-SOLVER_STOP = re.compile(r"(?i)timestep too small|singular matrix")
+SOLVER_STOP = re.compile(r"(?im)^.*(timestep too small|singular matrix).*$")
 
 TARGETS = (2.4e9, 2.8e9, 3.2e9)
 
@@ -370,10 +370,13 @@ def run_solved(ctx, name, build):
     try:
         return ctx.run(name, build(SOLVER))
     except SimulationError as problem:
-        if not SOLVER_STOP.search(str(problem)):
+        stop = SOLVER_STOP.search(str(problem))
+        if not stop:
             raise
-        first = str(problem).splitlines()[-1]
-        print(f"# {name}: stopped with {SOLVER} ({first}); running again with the default solver", flush=True)
+        log = ctx.folder / f"{name}.log"
+        log.replace(ctx.folder / f"{name}_{SOLVER}.log")
+        print(f"# {name}: {SOLVER} stopped the deck ({stop.group(0)}, see {name}_{SOLVER}.log); "
+              f"running it again with the default solver", flush=True)
         return ctx.run(name, build(""))
 
 
@@ -539,8 +542,11 @@ def measure_band(table, windows):
 
 # Latch start
 
-def latch_deck(ctx, guess, solver=SOLVER):
-    """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top."""
+def latch_deck(ctx, guess):
+    """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top.
+
+    The deck keeps the default solver, because KLU stopped it at the slow corner.
+    """
     step = 1 / (guess * (1 + MARGIN) * STEPS_PER_PERIOD)
     stop = LATCH_HOLD + EDGE + LATCH_PERIODS / (guess * (1 - MARGIN))
     table = ctx.folder / "ring_latch.txt"
@@ -554,7 +560,7 @@ def latch_deck(ctx, guess, solver=SOLVER):
         "* Hold the latched state, then let go",
         start_state(True),
         "",
-        f".options method=trap {solver}",
+        ".options method=trap",
         ".save v(xosc.op0) v(xosc.on0)",
         ".control",
         "set num_threads=1",
@@ -590,8 +596,8 @@ def latch_start(ctx, top):
     """Run the latch deck from the window top of band 7, guessing the -40 C frequency from the corner's."""
     guess = top["freq"] * (1 + 0.001 * (ctx.temp + 40))
     for attempt in range(RETRIES):
-        _, table, step, stop = latch_deck(ctx, guess)
-        run_solved(ctx, "ring_latch", lambda solver: latch_deck(ctx, guess, solver)[0])
+        deck, table, step, stop = latch_deck(ctx, guess)
+        ctx.run("ring_latch", deck)
         ok, value, single = latch_result(table, stop, top["swing"])
         if np.isfinite(value) and value * step * STEPS_PER_PERIOD > 1.0:
             print(f"# latch deck ran at {value / 1e9:.3f} GHz, above its step's reach; running again", flush=True)
