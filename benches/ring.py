@@ -55,10 +55,6 @@ SAVED = "v(xosc.op0) v(xosc.on0) i(vring)"
 # Parsing and the operating point of one deck, in time points of the transient
 DECK_OVERHEAD_POINTS = 500
 
-# Solver of the ring decks, and the stops after which a deck runs again with the default solver
-SOLVER = "klu"
-SOLVER_STOP = re.compile(r"(?im)^.*(timestep too small|singular matrix).*$")
-
 TARGETS = (2.4e9, 2.8e9, 3.2e9)
 
 # Centre reads for the presets
@@ -302,7 +298,7 @@ def code_steps(segments):
     return "\n".join(lines)
 
 
-def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=(), solver=SOLVER):
+def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=()):
     """One deck that starts the ring once and steps codes and vctrl through the segments.
 
     The transient runs half a step past the schedule's end, because where the steps met the
@@ -322,7 +318,7 @@ def sweep_deck(ctx, name, segments, step, stop, nodeset, temp=None, starts=(), s
         "* Start from a running state",
         start_state(False),
         "",
-        f".options method=trap {solver}",
+        ".options method=trap",
         f".save {SAVED}",
         ".control",
         "set num_threads=1",
@@ -361,32 +357,12 @@ def read_point(t, data, segment):
             "current": float(np.trapezoid(data["i(vring)"][inside], t[inside]) / (t[inside][-1] - t[inside][0]))}
 
 
-def run_solved(ctx, name, build):
-    """Run the deck that build(solver) gives with KLU, and with the default solver when KLU stops it.
-
-    KLU once stopped a ring deck at its first step (see the design notes), so a stop is not taken
-    as the deck's verdict until the default solver has run it too.
-    """
-    try:
-        return ctx.run(name, build(SOLVER))
-    except SimulationError as problem:
-        stop = SOLVER_STOP.search(str(problem))
-        if not stop:
-            raise
-        log = ctx.folder / f"{name}.log"
-        log.replace(ctx.folder / f"{name}_{SOLVER}.log")
-        print(f"# {name}: {SOLVER} stopped the deck ({stop.group(0)}, see {name}_{SOLVER}.log); "
-              f"running it again with the default solver", flush=True)
-        return ctx.run(name, build(""))
-
-
 def run_deck(ctx, name, points, nodeset, temp=None, starts=()):
     """Run one deck, rescheduling from the measured frequencies when a point ran outside its schedule."""
     for attempt in range(RETRIES):
         segments, step, stop = schedule(points)
-        table = ctx.folder / f"{name}.txt"
-        log = run_solved(ctx, name, lambda solver: sweep_deck(ctx, name, segments, step, stop, nodeset, temp,
-                                                               starts, solver)[0])
+        deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, temp, starts)
+        log = ctx.run(name, deck)
         data = read_table(table)
         results, late = [], []
         for segment in segments:
@@ -530,7 +506,7 @@ def band_deck(ctx, range_bit, band, flow, fhigh, nodeset):
     step = 1 / fhigh / STEPS_PER_PERIOD
     segments, _, stop = schedule(points, step)
     name = f"ring_r{range_bit}_b{band}"
-    deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset, solver="")
+    deck, table = sweep_deck(ctx, name, segments, step, stop, nodeset)
     return name, deck, table, segments, step
 
 
@@ -543,10 +519,7 @@ def measure_band(table, windows):
 # Latch start
 
 def latch_deck(ctx, guess):
-    """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top.
-
-    The deck keeps the default solver, because KLU stopped it at the slow corner.
-    """
+    """Band 7 of the fast range started from the latched state at -40 C, vctrl at the window top."""
     step = 1 / (guess * (1 + MARGIN) * STEPS_PER_PERIOD)
     stop = LATCH_HOLD + EDGE + LATCH_PERIODS / (guess * (1 - MARGIN))
     table = ctx.folder / "ring_latch.txt"

@@ -129,11 +129,11 @@ A point counts as settled after a fixed number of periods of its own expected fr
 
 | Step before the point | Settle |
 |---|---|
-| start of the deck (ring held in its running pattern by 0.1 mA bench currents until 50 ps) | 6 periods |
+| start of the deck (ring held in its running pattern by 0.1 mA bench currents until 50 ps) | 4 periods |
 | control step of 0.4 V | 2 periods |
 | band step | 3 periods or 1.5 ns, whichever is longer |
 
-The settle runs showed these to be enough. After a control step the second period is within 0.02% of the settled frequency, and after a band step that changes b1 or b2 the frequency is within 0.05% about 1.4 ns after the step. The frequency is then read from the zero crossings of op0 - on0 over at least eight whole periods, starting at the first crossing of either direction, together with the swing and the oscillator current over the same periods. The time step of a deck is 1/50 of the shortest period expected in it. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off.
+The settle runs showed these to be enough. After the start the third period is within 0.1% of the settled frequency and the fourth within 0.03% at every corner. After a control step the second period is within 0.02% of the settled frequency, and after a band step that changes b1 or b2 the frequency is within 0.05% about 1.4 ns after the step. The frequency is then read from the zero crossings of op0 - on0 over at least eight whole periods, starting at the first crossing of either direction, together with the swing and the oscillator current over the same periods. The time step of a deck is 1/50 of the shortest period expected in it. The sweep decks run with KLU, which takes less CPU a Newton iteration than the default solver, and a deck that KLU stops is run again with the default solver (see the KLU note). The latch deck keeps the default solver. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off.
 
 The schedule comes from first guesses of each point's frequency (a fit to the extracted ring's three corners, set 1.5% low, which put every point of the runs it came from within 3% of its guess), with a 3% margin both ways. A deck is run again from the measured frequencies when a point holds fewer than eight periods, settled for fewer periods than it should, or ran above its step's reach.
 
