@@ -99,7 +99,7 @@ Note these limits of the design:
 
 - The oscillation swing is 177 to 277 mV single-ended peak to peak (the smallest over each setting's three points), below the 400 mV that the replica sets at DC. The nodes do not settle within a half period, and a large secondary share cancels part of the swing, so band 7 has the smallest swing.
 - At the fast corner the top bands of the fast range run above 5.2 GHz (band 7 at the window top is 5.758 GHz). A band search at the fast corner must not rely on the divider above the frequency that the divider bench shows.
-- The bench takes 13 to 16 CPU-minutes a corner against a budget of 7 (see Running the bench).
+- The bench takes 13 to 16 CPU-minutes a corner at slow and fast in CI against a budget of 10 (see Running the bench).
 
 The seven-point tuning curves at tt (`make tuning-plot`, `doc/plots/tuning_tt.png`, extracted ring and replica) come from the same bench with seven control points a setting. Its frequencies at the window ends and centre agree with the three-point run of the CI within 0.05%.
 
@@ -133,7 +133,7 @@ A point counts as settled after a fixed number of periods of its own expected fr
 | control step of 0.4 V | 2 periods |
 | band step | 3 periods or 1.5 ns, whichever is longer |
 
-The settle runs showed these to be enough. After the start the third period is within 0.1% of the settled frequency and the fourth within 0.03% at every corner. After a control step the second period is within 0.02% of the settled frequency, and after a band step that changes b1 or b2 the frequency is within 0.05% about 1.4 ns after the step. The frequency is then read from the zero crossings of op0 - on0 over at least eight whole periods, starting at the first crossing of either direction, together with the swing and the oscillator current over the same periods. The time step of a deck is 1/50 of the shortest period expected in it. The sweep decks run with KLU, which takes less CPU a Newton iteration than the default solver, and a deck that KLU stops is run again with the default solver (see the KLU note). The latch deck keeps the default solver. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off.
+The settle runs showed these to be enough. After the start the third period is within 0.1% of the settled frequency and the fourth within 0.03% at every corner. After a control step the second period is within 0.02% of the settled frequency, and after a band step that changes b1 or b2 the frequency is within 0.05% about 1.4 ns after the step. The frequency is then read from the zero crossings of op0 - on0 over at least eight whole periods, starting at the first crossing of either direction, together with the swing and the oscillator current over the same periods. The time step of a deck is 1/50 of the shortest period expected in it. Every deck starts from a .nodeset of all replica nodes, taken from an operating point of the replica alone at the same corner (and at -40 C for the latch deck), because the replica's reference has a second balanced state with its diodes off.
 
 The schedule comes from first guesses of each point's frequency (a fit to the extracted ring's three corners, set 1.5% low, which put every point of the runs it came from within 3% of its guess), with a 3% margin both ways. A deck is run again from the measured frequencies when a point holds fewer than eight periods, settled for fewer periods than it should, or ran above its step's reach.
 
@@ -145,7 +145,7 @@ You draw the seven-point tuning curves with `make tuning-plot`, which runs the b
 
 ### Run time
 
-One time point of the deck costs 19 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 48 x 8 x 50 = 19200 time points, about 7 CPU-minutes at 22 ms, so the 7-minute budget cannot be met with the real loads and 50 steps a period. The sweep takes about 36000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s. The figures below come from the clean-clone CI of cae5c1d, on the extracted ring and replica.
+One time point of the deck costs 19 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 37 to 39 x 8 x 50 = 14800 to 15600 time points, about 5.5 CPU-minutes at 22 ms, before the read offsets, margins, settles, operating points and the latch deck, so the 10-minute budget is met at tt but not at slow and fast. The sweep takes 28000 to 30000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s. The figures below come from the clean-clone CI of cae5c1d, on the extracted ring and replica.
 
 | Corner | Sweep time points | ms a time point | Bench CPU (s) |
 |---|---|---|---|

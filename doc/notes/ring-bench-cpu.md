@@ -1,6 +1,6 @@
-# Ring bench: CPU time far above seven minutes a corner
+# Ring bench: CPU time above its budget
 
-Cause: the bench reads 16 settings at three control points, each over at least eight periods at 50 time steps a period, on the ring with its real loads (the replica, ten buffers with selector loads, five tap buffers, the first divider and its four input copies). One time point of that deck costs 25 to 45 ms of CPU, measured from ngspice's own count of transient time points and analysis time: about 4.1 Newton iterations a point (6 at -40 C), each evaluating some 600 kit devices (PSP, VBIC with self-heating, r3_cmc). The device models, not the matrix, take the time, and KLU stops the deck (see the KLU note). The eight-period reads alone are 48 x 8 x 50 = 19200 time points, about 9 minutes at 28 ms, before any settling, start, operating point or latch deck, so seven minutes cannot be met with these loads and 50 steps a period.
+Cause: the bench reads 16 settings at three control points, each over at least eight periods at 50 time steps a period, on the ring with its real loads (the replica, ten buffers with selector loads, five tap buffers, the first divider and its four input copies). One time point of that deck costs 25 to 45 ms of CPU, measured from ngspice's own count of transient time points and analysis time: about 4.1 Newton iterations a point (6 at -40 C), each evaluating some 600 kit devices (PSP, VBIC with self-heating, r3_cmc). The device models, not the matrix, take the time, and KLU stops the deck (see the KLU note). The eight-period reads alone are 48 x 8 x 50 = 19200 time points, about 9 minutes at 28 ms, before any settling, start, operating point or latch deck, so the seven minutes of the budget at the time could not be met with these loads and 50 steps a period.
 
 What the bench does to stay near that floor: each deck starts the ring once and steps the codes and vctrl, so an operating point and a start (six periods) are paid once for two to three bands. A point waits two periods after a control step and three periods or 1.5 ns after a band step, the settles that the settle runs showed to be enough, and its read starts at the first zero crossing of either direction. Decks are cut where the estimated cost is least, because one deck has one time step, set by its fastest point, and a deck that spans many bands spends steps on its slow points. The multiprocessing pool is gone, since signoff gives each run one core. At tt the sweep takes about 36000 time points. 19200 of them are the eight-period reads, 9000 the settles, starts, read offsets and the 3% scheduling margin, and 7700 the steps that the slower points of a deck take at its fastest point's step.
 
@@ -73,3 +73,84 @@ With the centre reads cut, `signoff sim signoff/pll.toml ring --corner slow` and
 extracted ring and replica, on a machine running other simulations) gave the same fmin, fmax, overlap, latch start and
 3.2 GHz swing as the clean-clone CI of cae5c1d (1.310 / 3.440 GHz and 11.8% at slow, 2.110 / 5.758 GHz and 13.2% at
 fast) and the same preset settings, in 805 s and 883 s of CPU against 845 s and 940 s in that CI.
+
+## Where the time goes at slow and fast, and what was cut
+
+The slow and fast corners were measured deck by deck before any change, through `signoff sim signoff/pll.toml ring`
+on the extracted ring and replica at revision df65e6d. The sweep took 28597 time points at slow (five decks, 4.0
+Newton iterations a point) and 29572 at fast (seven decks, 5.8 to 6.2 iterations a point). Of the time points that
+the schedule plans at slow, 14800 are the eight-period reads at 50 steps a period, 4950 the read's half period for
+the first crossing, the 3% margins and the slower points of each deck at its fastest point's step, 7360 the starts
+and settles, and about 1100 the second read of the check point. Parsing and the operating point cost 8 to 18 s of
+CPU a deck (644 iterations at fast, 1109 at slow), because the direct Newton solution fails and ngspice falls back
+to dynamic gmin stepping, even from a .nodeset of all 1000 node voltages of a solved deck. The latch deck took 48
+to 52 s and the replica operating points 1 to 4 s.
+
+The settle runs were repeated on these decks, period by period from the release of the start and from every step:
+
+| Step | Period after the step (its frequency against the settled one) |
+|---|---|
+| start, slow | 2nd within 4.1%, 3rd within 0.10%, 4th and later within 0.03% |
+| start, fast | 2nd within 3.3%, 3rd within 0.04%, 4th and later within 0.03% |
+| control step | 2nd within 0.05%, 3rd within 0.01% |
+| band step (b0 and b1 change), slow | 4th 0.05%, 5th and 6th 0.03%, 7th 0.004% |
+
+Two things were cut. A deck's start now waits 4 periods instead of 6, since the read then begins in the fourth
+period or later. A deck's parsing and operating point count as 500 time points in the split of the decks instead
+of 300, since 8 to 18 s is 200 to 400 time points at the 40 to 50 ms that a point cost in these runs and 400 to
+900 at the 20 ms of an idle machine. The fast corner then runs six decks instead of seven.
+
+What was tried or weighed and kept:
+
+- The band settle (3 periods or 1.5 ns) stays, because a band step that changes b0 and b1 is still 0.03% off in its
+  fifth and sixth periods at slow.
+- The control settle of 2 periods stays, because the first period after a control step contains the step and the
+  second can still be 0.04% off.
+- reltol = 2e-3, or abstol = 1e-10 with vntol = 1e-5, left the iterations of a fast-corner deck at 5.84 and 5.77 a
+  point against 5.90, and the frequencies within 0.0001%, so the tolerances stay at their defaults.
+- KLU cost more than it saved (see the KLU note).
+- Decks of points sorted by speed instead of by band gave no fewer planned time points, because a band's window
+  spans about four band steps, so a deck of similar speeds pays a band settle at every point.
+- The latch deck stays at 14 periods. The ring leaves the latched state 0.6 to 0.8 ns after the release and swings
+  fully from 1.4 ns (fast) and 1.8 ns (slow), and the last third begins at 2.0 and 2.8 ns. A deck of 10 periods
+  would leave about one period between the full swing and the read at fast.
+- Eight periods a read and 50 steps a period stay. The design review asks for eight periods, and the time step
+  moves the frequency that a deck reads (a new split of the decks moved preset_2g4_vctrl_v by 0.44 mV at tt, see
+  above).
+
+The bench before and after, on the extracted ring and replica ("before" at df65e6d, run from a copy of that
+revision). Every run shared the machine with up to eight other simulations, and the load rose during the
+afternoon, so the CPU seconds differ by the load more than by the change. The iterations (time points times
+iterations a point, summed over the sweep decks) do not depend on the load.
+
+| Figure | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|
+| sweep decks | 5 | 5 | 7 | 6 |
+| sweep_points | 28597 | 27853 | 29572 | 29002 |
+| sweep iterations | 115117 | 112071 | 176981 | 173472 |
+| step_cost_ms | 47.22 | 58.91 | 47.06 | 63.45 |
+| cpu_s | 1362.6 | 1547.1 | 1453.6 | 1657.0 |
+| fmin_ghz | 1.30969 | 1.30968 | 2.11045 | 2.11044 |
+| fmax_ghz | 3.43981 | 3.43982 | 5.75794 | 5.75823 |
+| overlap_min_pct | 11.7743 | 11.7758 | 13.1626 | 13.1671 |
+| kvco_min_ghz_per_v, kvco_max_ghz_per_v | 0.418517, 0.647172 | 0.418513, 0.647146 | 0.681522, 1.14722 | 0.681513, 1.14782 |
+| oscillator_current_ma | 15.1305 | 15.1306 | 19.0822 | 19.0814 |
+| ring_swing_min_mv | 176.870 | 176.865 | 197.378 | 197.377 |
+| preset_2g4 code, vctrl (V) | 2, 1.15975 | 2, 1.15977 | 8, 1.32269 | 8, 1.32269 |
+| preset_2g8 code, vctrl (V) | 5, 1.07415 | 5, 1.07409 | 10, 1.42603 | 10, 1.42608 |
+| preset_3g2 code, vctrl (V) | 7, 1.21080 | 7, 1.21087 | 13, 1.20433 | 13, 1.20436 |
+| kvco_3g2_ghz_per_v | 0.63018 | 0.63024 | 0.828549 | 0.828528 |
+| swing_3g2_mv | 200.006 | 200.032 | 237.819 | 237.818 |
+| schedule_diff_pct | 0.0223 | 0.0209 | 0.0068 | 0.0076 |
+| latch_start_osc | 1 | 1 | 1 | 1 |
+| replica_swing_mv, unit_current_ua, iref_ua, vbn_v | 395.301, 44.4549, 18.4541, 1.72059 | unchanged | 400.692, 55.4113, 22.4421, 1.35474 | unchanged |
+
+The cut saves 2.6% of the iterations at slow and 2.0% at fast, and every frequency stayed within 0.01%. At the
+cost an iteration had in the "before" runs, the "after" runs would have taken about 1327 s (slow) and 1425 s
+(fast). On the clean-clone CI's 845 s and 940 s that is about 820 s and 920 s, so the bench stays above its
+10-minute budget at slow and fast. Nearly all of the sweep is reads, read offsets, margins and settles, which can
+only shrink with fewer points, fewer periods or fewer steps a period, or with first guesses close enough for smaller
+margins, and the 6 iterations a point at -40 C did not follow the tolerances.
+
+Runs: the ring bench at slow and fast before and after (figures above), the operating point of the first slow
+deck alone with and without a .nodeset of every node, and a fast-corner deck of band 7 with each tolerance.
