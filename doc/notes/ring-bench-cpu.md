@@ -91,7 +91,7 @@ The settle runs were repeated on these decks, period by period from the release 
 | Step | Period after the step (its frequency against the settled one) |
 |---|---|
 | start, slow | 2nd within 4.1%, 3rd within 0.10%, 4th and later within 0.03% |
-| start, fast | 2nd within 3.3%, 3rd within 0.04%, 4th and later within 0.03% |
+| start, fast | 2nd within 4.1%, 3rd within 0.04%, 4th and later within 0.03% |
 | control step | 2nd within 0.05%, 3rd within 0.01% |
 | band step (b0 and b1 change), slow | 4th 0.05%, 5th and 6th 0.03%, 7th 0.004% |
 
