@@ -145,13 +145,15 @@ You draw the seven-point tuning curves with `make tuning-plot`, which runs the b
 
 ### Run time
 
-One time point of the deck costs 19 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 37 to 39 x 8 x 50 = 14800 to 15600 time points, about 5.5 CPU-minutes at 22 ms, before the read offsets, margins, settles, operating points and the latch deck, so the 10-minute budget is met at tt but not at slow and fast. The sweep takes 28000 to 30000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s. The figures below come from the clean-clone CI of cae5c1d, on the extracted ring and replica.
+One time point of the deck costs 19 to 45 ms of CPU, about 4.1 Newton iterations at tt and slow and 6 at the fast corner (-40 C), each over some 600 kit devices, and the figure moves with the load on the machine. The eight-period reads alone are 37 to 39 x 8 x 50 = 14800 to 15600 time points, about 5.5 CPU-minutes at 22 ms, before the read offsets, margins, settles, operating points and the latch deck, so the 10-minute budget is not met at slow and fast. The sweep takes 28000 to 30000 time points at every corner. The bench prints sweep_points, step_cost_ms (transient seconds over time points), each deck's iterations a point, and cpu_s. The figures below come from the clean-clone CI of cae5c1d, on the extracted ring and replica.
 
 | Corner | Sweep time points | ms a time point | Bench CPU (s) |
 |---|---|---|---|
 | tt | 36153 | 19.4 | 763 |
 | slow | 35669 | 21.7 | 845 |
 | fast | 36593 | 24.5 | 940 |
+
+The note on the ring bench's CPU time gives hand runs at every corner before and after the start settle went from six periods to four, which took 2.0 to 2.8% of the sweep's Newton iterations off.
 
 ## Layout
 

@@ -145,12 +145,35 @@ iterations a point, summed over the sweep decks) do not depend on the load.
 | latch_start_osc | 1 | 1 | 1 | 1 |
 | replica_swing_mv, unit_current_ua, iref_ua, vbn_v | 395.301, 44.4549, 18.4541, 1.72059 | unchanged | 400.692, 55.4113, 22.4421, 1.35474 | unchanged |
 
-The cut saves 2.6% of the iterations at slow and 2.0% at fast, and every frequency stayed within 0.01%. At the
+At tt both revisions ran at the same time, after the slow and fast runs, so their CPU seconds compare directly.
+
+| Figure | tt before | tt after |
+|---|---|---|
+| sweep decks | 6 | 6 |
+| sweep_points | 30291 | 29434 |
+| sweep iterations | 125842 | 122329 |
+| step_cost_ms | 43.30 | 42.39 |
+| cpu_s | 1349.9 | 1282.2 |
+| fmin_ghz, fmax_ghz | 1.66632, 4.47941 | 1.66632, 4.47936 |
+| overlap_min_pct | 12.5855 | 12.5846 |
+| kvco_min_ghz_per_v, kvco_max_ghz_per_v | 0.533248, 0.86598 | 0.533245, 0.865855 |
+| oscillator_current_ma | 17.0328 | 17.0329 |
+| ring_swing_min_mv | 195.116 | 195.069 |
+| presets 2g4, 2g8, 3g2: code, vctrl (V) | 12, 1.20947; 0, 1.32118; 2, 1.34939 | 12, 1.20957; 0, 1.32124; 2, 1.34931 |
+| kvco_3g2_ghz_per_v | 0.806246 | 0.806654 |
+| swing_3g2_mv | 264.991 | 264.987 |
+| schedule_diff_pct | 0.0139 | 0.0119 |
+| latch_start_osc | 1 | 1 |
+| replica_swing_mv, unit_current_ua, iref_ua, vbn_v | 398.86, 49.7629, 20.3573, 1.52244 | unchanged |
+
+The cut saves 2.6% of the iterations at slow, 2.0% at fast and 2.8% at tt, and 5% of the CPU at tt, and every
+frequency stayed within 0.01%. kvco_3g2_ghz_per_v moved by 0.05%, since a slope divides a difference of two
+frequencies, each within 0.005% of its old value, by 0.4 V. At the
 cost an iteration had in the "before" runs, the "after" runs would have taken about 1327 s (slow) and 1425 s
 (fast). On the clean-clone CI's 845 s and 940 s that is about 820 s and 920 s, so the bench stays above its
-10-minute budget at slow and fast. Nearly all of the sweep is reads, read offsets, margins and settles, which can
+10-minute budget at slow and fast. At tt the hand run after the centre-read cut took 519 s. Nearly all of the sweep is reads, read offsets, margins and settles, which can
 only shrink with fewer points, fewer periods or fewer steps a period, or with first guesses close enough for smaller
 margins, and the 6 iterations a point at -40 C did not follow the tolerances.
 
-Runs: the ring bench at slow and fast before and after (figures above), the operating point of the first slow
+Runs: the ring bench at slow, fast and tt before and after (figures above), the operating point of the first slow
 deck alone with and without a .nodeset of every node, and a fast-corner deck of band 7 with each tolerance.
