@@ -22,7 +22,7 @@ PHASES = 5
 
 # Schedule of a sweep deck, in periods of the point's expected frequency
 STEPS_PER_PERIOD = 50
-START_PERIODS = 6
+START_PERIODS = 4
 SETTLE_BAND_PERIODS = 3
 SETTLE_BAND_TIME = 1.5e-9
 SETTLE_CONTROL_PERIODS = 2
@@ -53,7 +53,7 @@ RETRIES = 3
 SAVED = "v(xosc.op0) v(xosc.on0) i(vring)"
 
 # Parsing and the operating point of one deck, in time points of the transient
-DECK_OVERHEAD_POINTS = 300
+DECK_OVERHEAD_POINTS = 500
 
 TARGETS = (2.4e9, 2.8e9, 3.2e9)
 
