@@ -399,15 +399,16 @@ def changed_bits(point, previous):
     return bin(point["band"] ^ previous["band"]).count("1")
 
 
-def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None, settles=None, starts=()):
+def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=None, settles=None, starts=(),
+            periods=MEASURE_PERIODS):
     """Frequency, swing and current of the ring with its loads at each requested point.
 
     requests is a list of (range_bit, band, controls), controls a list of vctrl values in volts.
     Decks hold one range and neighbouring bands; each starts the ring once and steps the codes and
-    vctrl, and every point is read over at least MEASURE_PERIODS whole periods after a fixed
-    settle (see order()). With check set, the point read first after the band step that changes
-    the most code bits (nearest 3.2 GHz among equals) is read once more at the end of its deck,
-    after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given, replaces the corner's
+    vctrl, and every point is read over at least periods whole periods (MEASURE_PERIODS unless
+    given) after a fixed settle (see order()). With check set, the point read first after the band
+    step that changes the most code bits (nearest 3.2 GHz among equals) is read once more at the
+    end of its deck, after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given, replaces the corner's
     temperature (the schedule's first guesses stay those of the corner). settles, when given, holds
     the start and control settles in periods that order() takes instead of its defaults, and starts
     the control lines that each deck runs before its transient.
@@ -426,7 +427,7 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=No
     for index, (range_bit, band, controls) in enumerate(requests):
         for control in controls:
             points.append({"range": int(range_bit), "band": int(band), "vctrl": round(float(control), 4),
-                           "expect": expected(ctx, range_bit, band, control), "measure": MEASURE_PERIODS,
+                           "expect": expected(ctx, range_bit, band, control), "measure": periods,
                            "request": index})
     decks = group(points, settles)
     twin = None
