@@ -23,11 +23,9 @@ STAGE_SWEEP = (1e3, 1e11, 5)
 PHASES = 5
 
 # Kick run of the ring
-# The kick and states runs take 50 steps a period and six periods of start, as the survey's reads do.
-# Against 100 steps and ten periods, rj_ps moved by at most 0.5% at tt, slow and fast.
 KICKS = 20
-STEPS_PER_PERIOD = 50
-START_PERIODS = 6
+STEPS_PER_PERIOD = 100
+START_PERIODS = 10
 BASE_PERIODS = 4
 KICK_SPACING = 2
 KICK_GUARD = 1.0
@@ -38,8 +36,8 @@ HARMONICS = 6
 
 # Step of vbn after the kicks
 VBN_STEP = 10e-3
-VBN_SETTLE = 2
-VBN_MEASURE = 4
+VBN_SETTLE = 4
+VBN_MEASURE = 6
 
 # Bias points of one cycle for the ring's .noise
 BIAS_POINTS = 20

@@ -19,9 +19,9 @@ BAND_STEP = 1.062
 SETTLES = {"start": 3, "control": 1}
 
 # Whole periods read at each point
-# The first five of the eight periods that the ring bench reads gave every point of the model
-# bench's survey at tt, slow and fast within 0.006%. The frequency still rings by a few parts in
-# 1e5 after a step in the slow range, so four periods moved one point at slow by 0.0097%.
+# The frequency still rings by a few parts in 1e5 after a control step in the slow range at the
+# slow corner. Against eight-period reads, five periods moved every survey point by at most 0.004%
+# at tt and 0.015% at slow (range bit 1, band 7, top of the window).
 READ_PERIODS = 5
 
 # Operating points from a close start
