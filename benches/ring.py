@@ -408,10 +408,10 @@ def measure(ctx, requests, name="ring_sweep", nodeset=None, check=False, temp=No
     vctrl, and every point is read over at least periods whole periods (MEASURE_PERIODS unless
     given) after a fixed settle (see order()). With check set, the point read first after the band
     step that changes the most code bits (nearest 3.2 GHz among equals) is read once more at the
-    end of its deck, after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given, replaces the corner's
-    temperature (the schedule's first guesses stay those of the corner). settles, when given, holds
-    the start and control settles in periods that order() takes instead of its defaults, and starts
-    the control lines that each deck runs before its transient.
+    end of its deck, after CHECK_SETTLE_PERIODS, over CHECK_MEASURE_PERIODS. temp, when given,
+    replaces the corner's temperature (the schedule's first guesses stay those of the corner).
+    settles, when given, holds the start and control settles in periods that order() takes instead
+    of its defaults, and starts the control lines that each deck runs before its transient.
 
     Returns Sweep(settings, decks, check). settings holds one dict per request, in order, with
     range, band and points; points holds one dict per control value, in order, with vctrl (V),

@@ -21,7 +21,7 @@ SETTLES = {"start": 3, "control": 1}
 # Whole periods read at each point
 # The frequency still rings by a few parts in 1e5 after a control step in the slow range at the
 # slow corner. Against eight-period reads, five periods moved every survey point by at most 0.004%
-# at tt and 0.015% at slow (range bit 1, band 7, top of the window).
+# at tt, 0.005% at fast and 0.015% at slow (range bit 1, band 7, top of the window).
 READ_PERIODS = 5
 
 # Operating points from a close start
