@@ -69,7 +69,7 @@ can judge how much edge jitter the left-out stages could add before the allocati
 | noise from .noise at frozen bias points, not a periodic noise analysis | the white noise of every device near every harmonic counts at its low-frequency density |
 | flicker of every bias point taken as uncorrelated | an upper bound for the ring's flicker upconversion |
 | one ISF for all ten nodes, from kicks into op0 | the small load difference of stage 0 (tap buffer to the divider) is not seen |
-| 20 kicks two periods apart, after ten periods of start | with the kicks two or four periods apart, rj_ring_devices_ps moved by -0.7 to +0.7% (kick runs at tt, slow and fast with only the spacing changed), and with four periods of start instead of ten (and two of vbn settling instead of four) it moved by +1.5% at slow, so the ISF carries about 1% from the schedule |
+| 20 kicks two periods apart, after ten periods of start | with the kicks two or four periods apart, rj_ring_devices_ps moved by -0.7 to +0.7% (kick runs at tt, slow and fast with only the spacing changed), and with four periods of start instead of ten (and two of vbn settling instead of four) it moved by +1.5% at slow, and with 50 steps a period and six periods of start (vbn read over four periods after two) by -1.0% at tt, +0.4% at slow and -4.3% at fast (model bench runs in the note on the model bench's CPU time), so the ISF carries about 1% from the schedule and the schedule stays as it is |
 | vcm enters the ring as -Kvco | its own gain at the steering pair is not measured |
 | pump reference from an ideal 20 uA, as in the pump's bench | the replica's noise on iref is not in the pump's share |
 | latches and flip-flops of the edge path left out | see the figure per ps above |

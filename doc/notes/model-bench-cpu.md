@@ -83,3 +83,73 @@ moved by some tens of seconds between the runs of one corner). At the clean-clon
 cut saves about 65 to 100 CPU-seconds a run, six runs a CI with the filter fault's three reruns.
 
 Runs: model bench at tt and slow before and after (figures above).
+
+## Five-period survey reads
+
+With the shorter kick run the bench still took more than its budget of 9 CPU-minutes a corner, and the planted
+filter fault runs it three times more. Most of the time went to the survey's eight-period reads.
+
+Fix: the survey reads each point over five whole periods instead of eight, after the same settles. Its time
+points, which the load on the machine does not change, fell from 19815 to 14257 at tt, from 15971 to 11474 at slow
+and from 16145 to 11604 at fast (28%).
+
+A coarser kick run was tried with it and taken out again: 50 steps a period instead of 100, six periods of start
+instead of ten, and vbn read over four periods after two instead of six after four. It halved the kick and states
+runs, but rj_ps moved by -0.8% at tt, +0.3% at slow and -3.6% at fast (rj_ring_devices_ps -4.3%), more than the 2%
+that the budget's estimate may move for its CPU time. The kick run keeps its schedule.
+
+| Part (CPU s) | tt before | tt before, second run | tt after | slow before | slow after | fast before | fast after | fast, survey reads alone |
+|---|---|---|---|---|---|---|---|---|
+| band survey | 703 | 772 | 562 | 566 | 472 | 811 | 728 | 655 |
+| pump decks | 72 | 59 | 65 | 60 | 70 | 74 | 98 | 88 |
+| kick run | 180 | 223 | 110 | 201 | 115 | 217 | 176 | 215 |
+| states run | 34 | 43 | 16 | 31 | 20 | 38 | 26 | 51 |
+| ring noise decks | 78 | 117 | 105 | 59 | 96 | 101 | 129 | 118 |
+| everything else | 45 | 47 | 47 | 41 | 55 | 40 | 50 | 49 |
+| whole bench (cpu_s) | 1112 | 1260 | 905 | 959 | 827 | 1281 | 1207 | 1177 |
+
+Every column comes from one run of `signoff sim signoff/pll.toml model --corner C` on the extracted ring and
+replica: "before" at commit df65e6d, "after" at commit 2a899e6 (five-period reads and the coarser kick run) and the
+last column at commit 1ecb3a8 (five-period reads alone, the schedule that the bench keeps). They ran two at a time
+on a machine that other runs loaded to 7 to 10, where every deck took 1.5 to 2 times its CPU time in the
+clean-clone CI (631 s at tt, 549 s at slow and 654 s at fast, before the kick run was cut). The pump and noise
+decks are the same in every column, so their spread (59 to 129 s) shows what the load alone does. The second
+"before" run at tt ran beside the "after" run at tt. tt and slow were not run at commit 1ecb3a8.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after | fast, reads alone |
+|---|---|---|---|---|---|---|---|
+| bw_min_mhz | 3.1020 | 3.1017 | 2.8487 | 2.8401 | 3.0173 | 3.0228 | 3.0228 |
+| bw_max_mhz | 5.8606 | 5.8613 | 3.7685 | 3.7597 | 4.6685 | 4.6773 | 4.6773 |
+| pm_min_deg | 58.866 | 58.865 | 61.649 | 61.664 | 60.793 | 60.802 | 60.802 |
+| bw_ratio_spread_pct | 7.259 | 7.266 | 32.288 | 32.382 | 10.218 | 10.229 | 10.229 |
+| model_step_check_pct | 0.933 | 0.914 | 0.686 | 0.703 | 1.923 | 1.923 | 1.923 |
+| icp_gain_ua | 154.29 | 154.29 | 153.07 | 152.75 | 153.28 | 153.58 | 153.58 |
+| rj_ps | 3.0433 | 3.0186 | 4.4938 | 4.5077 | 3.1175 | 3.0041 | 3.1235 |
+| rj_ring_devices_ps | 2.7781 | 2.7506 | 3.9704 | 3.9853 | 2.8248 | 2.7031 | 2.8339 |
+| kvbn_ghz_per_v | 0.8419 | 0.8427 | 0.9425 | 0.9404 | 1.1701 | 1.1636 | 1.1666 |
+
+Every band's three frequencies moved by at most 0.004% at tt, 0.015% at slow and 0.005% at fast. The largest change,
+at slow at the top of the window in band 7 of the slow range, is above the 0.01% aimed at: after a control step the
+slow range at the slow corner still rings by a few parts in 1e5, and the shorter read catches a different part of
+that ringing. The pump deck runs at the lock vctrl to 0.1 mV, which moved at slow and fast (1.2108 V against
+1.2107 V at slow), and its charge gain moved by 0.2%, which moved the bandwidths by up to 0.30%. The filter and divider
+figures came out the same to every printed digit. With the reads alone, rj_ps at fast moved by +0.19%, through the
+kept band's fit and lock vctrl (kvbn_ghz_per_v -0.3%). model_step_check_pct moved by up to 0.02
+percentage points, as it does for any small change of the fits (see above).
+
+The planted filter fault, applied to a copy of the tree at commit 2a899e6 and run at tt, still fails phase_margin:
+R1 fell to 1767.6 Ohm and pm_min_deg to 45.92 deg against at least 55 (the kick run comes after the margin, so the
+coarser kick run did not bear on it).
+
+Two further cuts were tried and not kept. One deck for all 20 ring noise bias points would save a parse of the
+ring's netlist and the kit's models for each of the other 19 (2.1 of the 4.2 CPU-seconds of one deck at tt), but
+ngspice starts every operating point of a deck from the same .nodeset, and at slow 19 of the 20 needed gmin stepping
+(482 s for the one deck). The pump deck's five warm-up cycles cannot be shortened, because at slow the charge a
+cycle was still rising in them (0.86, 0.97 and 1.07 fC in cycles 3, 4 and 6).
+
+Still over: on the loaded machine the bench took 1177 s at fast with the reads alone, and every corner stayed
+above 540 s in these runs. The survey still takes about two thirds of the bench, and the kick run keeps the schedule
+that its estimate needs. The CPU time in a clean-clone CI has not been measured since.
+
+Runs: model bench at tt, slow and fast at commits df65e6d and 2a899e6, a second tt run at df65e6d, fast at commit
+1ecb3a8, and the filter fault at tt (figures above).
