@@ -18,12 +18,6 @@ BAND_STEP = 1.062
 # settles (six and two periods).
 SETTLES = {"start": 3, "control": 1}
 
-# Whole periods read at each point
-# The frequency still rings by a few parts in 1e5 after a control step in the slow range at the
-# slow corner. Against eight-period reads, five periods moved every survey point by at most 0.004%
-# at tt, 0.005% at fast and 0.015% at slow (range bit 1, band 7, top of the window).
-READ_PERIODS = 5
-
 # Operating points from a close start
 # The kit's VBIC with self-heating found no operating point by plain Newton from its own junction
 # guess at 80 C and above, even from the exact solution; started off, it converges from close node
@@ -44,7 +38,7 @@ def measure_ring(ctx, requests, temp=None, nodeset=None, starts=()):
 
     requests is a list of (range_bit, band, [vctrl, ...], span); span is not used, because the ring
     bench's own sweep schedules its decks and reschedules a point that runs outside its guess. The
-    decks settle for SETTLES and read READ_PERIODS, shorter than the ring bench's own.
+    decks settle for SETTLES, shorter than the ring bench's own.
     temp overrides the corner's temperature. starts holds control lines that each deck runs before
     its transient (see start_point). Returns one dict a request, with range, band and points (vctrl,
     freq in Hz, swing in V), in request order.
@@ -55,7 +49,7 @@ def measure_ring(ctx, requests, temp=None, nodeset=None, starts=()):
     name += f"_{measure_ring.count}"
     measure_ring.count += 1
     sweep = ring.measure(ctx, [(r, b, controls) for r, b, controls, _ in requests], name=name, nodeset=nodeset,
-                         temp=temp, settles=SETTLES, starts=starts, periods=READ_PERIODS)
+                         temp=temp, settles=SETTLES, starts=starts)
     return [{"range": s["range"], "band": s["band"],
              "points": [{"vctrl": p["vctrl"], "freq": p["freq"], "swing": p["swing"]} for p in s["points"]]}
             for s in sweep.settings]

@@ -223,9 +223,9 @@ slope. The ring's slope near vcm is steeper than that average (the ring's guide 
 0.133 V either side of vcm in one band where the three-point quadratic gives 0.78 GHz/V), so the bandwidths near vcm
 may read about 5% low.
 
-The model bench runs every ring deck with the ring's full load at 50 steps a period. The survey reads each point
-over five periods, three fewer than the ring bench, after three periods of start or one after a control step, and
-eight to ten bands hold a ratio at each corner. Five periods move a point by up to 0.015% against eight, at the top
-of the slow range at the slow corner, where the ring still rings after a control step. On a machine loaded to 7 to
-10 the bench took 1177 CPU-seconds at fast, against its 9-minute budget, and the survey about two thirds of it
-(runs in the note on the model bench's CPU time).
+The model bench runs every ring deck with the ring's full load at 50 steps a period and at least eight periods a
+point, after three periods of start or one after a control step, and eight to ten bands hold a ratio at each corner.
+It took 631 s (tt), 549 s (slow) and 654 s (fast) of CPU in the clean-clone CI of cae5c1d, against its 9-minute
+budget, and the survey about two thirds of it. Five-period reads would cut the survey's time points by 28%, but they
+were not kept, because a frequency is read over at least eight periods (runs in the note on the model bench's CPU
+time).

@@ -89,7 +89,7 @@ Runs: model bench at tt and slow before and after (figures above).
 With the shorter kick run the bench still took more than its budget of 9 CPU-minutes a corner, and the planted
 filter fault runs it three times more. Most of the time went to the survey's eight-period reads.
 
-Fix: the survey reads each point over five whole periods instead of eight, after the same settles. Its time
+Tried: the survey read each point over five whole periods instead of eight, after the same settles. Its time
 points, which the load on the machine does not change, fell from 19815 to 14257 at tt, from 15971 to 11474 at slow
 and from 16145 to 11604 at fast (28%).
 
@@ -110,7 +110,7 @@ that the budget's estimate may move for its CPU time. The kick run keeps its sch
 
 Every column comes from one run of `signoff sim signoff/pll.toml model --corner C` on the extracted ring and
 replica: "before" at commit df65e6d, "after" at commit 2a899e6 (five-period reads and the coarser kick run) and the
-last column at commit 1ecb3a8 (five-period reads alone, the schedule that the bench keeps). They ran two at a time
+last column at commit 1ecb3a8 (five-period reads alone). They ran two at a time
 on a machine that other runs loaded to 7 to 10, where every deck took 1.5 to 2 times its CPU time in the
 clean-clone CI (631 s at tt, 549 s at slow and 654 s at fast, before the kick run was cut). The pump and noise
 decks are the same in every column, so their spread (59 to 129 s) shows what the load alone does. The second
@@ -147,7 +147,9 @@ ngspice starts every operating point of a deck from the same .nodeset, and at sl
 (482 s for the one deck). The pump deck's five warm-up cycles cannot be shortened, because at slow the charge a
 cycle was still rising in them (0.86, 0.97 and 1.07 fC in cycles 3, 4 and 6).
 
-Still over: on the loaded machine the bench took 1177 s at fast with the reads alone, and every corner stayed
+Not kept: design review L2 asks for a frequency read over at least eight periods after the ring settles, and the
+survey's fits also serve the loop bench, so the survey keeps its eight-period reads and the bench is as it was before
+these runs. On the loaded machine the bench took 1177 s at fast with the five-period reads, and every corner stayed
 above 540 s in these runs. The survey still takes about two thirds of the bench, and the kick run keeps the schedule
 that its estimate needs. The CPU time in a clean-clone CI has not been measured since.
 
