@@ -16,26 +16,28 @@ import ring  # noqa: E402
 import ringpoints  # noqa: E402
 import spacing  # noqa: E402
 from spicerun import Context, SimulationError, figure  # noqa: E402
-from pllmeasure import MeasurementError, duty_cycle, frequency, worst_duty_error  # noqa: E402
+from pllmeasure import MeasurementError, crossings, duty_cycle, frequency, worst_duty_error  # noqa: E402
 
 TARGET = spacing.TARGET
+PERIOD = 1 / TARGET
 BUFFERS = 10
 BITS = 5
 
-# Trim transient
-STEPS_PER_PERIOD = 100
+# Code runs: every code held from the start, read after the ring has settled
+# A code change moves each buffer's DAC node with a time constant near 1 ns, and a step from -8 to
+# -7 still read 0.46% low one period later, so every read comes from a run that starts at its codes.
+STEPS_PER_PERIOD = 50
 START_PERIODS = 4
-CODE_SETTLE_PERIODS = 1
-SIGN_SETTLE = 3e-9
-READ_PERIODS = 3.1
+READ_PERIODS = 1.65
+CHECK_READ_PERIODS = 3.1
 
 # Code drivers at vddl levels
-# Each trim input is pulled to vddl or to ground through a logic output's resistance, and a bit is
-# changed by altering the two resistors, so every code edge is an RC edge of about 90 ps.
+# Each trim input sits behind a logic output's resistance and its wire, as in the chip.
 CODE_OHMS = 2e3
-OFF_OHMS = 1e9
 CODE_FARADS = 20e-15
-CODE_EDGE = 2.2 * CODE_OHMS * CODE_FARADS
+
+# A read's periods must lie this close to the target period
+PERIOD_TOLERANCE = 0.02
 
 # Detector deck: a shorter trip search than the detector bench's
 # Keep three clock cycles between offset steps, as the detector bench does. With two, the 17 ns
@@ -72,196 +74,196 @@ def trip_points(ctx):
     return trips
 
 
-# Trim deck
+# Code runs
 
-def drivers():
-    """A bench source with real edges behind a source resistance on every trim input, all at zero."""
-    lines = ["* Trim codes, each input pulled low or to vddl like a logic output",
-             "vcodehigh codehigh 0 {vddl}"]
-    for name in NAMES:
-        lines.append(f"ru{name} codehigh {name} {OFF_OHMS:g}")
-        lines.append(f"rd{name} {name} 0 {CODE_OHMS:g}")
-        lines.append(f"c{name} {name} 0 {CODE_FARADS:g}")
+def code_drivers(values, vddl):
+    """Each buffer's bits held at its own signed value from the start, behind a logic output's resistance."""
+    lines = ["* Trim codes", f"vcodehigh codehigh 0 {vddl:g}"]
+    for k, value in enumerate(values):
+        for bit, level in enumerate(dutytrim.buffer_bits(value)):
+            lines.append(f"rt{k}{bit} {'codehigh' if level else '0'} t{k}{bit} {CODE_OHMS:g}")
+            lines.append(f"ct{k}{bit} t{k}{bit} 0 {CODE_FARADS:g}")
     return "\n".join(lines)
 
 
-def trim_deck(ctx, start, setting, control, stop, step):
+def ring_deck(ctx, name, start, setting, control, drivers, steps, stop, title):
+    """The ring with its loads and ten buffers, run at a fixed time step to stop, saving the outputs.
+
+    The buffers' inner nodes stay out of the nodeset. It holds them at code -16 (every trim input
+    low), and from there the operating point of a deck with other codes needed gmin stepping.
+    """
+    step = PERIOD / steps
+    table = ctx.folder / f"{name}.txt"
+    table.unlink(missing_ok=True)
+    vectors = " ".join(OUTPUTS + RING_NODES)
     body = "\n".join([
         ring.supplies(f"{control:.5f}"),
         ring.loads(NAMES),
         ring.codes(setting["range"], setting["band"]),
-        drivers(),
-        start.nodeset(),
+        drivers,
+        start.nodeset(leave=("xosc.xbuf",)),
         "",
         "* Start from a running state",
         ring.start_state(False),
         "",
         ".options method=trap",
-        f".tran {step:.4g} {stop:.6e} 0 {step:.4g}",
-        f".save {' '.join(OUTPUTS + RING_NODES)}"])
-    title = f"Duty trim of the ten buffers, setting {spacing.code_name(setting['range'], setting['band'])}, " \
-            f"vctrl {control:.4f} V"
-    return ctx.deck(title, body, includes=ring.includes(ctx))
+        f".save {vectors}",
+        ".control",
+        "set num_threads=1",
+        *start.lines(write=False),
+        f"tran {step:.4g} {stop + step / 2:.6e} 0 {step:.4g}",
+        "rusage tranpoints",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"wrdata {table} {vectors}",
+        ".endc"])
+    code = spacing.code_name(setting["range"], setting["band"])
+    deck = ctx.deck(f"{title}, setting {code}, vctrl {control:.4f} V", body, includes=ring.includes(ctx))
+    ctx.run(name, deck)
+    data = dutydet.table(table)
+    if data["time"][-1] < stop:
+        raise SimulationError(f"{name} stopped at {data['time'][-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
+    return data
 
 
-class Trim:
-    """The trim transient, paused after every code change to read the buffers' duty cycles."""
+# Reads
 
-    def __init__(self, ctx, session, period):
-        self.ctx, self.session, self.period = ctx, session, period
-        self.bits = [[0] * BITS for _ in range(BUFFERS)]
-        self.now = 0.0
-        self.reads = []
-        self.data = None
+def period_duty(t, positive, negative, begin, end):
+    """Duty in % of positive - negative over its first whole period from begin, which must end by end.
 
-    def apply(self, values):
-        """Set each buffer's signed trim value; return the time of the change and whether any sign moved."""
-        change = self.now
-        commands, sign_moved = [], False
-        for k, value in enumerate(values):
-            bits = dutytrim.buffer_bits(value)
-            for bit, (old, new) in enumerate(zip(self.bits[k], bits)):
-                if old != new:
-                    up, down = (CODE_OHMS, OFF_OHMS) if new else (OFF_OHMS, CODE_OHMS)
-                    commands += [f"alter rut{k}{bit} = {up:g}", f"alter rdt{k}{bit} = {down:g}"]
-                    sign_moved |= bit == BITS - 1
-            self.bits[k] = bits
-        if commands:
-            self.session.command(*commands)
-        return change, sign_moved
-
-    def read(self, values, first=False):
-        """Set the values, wait for them to settle and read every buffer's duty cycle over a few periods."""
-        if first:
-            if any(values):
-                raise SimulationError("the trim deck starts at code zero")
-            begin = ring.START_HOLD + ring.EDGE + START_PERIODS * self.period
-        else:
-            change, sign_moved = self.apply(values)
-            begin = change + CODE_EDGE + (SIGN_SETTLE if sign_moved else CODE_SETTLE_PERIODS * self.period)
-        end = begin + READ_PERIODS * self.period
-        self.session.advance(end, retry_stall=True)
-        self.data = self.session.table(OUTPUTS + RING_NODES, "trim.txt")
-        t = self.data["time"]
-        if t[-1] < end:
-            raise SimulationError(f"the trim transient stopped at {t[-1] * 1e9:.4f} ns, before {end * 1e9:.4f} ns")
-        self.now = float(t[-1])
-        duties, swings = [], []
-        for k in range(BUFFERS):
-            positive, negative = self.data[f"v(bp{k})"], self.data[f"v(bn{k})"]
-            duties.append(duty_cycle(t, positive, negative, begin, end))
-            inside = (t >= begin) & (t <= end)
-            swings.append(float(np.ptp(positive[inside]) + np.ptp(negative[inside])) / 2)
-        self.reads.append({"values": list(values), "begin": begin, "end": end})
-        return np.array(duties), np.array(swings)
-
-
-def search(trim, trips):
-    """Both swap states' searches on every buffer at once, then the stored codes.
-
-    The two searches of one phase are independent in the logic, so the bench runs the swap-0 search
-    to its end before the swap-1 search. The sign bit then moves at most three times, not at every
-    step, and each sign change needs a few nanoseconds to settle.
+    The period runs from the first crossing after begin to the next crossing in the same direction,
+    so it needs no period from elsewhere. It must lie within PERIOD_TOLERANCE of the target.
     """
-    searches = {swap: [dutytrim.Search(swap) for _ in range(BUFFERS)] for swap in (0, 1)}
-
-    # Read code zero, the first trial of both searches
-    duties, swings = trim.read([0] * BUFFERS, first=True)
-    untrimmed, untrimmed_swings = duties, swings
-    print("# code 0: " + " ".join(f"{d:.2f}" for d in duties), flush=True)
-    for swap in (0, 1):
-        decide(searches[swap], duties, swings, trips[swap], swap)
-
-    # Run the rest of each search
-    for swap in (0, 1):
-        while not searches[swap][0].done:
-            trials = [s.trial() for s in searches[swap]]
-            values = [dutytrim.value_of(code) for code in trials]
-            duties, swings = trim.read(values)
-            print(f"# swap {swap} trial " + " ".join(f"{v:+d}:{d:.2f}" for v, d in zip(values, duties)), flush=True)
-            decide(searches[swap], duties, swings, trips[swap], swap)
-
-    # Store the mean of the two codes and read the result
-    codes = [(a.code, b.code) for a, b in zip(searches[0], searches[1])]
-    final = [dutytrim.stored(a, b) for a, b in codes]
-    duties, swings = trim.read(final)
-    return {"codes": codes, "final": final, "untrimmed": untrimmed, "untrimmed_swings": untrimmed_swings,
-            "trimmed": duties, "swings": swings}
+    difference = positive - negative
+    rises = crossings(t, difference, 0.0, "rise")
+    falls = crossings(t, difference, 0.0, "fall")
+    edges = sorted([(time, 1) for time in rises[rises >= begin]] + [(time, 0) for time in falls[falls >= begin]])[:3]
+    if len(edges) < 3 or edges[2][0] > end:
+        raise MeasurementError(f"no whole period between {begin * 1e9:.4f} and {end * 1e9:.4f} ns")
+    (first, rising), (middle, other), (last, again) = edges
+    if other == rising or again != rising:
+        raise MeasurementError(f"the crossings after {begin * 1e9:.4f} ns do not alternate")
+    period = last - first
+    if abs(period / PERIOD - 1) > PERIOD_TOLERANCE:
+        raise MeasurementError(f"a period from {first * 1e9:.4f} ns is {period * 1e12:.2f} ps, more than "
+                               f"{PERIOD_TOLERANCE:.0%} off {PERIOD * 1e12:.2f} ps")
+    high = middle - first if rising else last - middle
+    return 100.0 * high / period
 
 
-def decide(searches, duties, swings, trip_mv, swap):
-    """One decision a buffer: the trip point becomes a duty offset through the buffer's own swing."""
-    for run, duty, swing in zip(searches, duties, swings):
-        trip = trip_mv / mv_per_pct(swing)
-        run.decide(dutytrim.decision(duty - 50.0, trip, swap))
+def read_buffers(data, begin, end):
+    """Every buffer's duty (%) over its first whole period from begin, and its single-ended swing (V)."""
+    t = data["time"]
+    inside = (t >= begin) & (t <= end)
+    duties, swings = [], []
+    for k in range(BUFFERS):
+        positive, negative = data[f"v(bp{k})"], data[f"v(bn{k})"]
+        duties.append(period_duty(t, positive, negative, begin, end))
+        swings.append(float(np.ptp(positive[inside]) + np.ptp(negative[inside])) / 2)
+    return np.array(duties), np.array(swings)
 
 
-def mv_per_pct(swing):
-    """Detector input in mV for 1% of duty: the filtered difference is 2 x swing x (D - 0.5)."""
-    if not np.isfinite(swing) or swing < 0.05:
-        raise MeasurementError(f"buffer swing {swing * 1e3:.1f} mV is too small to relate the trip point to duty")
-    return 2 * swing * 1e3 / 100
+def ring_frequency(data, begin, name):
+    """The ring's frequency from begin to the end of a run; it must lie within the fit's tolerance."""
+    t = data["time"]
+    freq = frequency(t, data["v(xosc.op0)"] - data["v(xosc.on0)"], 0.0, begin, t[-1])
+    if abs(freq / TARGET - 1) > spacing.FIT_TOLERANCE:
+        raise MeasurementError(f"the {name} run ran at {freq / 1e9:.4f} GHz, more than "
+                               f"{spacing.FIT_TOLERANCE:.0%} from {TARGET / 1e9:.1f} GHz")
+    return freq
+
+
+# Trim
+
+def code_run(ctx, name, start, setting, control, values, steps, read):
+    """Every buffer's duty (%) and swing (V) with each buffer held at its own value, and the ring's frequency."""
+    begin = ring.START_HOLD + ring.EDGE + START_PERIODS * PERIOD
+    end = begin + read * PERIOD
+    data = ring_deck(ctx, name, start, setting, control, code_drivers(values, ctx.vddl), steps, end + PERIOD / 4,
+                     "Duty of the ten buffers at held codes")
+    if read >= 3:
+        t = data["time"]
+        inside = (t >= begin) & (t <= end)
+        duties = [duty_cycle(t, data[f"v(bp{k})"], data[f"v(bn{k})"], begin, end) for k in range(BUFFERS)]
+        swings = [float(np.ptp(data[f"v(bp{k})"][inside]) + np.ptp(data[f"v(bn{k})"][inside])) / 2
+                  for k in range(BUFFERS)]
+        duties, swings = np.array(duties), np.array(swings)
+    else:
+        duties, swings = read_buffers(data, begin, end)
+    # Count the ring's frequency from two periods before the read, as the read alone is too short
+    return duties, swings, ring_frequency(data, begin - 2 * PERIOD, name)
+
+
+class Reads:
+    """One code run a read, numbered, each checked for the ring's frequency."""
+
+    def __init__(self, ctx, start, setting, control, steps):
+        self.ctx, self.start, self.setting, self.control, self.steps = ctx, start, setting, control, steps
+        self.frequencies = []
+
+    def __call__(self, values):
+        name = f"duty_read{len(self.frequencies)}"
+        duties, swings, freq = code_run(self.ctx, name, self.start, self.setting, self.control, values, self.steps,
+                                        READ_PERIODS)
+        self.frequencies.append(freq)
+        print(f"# read {len(self.frequencies) - 1}: " + " ".join(f"{v:+d}:{d:.2f}" for v, d in zip(values, duties)),
+              flush=True)
+        return duties, swings
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--steps", type=int, default=STEPS_PER_PERIOD, help="time steps a period")
+    parser.add_argument("--steps", type=int, default=STEPS_PER_PERIOD, help="time steps a period in the code runs")
     options = parser.parse_args()
     ctx = Context()
     seed = ctx.seed or "none"
     print(f"# duty bench, corner {ctx.corner}, {ctx.temp:g} C, vdda {ctx.vdd:g} V, mismatch seed {seed}", flush=True)
+    costs = {}
 
     # Measure the detector's trip points of this sample
     trips = trip_points(ctx)
+    costs["trip"] = ctx.cpu_seconds
 
     # Find the setting and vctrl for 3.2 GHz
     start = ringpoints.start_point(ctx, ring.seed(ctx))
     setting, control = spacing.fit(ctx, start)
     code = spacing.code_name(setting["range"], setting["band"])
     print(f"# setting {code}, vctrl {control:.4f} V (vcm {control - ctx.vdd / 2:+.4f} V)", flush=True)
+    costs["fit"] = ctx.cpu_seconds - sum(costs.values())
 
-    # Run the searches in one transient
-    period = 1 / TARGET
-    step = period / options.steps
-    windows = 2 + 2 * (BITS - 1)
-    stop = START_PERIODS * period + windows * (SIGN_SETTLE + 2 * CODE_EDGE + (READ_PERIODS + 1) * period)
-    session = ctx.session("duty_trim", trim_deck(ctx, start, setting, control, stop, step), minutes=20)
-    try:
-        session.command(*start.lines(write=False))
-        trim = Trim(ctx, session, period)
-        result = search(trim, trips)
-    finally:
-        session.close()
+    # Run both searches of every buffer, one code run a step
+    reads = Reads(ctx, start, setting, control, options.steps)
+    result = dutytrim.trim_all(reads, trips, BUFFERS)
+    costs["searches"] = ctx.cpu_seconds - sum(costs.values())
 
-    # Check the ring ran at the target
-    t = trim.data["time"]
-    freq = frequency(t, trim.data["v(xosc.op0)"] - trim.data["v(xosc.on0)"], 0.0, trim.reads[0]["begin"], t[-1])
-    if abs(freq / TARGET - 1) > spacing.FIT_TOLERANCE:
-        raise MeasurementError(f"the trim deck ran at {freq / 1e9:.4f} GHz, more than "
-                               f"{spacing.FIT_TOLERANCE:.0%} from {TARGET / 1e9:.1f} GHz")
+    # Check the stored values in a run of their own
+    trimmed, swings, check_freq = code_run(ctx, "duty_check", start, setting, control, result["stored"],
+                                           options.steps, CHECK_READ_PERIODS)
+    costs["check"] = ctx.cpu_seconds - sum(costs.values())
 
     # Report each phase
     print("# buffer  swap-0 code  swap-1 code  stored  duty at 0 (%)  trimmed (%)  swing (mV)", flush=True)
-    for k in range(BUFFERS):
-        a, b = result["codes"][k]
-        print(f"# {k:6d}  {dutytrim.value_of(a):+11d}  {dutytrim.value_of(b):+11d}  {result['final'][k]:+6d}  "
-              f"{result['untrimmed'][k]:13.3f}  {result['trimmed'][k]:11.3f}  {result['swings'][k] * 1e3:10.1f}",
-              flush=True)
-    worst, trimmed = worst_duty_error(result["trimmed"])
-    untrimmed_worst, untrimmed = worst_duty_error(result["untrimmed"])
-    print(f"# worst after trim: buffer {worst}, {trimmed:+.3f}%; at code zero: buffer {untrimmed_worst}, "
-          f"{untrimmed:+.3f}%; {freq / 1e9:.4f} GHz", flush=True)
+    for k, ((a, b), value) in enumerate(zip(result["codes"], result["stored"])):
+        print(f"# {k:6d}  {dutytrim.value_of(a):+11d}  {dutytrim.value_of(b):+11d}  {value:+6d}  "
+              f"{result['untrimmed'][k]:13.3f}  {trimmed[k]:11.3f}  {swings[k] * 1e3:10.1f}", flush=True)
+    worst, trimmed_error = worst_duty_error(trimmed)
+    untrimmed_worst, untrimmed_error = worst_duty_error(result["untrimmed"])
+    print(f"# worst after trim: buffer {worst}, {trimmed_error:+.3f}%; at code zero: buffer {untrimmed_worst}, "
+          f"{untrimmed_error:+.3f}%; {min(reads.frequencies) / 1e9:.4f} to {max(reads.frequencies) / 1e9:.4f} GHz "
+          f"in the reads, {check_freq / 1e9:.4f} GHz in the check", flush=True)
+    print("# cpu (s): " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in costs.items()), flush=True)
     residual = (trips[0] + trips[1]) / 2
 
-    figure("trim_err_pct", abs(trimmed))
-    figure("untrim_err_pct", abs(untrimmed))
+    figure("trim_err_pct", abs(trimmed_error))
+    figure("untrim_err_pct", abs(untrimmed_error))
     figure("trip0_mv", trips[0])
     figure("trip1_mv", trips[1])
-    figure("trip_residual_pct", residual / mv_per_pct(float(np.mean(result["swings"]))))
-    figure("freq_ghz", freq / 1e9)
+    figure("trip_residual_pct", residual / dutytrim.mv_per_pct(float(np.mean(swings))))
+    figure("freq_ghz", check_freq / 1e9)
     figure("vctrl_v", control)
     figure("band_code", int(code, 2))
-    figure("stalled_resumes", session.stalls)
+    figure("code_runs", len(reads.frequencies) + 1)
     figure("cpu_s", ctx.cpu_seconds)
 
 

@@ -5,6 +5,7 @@ BITS = 5
 TOP = 1 << (BITS - 1)
 FULL = (1 << BITS) - 1
 MAGNITUDE_BITS = 4
+MIN_SWING = 0.05
 
 
 class TrimError(ValueError):
@@ -73,3 +74,36 @@ class Search:
         if not (dec ^ self.swap):
             self.code |= self.bit
         self.bit >>= 1
+
+
+def mv_per_pct(swing):
+    """Detector input in mV for 1% of duty at a single-ended swing in V.
+
+    The filtered difference at the detector is 2 x swing x (D - 0.5).
+    """
+    if swing is None or not math.isfinite(swing) or swing < MIN_SWING:
+        raise TrimError(f"buffer swing {swing} V is too small to relate the trip point to duty")
+    return 2 * swing * 1e3 / 100
+
+
+def trim_all(read, trips_mv, buffers):
+    """Both searches of every buffer, one read a step, and the stored values.
+
+    read(values) sets each buffer to its signed value and returns each buffer's duty (%) and swing (V).
+    The first read at code zero serves as the first trial of both searches. The swap-0 searches then
+    run to their end before the swap-1 searches, one trial of every buffer a read, and each trip
+    point (mV) becomes a duty offset through the swing of that read. Returns the duty and swing at
+    code zero, each buffer's two codes and its stored value.
+    """
+    searches = {swap: [Search(swap) for _ in range(buffers)] for swap in (0, 1)}
+    untrimmed, swings = read([0] * buffers)
+    for swap in (0, 1):
+        for run, duty, swing in zip(searches[swap], untrimmed, swings):
+            run.decide(decision(duty - 50.0, trips_mv[swap] / mv_per_pct(swing), swap))
+    for swap in (0, 1):
+        while not searches[swap][0].done:
+            duties, swings = read([value_of(run.trial()) for run in searches[swap]])
+            for run, duty, swing in zip(searches[swap], duties, swings):
+                run.decide(decision(duty - 50.0, trips_mv[swap] / mv_per_pct(swing), swap))
+    codes = [(a.code, b.code) for a, b in zip(searches[0], searches[1])]
+    return {"untrimmed": untrimmed, "codes": codes, "stored": [stored(a, b) for a, b in codes]}

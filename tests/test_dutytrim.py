@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from dutytrim import Search, TrimError, buffer_bits, decision, stored, value_of  # noqa: E402
+from dutytrim import Search, TrimError, buffer_bits, decision, mv_per_pct, stored, trim_all, value_of  # noqa: E402
 
 
 def search(swap, duty_error, trip):
@@ -97,3 +97,57 @@ def test_search_rejects_bad_use():
         buffer_bits(16)
     with pytest.raises(TrimError):
         value_of(32)
+
+
+
+class Bench:
+    """Ten buffers with linear plants, read as the bench reads them: every buffer's duty and swing at once."""
+
+    def __init__(self, plants, swing=0.3):
+        self.plants, self.swing, self.reads = plants, swing, []
+
+    def __call__(self, values):
+        self.reads.append(list(values))
+        return [50.0 + plant(value) for plant, value in zip(self.plants, values)], [self.swing] * len(values)
+
+
+PLANTS = [linear(-1.9, 0.4), linear(0.8, 0.28), linear(3.1, 0.4), linear(-20.0, 0.4), linear(0.0, 0.47)]
+
+
+# Reach the codes of the single searches, nine reads in all
+@pytest.mark.parametrize("trips", [(0.0, 0.0), (6.0, -6.0), (16.3, -16.9), (-10.3, 9.7)])
+def test_trim_all_matches_single_searches(trips):
+    bench = Bench(PLANTS)
+    result = trim_all(bench, trips, len(PLANTS))
+    print(f"trips {trips}: codes {result['codes']}, stored {result['stored']}")
+    assert len(bench.reads) == 9
+    assert bench.reads[0] == [0] * len(PLANTS)
+    for plant, codes, value in zip(PLANTS, result["codes"], result["stored"]):
+        single = tuple(search(swap, plant, trips[swap] / mv_per_pct(0.3)) for swap in (0, 1))
+        assert codes == single
+        assert value == stored(*single)
+    assert result["untrimmed"] == [50.0 + plant(0) for plant in PLANTS]
+
+
+# Read the swap-0 trials of every buffer before any swap-1 trial
+def test_trim_all_runs_swap_states_in_turn():
+    bench = Bench([linear(3.1, 0.4)] * 3)
+    trim_all(bench, (0.0, 0.0), 3)
+    print(f"reads {bench.reads}")
+    assert [read[0] for read in bench.reads] == [0, -8, -4, -6, -7, -8, -4, -6, -7]
+
+
+# Convert the trip point through each read's own swing
+def test_trim_all_uses_each_reads_swing():
+    # 6 mV is 1% of duty at 300 mV and 2% at 150 mV
+    assert trim_all(Bench([linear(1.5, 0.4)], 0.3), (6.0, 6.0), 1)["codes"][0][0] < 16
+    assert trim_all(Bench([linear(1.5, 0.4)], 0.15), (6.0, 6.0), 1)["codes"][0][0] >= 16
+    assert mv_per_pct(0.3) == pytest.approx(6.0)
+
+
+# Refuse a collapsed swing
+def test_trim_all_rejects_small_swing():
+    with pytest.raises(TrimError):
+        trim_all(Bench(PLANTS, swing=0.02), (0.0, 0.0), len(PLANTS))
+    with pytest.raises(TrimError):
+        mv_per_pct(float("nan"))
