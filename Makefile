@@ -95,18 +95,10 @@ loop-ratios: setup model extract
 		grep -E "^[a-z_0-9]+ = " build/loop-ratio-$$ratio.log; \
 	done
 
-# Run the duty bench's four mismatch samples at one corner, outside CI
-# A sample takes about 15 CPU-minutes, because ngspice restarts the trim transient after a code change.
+# Run the duty bench's four mismatch samples at one corner, as CI runs them
 DUTY_CORNER ?= tt
-DUTY_CELLS := ring,replica,buf,tapbuf,div2,divload,dutydet
 duty: setup extract
-	@set -e; for seed in 1 2 3 4; do \
-		log=build/duty-$(DUTY_CORNER)-$$seed.log; \
-		echo "duty bench at $(DUTY_CORNER), mismatch seed $$seed: $$log"; \
-		$(PYTHON) benches/handrun.py --corner $(DUTY_CORNER) --seed $$seed --dir build/duty-$(DUTY_CORNER)-$$seed \
-			--cells $(DUTY_CELLS) $(PYTHON) benches/duty.py > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
-		grep -E "^(trim_err_pct|untrim_err_pct|cpu_s) = " $$log; \
-	done
+	signoff sim signoff/pll.toml duty --corner $(DUTY_CORNER) --out build/duty-$(DUTY_CORNER) -j 2
 
 # Sweep the ring over seven control points at the typical corner and plot its tuning curves
 tuning-plot: setup extract

@@ -86,22 +86,22 @@ def code_drivers(values, vddl):
     return "\n".join(lines)
 
 
-def ring_deck(ctx, name, start, setting, control, drivers, steps, stop, title):
+def ring_deck(ctx, name, start, setting, control, drivers, nodeset, steps, stop, title, write=None):
     """The ring with its loads and ten buffers, run at a fixed time step to stop, saving the outputs.
 
-    The buffers' inner nodes stay out of the nodeset. It holds them at code -16 (every trim input
-    low), and from there the operating point of a deck with other codes needed gmin stepping.
+    With write, the deck first writes its operating point with every node to that file.
     """
     step = PERIOD / steps
     table = ctx.folder / f"{name}.txt"
     table.unlink(missing_ok=True)
     vectors = " ".join(OUTPUTS + RING_NODES)
+    first = ["save all", "op", "set filetype=ascii", f"write {write} all", "delete all", f"save {vectors}"]
     body = "\n".join([
         ring.supplies(f"{control:.5f}"),
         ring.loads(NAMES),
         ring.codes(setting["range"], setting["band"]),
         drivers,
-        start.nodeset(leave=("xosc.xbuf",)),
+        nodeset,
         "",
         "* Start from a running state",
         ring.start_state(False),
@@ -111,8 +111,9 @@ def ring_deck(ctx, name, start, setting, control, drivers, steps, stop, title):
         ".control",
         "set num_threads=1",
         *start.lines(write=False),
+        *(first if write else []),
         f"tran {step:.4g} {stop + step / 2:.6e} 0 {step:.4g}",
-        "rusage tranpoints",
+        "rusage totiter traniter tranpoints",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -125,6 +126,40 @@ def ring_deck(ctx, name, start, setting, control, drivers, steps, stop, title):
     if data["time"][-1] < stop:
         raise SimulationError(f"{name} stopped at {data['time'][-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
     return data
+
+
+class Nodes:
+    """Node voltages for the code runs' operating points, each buffer's inner nodes in its sign state.
+
+    The fit's operating point holds every buffer at code -16 (sign bit low). From it, a run with some
+    sign bits high needed true gmin stepping, so the first run leaves the buffers out and writes its
+    own operating point at code zero (sign bits high). Each later run takes a buffer's inner nodes
+    from the operating point of the same sign, less the DAC node and the switch drains of the bits
+    that are on, whose levels both points hold at magnitude zero, and no trim input's level.
+    """
+
+    def __init__(self, ctx, start):
+        self.ctx, self.start, self.positive = ctx, start, None
+        self.raw = ctx.folder / "duty_code_op.raw"
+
+    def nodeset(self, values):
+        if self.positive is None:
+            return self.start.nodeset(leave=("xosc.xbuf",))
+        guess = dict(self.start.guess)
+        for k, value in enumerate(values):
+            prefix = f"xosc.xbuf{k}."
+            if value >= 0:
+                guess.update({name: level for name, level in self.positive.items() if name.startswith(prefix)})
+            bits = dutytrim.buffer_bits(value)
+            if any(bits[:BITS - 1]):
+                guess.pop(prefix + "dac", None)
+            for bit in range(BITS - 1):
+                if bits[bit]:
+                    guess.pop(f"{prefix}s{bit}", None)
+        return ringpoints.nodeset_line({name: level for name, level in guess.items() if name not in NAMES})
+
+    def written(self):
+        self.positive = ringpoints.Start(self.ctx, self.raw).guess
 
 
 # Reads
@@ -176,12 +211,17 @@ def ring_frequency(data, begin, name):
 
 # Trim
 
-def code_run(ctx, name, start, setting, control, values, steps, read):
+def code_run(ctx, name, start, nodes, setting, control, values, steps, read):
     """Every buffer's duty (%) and swing (V) with each buffer held at its own value, and the ring's frequency."""
     begin = ring.START_HOLD + ring.EDGE + START_PERIODS * PERIOD
     end = begin + read * PERIOD
-    data = ring_deck(ctx, name, start, setting, control, code_drivers(values, ctx.vddl), steps, end + PERIOD / 4,
-                     "Duty of the ten buffers at held codes")
+    write = nodes.raw if nodes.positive is None else None
+    if write and any(value < 0 for value in values):
+        raise SimulationError("the first code run must hold no negative value")
+    data = ring_deck(ctx, name, start, setting, control, code_drivers(values, ctx.vddl), nodes.nodeset(values),
+                     steps, end + PERIOD / 4, "Duty of the ten buffers at held codes", write)
+    if write:
+        nodes.written()
     if read >= 3:
         t = data["time"]
         inside = (t >= begin) & (t <= end)
@@ -200,15 +240,15 @@ class Reads:
 
     def __init__(self, ctx, start, setting, control, steps):
         self.ctx, self.start, self.setting, self.control, self.steps = ctx, start, setting, control, steps
+        self.nodes = Nodes(ctx, start)
         self.frequencies = []
 
-    def __call__(self, values):
-        name = f"duty_read{len(self.frequencies)}"
-        duties, swings, freq = code_run(self.ctx, name, self.start, self.setting, self.control, values, self.steps,
-                                        READ_PERIODS)
+    def __call__(self, values, name=None, read=READ_PERIODS):
+        name = name or f"duty_read{len(self.frequencies)}"
+        duties, swings, freq = code_run(self.ctx, name, self.start, self.nodes, self.setting, self.control, values,
+                                        self.steps, read)
         self.frequencies.append(freq)
-        print(f"# read {len(self.frequencies) - 1}: " + " ".join(f"{v:+d}:{d:.2f}" for v, d in zip(values, duties)),
-              flush=True)
+        print(f"# {name}: " + " ".join(f"{v:+d}:{d:.2f}" for v, d in zip(values, duties)), flush=True)
         return duties, swings
 
 
@@ -238,8 +278,8 @@ def main():
     costs["searches"] = ctx.cpu_seconds - sum(costs.values())
 
     # Check the stored values in a run of their own
-    trimmed, swings, check_freq = code_run(ctx, "duty_check", start, setting, control, result["stored"],
-                                           options.steps, CHECK_READ_PERIODS)
+    trimmed, swings = reads(result["stored"], "duty_check", CHECK_READ_PERIODS)
+    check_freq = reads.frequencies.pop()
     costs["check"] = ctx.cpu_seconds - sum(costs.values())
 
     # Report each phase

@@ -5,21 +5,26 @@ The duty bench trims the ten output buffers on transistors and reports the worst
 ## Operation
 
 You run its four mismatch samples at one corner with `make duty` (tt by default, `make duty DUTY_CORNER=slow` for
-another). The bench is not in `signoff/pll.toml`, so CI does not run it: a sample takes 13 to 15 CPU-minutes against
-its budget of 2 (see below), and the twelve samples would not fit the CI's time. The duty rows therefore stay open
-in `signoff/pending`.
+another), which is `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 2`. CI runs the bench through its entry in `signoff/pll.toml` for the rows duty_trimmed, duty_trimmed_stretch and duty_untrimmed.
 
-Each sample runs three steps in one command:
+Each sample runs these decks one after the other:
 
-1. A short detector deck (the offset search of the detector bench, 8 geometric steps from 12 mV and 6 repeats of the smallest, three clock cycles a step) finds the comparator's trip point in each swap state. The trip point is the mean of the last five offsets.
-2. The spacing fit finds the band and vctrl for 3.2 GHz on this sample's ring.
-3. A trim transient runs the ten searches in parallel. The bench pauses the run after every code change, reads each buffer's duty from the zero crossings of outp - outn over 3.1 periods, and decides the next trial bit.
+| Deck | What it does |
+|---|---|
+| duty_trip | the detector's offset search (8 geometric steps from 12 mV and 6 repeats of the smallest, three clock cycles a step) in each swap state; the trip point is the mean of the last five offsets |
+| ring_replica, ringpoints_start, spacing_fit | the spacing bench's fit of band and vctrl for 3.2 GHz on this sample's ring |
+| duty_read0 to duty_read8 | one code run a search step |
+| duty_check | one code run at the stored codes |
 
-The searches follow the logic's rule (rtl/duty_trim.sv). Each phase has two 5-bit successive-approximation searches in offset binary, one in each swap state, and swap inverts the decision. The stored code is the mean of the two codes as the logic computes it, (a + b + 1) / 2 in signed values with a half rounded towards zero. The detector's trip point of each swap state enters every decision of that state's search, converted to duty through the buffer's own swing (1% of duty is 2 x swing / 100 at the detector, 6 mV at 300 mV). A search therefore ends on the code where the duty error equals that state's trip point, and the mean of the two codes cancels the common part of the offset.
+A code run holds every trim input at its code from time zero, pulled to vddl or to ground through 2 kOhm into 20 fF like a logic output. The operating point therefore settles each buffer's DAC node and sign stage, and the run starts the ring from its running pattern and reads each buffer's duty from the zero crossings of outp - outn over its first whole period from four ring periods after the start, at 50 steps a period. The check run reads three whole periods. No deck is altered or resumed. A code change inside a transient would need about 3 ns before its read (see the note on the duty bench's code runs).
 
-The bench runs the whole swap-0 search before the swap-1 search, so the sign bit moves only a few times. A read starts one period after a magnitude change and 3 ns after a sign change, which the sign stage needs to settle. The final codes are read the same way.
+The searches follow the logic's rule (rtl/duty_trim.sv). Each phase has two 5-bit successive-approximation searches in offset binary, one in each swap state, and swap inverts the decision. The stored code is the mean of the two codes as the logic computes it, (a + b + 1) / 2 in signed values with a half rounded towards zero. The detector's trip point of each swap state enters every decision of that state's search, converted to duty through the buffer's swing in the same read (1% of duty is 2 x swing / 100 at the detector, 6 mV at 300 mV). A search therefore ends on the code where the duty error equals that state's trip point, and the mean of the two codes cancels the common part of the offset.
 
-The trim inputs are driven like logic outputs: each is pulled to vddl or to ground through 2 kOhm into 20 fF, and a bit is changed by altering the two pull resistors. After an alteration ngspice-45 stalls on the first step of a later resume. The session then resumes once more, and ngspice restarts the transient from time zero with the codes in force, so each read after such a stall comes from a fresh run of the whole deck at that trial's codes (see the note on the duty bench's resume). The readings stay valid, but the CPU time grows with the square of the number of reads.
+Each code run sets every buffer to the trial value of its own search, so the ten searches of one swap state advance together. The first run, at code zero, is the first trial of both swap states and gives the untrimmed duty. Four runs finish the swap-0 searches and four more the swap-1 searches (`dutytrim.trim_all`).
+
+The first code run also writes its operating point, in which every sign bit is high. Each later run takes a buffer's inner nodes for its nodeset from that point when the buffer's sign bit is high, and from the fit's point (code -16) when it is low. From the fit's point alone, a run with some sign bits high needed true gmin stepping.
+
+The bench fails when a read cannot be made: a buffer without a whole period in its window or with crossings that do not alternate, a period more than 2% off 312.5 ps, a swing below 50 mV, a ring more than 1% off 3.2 GHz in any run, a run that stops early or an ngspice error, and a trip search whose last five offsets do not move both ways.
 
 ## Figures
 
@@ -29,11 +34,12 @@ The trim inputs are driven like logic outputs: each is pulled to vddl or to grou
 | untrim_err_pct | the same at code zero |
 | trip0_mv, trip1_mv | detector trip point in swap state 0 and 1 (line p - n) |
 | trip_residual_pct | mean of the two trip points in % of duty, the offset that the two searches leave |
-| freq_ghz, vctrl_v, band_code | the ring's operating point during the trim |
-| stalled_resumes | resumes repeated after a stall |
+| vctrl_v, band_code | the ring's operating point during the trim |
+| freq_ghz | the ring's frequency in the check run |
+| code_runs | code runs of the sample (ten) |
 | cpu_s | CPU seconds of all decks of the sample |
 
-The bench also prints each phase's two search codes, its stored code and its duty at code zero and after trim.
+The bench also prints every read, each phase's two search codes, its stored code and its duty at code zero and after trim, the frequency range of the code runs, and the CPU seconds of the trip deck, the fit (with its operating points), the searches and the check.
 
 ## Results
 
