@@ -74,15 +74,15 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - Each buffer output has its own low-pass; sg13_hv switches select and swap DC levels ahead of one chopped
        comparator.
-     - Dutydet bench at every corner (row detector_residual). The duty bench (``make duty``) trims four mismatch
-       samples at each corner within 1.5%, outside CI for its CPU time (pending).
+     - Dutydet bench at every corner (row detector_residual). The duty bench trims four mismatch samples at each
+       corner within 1.5% (rows duty_trimmed and duty_untrimmed), over its CPU budget (pending).
    * - R10
      - The serial trim through the shared detector needs about 67 CPU-minutes a sample.
      - serious
      - The duty bench trims in parallel and adds the comparator's residual; the serial trim runs in the model,
        the logic bench and one recorded run.
-     - Duty bench (``make duty``): 331 to 947 CPU-seconds a sample, over its 2 minutes, because ngspice restarts the
-       trim transient after every code change; the serial trim on transistors is not run (pending).
+     - Duty bench (rows duty_trimmed and duty_untrimmed): 338 to 497 CPU-seconds a sample, over its 2 minutes,
+       with one held-code run a search step; the serial trim on transistors is not run (pending).
    * - R11
      - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.
      - serious
@@ -128,8 +128,8 @@ so and the finding has a row in ``signoff/pending``.
        bench applies the comparator's raw offset inside that search.
      - Dutydet bench reports the raw offset and the residual after averaging both swap states. The logic bench
        trims with a raw offset of 20 mV in each swap state (case duty_offset, row logic_bench). The duty bench
-       (``make duty``) applies each sample's raw trip points inside both searches and leaves at most 0.07% of duty;
-       it runs outside CI for its CPU time (pending).
+       applies each sample's raw trip points inside both searches and leaves at most 0.07% of duty (row
+       duty_trimmed); it is over its CPU budget (pending).
    * - L1
      - The top level adds 5 fF on every ring node and takes vcm = vdda / 2 from the pump, while the ring bench and
        the loop's fit had neither, so the whole deck ran 1.5 to 3.6% below the fitted frequency at the preset.
@@ -213,4 +213,5 @@ so and the finding has a row in ``signoff/pending``.
      - The duty bench cannot settle the detector's filters within its budget.
      - serious
      - Each code is found from the buffer's crossings, with the comparator's offset applied inside the search.
-     - Duty bench (``make duty``, doc/blocks/duty.md), outside CI for its CPU time (pending).
+     - Duty bench (doc/blocks/duty.md, rows duty_trimmed and duty_untrimmed): each read is a run with the codes held
+       from time zero, over its CPU budget (pending).

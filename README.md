@@ -133,20 +133,17 @@ designer's slip. Each must fail the row named below at every corner.
 
 The duty bench (`benches/duty.py`) trims the ten buffers on transistors under mismatch, with the extracted ring and
 replica, and finds each phase's code by the logic's search rule with the detector's trip points of the same sample
-applied in both swap states (see `doc/blocks/duty.md`). It is not in `signoff/pll.toml` and CI does not run it,
-because a sample takes 331 to 947 CPU-seconds against its budget of 2 minutes: ngspice restarts its trim transient
-from time zero after a code change. Its figures below come from `signoff sim signoff/pll.toml duty` at revision
-1887fb7, four samples at each corner, at slow and fast with the bench's time-out raised from 20 to 45 minutes.
+applied in both swap states (see `doc/blocks/duty.md`). Each search step is a run of its own with every trim code held
+from time zero, so nothing is altered. CI runs it through `signoff/pll.toml`, but a sample takes 338 to 497
+CPU-seconds against its budget of 2 minutes (row bench_duty in `signoff/pending`). Its figures below come from
+`signoff sim signoff/pll.toml duty --corner C -j 2`, four samples at each corner.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Worst duty error after trim, four samples (%) | at most 1.5 (0.8 stretch) | 0.46 | 0.72 | 0.26 | duty bench, extracted ring and replica |
-| Worst duty error before trim, four samples (%) | reported | 1.11 | 2.14 | 0.93 | duty bench, extracted ring and replica |
+| Worst duty error after trim, four samples (%) | at most 1.5 (0.8 stretch) | 0.52 | 0.60 | 0.27 | duty bench, extracted ring and replica |
+| Worst duty error before trim, four samples (%) | reported | 1.14 | 2.15 | 0.90 | duty bench, extracted ring and replica |
 | Comparator trip points, both swap states (mV) | reported | 7 to 18 | 7 to 16 | 6 to 21 | duty bench, detector deck of each sample |
-| CPU a sample (s) | 120 | 775 to 883 | 331 to 648 | 737 to 947 | duty bench |
-
-The duty rows stay in `signoff/pending` until the bench fits CI, with every other open item, and the verdict is
-therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+| CPU a sample (s) | 120 | 380 to 458 | 338 to 380 | 456 to 497 | duty bench, on a shared machine |
 
 ### Model runs with the control logic
 

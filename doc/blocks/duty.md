@@ -43,39 +43,43 @@ The bench also prints every read, each phase's two search codes, its stored code
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3` at revision
-1887fb7, when the bench still had its entry in `signoff/pll.toml`, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The slow and fast tables come from the same command with --corner slow and --corner fast, with the bench's time-out raised from 20 to 45 minutes.
+The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out DIR -j 2` (and the same with --corner slow and --corner fast) on revision 4402e37 of the bench and its successors on this branch, which differ only in the nodesets of the code runs, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The CPU seconds were taken on a machine shared with other simulations (a load of about nine on eight cores), where the unchanged trip deck took 68 to 95 s against about 35 s when the earlier figures were recorded.
 
 | Sample (tt) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
-| untrim_err_pct (%) | 0.828 | 1.105 | 0.839 | 1.005 |
-| trim_err_pct (%) | 0.348 | 0.327 | 0.456 | 0.231 |
+| untrim_err_pct (%) | 0.784 | 1.137 | 0.876 | 1.025 |
+| trim_err_pct (%) | 0.325 | 0.258 | 0.519 | 0.296 |
 | trip0_mv / trip1_mv (mV) | +16.31 / -16.90 | -10.33 / +9.74 | +17.49 / -18.07 | -6.95 / +7.23 |
 | trip_residual_pct (%) | -0.051 | -0.053 | -0.052 | +0.023 |
-| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 -1 0 1 1 | 0 1 1 1 0 0 -2 -1 0 1 | 0 -1 1 -1 0 2 -1 -1 0 0 | 1 0 0 0 0 0 -2 0 2 1 |
-| freq_ghz during the trim | 3.196 | 3.196 | 3.195 | 3.205 |
-| cpu_s (the trim transient alone) | 850 (783) | 775 (697) | 871 (783) | 883 (758) |
+| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 -1 0 1 1 | 0 1 1 1 0 0 -2 -2 0 1 | 0 0 1 -1 0 1 -1 -1 0 0 | 1 0 0 0 0 0 -2 0 2 1 |
+| freq_ghz (check run) | 3.193 | 3.193 | 3.192 | 3.202 |
+| cpu_s | 380 | 397 | 423 | 458 |
+| trip / fit / searches / check (s) | 91 / 49 / 208 / 32 | 88 / 65 / 225 / 19 | 95 / 93 / 220 / 16 | 95 / 135 / 212 / 16 |
 
 | Sample (slow) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
-| untrim_err_pct (%) | 1.567 | 1.726 | 1.546 | 2.142 |
-| trim_err_pct (%) | 0.616 | 0.577 | 0.665 | 0.719 |
+| untrim_err_pct (%) | 1.563 | 1.744 | 1.542 | 2.148 |
+| trim_err_pct (%) | 0.507 | 0.485 | 0.341 | 0.602 |
 | trip0_mv / trip1_mv (mV) | +15.60 / -15.52 | -11.54 / +11.81 | +16.31 / -16.48 | -7.31 / +7.47 |
-| freq_ghz during the trim | 3.207 | 3.211 | 3.205 | 3.202 |
-| stalled_resumes | 6 | 4 | 6 | 4 |
-| cpu_s | 648 | 343 | 638 | 331 |
+| Stored codes, buffers 0 to 9 | 0 -1 0 0 -2 1 -1 0 1 1 | -1 1 1 1 0 0 -2 -1 1 2 | 0 -1 1 -2 0 2 -1 -1 2 0 | 1 0 0 0 0 0 -3 0 1 0 |
+| freq_ghz (check run) | 3.210 | 3.213 | 3.208 | 3.203 |
+| cpu_s | 338 | 380 | 373 | 341 |
+| trip / fit / searches / check (s) | 89 / 61 / 166 / 22 | 91 / 57 / 216 / 18 | 100 / 56 / 202 / 15 | 97 / 57 / 173 / 14 |
 
 | Sample (fast) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
-| untrim_err_pct (%) | 0.795 | 0.893 | 0.692 | 0.931 |
-| trim_err_pct (%) | 0.218 | 0.232 | 0.151 | 0.261 |
+| untrim_err_pct (%) | 0.813 | 0.878 | 0.669 | 0.903 |
+| trim_err_pct (%) | 0.233 | 0.266 | 0.188 | 0.258 |
 | trip0_mv / trip1_mv (mV) | +16.31 / -17.13 | -13.95 / +13.82 | +20.01 / -20.62 | -6.25 / +6.99 |
-| freq_ghz during the trim | 3.198 | 3.198 | 3.197 | 3.197 |
-| stalled_resumes | 8 | 8 | 8 | 8 |
-| cpu_s | 947 | 737 | 911 | 838 |
+| Stored codes, buffers 0 to 9 | 0 -1 -1 0 -2 0 -1 0 1 1 | -1 1 1 1 0 0 -2 -1 0 2 | 0 -1 1 -2 0 2 -1 -1 1 0 | 1 0 0 0 0 -1 -2 0 2 1 |
+| freq_ghz (check run) | 3.195 | 3.195 | 3.194 | 3.194 |
+| cpu_s | 478 | 497 | 485 | 456 |
+| trip / fit / searches / check (s) | 115 / 79 / 263 / 22 | 109 / 86 / 280 / 22 | 87 / 80 / 297 / 21 | 99 / 76 / 260 / 21 |
 
-Every one of the twelve samples trims within the specification's 1.5% and its 0.8% stretch. The stored codes stay within 3 steps of zero, but at fast the search of one swap state reaches 13 of its 15 steps in sample 3, where the comparator trips at 20 mV, so the comparator's offset rather than the buffers' duty error sets how much of the trim range is used.
+Every one of the twelve samples trims within the specification's 1.5% and its 0.8% stretch, worst 0.52% (tt), 0.60% (slow) and 0.27% (fast). The detector's trip points are 6 to 21 mV and of opposite sign in the two swap states, and the mean of the two searches' codes leaves at most 0.07% of duty. The stored codes stay within 3 steps of zero, but at fast one search of sample 3 reaches 13 of its 15 steps, where the comparator trips at 20 mV, so the comparator's offset rather than the buffers' duty error sets how much of the trim range is used.
 
-Every sample trims within the specification's 1.5% and its 0.8% stretch at tt. The detector's trip points are 7 to 18 mV (1.2 to 3.2% of duty) and of opposite sign in the two swap states, so the two searches of a phase end 4 to 14 codes apart and their mean cancels all but about 0.05% of duty. No phase reached the end of its trim range. The buffer swing in this bench is 273 to 285 mV in the samples that run band 0011 and 298 to 305 mV in the one that runs band 0010.
+Against the bench with altered transients (revision 1887fb7, 100 steps a period, reads over 3.1 periods), 37 of the 40 stored codes at tt are the same and three differ by one step (sample 2 buffer 7, sample 3 buffers 1 and 5). The duty at code zero differs by -0.04 to +0.04% of duty, which comes from the time step (50 against 100 steps a period) and the one-period read. trim_err_pct moves by -0.07 to +0.07%, and the trip points are the same, because the trip deck has not changed.
 
-The bench takes 775 to 883 CPU seconds a sample at tt, far over its budget of 2 CPU-minutes. Every sample stalled 8 times, and each stall restarted the trim transient from time zero, so the 23 ns of the final run cost about 125 ns of simulation in all (roughly 6 CPU seconds a nanosecond).
+At slow and fast the earlier runs recorded figures but no codes. The duty at code zero agrees within 0.02% at slow and 0.03% at fast, and trim_err_pct is 0.09 to 0.32% lower at slow and between 0.003% lower and 0.04% higher at fast.
+
+The bench takes 380 to 458 CPU seconds a sample at tt, 338 to 380 at slow and 456 to 497 at fast on the shared machine, against 775 to 883, 331 to 648 and 737 to 947 for the altered transients when the machine was quieter, and it stays over its budget of 2 CPU-minutes. The trip deck (87 to 115 s) and the fit (49 to 135 s, two fit decks when the neighbouring band is measured) alone exceed the budget. Each code run costs 12 to 34 s, about half of it in its operating point (39 Newton iterations and about 10 s in a hand run of read 1 at tt, against 9.5 s for its 322 time points).

@@ -11,3 +11,5 @@ The restarts were found in the session logs of the tt run below ("Initial Transi
 Runs: `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 3` (8 stalls and restarts in each sample), benches/duty.py at tt with mismatch seed 1 through benches/handrun.py (extracted ring and replica), which stalled after its second code change, and two probe sessions of its trim deck at tt, each altering the drivers at 2.3 ns and resuming at 4, 5, 6 and 7 ns (resistor drivers, and PWL drivers altered twice).
 
 At slow and fast (the same command with --corner slow and --corner fast, time-out raised to 45 minutes) the samples stalled 4 to 6 and 8 times and took 331 to 648 and 737 to 947 CPU seconds. The bench therefore stays out of CI until a trim runs on after each code change. Two ways remain untried: code drivers from d_cosim, which need no alter, and one transient with the codes stepped on a fixed schedule, read as a table of duty against code, with the search rule then applied to that table and the final codes checked in a second run.
+
+The duty bench has since dropped the alterations: each search step is a run of its own with the codes held from time zero (see the note on the duty bench's code runs).
