@@ -81,7 +81,7 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - The duty bench trims in parallel and adds the comparator's residual; the serial trim runs in the model,
        the logic bench and one recorded run.
-     - Duty bench (rows duty_trimmed and duty_untrimmed): 338 to 497 CPU-seconds a sample, over its 2 minutes,
+     - Duty bench (rows duty_trimmed and duty_untrimmed): 295 to 497 CPU-seconds a sample, over its 2 minutes,
        with one held-code run a search step; the serial trim on transistors is not run (pending).
    * - R11
      - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.

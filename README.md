@@ -134,7 +134,7 @@ designer's slip. Each must fail the row named below at every corner.
 The duty bench (`benches/duty.py`) trims the ten buffers on transistors under mismatch, with the extracted ring and
 replica, and finds each phase's code by the logic's search rule with the detector's trip points of the same sample
 applied in both swap states (see `doc/blocks/duty.md`). Each search step is a run of its own with every trim code held
-from time zero, so nothing is altered. CI runs it through `signoff/pll.toml`, but a sample takes 338 to 497
+from time zero, so nothing is altered. CI runs it through `signoff/pll.toml`, but a sample takes 295 to 497
 CPU-seconds against its budget of 2 minutes (row bench_duty in `signoff/pending`). Its figures below come from
 `signoff sim signoff/pll.toml duty --corner C -j 2`, four samples at each corner.
 
@@ -143,7 +143,7 @@ CPU-seconds against its budget of 2 minutes (row bench_duty in `signoff/pending`
 | Worst duty error after trim, four samples (%) | at most 1.5 (0.8 stretch) | 0.52 | 0.60 | 0.27 | duty bench, extracted ring and replica |
 | Worst duty error before trim, four samples (%) | reported | 1.14 | 2.15 | 0.90 | duty bench, extracted ring and replica |
 | Comparator trip points, both swap states (mV) | reported | 7 to 18 | 7 to 16 | 6 to 21 | duty bench, detector deck of each sample |
-| CPU a sample (s) | 120 | 380 to 458 | 338 to 380 | 456 to 497 | duty bench, on a shared machine |
+| CPU a sample (s) | 120 | 295 to 368 | 338 to 380 | 456 to 497 | duty bench, on a shared machine |
 
 ### Model runs with the control logic
 

@@ -43,7 +43,7 @@ The bench also prints every read, each phase's two search codes, its stored code
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out DIR -j 2` (and the same with --corner slow and --corner fast) on revision 4402e37 of the bench and its successors on this branch, which differ only in the nodesets of the code runs, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The CPU seconds were taken on a machine shared with other simulations (a load of about nine on eight cores), where the unchanged trip deck took 68 to 95 s against about 35 s when the earlier figures were recorded.
+The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out DIR -j 2` (and the same with --corner slow and --corner fast) on revision 4544e1f of the bench (tt) and on 7ca4f28, whose bench is the same (slow and fast), on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The CPU seconds were taken on a machine shared with other simulations (a load of about nine on eight cores), where the unchanged trip deck took 68 to 95 s against about 35 s when the earlier figures were recorded.
 
 | Sample (tt) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
@@ -53,8 +53,8 @@ The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out
 | trip_residual_pct (%) | -0.051 | -0.053 | -0.052 | +0.023 |
 | Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 -1 0 1 1 | 0 1 1 1 0 0 -2 -2 0 1 | 0 0 1 -1 0 1 -1 -1 0 0 | 1 0 0 0 0 0 -2 0 2 1 |
 | freq_ghz (check run) | 3.193 | 3.193 | 3.192 | 3.202 |
-| cpu_s | 380 | 397 | 423 | 458 |
-| trip / fit / searches / check (s) | 91 / 49 / 208 / 32 | 88 / 65 / 225 / 19 | 95 / 93 / 220 / 16 | 95 / 135 / 212 / 16 |
+| cpu_s | 295 | 302 | 329 | 368 |
+| trip / fit / searches / check (s) | 93 / 51 / 137 / 14 | 93 / 71 / 125 / 14 | 69 / 92 / 156 / 13 | 71 / 142 / 139 / 17 |
 
 | Sample (slow) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
@@ -78,8 +78,8 @@ The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out
 
 Every one of the twelve samples trims within the specification's 1.5% and its 0.8% stretch, worst 0.52% (tt), 0.60% (slow) and 0.27% (fast). The detector's trip points are 6 to 21 mV and of opposite sign in the two swap states, and the mean of the two searches' codes leaves at most 0.07% of duty. The stored codes stay within 3 steps of zero, but at fast one search of sample 3 reaches 13 of its 15 steps, where the comparator trips at 20 mV, so the comparator's offset rather than the buffers' duty error sets how much of the trim range is used.
 
-Against the bench with altered transients (revision 1887fb7, 100 steps a period, reads over 3.1 periods), 37 of the 40 stored codes at tt are the same and three differ by one step (sample 2 buffer 7, sample 3 buffers 1 and 5). The duty at code zero differs by -0.04 to +0.04% of duty, which comes from the time step (50 against 100 steps a period) and the one-period read. trim_err_pct moves by -0.07 to +0.07%, and the trip points are the same, because the trip deck has not changed.
+Against the bench with altered transients (revision 1887fb7, 100 steps a period, reads over 3.1 periods), 37 of the 40 stored codes at tt are the same and three differ by one step (sample 2 buffer 7, sample 3 buffers 1 and 5). untrim_err_pct differs by -0.04 to +0.04% of duty. The two benches differ in the time step (50 against 100 steps a period) and in the read (one period against three). trim_err_pct moves by -0.07 to +0.07%, and the trip points are the same, because the trip deck has not changed.
 
-At slow and fast the earlier runs recorded figures but no codes. The duty at code zero agrees within 0.02% at slow and 0.03% at fast, and trim_err_pct is 0.09 to 0.32% lower at slow and between 0.003% lower and 0.04% higher at fast.
+At slow and fast the earlier runs recorded figures but no codes. untrim_err_pct agrees within 0.02% at slow and 0.03% at fast, and trim_err_pct is 0.09 to 0.32% lower at slow and between 0.003% lower and 0.04% higher at fast.
 
-The bench takes 380 to 458 CPU seconds a sample at tt, 338 to 380 at slow and 456 to 497 at fast on the shared machine, against 775 to 883, 331 to 648 and 737 to 947 for the altered transients when the machine was quieter, and it stays over its budget of 2 CPU-minutes. The trip deck (87 to 115 s) and the fit (49 to 135 s, two fit decks when the neighbouring band is measured) alone exceed the budget. Each code run costs 12 to 34 s, about half of it in its operating point (39 Newton iterations and about 10 s in a hand run of read 1 at tt, against 9.5 s for its 322 time points).
+The bench takes 295 to 368 CPU seconds a sample at tt, 338 to 380 at slow and 456 to 497 at fast on the shared machine, against 775 to 883, 331 to 648 and 737 to 947 for the altered transients when the machine was quieter, and it stays over its budget of 2 CPU-minutes. The trip deck (69 to 115 s) and the fit (51 to 142 s, two fit decks when the neighbouring band is measured) alone exceed the budget. At tt the first code run takes 29 to 48 s, because it solves its operating point twice, and each later run 10 to 17 s, of which 322 time points take about 9 s and an operating point of 14 to 24 Newton iterations the rest. Before the later runs took their nodesets from points of the same sign, a hand run of read 1 at tt spent 39 iterations and about 10 s in its operating point.

@@ -8,13 +8,13 @@ A stepped table (every buffer through all 31 trial values on a fixed schedule, r
 
 Fix: each read is a run of its own. The trim inputs are held at the read's codes from time zero behind 2 kOhm and 20 fF, so the operating point settles the DAC nodes and the sign stages, and the ring is read four periods after its start. Each run sets every buffer to the trial value of its own search, so the ten searches of one swap state advance together. The first run at code zero serves as the first trial of both swap states, and four runs for each swap state finish them, so a sample needs nine search runs and one check run at the stored codes. Nothing is altered and nothing resumes.
 
-The nodeset that the fit leaves holds every buffer at code -16. From it, the operating point of a run with some trim inputs high needed true gmin stepping (32 CPU seconds for a hand run of the check deck against 14 with every input low). The first code run (code zero) therefore leaves the buffers' inner nodes out of its nodeset and writes its operating point, and each later run takes a buffer's inner nodes from the point whose sign bit matches, less the DAC node and the drains of the switches that are on. The later runs at slow then needed 17 to 25 Newton iterations for their operating points. The first run solves its operating point twice (once to write it), which took 90 iterations in one slow sample and dynamic gmin stepping (1560 iterations, 86 CPU seconds) in another.
+The nodeset that the fit leaves holds every buffer at code -16. From it, the operating point of a run with some trim inputs high needed true gmin stepping (32 CPU seconds for a hand run of the check deck against 14 with every input low). The first code run (code zero) therefore leaves the buffers' inner nodes out of its nodeset and writes its operating point, and each later run takes a buffer's inner nodes from the point whose sign bit matches, less the DAC node and the drains of the switches that are on. The later runs then needed 14 to 25 Newton iterations for their operating points, and took 10 to 17 CPU seconds each at tt. The first run solves its operating point twice (once to write it), which took 90 iterations in one slow sample and dynamic gmin stepping (1560 iterations, 86 CPU seconds) in another.
 
-A sample still takes 338 to 497 CPU seconds on a machine shared with other simulations (a load of about nine on eight cores), against 120. The trip deck (87 to 115 s, 11,000 time points at its 100 ps limit) and the fit (49 to 135 s) are as before, and alone exceed the budget. Each code run costs 12 to 34 s, about half of it the operating point, and a sample needs ten.
+A sample still takes 295 to 497 CPU seconds on a machine shared with other simulations (a load of about nine on eight cores), against 120. The trip deck (69 to 115 s, 11,000 time points at its 100 ps limit) and the fit (51 to 142 s) are as before, and alone exceed the budget. A sample needs ten code runs, about 150 s at tt.
 
 | Corner | Altered transient, quieter machine (s a sample) | Code runs, shared machine (s a sample) |
 |---|---|---|
-| tt | 775 to 883 | 380 to 458 |
+| tt | 775 to 883 | 295 to 368 |
 | slow | 331 to 648 | 338 to 380 |
 | fast | 737 to 947 | 456 to 497 |
 
