@@ -96,7 +96,7 @@ loop-ratios: setup model extract
 	done
 
 # Run the duty bench's four mismatch samples at one corner, outside CI
-# A sample takes about 15 CPU-minutes, because ngspice restarts the trim transient after a code change.
+# A sample takes 5 to 8 CPU-minutes, over the bench's 2-minute budget, so the bench is not in signoff/pll.toml.
 DUTY_CORNER ?= tt
 DUTY_CELLS := ring,replica,buf,tapbuf,div2,divload,dutydet
 duty: setup extract

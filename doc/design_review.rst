@@ -81,8 +81,8 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - The duty bench trims in parallel and adds the comparator's residual; the serial trim runs in the model,
        the logic bench and one recorded run.
-     - Duty bench (``make duty``): 331 to 947 CPU-seconds a sample, over its 2 minutes, because ngspice restarts the
-       trim transient after every code change; the serial trim on transistors is not run (pending).
+     - Duty bench (``make duty``): 295 to 497 CPU-seconds a sample, over its 2 minutes, with one held-code run a
+       search step, so it runs outside CI; the serial trim on transistors is not run (pending).
    * - R11
      - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.
      - serious
@@ -233,4 +233,5 @@ so and the finding has a row in ``signoff/pending``.
      - The duty bench cannot settle the detector's filters within its budget.
      - serious
      - Each code is found from the buffer's crossings, with the comparator's offset applied inside the search.
-     - Duty bench (``make duty``, doc/blocks/duty.md), outside CI for its CPU time (pending).
+     - Duty bench (``make duty``, doc/blocks/duty.md): each read is a run with the codes held from time zero,
+       outside CI for its CPU time (pending).
