@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty duty-serial lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -107,6 +107,15 @@ duty: setup extract
 			--cells $(DUTY_CELLS) $(PYTHON) benches/duty.py > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
 		grep -E "^(trim_err_pct|untrim_err_pct|cpu_s) = " $$log; \
 	done
+
+# Run the serial trim of buffer 0 through the transistor detector at tt, mismatch seed 1, outside CI
+# The logic's trim engine runs through d_cosim, and the buffer's code sweep gives the parallel search's code.
+# It takes about 55 CPU-minutes; the log is build/duty-serial.log.
+duty-serial: setup extract
+	@mkdir -p build; log=build/duty-serial.log; echo "serial duty trim at tt, mismatch seed 1: $$log"; \
+	$(PYTHON) benches/handrun.py --corner tt --seed 1 --dir build/duty-serial --cells dutydet,buf,replica \
+		$(PYTHON) benches/dutyserial.py > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
+	grep -E "^[a-z_0-9]+ = " $$log
 
 # Sweep the ring over seven control points at the typical corner and plot its tuning curves
 tuning-plot: setup extract
