@@ -15,7 +15,7 @@ for folder in (ROOT / "benches", ROOT):
 import dutydet  # noqa: E402
 import dutytrim  # noqa: E402
 import ring  # noqa: E402
-from spicerun import Context, SimulationError, figure, read_table  # noqa: E402
+from spicerun import Context, SimulationError, figure  # noqa: E402
 from pllmeasure import MeasurementError, duty_cycle  # noqa: E402
 
 FREQUENCY = 3.2e9
@@ -41,18 +41,22 @@ STORE_EDGE = 1 + DECISIONS * STEP_CYCLES
 RESET_END = 12e-9
 START_EDGE = 4
 READ_BEFORE = (40e-9, 5e-9)
-STORED_READ = (5e-9, 25e-9)
+STORED_READ = (10e-9, 30e-9)
 
 SERIAL_VECTORS = ["v(i0p)", "v(i0n)", "v(dec)", "v(clk)", "v(swap)", "v(s0)", "v(s1)", "v(s2)", "v(s3)",
                   "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(busy)", "v(finished)",
                   "v(xdet.mean0p)", "v(xdet.mean0n)"]
 SWEEP_VECTORS = ["v(i0p)", "v(i0n)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)"]
 
-# Code sweep of the parallel search
+# Code sweep of the parallel search: zero and up from the start, then -1 and down
+# The one sign change gets a longer settle, because in a first sweep the duty was still moving by 0.1%
+# 6 ns after a sign change to magnitude zero.
 SWEEP_START = 20e-9
 SWEEP_HOLD = 6e-9
 SWEEP_SETTLE = 3e-9
-SWEEP_CODES = list(range(-(dutytrim.TOP - 1), dutytrim.TOP))
+SIGN_HOLD = 16e-9
+SIGN_SETTLE = 10e-9
+SWEEP_CODES = list(range(dutytrim.TOP)) + list(range(-1, -dutytrim.TOP, -1))
 
 # Detector divider nodes whose mismatch must match between the trip deck and the trim decks
 DRAW_NODES = ["v(xdet.edgelow)", "v(xdet.edgemiddle)", "v(xdet.edgehigh)"]
@@ -183,18 +187,30 @@ def logic_lines(ctx, times):
         f".save {' '.join(SERIAL_VECTORS)}"])
 
 
+def sweep_windows():
+    """Each sweep code's start, read window and end."""
+    windows, time = [], SWEEP_START
+    for index, value in enumerate(SWEEP_CODES):
+        signed = index > 0 and (value < 0) != (SWEEP_CODES[index - 1] < 0)
+        hold, settle = (SIGN_HOLD, SIGN_SETTLE) if signed else (SWEEP_HOLD, SWEEP_SETTLE)
+        windows.append({"value": value, "start": time, "begin": time + settle, "end": time + hold})
+        time += hold
+    return windows
+
+
 def sweep_lines(ctx, times):
     """Each trial code in turn from bench sources, select 0 and swap 0, for the parallel search."""
     vddl = ctx.vddl
     lines = ["* Select 0, swap 0", *(f"vs{bit}bar s{bit}bar 0 {vddl}" for bit in range(4)), f"vswapbar swapbar 0 {vddl}",
              "", "* Trim codes, one every hold"]
+    windows = sweep_windows()
     for bit in range(BITS):
-        points, level = [(0, vddl)], vddl
-        for index, value in enumerate(SWEEP_CODES):
-            new = vddl * (1 - dutytrim.buffer_bits(value)[bit])
-            time = SWEEP_START + index * SWEEP_HOLD
+        level = vddl * (1 - dutytrim.buffer_bits(windows[0]["value"])[bit])
+        points = [(0, level)]
+        for window in windows[1:]:
+            new = vddl * (1 - dutytrim.buffer_bits(window["value"])[bit])
             if new != level:
-                points += [(time, level), (time + 0.1e-9, new)]
+                points += [(window["start"], level), (window["start"] + 0.1e-9, new)]
                 level = new
         lines.append(f"vt{bit}bar t{bit}bar 0 {pwl(points)}")
     lines += ["",
@@ -302,11 +318,10 @@ def mv_per_pct(swing):
 
 def parallel(ctx, trips):
     """Duty at every trial code from one sweep, then both swap states' searches by the duty bench's rule."""
-    data = read_table(ctx.folder / "sweep.txt")
+    data = dutydet.table(ctx.folder / "sweep.txt")
     readings = {}
-    for index, value in enumerate(SWEEP_CODES):
-        begin = SWEEP_START + index * SWEEP_HOLD + SWEEP_SETTLE
-        end = SWEEP_START + (index + 1) * SWEEP_HOLD
+    for window in sweep_windows():
+        value, begin, end = window["value"], window["begin"], window["end"]
         held = code_at(data, (begin + end) / 2, ctx.vddl, f"sweep code {value:+d}")
         if held != value:
             raise MeasurementError(f"the sweep held code {held:+d} where {value:+d} was scheduled")
@@ -398,7 +413,7 @@ def main():
     trip_text, trips = trip_points(ctx)
 
     # Run the parallel sweep and the serial trim on one netlist
-    sweep_times = {"step": step, "stop": SWEEP_START + len(SWEEP_CODES) * SWEEP_HOLD}
+    sweep_times = {"step": step, "stop": sweep_windows()[-1]["end"] + 1e-9}
     serial_times = {"step": step, "stop": plan["stop"]}
     sweep_deck = deck(ctx, "Trim code sweep of buffer 0", sweep_lines(ctx, sweep_times))
     serial_deck = deck(ctx, "Serial duty trim of buffer 0 through the detector", logic_lines(ctx, serial_times))
@@ -419,7 +434,7 @@ def main():
     readings, parallel_codes = parallel(ctx, trips)
     sweep_cpu = ctx.cpu_seconds - before
     parallel_value = dutytrim.stored(*parallel_codes)
-    for value in SWEEP_CODES:
+    for value in sorted(SWEEP_CODES):
         duty, swing = readings[value]
         print(f"# code {value:+3d}: duty {duty:.3f}%, swing {swing * 1e3:.1f} mV", flush=True)
     print(f"# parallel: swap 0 ends on {dutytrim.value_of(parallel_codes[0]):+d}, swap 1 on "
@@ -428,7 +443,7 @@ def main():
     before = ctx.cpu_seconds
     (ctx.folder / "serial.txt").unlink(missing_ok=True)
     ctx.run("serial_trim", serial_deck, minutes=120)
-    steps, serial_codes, serial_value, serial_duty, serial_swing = serial(read_table(ctx.folder / "serial.txt"),
+    steps, serial_codes, serial_value, serial_duty, serial_swing = serial(dutydet.table(ctx.folder / "serial.txt"),
                                                                           ctx.vddl, plan)
     serial_cpu = ctx.cpu_seconds - before
     print("# decision  swap  trial  duty (%)  detector input (mV)  dec", flush=True)

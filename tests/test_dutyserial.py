@@ -108,3 +108,14 @@ def test_serial_fails_on_a_short_run():
     data = {name: values[keep] for name, values in data.items()}
     with pytest.raises(MeasurementError, match="ended"):
         dutyserial.serial(data, VDDL, plan)
+
+
+def test_sweep_covers_every_code_once():
+    print("code sweep of the parallel search")
+    windows = dutyserial.sweep_windows()
+    assert sorted(window["value"] for window in windows) == list(range(-15, 16))
+    for before, after in zip(windows, windows[1:]):
+        assert after["start"] == pytest.approx(before["end"])
+        settle = after["begin"] - after["start"]
+        signed = (before["value"] < 0) != (after["value"] < 0)
+        assert settle == pytest.approx(dutyserial.SIGN_SETTLE if signed else dutyserial.SWEEP_SETTLE)
