@@ -82,7 +82,12 @@ so and the finding has a row in ``signoff/pending``.
      - The duty bench trims in parallel and adds the comparator's residual; the serial trim runs in the model,
        the logic bench and one recorded run.
      - Duty bench (``make duty``): 331 to 947 CPU-seconds a sample, over its 2 minutes, because ngspice restarts the
-       trim transient after every code change; the serial trim on transistors is not run (pending).
+       trim transient after every code change (pending). ``make duty-serial`` runs the serial trim of buffer 0 once
+       at tt with mismatch seed 1: rtl/duty_trim.sv through d_cosim, the detector and the buffer on transistors
+       (schematic), the ring replaced by an ideal 3.2 GHz source with its swing and edge rate. It stored 0 against
+       the parallel search's -1 on a code sweep of the same deck, one step apart, in 4166 CPU-seconds (3651 for the
+       2.19 us transient). The two searches ended on +1 and -3 against +5 and -8, because the detector also sees the
+       trim current's DC shift (duty trim bench guide, Serial trim on transistors).
    * - R11
      - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.
      - serious

@@ -227,7 +227,7 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make lock-plot` | installs the Python packages, compiles the model, takes the settling run at the typical corner from the last `signoff run` (or runs the loop bench alone through `signoff sim` when there is none), and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make duty-serial` | runs the logic's serial trim of buffer 0 (`rtl/duty_trim.sv` through d_cosim with Icarus) through the duty detector on transistors at the typical corner with mismatch seed 1, finds the parallel search's code for the same buffer from a code sweep of the same deck, and fails when the two stored codes are more than one trim step apart; about 55 CPU-minutes, log in `build/duty-serial.log` (see the duty trim bench guide, section Serial trim on transistors) |
+| `make duty-serial` | runs the logic's serial trim of buffer 0 (`rtl/duty_trim.sv` through d_cosim with Icarus) through the duty detector on transistors at the typical corner with mismatch seed 1, finds the parallel search's code for the same buffer from a code sweep of the same deck, and fails when the two stored codes are more than one trim step apart; about 70 CPU-minutes, log in `build/duty-serial.log` (see the duty trim bench guide, section Serial trim on transistors) |
 | `make datasheet` | runs `benches/datasheet.py`, which writes `doc/datasheet.md` from the last whole `signoff run` (`build/signoff/pll`), `signoff/pending` and the plots, and fails when a figure that it needs is missing |
 
 `make gds` draws the ring's and the replica's layouts (`build/gds/`), and `make extract` extracts them and reduces

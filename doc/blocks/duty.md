@@ -73,3 +73,54 @@ Every one of the twelve samples trims within the specification's 1.5% and its 0.
 Every sample trims within the specification's 1.5% and its 0.8% stretch at tt. The detector's trip points are 7 to 18 mV (1.2 to 3.2% of duty) and of opposite sign in the two swap states, so the two searches of a phase end 4 to 14 codes apart and their mean cancels all but about 0.05% of duty. No phase reached the end of its trim range. The buffer swing in this bench is 273 to 285 mV in the samples that run band 0011 and 298 to 305 mV in the one that runs band 0010.
 
 The bench takes 775 to 883 CPU seconds a sample at tt, far over its budget of 2 CPU-minutes. Every sample stalled 8 times, and each stall restarted the trim transient from time zero, so the 23 ns of the final run cost about 125 ns of simulation in all (roughly 6 CPU seconds a nanosecond).
+
+## Serial trim on transistors
+
+The logic trims one phase at a time through the shared detector, and this bench cannot afford that (about 21 us of simulation for the ten phases). `make duty-serial` therefore runs the serial trim once, for buffer 0, and checks that it stores the code that the bench's parallel search finds for the same buffer. It runs at tt with mismatch seed 1 through benches/handrun.py, and the logic's own trim engine decides every step: rtl/duty_trim.sv with its decision and reset synchronisers and the register block, compiled by Icarus and run through d_cosim, drives the detector's select and swap and the buffer's trim code through kit inverters and reads dec at every reference edge. The comparator clock is the logic's reference. The run covers phase 0 from the start pulse to the store, ten decisions of 21 cycles (2.19 us).
+
+| Part | How it is simulated |
+|---|---|
+| Duty detector (spice/dutydet.spice) | transistors, kit tt models with mismatch |
+| Buffer 0 (spice/buf.spice) with its PHY selector copy | transistors, kit tt models with mismatch |
+| Kit inverters of the clock, select, swap, trim code and dec load | transistors, kit tt models with mismatch |
+| Trim engine (rtl/duty_trim.sv, sync_bit, reset_sync, registers) | Icarus through d_cosim |
+| Ring phase 0 | ideal differential trapezoid at 3.2 GHz, exactly 50% duty, 2.187 to 2.452 V on each line, 117 ps edges (0 to 100%) |
+| Buffer bias vbn | a source at the replica's own operating point for the seed, 1.5057 V |
+| Detector inputs 1 to 9, vctrl | tied as in the detector bench |
+
+The ring stand-in takes its swing and edge rate from op0 and on0 of the free-running bench at tt (`signoff sim signoff/ring.toml freerun --corner tt`, extracted ring, 3.119 GHz): each line swings 265 mV, and op0 - on0 rises from 10% to 90% in 93.5 ps. The ring was left out for its cost. In 30 ns probes of the deck (`benches/dutyserial.py --cost 30`) the detector and one buffer cost 2.97 CPU-seconds a nanosecond at 100 steps a period and 1.63 at 50, the start included, and the ring with its real loads would add about 1.5, so the 2.19 us would have taken about two CPU-hours. The trim decks run at 50 steps a period. The deck with the extracted replica as bias found no operating point, and every trim deck finds its own by a short transient (see the design notes).
+
+The parallel search follows the duty bench. The detector bench's trip-point search (12 steps from 12 mV, four repeats at 0.1 mV) gives the comparator's trip point in each swap state, and a code sweep of the same deck, without alter, holds each of the 31 codes in turn (6 ns each, 16 ns after the one sign change) and reads the buffer's duty from its output crossings. The duty bench's search rule then runs on that table, with the trip point converted to duty through the buffer's own swing. The three decks place the detector in the same position of the netlist, so it draws the same mismatch in each, and the bench checks this on the detector's window divider, which sits at 0.951425, 1.253176 and 1.551721 V in all three. The bench fails when a decision is not a logic level, when a code of the logic does not follow the decisions read at the detector, when a read window is missing, or when the two stored codes are more than one step apart.
+
+The figures come from `make duty-serial` at revision 3e270ab (schematic buffer and detector, no extracted cells in the trim decks).
+
+| Figure | Serial trim (logic, detector) | Parallel search (code sweep) |
+|---|---|---|
+| Trip point, swap 0 / swap 1 (mV) | comparator on transistors | +16.43 / -16.93 (trip search) |
+| Swap-0 search ends on | +1 | +5 |
+| Swap-1 search ends on | -3 | -8 |
+| Stored code | 0 | -1 |
+| Duty at the stored code (%) | 50.473 | 49.958 |
+| Difference of the stored codes (trim steps) | +1 | |
+| CPU (s) | 3651 (2.19 us) | 383 (the sweep, 217 ns) |
+
+The logic's ten decisions, with the duty of buffer 0 read in the serial run over the 35 ns before each sample and the filtered difference at detector input 0 over the same window:
+
+| Decision | Swap | Trial code | Duty in the serial run (%) | Filtered input 0 (mV) | dec |
+|---|---|---|---|---|---|
+| 1 | 0 | +0 | 50.452 | +3.09 | 0 |
+| 2 | 1 | +0 | 50.452 | +3.08 | 0 |
+| 3 | 0 | +8 | 54.183 | +61.66 | 1 |
+| 4 | 1 | -8 | 46.728 | -55.23 | 1 |
+| 5 | 0 | +4 | 52.262 | +32.20 | 1 |
+| 6 | 1 | -4 | 48.560 | -25.99 | 1 |
+| 7 | 0 | +2 | 51.352 | +17.46 | 1 |
+| 8 | 1 | -2 | 49.487 | -11.26 | 0 |
+| 9 | 0 | +1 | 50.937 | +10.71 | 0 |
+| 10 | 1 | -3 | 49.004 | -18.88 | 1 |
+
+The whole target took 4166 CPU-seconds. In the sweep the duty rises from 43.18% at code -15 to 57.73% at +15, a mean step of 0.485%, more than the buffer bench's 0.388% because the ring stand-in's edges are slower than that bench's source. Code 0 gives 50.35%. The trip points are 2.93% and -3.02% of duty at the buffer's 280 mV swing, so the parallel search ends each search about 3% of duty from 50%, and both of its codes sit about half a step inside their brackets.
+
+The serial trim stored 0, one step from the parallel search's -1, which meets the design review's test (R10) of one step. Its two searches, however, ended on +1 and -3, not on +5 and -8. The comparator decided as its trip points predict (at swap 0 it read 17.46 mV above 16.43 mV as high and 10.71 mV as low), but the filtered difference at the detector moved about 7.3 mV a trim step (3.09 mV at code 0, 61.66 mV at +8), while 2 x swing x (D - 0.5) gives about 2.6 mV a step. The trim current also shifts the DC level of the output that it is drawn from (about 8 mV a step on a load, see the buffer's guide), and the detector averages that shift with the duty. The duty bench's conversion of a trip point to duty through the swing alone therefore moves each search too far, by 4 to 5 steps here, and the two errors cancel in the mean only as far as the shift is the same for both signs. The duty at the serial trim's stored code is 50.47%, and at the parallel search's 49.96%.
+
+The log of this run also holds lines of a second copy of the same command, which ran in the same folder and was stopped during its serial transient. Both copies ran the same decks, and their trip points, divider check and sweep agree line for line. The figures above come from the copy that finished.
