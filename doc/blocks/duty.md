@@ -76,7 +76,7 @@ The bench takes 775 to 883 CPU seconds a sample at tt, far over its budget of 2 
 
 ## Serial trim on transistors
 
-The logic trims one phase at a time through the shared detector, and this bench cannot afford that (about 21 us of simulation for the ten phases). `make duty-serial` therefore runs the serial trim once, for buffer 0, and checks that it stores the code that the bench's parallel search finds for the same buffer. It runs at tt with mismatch seed 1 through benches/handrun.py, and the logic's own trim engine decides every step: rtl/duty_trim.sv with its decision and reset synchronisers and the register block, compiled by Icarus and run through d_cosim, drives the detector's select and swap and the buffer's trim code through kit inverters and reads dec at every reference edge. The comparator clock is the logic's reference. The run covers phase 0 from the start pulse to the store, ten decisions of 21 cycles (2.19 us).
+The logic trims one phase at a time through the shared detector, and this bench cannot afford that (about 21 us of simulation for the ten phases). `make duty-serial` therefore runs the serial trim once, for buffer 0, and checks that it stores a code within one trim step of the code that the bench's parallel search finds for the same buffer. It runs at tt with mismatch seed 1 through benches/handrun.py, and the logic's own trim engine decides every step: rtl/duty_trim.sv with its decision and reset synchronisers and the register block, compiled by Icarus and run through d_cosim, drives the detector's select and swap and the buffer's trim code through kit inverters and reads dec at every reference edge. The comparator clock is the logic's reference. The run covers phase 0 from the start pulse to the store, ten decisions of 21 cycles (2.19 us).
 
 | Part | How it is simulated |
 |---|---|
