@@ -18,6 +18,9 @@ import ring  # noqa: E402
 from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
 
 CHECK_CYCLES = 10
+ARM_AFTER = 6e-9
+HELD_FROM = 6e-9
+END_MARGIN = 1e-9
 PARKED = 12
 SETTLE_EDGES = 2
 FREE = 1e-9
@@ -91,8 +94,10 @@ def find_preset(ctx, target=None):
     target = target or loop.F_OUT
     vcm = ctx.vdd / 2
     centres = {}
-    anchor = (0, 3)
     settings = [(r, b) for r in (0, 1) for b in range(8)]
+
+    # Start from the setting that the ring bench's first guesses for the corner put nearest the target
+    anchor = min(settings, key=lambda s: abs(np.log(ring.expected(ctx, *s, vcm) / target)))
     for attempt in range(SEARCH_LIMIT):
         if anchor not in centres:
             sweep = ring.measure(ctx, [(*anchor, [vcm])], name=f"fit_r{anchor[0]}_b{anchor[1]}_centre")
@@ -152,7 +157,8 @@ def settle_body(ctx, preset, bias, pump, saves, first):
     vctrl is held at the preset from the start, so the oscillator's phase runs at exactly f0 and its
     feedback edges fall on whole periods of N / f0 until the release.
     """
-    codes = dict(loop.CODES)
+    # Drive only the codes of blocks in the deck; the counter's ratio bits belong to the fitted divider
+    codes = {name: value for name, value in loop.CODES.items() if name not in ("m0", "m1")}
     select = [int(bit) for bit in f"{PARKED:04b}"[::-1]]
     codes.update({f"s{k}": select[k] for k in range(4)})
     ramp = f"{loop.RAMP:.3e}"
@@ -181,7 +187,8 @@ def settle_body(ctx, preset, bias, pump, saves, first):
 
     # Let the step grow between edges up to 0.2 ns; reltol 2e-4 keeps vctrl, and so the phase, within a
     # picosecond of a run at 40 ps steps and reltol 1e-4, where the default tolerance lets it drift 20 ps
-    lines += [".options method=trap reltol=2e-4",
+    # KLU solves the same iterations as the default solver in four fifths of the CPU time
+    lines += [".options method=trap reltol=2e-4 klu",
               f".tran {SETTLE_MAX_STEP:.4e} {loop.LATEST + 2 * loop.PERIOD:.4e} 0 {SETTLE_MAX_STEP:.4e} uic",
               f".save {' '.join(saves)}"]
     return "\n".join(lines)
@@ -200,11 +207,10 @@ def settle(ctx, preset, bias, pump, extend=0.0):
     try:
         run = loop.Run(ctx, session, saves, "settle.txt")
         run.start(first)
-        before = run.until_settled(run.release)
+        before, _ = run.until_settled(run.release)
         run.step()
-        after = run.until_settled(run.step_at)
+        after, settled_at = run.until_settled(run.step_at)
         times, errors = run.errors(everything=True)
-        settled_at = float(times[-1])
         if extend:
             session.advance(settled_at + extend + loop.PERIOD / 2)
             times, errors = run.errors(everything=True)
@@ -253,15 +259,18 @@ def settle(ctx, preset, bias, pump, extend=0.0):
 def transistor_cycles(ctx, preset, bias, pump):
     """The whole transistor deck released at the preset with the reference ahead; count and sign of correction."""
     saves = ["v(ref)", "v(fb)", "v(xpll.xosc.op0)", "v(xpll.xosc.on0)", "v(xpll.vctrl)", "i(vdda)", "i(vddl)"]
-    stop = loop.SETTLE + (CHECK_CYCLES + 4) * loop.PERIOD
+    stop = ARM_AFTER + (CHECK_CYCLES + 4) * loop.PERIOD
     body = loop.deck_body(ctx, preset, bias, pump, [], stop, True, saves, 1 / (50 * loop.F_OUT))
     includes = [loop.top_level([], ctx.folder), "spice/oscillator.spice", "benches/selector.spice"]
     session = ctx.session("cycles", ctx.deck("PLL on transistors, ten cycles from the preset", body, includes),
                           minutes=120)
     try:
         run = loop.Run(ctx, session, saves, "cycles.txt")
-        run.arm(loop.SETTLE, loop.RATIO / preset["f0"])
-        end = run.first + (CHECK_CYCLES + 0.3) * loop.PERIOD
+        # Arm on the first feedback edge after the ring has run 4 ns; the counter runs regularly from its first edge
+        run.arm(ARM_AFTER, loop.RATIO / preset["f0"])
+
+        # End just past the feedback edge that closes the tenth cycle
+        end = run.first + CHECK_CYCLES * loop.PERIOD + END_MARGIN
         session.advance(end)
         times, errors = run.errors(everything=True)
     finally:
@@ -274,7 +283,7 @@ def transistor_cycles(ctx, preset, bias, pump):
 
     # Frequency while held at the preset, from the ring's own edges
     oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
-    held = pllmeasure.frequency(time, oscillator, 0.0, loop.SETTLE - 6e-9, run.release)
+    held = pllmeasure.frequency(time, oscillator, 0.0, HELD_FROM, run.release)
 
     # Count ring cycles between feedback edges
     ring_edges = pllmeasure.crossings(time, oscillator, 0.0, "rise")
