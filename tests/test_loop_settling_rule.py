@@ -1,14 +1,16 @@
 """Settling rule of the loop bench's settling run"""
-import sys
+import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.append(str(ROOT / "benches"))
 
-import loop  # noqa: E402
+# Load the bench's loop module by its path, because the model has a module of the same name
+SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
 
 PS = 1e-12
 
