@@ -33,9 +33,6 @@ SEARCH_LIMIT = 5
 REFINE_LIMIT = 3
 REFINE_TOLERANCE = 5e-4
 
-# KLU reads the ring within 1e-8 of the default solver's frequency in two thirds of the CPU time
-RING_STARTS = ["option klu"]
-
 
 
 # Find the replica's bias point
@@ -101,8 +98,7 @@ def find_preset(ctx, target=None):
     anchor = min(settings, key=lambda s: abs(np.log(ring.expected(ctx, *s, vcm) / target)))
     for attempt in range(SEARCH_LIMIT):
         if anchor not in centres:
-            sweep = ring.measure(ctx, [(*anchor, [vcm])], name=f"fit_r{anchor[0]}_b{anchor[1]}_centre",
-                                 starts=RING_STARTS)
+            sweep = ring.measure(ctx, [(*anchor, [vcm])], name=f"fit_r{anchor[0]}_b{anchor[1]}_centre")
             centres[anchor] = sweep.settings[0]["points"][0]
             print(f"fit: range {anchor[0]} band {anchor[1]} runs {centres[anchor]['freq'] / 1e9:.4f} GHz at vcm",
                   file=sys.stderr, flush=True)
@@ -116,8 +112,7 @@ def find_preset(ctx, target=None):
         raise SimulationError(f"no nearest setting found in {SEARCH_LIMIT} measurements")
 
     # Fit a quadratic over the window ends and centre
-    ends = ring.measure(ctx, [(*best, [vcm - 0.4, vcm + 0.4])], name=f"fit_r{best[0]}_b{best[1]}_ends",
-                        starts=RING_STARTS)
+    ends = ring.measure(ctx, [(*best, [vcm - 0.4, vcm + 0.4])], name=f"fit_r{best[0]}_b{best[1]}_ends")
     points = [ends.settings[0]["points"][0], centres[best], ends.settings[0]["points"][1]]
     volts = np.array([p["vctrl"] for p in points])
     freqs = np.array([p["freq"] for p in points])
@@ -136,8 +131,7 @@ def find_preset(ctx, target=None):
     # Refine vctrl on the ring itself
     # The quadratic through points 0.4 V apart misses the tuning curve by up to 0.2% between them.
     for attempt in range(1, REFINE_LIMIT + 1):
-        sweep = ring.measure(ctx, [(*best, [vctrl])], name=f"fit_r{best[0]}_b{best[1]}_refine_{attempt}",
-                             starts=RING_STARTS)
+        sweep = ring.measure(ctx, [(*best, [vctrl])], name=f"fit_r{best[0]}_b{best[1]}_refine_{attempt}")
         found = sweep.settings[0]["points"][0]["freq"]
         print(f"fit: {found / 1e9:.5f} GHz at {vctrl:.4f} V, {(found / target - 1) * 100:+.3f}% from the target",
               file=sys.stderr, flush=True)

@@ -48,11 +48,10 @@ through 200 Ohm, inside the range that the detector accepts (see the detector's 
 ## Ten cycles on transistors
 
 The whole deck starts from zero with the same holds. A 1 mA current pulse on the ring nodes at 2 ns starts the ring
-as a travelling wave. The run goes on in 2 ns pieces until it passes the first feedback edge after 6 ns, then places
+as a travelling wave. The run goes on in 2 ns pieces until it passes the first feedback edge after 12 ns, then places
 the reference so that its first edge comes 300 ps before the next feedback edge (one fitted feedback period later),
-with the clearing edge between them, and lets go 1 ns before that edge. The counter runs regularly from its first
-edge, so the cycle after it already holds 32 ring cycles. The run ends 1 ns after the tenth reference cycle, past the
-feedback edge that closes it. Every feedback
+with the clearing edge between them, and lets go 1 ns before that edge. The run ends 1 ns after the tenth reference
+cycle, past the feedback edge that closes it. Every feedback
 cycle must hold exactly 32 ring cycles, and the error must shrink towards zero while vctrl moves the right way. The
 ring frequency while the loop is held is read from op0 - on0 between 6 ns and the release. The power is the mean of
 both supplies over the last five cycles, with the selector loads on their own supply.

@@ -41,3 +41,29 @@ not kept. The search takes 80 to 90 of the bench's 1160 to 1390 CPU-seconds at t
 the ten transistor cycles (686 s) take the rest.
 
 Runs: loop bench at tt at commit 67a042d and with the search above (figures above).
+
+## Cuts of the loop bench's CPU time
+
+The loop bench took 1559 s (tt), 1567 s (slow) and 1815 s (fast) of CPU in the clean-clone CI of cae5c1d against
+its budget of 24 CPU-minutes (1440 s). Four cuts were kept.
+
+| Cut | Part | Effect on the work |
+|---|---|---|
+| KLU solver (`.options klu`, `option klu` before the ring decks' transient) | settling run, ten cycles, ring decks of the preset search | same iterations and time points as the default solver; back to back on the same decks, 20% less CPU on 100 ns of the settling deck (43.8 against 54.9 s), 15% less on 3 ns of the whole deck (26.6 against 31.2 s) and 35% less on one ring deck (27.7 against 42.6 s); the ring deck's frequency moved by 7e-9 |
+| the settling rule checked at every edge, advancing only by the cycles that it still needs | settling run | the step and the end come at the first edge where the rule holds, where the checks every ten cycles ran up to nine cycles past it each time; 40041 against 42697 time points at tt |
+| the ten-cycle run ends 1 ns after its tenth reference cycle | ten cycles | 2 ns less of the whole deck, the feedback edge that closes the tenth cycle still inside the run |
+| the preset search starts at the setting that the ring bench's first guesses put nearest the target | preset search | at tt the same first setting as before (0011); at slow and fast the fixed start at 0011 was two or more settings away, so one or more centre decks fewer are expected there |
+
+The settling deck also lost the two code inverters of the counter's ratio bits, which drive nothing in that deck.
+
+A release 6 ns after the start instead of 12 ns (arming on the first feedback edge after 6 ns) was tried and not kept.
+At tt the reference then came at 17.7 ns instead of 27.7 ns, which saved 10 ns of the whole deck, but vctrl moved
+-0.27 mV after the first pump pulse against a +281 ps error, so correction_ok read 0, and cycles_step_err_pct rose from
+12.0 to 19.2.
+
+Under load the CPU time of the same deck varies by 20 to 55% (the model decks, which did not change, took 71.9 s in
+the first run and 111.6 s in the second), so the runs below are compared part by part, and the time points show the
+work itself. The load average over the runs was 7 to 10 on 8 cores.
+
+| Part | base_tt | cut_tt | cut2_tt |
+|---|---|---|---|
