@@ -42,7 +42,10 @@ One window alone would pass at the extreme of the overshoot, where the error's s
 asks for ten in a row. Between checks the run advances by only the cycles that the rule still needs, so it stops
 at the first edge where the rule holds. The hold and static errors are taken over the last 20 cycles of the settled run, and the spur
 from the oscillator's cycle count over the same cycles. The step is limited to 0.2 ns with reltol 2e-4 (see the note
-on the settling run's step). The reference is a 100 MHz PWL of 1.2 V with 125 ps edges (100 ps from 10 to 90%)
+on the settling run's step). The settling run and the ten cycles solve with KLU, which takes the same iterations as
+the default solver in 15 to 20% less CPU time. The ring decks of the preset search keep the default solver, because
+with KLU the deck of 0011 stopped on a time step too small at tt (see the note on the loop's CPU budget). The
+reference is a 100 MHz PWL of 1.2 V with 125 ps edges (100 ps from 10 to 90%)
 through 200 Ohm, inside the range that the detector accepts (see the detector's guide).
 
 ## Ten cycles on transistors

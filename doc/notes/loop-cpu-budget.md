@@ -45,25 +45,75 @@ Runs: loop bench at tt at commit 67a042d and with the search above (figures abov
 ## Cuts of the loop bench's CPU time
 
 The loop bench took 1559 s (tt), 1567 s (slow) and 1815 s (fast) of CPU in the clean-clone CI of cae5c1d against
-its budget of 24 CPU-minutes (1440 s). Four cuts were kept.
+its budget of 24 CPU-minutes (1440 s). Three cuts were kept.
 
 | Cut | Part | Effect on the work |
 |---|---|---|
-| KLU solver (`.options klu`, `option klu` before the ring decks' transient) | settling run, ten cycles, ring decks of the preset search | same iterations and time points as the default solver; back to back on the same decks, 20% less CPU on 100 ns of the settling deck (43.8 against 54.9 s), 15% less on 3 ns of the whole deck (26.6 against 31.2 s) and 35% less on one ring deck (27.7 against 42.6 s); the ring deck's frequency moved by 7e-9 |
-| the settling rule checked at every edge, advancing only by the cycles that it still needs | settling run | the step and the end come at the first edge where the rule holds, where the checks every ten cycles ran up to nine cycles past it each time; 40041 against 42697 time points at tt |
-| the ten-cycle run ends 1 ns after its tenth reference cycle | ten cycles | 2 ns less of the whole deck, the feedback edge that closes the tenth cycle still inside the run |
-| the preset search starts at the setting that the ring bench's first guesses put nearest the target | preset search | at tt the same first setting as before (0011); at slow and fast the fixed start at 0011 was two or more settings away, so one or more centre decks fewer are expected there |
+| KLU solver (`.options klu`) | settling run, ten cycles | the same iterations and time points as the default solver; back to back on the same decks, 20% less CPU on 100 ns of the settling deck (43.8 against 54.9 s) and 15% less on 3 ns of the whole deck (26.6 against 31.2 s) |
+| the settling rule checked at every edge, advancing only by the cycles that it still needs | settling run | the step and the end come at the first edge where the rule holds, where checks every ten cycles ran up to nine cycles past it each time; 40041 against 42697 time points at tt |
+| the ten-cycle run ends 1 ns after its tenth reference cycle instead of 3 ns | ten cycles | 2 ns less of the whole deck; the feedback edge that closes the tenth cycle stays inside the run |
 
-The settling deck also lost the two code inverters of the counter's ratio bits, which drive nothing in that deck.
+The preset search now starts at the setting that the ring bench's first guesses for the corner put nearest the
+target. At tt that is 0011, where the fixed start already was, so tt reads the same five decks. At slow and fast the
+guess is 0111 and 1101, where the fixed start at 0011 lay two or more settings away, so one or more centre decks fewer
+are expected there; this has not been run. The settling deck also lost the two code inverters of the counter's ratio
+bits, which drive nothing in that deck.
 
-A release 6 ns after the start instead of 12 ns (arming on the first feedback edge after 6 ns) was tried and not kept.
-At tt the reference then came at 17.7 ns instead of 27.7 ns, which saved 10 ns of the whole deck, but vctrl moved
--0.27 mV after the first pump pulse against a +281 ps error, so correction_ok read 0, and cycles_step_err_pct rose from
-12.0 to 19.2.
+Two further cuts were tried at tt and not kept.
 
-Under load the CPU time of the same deck varies by 20 to 55% (the model decks, which did not change, took 71.9 s in
-the first run and 111.6 s in the second), so the runs below are compared part by part, and the time points show the
-work itself. The load average over the runs was 7 to 10 on 8 cores.
+- KLU in the ring decks of the preset search. On the 0010 centre deck it read the same frequency (within 7e-9) in
+  27.7 against 42.6 CPU-seconds, but the 0011 centre deck stopped on "timestep too small" in the replica's xqd at
+  38 ps (run cut2_tt).
+- A release 6 ns after the start of the ten-cycle run instead of 12 ns (arming on the first feedback edge after 6 ns).
+  The reference then came at 17.7 ns instead of 27.7 ns, which saved 10 ns of the whole deck, but vctrl moved
+  -0.27 mV after the first pump pulse against a +280 ps error, so correction_ok read 0, and cycles_step_err_pct rose
+  from 12.0 to 19.2 (run cut_tt).
 
-| Part | base_tt | cut_tt | cut2_tt |
-|---|---|---|---|
+Each run below is `signoff sim signoff/pll.toml loop --corner tt` with the extracted ring and replica, the rest on
+the schematic. base_tt is revision df65e6d, and cut_tt is revision 9c61b4e, which holds the three kept cuts, the
+search start and the 6 ns release. Its preset search and settling run are those of the kept code, and its ten cycles
+are not. The load average was 7 to 10 on 8 cores. Under that load the CPU time of an unchanged deck varied by up to
+55% (the model's pump deck took 46.5 s in base_tt and 71.1 s in cut_tt), so the time points of the settling run show
+its work better than its CPU time.
+
+| Part | base_tt (s) | cut_tt (s) |
+|---|---|---|
+| preset search, five ring decks, unchanged | 181.1 | 215.2 |
+| replica and pump operating points | 4.4 | 4.7 |
+| settling run | 1246.2 (42697 time points, end at 2.72 us) | 1107.7 (40041 time points, end at 2.55 us) |
+| ten cycles | 1390.2 (released at 26.7 ns, end at 130.7 ns) | 1209.9 (released at 16.7 ns, end at 118.7 ns, not kept) |
+| model decks | 71.9 | 111.6 |
+| cpu_s | 2894 | 2649 |
+
+| Figure | base_tt | cut_tt |
+|---|---|---|
+| preset_vctrl_v | 1.3459 | 1.3459 |
+| fit_kvco_ghz_per_v | 0.8075 | 0.8075 |
+| hold_err_ps | 14.31 | 15.59 |
+| static_err_ps | 13.80 | 15.07 |
+| ref_spur_dbc | -57.72 | -57.60 |
+| release_overshoot_ps | 28.29 | 28.59 |
+| release_within_20ps_ns | 490 | 480 |
+| slope_before_step_ps | 0.038 | 0.016 |
+| slope_at_end_ps | 0.0085 | 0.0038 |
+| step_time_us | 1.4297 | 1.3797 |
+| settle_end_us | 2.72 | 2.55 |
+| count_ok | 1 | 1 |
+| correction_ok | 1 | 0 (6 ns release, not kept) |
+| power_mw | 52.80 | 52.79 |
+| held_freq_ghz | 3.2058 | 3.2062 |
+| fit_diff_pct | 0.182 | 0.193 |
+| settle_step_err_pct | 3.90 | 3.65 |
+| cycles_step_err_pct | 11.98 | 19.17 (6 ns release) |
+| step_err_pct | 11.98 | 19.17 (6 ns release) |
+| step_err_detuned_pct | 51.0 | 56.0 |
+| detune_shift_pct | 0.41 | 0.35 |
+
+The hold and static errors rose by 1.3 ps. Up to the step both runs stay within 0.85 ps of each other, which is
+the settling run's own numerical spread (see the note on its step), and KLU's rounding differs from the default
+solver's. The error still falls by about a picosecond over the 20 cycles after the rule first holds (0.1 ps a cycle
+allows 2 ps), and base_tt ended 12 cycles later after the step (130 cycles against 118), where its error had come
+down to 13.7 ps while cut_tt's read 15.0 to 15.4 ps. Both stay well inside 50 and 20 ps.
+
+The ten cycles with KLU, the 12 ns release and the 1 ns end have not been run at tt. At fast the kept code ran as run
+cut_fast (see below). Slow has not been run.
