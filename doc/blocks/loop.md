@@ -16,12 +16,13 @@ bench therefore makes the two runs that the specification allows in its place, a
 
 The bench finds its own preset, so no table of lock points is kept. It measures the ring at vcm in the setting that
 the ring bench's first guesses for the corner put nearest 3.2 GHz, moves to the setting that the measurement points
-to, and stops when the nearest setting has been measured. Each point is read over eight periods after two periods of settling. It then reads that setting at the
-window ends (vcm ± 0.4 V), fits a quadratic through the three points, and solves it for 3.2 GHz. The quadratic
-misses the tuning curve by up to 0.2% between its points, so the bench then reads the ring at that vctrl and moves
-vctrl by the fitted gain until the ring runs within 0.05% of 3.2 GHz (at most three readings). The quadratic keeps
-the gain and curvature of the behavioural oscillator. The ten cycles on transistors check the preset: the ring
-frequency in the whole deck, held at the preset, must lie within 0.3% of 3.2 GHz (row loop_fit).
+to, and stops when the nearest setting has been measured. Each point is read over eight periods after two periods of
+settling. It then reads that setting at the window ends (vcm ± 0.4 V), fits a quadratic through the three points, and
+solves it for 3.2 GHz. The quadratic misses the tuning curve by up to 0.2% between its points, so the bench then
+reads the ring at that vctrl and moves vctrl by the fitted gain until the ring runs within 0.05% of 3.2 GHz (at most
+three readings). The quadratic keeps the gain and curvature of the behavioural oscillator. The ten cycles on
+transistors check the preset: the ring frequency in the whole deck, held at the preset, must lie within 0.3% of 3.2
+GHz (row loop_fit).
 
 ## Settling run
 
@@ -39,25 +40,25 @@ decide during the run when to apply the reference step and when to stop.
 | settled again | the run ends at the first edge where the same holds after the step, and fails if that has not happened by 4 us |
 
 One window alone would pass at the extreme of the overshoot, where the error's slope goes through zero, so the bench
-asks for ten in a row. Between checks the run advances by only the cycles that the rule still needs, so it stops
-at the first edge where the rule holds. The hold and static errors are taken over the last 20 cycles of the settled run, and the spur
-from the oscillator's cycle count over the same cycles. The step is limited to 0.2 ns with reltol 2e-4 (see the note
-on the settling run's step). The settling run and the ten cycles solve with KLU, which takes the same iterations as
-the default solver in 15 to 20% less CPU time. The ring decks of the preset search keep the default solver, because
-with KLU the deck of 0011 stopped on a time step too small at tt (see the note on the loop's CPU budget). The
-reference is a 100 MHz PWL of 1.2 V with 125 ps edges (100 ps from 10 to 90%)
-through 200 Ohm, inside the range that the detector accepts (see the detector's guide).
+asks for ten in a row. Between checks the run advances by only the cycles that the rule still needs, so it stops at
+the first edge where the rule holds. The hold and static errors are taken over the last 20 cycles of the settled run,
+and the spur from the oscillator's cycle count over the same cycles. The step is limited to 0.2 ns with reltol 2e-4
+(see the note on the settling run's step). The settling run and the ten cycles solve with KLU, which takes the same
+iterations as the default solver in 15 to 20% less CPU time. The ring decks of the preset search keep the default
+solver, because with KLU the deck of 0011 stopped on a time step too small at tt (see the note on the loop's CPU
+budget). The reference is a 100 MHz PWL of 1.2 V with 125 ps edges (100 ps from 10 to 90%) through 200 Ohm, inside
+the range that the detector accepts (see the detector's guide).
 
 ## Ten cycles on transistors
 
 The whole deck starts from zero with the same holds. A 1 mA current pulse on the ring nodes at 2 ns starts the ring
 as a travelling wave. The run goes on in 2 ns pieces until it passes the first feedback edge after 12 ns, then places
 the reference so that its first edge comes 300 ps before the next feedback edge (one fitted feedback period later),
-with the clearing edge between them, and lets go 1 ns before that edge. The run ends 1 ns after the tenth reference
-cycle, past the feedback edge that closes it. Every feedback
-cycle must hold exactly 32 ring cycles, and the error must shrink towards zero while vctrl moves the right way. The
-ring frequency while the loop is held is read from op0 - on0 between 6 ns and the release. The power is the mean of
-both supplies over the last five cycles, with the selector loads on their own supply.
+with the clearing edge between them, and lets go 1 ns before that edge. It runs ten reference cycles and ends 1 ns
+after the reference edge that closes the tenth, past the feedback edge that follows it. Every feedback cycle must
+hold exactly 32 ring cycles, and the error must shrink towards zero while vctrl moves the right way. The ring
+frequency while the loop is held is read from op0 - on0 between 6 ns and the release. The power is the mean of both
+supplies over the last five cycles, with the selector loads on their own supply.
 
 ## Figures
 
