@@ -92,10 +92,8 @@ def find_preset(ctx, target=None):
     target = target or loop.F_OUT
     vcm = ctx.vdd / 2
     centres = {}
+    anchor = (0, 3)
     settings = [(r, b) for r in (0, 1) for b in range(8)]
-
-    # Start from the setting that the ring bench's first guesses for the corner put nearest the target
-    anchor = min(settings, key=lambda s: abs(np.log(ring.expected(ctx, *s, vcm) / target)))
     for attempt in range(SEARCH_LIMIT):
         if anchor not in centres:
             sweep = ring.measure(ctx, [(*anchor, [vcm])], name=f"fit_r{anchor[0]}_b{anchor[1]}_centre")

@@ -15,14 +15,13 @@ bench therefore makes the two runs that the specification allows in its place, a
 ## Preset
 
 The bench finds its own preset, so no table of lock points is kept. It measures the ring at vcm in the setting that
-the ring bench's first guesses for the corner put nearest 3.2 GHz, moves to the setting that the measurement points
-to, and stops when the nearest setting has been measured. Each point is read over eight periods after two periods of
-settling. It then reads that setting at the window ends (vcm ± 0.4 V), fits a quadratic through the three points, and
-solves it for 3.2 GHz. The quadratic misses the tuning curve by up to 0.2% between its points, so the bench then
-reads the ring at that vctrl and moves vctrl by the fitted gain until the ring runs within 0.05% of 3.2 GHz (at most
-three readings). The quadratic keeps the gain and curvature of the behavioural oscillator. The ten cycles on
-transistors check the preset: the ring frequency in the whole deck, held at the preset, must lie within 0.3% of 3.2
-GHz (row loop_fit).
+it expects nearest 3.2 GHz, moves to the setting that the measurement points to, and stops when the nearest setting
+has been measured. Each point is read over eight periods after two periods of settling. It then reads that setting at
+the window ends (vcm ± 0.4 V), fits a quadratic through the three points, and solves it for 3.2 GHz. The quadratic
+misses the tuning curve by up to 0.2% between its points, so the bench then reads the ring at that vctrl and moves
+vctrl by the fitted gain until the ring runs within 0.05% of 3.2 GHz (at most three readings). The quadratic keeps
+the gain and curvature of the behavioural oscillator. The ten cycles on transistors check the preset: the ring
+frequency in the whole deck, held at the preset, must lie within 0.3% of 3.2 GHz (row loop_fit).
 
 ## Settling run
 

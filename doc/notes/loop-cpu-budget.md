@@ -53,17 +53,18 @@ its budget of 24 CPU-minutes (1440 s). Three cuts were kept.
 | the settling rule checked at every edge, advancing only by the cycles that it still needs | settling run | the step and the end come at the first edge where the rule holds, where checks every ten cycles ran up to nine cycles past it each time; 40041 against 42697 time points at tt |
 | the ten-cycle run ends 1 ns after its tenth reference cycle instead of 3 ns | ten cycles | 2 ns less of the whole deck; the feedback edge that closes the tenth cycle stays inside the run |
 
-The preset search now starts at the setting that the ring bench's first guesses for the corner put nearest the
-target. At tt that is 0011, where the fixed start already was, so tt reads the same five decks. At slow and fast the
-guess is 0111 and 1101, where the fixed start at 0011 lay two or more settings away, so one or more centre decks fewer
-are expected there; this has not been run. The settling deck also lost the two code inverters of the counter's ratio
-bits, which drive nothing in that deck.
+The settling deck also lost the two code inverters of the counter's ratio bits, which drive nothing in that deck.
 
-Two further cuts were tried at tt and not kept.
+Three further cuts were tried and not kept.
 
 - KLU in the ring decks of the preset search. On the 0010 centre deck it read the same frequency (within 7e-9) in
   27.7 against 42.6 CPU-seconds, but the 0011 centre deck stopped on "timestep too small" in the replica's xqd at
   38 ps (run cut2_tt).
+- A preset search that starts at the setting that the ring bench's first guesses for the corner put nearest the
+  target, in place of 0011. At tt the guess is 0011 itself. At fast it read 1101 at 3.2889 GHz, estimated 1100 at
+  3.097 GHz from the typical band step, and stopped on 1101 at 1.2123 V, where the search from 0011 ends on a
+  setting that held 3.2 GHz at 1.4125 V in CI. The stopping rule trusts the estimate of the neighbour that it has not
+  read, so the end depends on the start (run cut_fast).
 - A release 6 ns after the start of the ten-cycle run instead of 12 ns (arming on the first feedback edge after 6 ns).
   The reference then came at 17.7 ns instead of 27.7 ns, which saved 10 ns of the whole deck, but vctrl moved
   -0.27 mV after the first pump pulse against a +280 ps error, so correction_ok read 0, and cycles_step_err_pct rose
