@@ -119,7 +119,7 @@ down to 13.7 ps while cut_tt's read 15.0 to 15.4 ps. Both stay well inside 50 an
 The ten cycles with KLU, the 12 ns release and the 1 ns end have not been run at tt, and slow has not been run.
 
 Run cut_fast (`signoff sim signoff/pll.toml loop --corner fast`, revision 57acf25) holds the kept cuts and the
-guessed search start, so its preset is 1101 at 1.2123 V, not the setting of the CI run. Its preset search took 237 s
+guessed search start, so its preset is 1101 at 1.2123 V, not the setting of the CI run. Its preset search took 234 s
 in four ring decks. Its settling run with KLU took 1033 s, stepped at 1.12 us and ended at 2.26 us, and read
 hold_err_ps 10.84, static_err_ps 10.01, ref_spur_dbc -61.89, release_overshoot_ps 39.9, release_within_20ps_ns 510,
 slope_before_step_ps 0.065 and slope_at_end_ps 0.034, beside 10.3, 10.0, -62.0, 39.5, 500, 0.022 and 0.005 in the
