@@ -123,4 +123,6 @@ guessed search start, so its preset is 1101 at 1.2123 V, not the setting of the 
 in four ring decks. Its settling run with KLU took 1033 s, stepped at 1.12 us and ended at 2.26 us, and read
 hold_err_ps 10.84, static_err_ps 10.01, ref_spur_dbc -61.89, release_overshoot_ps 39.9, release_within_20ps_ns 510,
 slope_before_step_ps 0.065 and slope_at_end_ps 0.034, beside 10.3, 10.0, -62.0, 39.5, 500, 0.022 and 0.005 in the
-clean-clone CI of 7152490 at fast.
+clean-clone CI of 7152490 at fast. Its ten cycles with KLU and the 1 ns end took 1346.8 s (released at 26.2 ns,
+end at 128.2 ns) and read count_ok 1, correction_ok 1, power_mw 62.13, held_freq_ghz 3.2053 and fit_diff_pct 0.166,
+beside 1, 1, 62.2, 3.2049 and 0.15 in that CI run. The model part had not ended when this note was written.
