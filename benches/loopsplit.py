@@ -18,6 +18,7 @@ import ring  # noqa: E402
 from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
 
 CHECK_CYCLES = 10
+END_MARGIN = 1e-9
 PARKED = 12
 SETTLE_EDGES = 2
 FREE = 1e-9
@@ -152,7 +153,8 @@ def settle_body(ctx, preset, bias, pump, saves, first):
     vctrl is held at the preset from the start, so the oscillator's phase runs at exactly f0 and its
     feedback edges fall on whole periods of N / f0 until the release.
     """
-    codes = dict(loop.CODES)
+    # Drive only the codes of blocks in the deck; the counter's ratio bits belong to the fitted divider
+    codes = {name: value for name, value in loop.CODES.items() if name not in ("m0", "m1")}
     select = [int(bit) for bit in f"{PARKED:04b}"[::-1]]
     codes.update({f"s{k}": select[k] for k in range(4)})
     ramp = f"{loop.RAMP:.3e}"
@@ -181,7 +183,8 @@ def settle_body(ctx, preset, bias, pump, saves, first):
 
     # Let the step grow between edges up to 0.2 ns; reltol 2e-4 keeps vctrl, and so the phase, within a
     # picosecond of a run at 40 ps steps and reltol 1e-4, where the default tolerance lets it drift 20 ps
-    lines += [".options method=trap reltol=2e-4",
+    # KLU solves the same iterations as the default solver in four fifths of the CPU time
+    lines += [".options method=trap reltol=2e-4 klu",
               f".tran {SETTLE_MAX_STEP:.4e} {loop.LATEST + 2 * loop.PERIOD:.4e} 0 {SETTLE_MAX_STEP:.4e} uic",
               f".save {' '.join(saves)}"]
     return "\n".join(lines)
@@ -200,11 +203,10 @@ def settle(ctx, preset, bias, pump, extend=0.0):
     try:
         run = loop.Run(ctx, session, saves, "settle.txt")
         run.start(first)
-        before = run.until_settled(run.release)
+        before, _ = run.until_settled(run.release)
         run.step()
-        after = run.until_settled(run.step_at)
+        after, settled_at = run.until_settled(run.step_at)
         times, errors = run.errors(everything=True)
-        settled_at = float(times[-1])
         if extend:
             session.advance(settled_at + extend + loop.PERIOD / 2)
             times, errors = run.errors(everything=True)
@@ -261,7 +263,9 @@ def transistor_cycles(ctx, preset, bias, pump):
     try:
         run = loop.Run(ctx, session, saves, "cycles.txt")
         run.arm(loop.SETTLE, loop.RATIO / preset["f0"])
-        end = run.first + (CHECK_CYCLES + 0.3) * loop.PERIOD
+
+        # End just past the feedback edge that closes the tenth cycle
+        end = run.first + CHECK_CYCLES * loop.PERIOD + END_MARGIN
         session.advance(end)
         times, errors = run.errors(everything=True)
     finally:
