@@ -322,7 +322,7 @@ def pump_charge(ctx, vctrl, skews=(-20e-12, 0.0, 20e-12)):
     offsets = [0.0] * pfd.WARMUP + skews
     fb_times = [time + skew for time, skew in zip(ref_times, offsets)]
     name = f"model_pump_{int(round(vctrl * 1000))}"
-    cycles, wave = pfd.run_cycles(ctx, name, f"Phase detector and pump at {vctrl:.3f} V", vctrl, ref_times, fb_times)
+    cycles, wave, _ = pfd.run_cycles(ctx, name, f"Phase detector and pump at {vctrl:.3f} V", vctrl, ref_times, fb_times)
     done = [cycle["skew"] for cycle in cycles]
     charges = [cycle["charge"] for cycle in cycles]
     for skew, charge in zip(done, charges):
