@@ -240,3 +240,35 @@ so and the finding has a row in ``signoff/pending``.
      - Each code is found from the buffer's crossings, with the comparator's offset applied inside the search.
      - Duty bench (``make duty``, doc/blocks/duty.md): each read is a run with the codes held from time zero,
        outside CI for its CPU time (pending).
+   * - T1, T5
+     - The ring falls 12.1% from -40 to 125 C at a fixed setting and vctrl, so a calibration at one end of the
+       temperature range loses the control window at the other.
+     - serious
+     - Loads of rppd in series with rhigh, with the replica's resistor built the same way, hold the drift at a
+       fixed setting within 2.5% over -40 to 125 C in both ranges; a smaller band step is the next means.
+     - Not built yet: the ring bench has no drift_pct row, and `make ramp` runs one direction only (extracted
+       ring: 13.8% drift, vctrl leaves the window at 13.0 C). Pending (review_T1, review_R5).
+   * - T2, T6
+     - The static error (13.9 / 5.7 / 10.0 ps) has no budget of its parts, and the hold switch's leakage changes
+       sign with the lock vctrl.
+     - serious
+     - A signed budget of the static error at each corner's lock vctrl, a T-switch for the hold switch, matched
+       UP and DN paths, at most 10 ps at every corner.
+     - Not built yet: the budget, the T-switch, the 10 ps stretch row and the settling runs at slow near
+       vcm - 0.3 V and vcm + 0.3 V. Pending (review_T2).
+   * - T3, T7
+     - The remaining benches and faults barely fit 240 CPU-minutes, and two cores cannot pack them.
+     - serious
+     - Every bench within its share of the architecture's table, 240 CPU-minutes the ceiling and 210 the aim.
+     - .ci/run prints each bench's CPU time and the whole (benches/cputime.py).
+   * - T4
+     - The bench code imports itself through sys.path edits, and two modules are named loop.py.
+     - minor
+     - One importable package for what benches and the model share; thin commands with no sys.path edits.
+     - Not built yet. Pending (review_T4).
+   * - T8
+     - The tails would follow the new load mix while other swings and the degeneration stay rppd.
+     - serious
+     - Every resistor whose drop follows a tail current takes the same rppd and rhigh mix, or its block a bias
+       of its own.
+     - Not built yet, with T1. Pending (review_T1).
