@@ -70,6 +70,30 @@ def duty_cycle(t, vp, vn, start=None, stop=None):
     return 100.0 * high.sum() / (rises[-1] - rises[0])
 
 
+def period_mean(t, vp, vn, start=None, stop=None):
+    """Mean of vp - vn in V over the whole periods between its first and last rising zero crossing in [start, stop].
+
+    This is the DC level that a low-pass filter of vp - vn settles to, read without the filter. It needs
+    at least one whole period.
+    """
+    t, vp = waveform(t, vp, "vp")
+    t, vn = waveform(t, vn, "vn")
+    start, stop = window(t, start, stop)
+    difference = vp - vn
+    rises = crossings(t, difference, 0.0, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise MeasurementError(f"{rises.size} rising edges between {start:g} and {stop:g}, at least 2 needed")
+    if rises.size > 2:
+        regular("rising edge", rises)
+
+    # Integrate from crossing to crossing, the ends interpolated onto the trace
+    inside = (t > rises[0]) & (t < rises[-1])
+    times = np.concatenate(([rises[0]], t[inside], [rises[-1]]))
+    values = np.concatenate(([0.0], difference[inside], [0.0]))
+    return float(np.trapezoid(values, times) / (rises[-1] - rises[0]))
+
+
 def worst_duty_error(duties):
     """Index and signed error in % (duty - 50) of the duty cycle farthest from 50%; the first wins a tie."""
     values = samples("duty cycles", duties)

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from pllmeasure import (MeasurementError, crossings, duty_cycle, frequency,
-                        pair_spacing_errors, phase_spacing_error, worst_duty_error)
+from pllmeasure import (MeasurementError, crossings, duty_cycle, frequency, pair_spacing_errors, period_mean,
+                        phase_spacing_error, worst_duty_error)
 
 PS = 1e-12
 
@@ -166,6 +166,51 @@ def test_duty_cycle_two_periods_coarse_steps():
     t = np.linspace(0, 6 * period, 6 * 100 + 1)
     d, _ = clock(t, period, 0.487, 40 * PS, delay=11 * PS)
     assert duty_cycle(t, d, 0.5 + 0 * t, start=2 * period, stop=4.2 * period) == pytest.approx(48.7, abs=0.02)
+
+
+# Average over whole periods
+@pytest.mark.parametrize("duty", [46.0, 50.0, 53.5])
+def test_period_mean_of_a_clock_follows_its_duty(duty):
+    print(f"period mean at {duty}% duty")
+    period = 312.5 * PS
+    t = np.linspace(0, 12 * period, 12 * 200 + 1)
+    d, _ = clock(t, period, duty / 100, 30 * PS, delay=23 * PS)
+    vp, vn = 2.35 + 0.15 * (2 * d - 1), 2.35 - 0.15 * (2 * d - 1)
+    # Levels of +-0.3 V give 0.6 V x (D - 0.5) with symmetric ramps
+    assert period_mean(t, vp, vn, start=period, stop=11 * period) == pytest.approx(0.6 * (duty / 100 - 0.5), abs=2e-5)
+    assert period_mean(t, vn, vp, start=period, stop=11 * period) == pytest.approx(-0.6 * (duty / 100 - 0.5), abs=2e-5)
+
+
+def test_period_mean_reads_an_offset_not_the_crossings():
+    print("period mean of a shifted sine")
+    period = 400 * PS
+    t = np.linspace(0, 7.3 * period, 7301)
+    # A DC shift moves the mean by its whole size, whatever the window's phase
+    for shift in (0.012, -0.031):
+        v = 0.2 * np.sin(2 * np.pi * t / period + 0.4) + shift
+        assert period_mean(t, v, 0 * t) == pytest.approx(shift, abs=2e-5)
+        assert period_mean(t, v, 0 * t, start=1.3 * period, stop=3.2 * period) == pytest.approx(shift, abs=2e-5)
+
+
+def test_period_mean_rejects_short_and_garbled_input():
+    print("period mean, bad input")
+    period = 1e-9
+    t = np.linspace(0, 10e-9, 10001)
+    d, _ = clock(t, period, 0.5, 50 * PS, delay=0.3e-9)
+    with pytest.raises(MeasurementError, match="at least 2 needed"):
+        period_mean(t, d, 0.5 + 0 * t, start=1.0e-9, stop=2.2e-9)
+    glitched = d.copy()
+    glitched[(t > 4.9e-9) & (t < 4.95e-9)] = 1.0
+    with pytest.raises(MeasurementError, match="glitch or missing"):
+        period_mean(t, glitched, 0.5 + 0 * t)
+    nan = d.copy()
+    nan[10] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        period_mean(t, nan, 0.5 + 0 * t)
+    with pytest.raises(MeasurementError, match="never crosses"):
+        period_mean(t, d, 2.0 + 0 * t)
+    with pytest.raises(MeasurementError, match="points for"):
+        period_mean(t, d, 0.5 + 0 * t[:-1])
 
 
 # Pick the worst duty cycle
