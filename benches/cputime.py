@@ -1,31 +1,46 @@
 """CPU time of each bench run"""
+import os
 import re
 import sys
 from pathlib import Path
 
 RUN = re.compile(r"^(\S+): ([0-9.]+) s CPU$", re.M)
 
-# Budget of one run in CPU-minutes, from the architecture's run-time table
+# Design guide of one run in CPU-minutes, from the architecture's run-time table
 # The drawn blocks' configuration has 5 minutes in all for its three corners of each bench.
-BUDGETS = {"ring": 10, "model": 9, "loop": 24, "duty": 2, "spacing": 2, "logic": 1, "flow": 10,
-           "freerun": 1.5, "replica": 0.1}
+GUIDES = {"ring": 9, "model": 9, "loop": 24, "duty": 2.8, "spacing": 1.5, "logic": 1, "flow": 10,
+          "buftrack": 1, "freerun": 1.5, "replica": 0.1}
 
-# Budget in CPU-minutes that benches share over all their runs
+# Guide in CPU-minutes that benches share over all their runs
 SHARED = {("divchain", "pfd", "tspc", "dutydet"): 16}
+
+# Budget of the whole of CI, faults and drawn blocks included
 LIMIT_MINUTES = 240
+WALL_LIMIT_MINUTES = 60
 
 
-def whole(path):
-    """CPU time of the whole of CI, from the second line of the shell's `times` (its children)."""
+def whole(path, wall_seconds):
+    """CPU time of the whole of CI, from the second line of the shell's `times` (its children), and its wall time."""
     lines = Path(path).read_text().split("\n")
     found = re.findall(r"(\d+)m([0-9.]+)s", lines[1] if len(lines) > 1 else "")
     if len(found) != 2:
         print(f"cputime: no children's times in {path}")
         return 1
+    try:
+        wall = float(wall_seconds) / 60
+    except (TypeError, ValueError):
+        print(f"cputime: wall time {wall_seconds!r} is not a number of seconds")
+        return 1
+    if wall <= 0:
+        print(f"cputime: wall time {wall_seconds!r} is not positive")
+        return 1
     minutes = sum(int(m) + float(s) / 60 for m, s in found)
     verdict = "within" if minutes <= LIMIT_MINUTES else "OVER"
+    wall_verdict = "within" if wall <= WALL_LIMIT_MINUTES else "OVER"
     print(f"whole CI: {minutes:.1f} CPU-minutes, build, tests, sign-off and planted faults included; "
           f"{verdict} the {LIMIT_MINUTES}-minute budget")
+    print(f"whole CI: {wall:.1f} minutes of wall time on {os.cpu_count()} cores; "
+          f"{wall_verdict} the {WALL_LIMIT_MINUTES}-minute budget")
     return 0
 
 
@@ -35,7 +50,7 @@ def main(folder):
     if not logs:
         print(f"cputime: no bench logs under {folder}/spec")
         return 1
-    print(f"{'bench':<12} {'corner':<14} {'decks':>5} {'CPU s':>9} {'budget s':>9}")
+    print(f"{'bench':<12} {'corner':<14} {'decks':>5} {'CPU s':>9} {'guide s':>9}")
     total = 0.0
     shared = dict.fromkeys(SHARED, 0.0)
     for log in logs:
@@ -47,23 +62,23 @@ def main(folder):
         if group:
             shared[group] += seconds
             budget, flag = "shared", ""
-        elif bench in BUDGETS:
-            budget = f"{BUDGETS[bench] * 60:.0f}"
-            flag = "" if seconds <= BUDGETS[bench] * 60 else "  over budget"
+        elif bench in GUIDES:
+            budget = f"{GUIDES[bench] * 60:.0f}"
+            flag = "" if seconds <= GUIDES[bench] * 60 else "  over guide"
         else:
-            budget, flag = "", "  no budget"
+            budget, flag = "", "  no guide"
         print(f"{bench:<12} {corner:<14} {len(runs):>5} {seconds:>9.1f} {budget:>9}{flag}")
 
-    # Report the shared budgets
+    # Report the shared guides
     for names, minutes in SHARED.items():
         if shared[names]:
             verdict = "within" if shared[names] <= minutes * 60 else "over"
-            print(f"{', '.join(names)}: {shared[names] / 60:.1f} CPU-minutes in all, {verdict} their {minutes}")
+            print(f"{', '.join(names)}: {shared[names] / 60:.1f} CPU-minutes in all, {verdict} their guide of {minutes}")
     print(f"total of these runs: {total / 60:.1f} CPU-minutes")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) > 2 and sys.argv[1] == "--whole":
-        sys.exit(whole(sys.argv[2]))
+    if len(sys.argv) > 3 and sys.argv[1] == "--whole":
+        sys.exit(whole(sys.argv[2], sys.argv[3]))
     sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pll"))
