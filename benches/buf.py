@@ -7,18 +7,48 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from divchain import BIAS, cml_clock, waveforms  # noqa: E402
-from pllmeasure import MeasurementError, crossings, duty_cycle  # noqa: E402
+from ring import seed  # noqa: E402
+from pllmeasure import MeasurementError, crossings, duty_cycle, period_mean, rise_time  # noqa: E402
 from spicerun import Context, SimulationError, figure  # noqa: E402
 
 FREQUENCY = 3.2e9
-CYCLES = 16
-SETTLE = 6
-CODES = (-15, -8, -7, -4, -1, 0, 1, 4, 7, 8, 15)
+CYCLES = 12
+SETTLE = 4
+BLOCK_CYCLES = 24
+BLOCK_SETTLE = 6
+CODES = tuple(range(-15, 16))
+
+# Ramp of the ring-like source as a share of the period
+# The ring's own nodes rise in about 93 ps (10 to 90%) at 3.2 GHz, and a 0.37 ramp behind 400 ohm gives that.
+RING_EDGE = 0.37
 
 
-def code_drive(index, code):
-    """Trim bits for one buffer, each from a bench source through a kit inverter on vddl."""
-    bits = [(abs(code) >> bit) & 1 for bit in range(4)] + [1 if code > 0 else 0]
+def ring_clock(frequency, positive, negative, duty=0.5, edge=RING_EDGE, delay=0.0):
+    """A ring-like CML source: 1 mA steered into 400 ohm loads to vdda, high for duty x period between mid-ramps."""
+    period = 1.0 / frequency
+    rise = edge * period
+    # Pull the current from the positive side while it is low
+    width = (1 - duty) * period - rise
+    if width <= 0 or duty * period - rise <= 0:
+        raise SimulationError(f"a {duty:.2f} duty leaves no flat top for {edge:.2f} ramps")
+    return f"""
+* clock source, 400 ohm to vdda, {frequency / 1e9:.3f} GHz, {100 * duty:.1f}% duty
+rsrc{positive} vdda {positive} 400
+rsrc{negative} vdda {negative} 400
+csrc{positive} {positive} vss 20f
+csrc{negative} {negative} vss 20f
+isrc{positive} {positive} vss pulse(0 1m {delay:.6e} {rise:.6e} {rise:.6e} {width:.6e} {period:.6e})
+isrc{negative} {negative} vss pulse(1m 0 {delay:.6e} {rise:.6e} {rise:.6e} {width:.6e} {period:.6e})
+"""
+
+
+def code_drive(index, code, sign=None):
+    """Trim bits for one buffer, each from a bench source through a kit inverter on vddl.
+
+    The sign bit t4 is 1 for code zero and above, as the logic sets it, unless sign is given.
+    """
+    sign = (1 if code >= 0 else 0) if sign is None else sign
+    bits = [(abs(code) >> bit) & 1 for bit in range(4)] + [sign]
     lines = []
     for bit, value in enumerate(bits):
         lines.append(f"vcode{index}_{bit} code{index}_{bit}n vss {{vddl*{1 - value}}}")
@@ -26,17 +56,26 @@ def code_drive(index, code):
     return "\n".join(lines)
 
 
+def buffer_lines(index, duty=0.5, supply="vdda"):
+    """One buffer at its own trim inputs with its selector copy, driven by its own ring-like source."""
+    trims = " ".join(f"t{index}_{bit}" for bit in range(5))
+    return "\n".join([ring_clock(FREQUENCY, f"in{index}p", f"in{index}n", duty),
+                      f"xbuf{index} {supply} vss in{index}p in{index}n out{index}p out{index}n vbn {trims} buf",
+                      f"xsel{index} vdda vss out{index}p out{index}n selector"])
+
+
 def trim_deck(ctx):
+    """Every code from -15 to +15, and code zero with the sign bit low, each buffer on its own source."""
     period = 1.0 / FREQUENCY
     step = period / 200
-    parts = ["vdda vdda 0 {vdd}", "vddl vddl 0 {vddl}", "vss vss 0 0", BIAS]
+    parts = ["vdda vdda 0 {vdd}", "vddl vddl 0 {vddl}", "vss vss 0 0", BIAS, seed(ctx)]
     for index, code in enumerate(CODES):
-        parts.append(cml_clock(FREQUENCY, f"in{index}p", f"in{index}n"))
         parts.append(code_drive(index, code))
-        trims = " ".join(f"t{index}_{bit}" for bit in range(5))
-        parts.append(f"xbuf{index} vdda vss in{index}p in{index}n out{index}p out{index}n vbn {trims} buf")
-        parts.append(f"xsel{index} vdda vss out{index}p out{index}n selector")
-    vectors = " ".join(f"v(out{index}p) v(out{index}n)" for index in range(len(CODES)))
+        parts.append(buffer_lines(index))
+    low_zero = len(CODES)
+    parts.append(code_drive(low_zero, 0, sign=0))
+    parts.append(buffer_lines(low_zero))
+    vectors = " ".join(f"v(out{index}p) v(out{index}n)" for index in range(len(CODES) + 1))
     parts.append(f"""
 .options method=trap
 .control
@@ -86,7 +125,7 @@ xdload sload vss ck1p ck1n vbn divload
 .control
 set wr_singlescale
 set wr_vecnames
-tran {step:.6e} {(CYCLES + 8) * period:.6e} 0 {step:.6e}
+tran {step:.6e} {BLOCK_CYCLES * period:.6e} 0 {step:.6e}
 wrdata blocks.dat v(inp) v(inn) v(bufp) v(bufn) v(ck0p) v(ck0n) v(ck1p) v(ck1n) v(out) i(vsbuf) i(vstap0) i(vstap1) i(vsdiv1) i(vsdiv2) i(vsload) i(vsconv) i(vslconv)
 .endc
 """
@@ -109,31 +148,42 @@ def main():
     start = SETTLE * period
 
     # Sweep the trim code
-    print(f"buffer trim sweep at {ctx.corner}, {len(CODES)} codes", file=sys.stderr, flush=True)
+    print(f"buffer trim sweep at {ctx.corner}, codes {CODES[0]} to {CODES[-1]} and zero with t4 low",
+          file=sys.stderr, flush=True)
     ctx.run("trim", trim_deck(ctx))
     table = waveforms(ctx.folder / "trim.dat")
     time = table["time"]
     stop = CYCLES * period
+    count = len(CODES) + 1
     duty = np.array([duty_cycle(time, table[f"v(out{index}p)"], table[f"v(out{index}n)"], start, stop)
-                     for index in range(len(CODES))])
-    for code, value in zip(CODES, duty):
-        print(f"  code {code:+3d}: duty {value:.3f} %", file=sys.stderr, flush=True)
-    # Steps per code, with the carry from 7 to 8 on each side
+                     for index in range(count)])
+    mean = np.array([period_mean(time, table[f"v(out{index}p)"], table[f"v(out{index}n)"], start, stop)
+                     for index in range(count)])
+    source_edge = rise_time(time, table["v(in0p)"], start, stop)
+    for code, value, level in zip(CODES, duty, mean):
+        print(f"  code {code:+3d}: duty {value:.3f} %, mean of outp - outn {1e3 * level:+.2f} mV",
+              file=sys.stderr, flush=True)
+    print(f"  code  -0 (t4 low): duty {duty[-1]:.3f} %, mean {1e3 * mean[-1]:+.2f} mV", file=sys.stderr, flush=True)
+
+    # Steps per code, the carries and the sign change included
     codes = np.array(CODES)
-    steps = np.diff(duty) / np.diff(codes)
+    duty, low_zero = duty[:-1], duty[-1]
+    mean = mean[:-1]
+    steps = np.diff(duty)
+    mean_steps = np.diff(mean)
     untrimmed = duty[list(CODES).index(0)]
     mean_step = (duty[-1] - duty[0]) / (codes[-1] - codes[0])
-    carry = [duty[list(CODES).index(8)] - duty[list(CODES).index(7)],
-             duty[list(CODES).index(-7)] - duty[list(CODES).index(-8)]]
-    print(f"  steps {steps.min():.3f} to {steps.max():.3f} % a code, carry 7 to 8: "
-          f"{carry[0]:.3f} and {carry[1]:.3f} %", file=sys.stderr, flush=True)
+    print(f"  steps {steps.min():.3f} to {steps.max():.3f} % a code, {1e3 * mean_steps.min():.2f} to "
+          f"{1e3 * mean_steps.max():.2f} mV a code; source edge {source_edge * 1e12:.1f} ps",
+          file=sys.stderr, flush=True)
 
     # Run the blocks together
     print(f"block delays and currents at {ctx.corner}", file=sys.stderr, flush=True)
     ctx.run("blocks", block_deck(ctx))
     table = waveforms(ctx.folder / "blocks.dat")
     time = table["time"]
-    stop = (CYCLES + 8) * period
+    start = BLOCK_SETTLE * period
+    stop = BLOCK_CYCLES * period
     source = table["v(inp)"] - table["v(inn)"]
     buffer_delay = delay(time, source, table["v(bufp)"] - table["v(bufn)"], start)
     tap_delay = delay(time, source, table["v(ck0p)"] - table["v(ck0n)"], start)
@@ -147,9 +197,14 @@ def main():
     figure("trim_low_pct", duty[0] - untrimmed)
     figure("trim_high_pct", duty[-1] - untrimmed)
     figure("trim_step_pct", mean_step)
-    figure("trim_step_min_pct", min(steps.min(), *carry))
-    figure("trim_step_max_pct", max(steps.max(), *carry))
-    figure("trim_monotonic", 1.0 if np.all(steps > 0) else 0.0)
+    figure("trim_step_min_pct", steps.min())
+    figure("trim_step_max_pct", steps.max())
+    figure("trim_monotonic", 1.0 if np.all(steps > 0) and np.all(mean_steps > 0) else 0.0)
+    figure("zero_sign_diff_pct", untrimmed - low_zero)
+    figure("mean_step_mv", 1e3 * (mean[-1] - mean[0]) / (codes[-1] - codes[0]))
+    figure("mean_step_min_mv", 1e3 * mean_steps.min())
+    figure("mean_step_max_mv", 1e3 * mean_steps.max())
+    figure("source_edge_ps", source_edge * 1e12)
     figure("buf_delay_ps", buffer_delay * 1e12)
     figure("tapbuf_delay_ps", tap_delay * 1e12)
     figure("tapbuf_dummy_delay_ps", dummy_delay * 1e12)

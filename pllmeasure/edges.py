@@ -94,6 +94,37 @@ def period_mean(t, vp, vn, start=None, stop=None):
     return float(np.trapezoid(values, times) / (rises[-1] - rises[0]))
 
 
+def rise_time(t, v, start=None, stop=None, low=0.1, high=0.9):
+    """Mean time in s from the low to the high share of the swing on rising edges inside [start, stop].
+
+    The swing runs from the least to the largest value inside the window. Each rising crossing of the low
+    level is paired with the next rising crossing of the high level, which must come before the next low
+    crossing. It needs at least two such edges.
+    """
+    t, v = waveform(t, v)
+    start, stop = window(t, start, stop)
+    low, high = number("low", low), number("high", high)
+    if not 0 < low < high < 1:
+        raise MeasurementError(f"levels must satisfy 0 < low < high < 1, not {low:g} and {high:g}")
+    inside = (t >= start) & (t <= stop)
+    bottom, top = float(v[inside].min()), float(v[inside].max())
+    if top <= bottom:
+        raise MeasurementError(f"no swing between {start:g} and {stop:g}")
+    lows = crossings(t, v, bottom + low * (top - bottom), "rise")
+    highs = crossings(t, v, bottom + high * (top - bottom), "rise")
+    lows = lows[(lows >= start) & (lows <= stop)]
+    highs = highs[(highs >= start) & (highs <= stop)]
+    slots = np.searchsorted(highs, lows)
+    whole = slots < highs.size
+    lows, ends = lows[whole], highs[slots[whole]]
+    following = np.append(lows[1:], np.inf)
+    if np.any(ends > following):
+        raise MeasurementError("a rising edge reaches the low level twice before the high level (glitch)")
+    if lows.size < 2:
+        raise MeasurementError(f"{lows.size} whole rising edges between {start:g} and {stop:g}, at least 2 needed")
+    return float(np.mean(ends - lows))
+
+
 def worst_duty_error(duties):
     """Index and signed error in % (duty - 50) of the duty cycle farthest from 50%; the first wins a tie."""
     values = samples("duty cycles", duties)

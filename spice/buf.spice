@@ -1,29 +1,52 @@
 * CML output buffer with duty trim
 .subckt buf vdda vss inp inn outp outn vbn t0 t1 t2 t3 t4
 
-* input pair, two instances a side for matching
-xq1a outn inp tail vss npn13G2 Nx=1
-xq1b outn inp tail vss npn13G2 Nx=1
-xq2a outp inn tail vss npn13G2 Nx=1
-xq2b outp inn tail vss npn13G2 Nx=1
+* first stage, two instances a side for matching
+xq1a mn inp ep vss npn13G2 Nx=1
+xq1b mn inp ep vss npn13G2 Nx=1
+xq2a mp inn en vss npn13G2 Nx=1
+xq2b mp inn en vss npn13G2 Nx=1
 
-* loads, 375 ohm for 300 mV at 16 units
-xrp vdda outp vss rppd w=2u l=2.6u
-xrn vdda outn vss rppd w=2u l=2.6u
+* first stage emitters, split tails of 3 units
+* A trim current drawn from one emitter moves the input crossing by I x R / 2, whatever the pair's gm.
+xre ep en vss rppd w=3.8u l=5.9u   $ 420 ohm, 5 mV a step at half a unit; ring load's l for the same contact share
+xup ep vbn vss vss sg13_hv_nmos w=3u l=1u ng=3 ad=1.02p as=1.02p pd=8.04u ps=8.04u
+xun en vbn vss vss sg13_hv_nmos w=3u l=1u ng=3 ad=1.02p as=1.02p pd=8.04u ps=8.04u
 
-* tail, 16 units
-xu tail vbn vss vss sg13_hv_nmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+* first stage loads, 1 kohm for 300 mV at 6 units
+xrmp vdda mp vss rppd w=1.6u l=5.9u
+xrmn vdda mn vss rppd w=1.6u l=5.9u
 
-* trim magnitude, binary weights of a unit drawn twice as long
-* The least significant device carries about 0.4 of a unit (8 mV on a load), one 0.4% duty step at 3.2 GHz.
-xm0 dac vbn s0 vss sg13_hv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xm1 dac vbn s1 vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xm2 dac vbn s2 vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xm3 dac vbn s3 vss sg13_hv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* output stage, two instances a side for matching
+xq3a outn mp tail vss npn13G2 Nx=1
+xq3b outn mp tail vss npn13G2 Nx=1
+xq4a outp mn tail vss npn13G2 Nx=1
+xq4b outp mn tail vss npn13G2 Nx=1
+
+* output loads, 545 ohm for 300 mV at 11 units, two segments a side
+* Their mismatch moves the mean of outp - outn against the crossings, so each side gets 70 um2 of body.
+xrp1 vdda op1 vss rppd w=5.6u l=5.9u
+xrp2 op1 outp vss rppd w=5.6u l=5.9u
+xrn1 vdda on1 vss rppd w=5.6u l=5.9u
+xrn2 on1 outn vss rppd w=5.6u l=5.9u
+
+* output tail, 11 units
+xu tail vbn vss vss sg13_hv_nmos w=11u l=1u ng=11 ad=3.74p as=3.74p pd=29.48u ps=29.48u
+
+* trim magnitude, binary weights of two tail units in series
+* A pair of l=1u units keeps half a tail unit within 2% over the corners, where one l=2u device gave 0.38 to 0.47.
+xm0 dac vbn m0 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xn0 m0 vbn s0 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xm1 dac vbn m1 vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u
+xn1 m1 vbn s1 vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u
+xm2 dac vbn m2 vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
+xn2 m2 vbn s2 vss sg13_hv_nmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
+xm3 dac vbn m3 vss sg13_hv_nmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u
+xn3 m3 vbn s3 vss sg13_hv_nmos w=8u l=1u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u
 xw0 s0 t0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xw1 s1 t1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xw2 s2 t2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xw3 s3 t3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ switches scaled with their bits
+xw1 s1 t1 vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u
+xw2 s2 t2 vss vss sg13_lv_nmos w=4u l=0.13u ng=4 ad=1.36p as=1.36p pd=10.72u ps=10.72u
+xw3 s3 t3 vss vss sg13_lv_nmos w=8u l=0.13u ng=8 ad=2.72p as=2.72p pd=21.44u ps=21.44u  $ switches scaled with their bits
 
 * sign levels on vdda, signb = not t4, signa = t4, each 0 or vdda
 xis1 signb vbn is1 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -32,9 +55,15 @@ xir1 vdda signb vss rppd w=0.5u l=219u  $ 114 kohm, one unit pulls signb near vs
 xis2 signa signb vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xir2 vdda signa vss rppd w=0.5u l=219u  $ 114 kohm, about 22 uA while t4 is low
 
-* sign steering, t4 = 1 pulls the trim current from outn
-xsn outn signa dac vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ gate at vdda leaves dac near 1.8 V for the magnitude devices
-xsp outp signb dac vss sg13_hv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* sign steering, t4 = 1 pulls the trim current from the inp side's emitter
+xsn ep signa dac vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+xsp en signb dac vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+
+* dummy of the magnitude node on the other emitter
+* A capacitance on one emitter alone moved the duty by 0.1% at fast, so the two zero codes differed.
+xdn ep signb dummy vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+xdp en signa dummy vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+xdm dummy vss vss vss sg13_hv_nmos w=15u l=1u ng=15 ad=5.1p as=5.1p pd=40.2u ps=40.2u   $ drains of the four magnitude devices
 
 * wire estimate
 cwp outp vss 5f

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from pllmeasure import (MeasurementError, crossings, duty_cycle, frequency, pair_spacing_errors, period_mean,
-                        phase_spacing_error, worst_duty_error)
+                        phase_spacing_error, rise_time, worst_duty_error)
 
 PS = 1e-12
 
@@ -348,3 +348,50 @@ def test_pair_errors_reject_garbled_lists():
     text[5] = ["edge"] * 12
     with pytest.raises(MeasurementError, match="not numeric"):
         pair_spacing_errors(text)
+
+
+# Measure rise time
+@pytest.mark.parametrize("ramp_ps", [93.0, 40.0])
+def test_rise_time_of_a_trapezoid(ramp_ps):
+    print(f"10-90% rise of a {ramp_ps} ps ramp")
+    period = 312.5 * PS
+    t = np.linspace(0, 10 * period, 10 * 400 + 1)
+    d, _ = clock(t, period, 0.48, ramp_ps * PS, delay=17 * PS)
+    v = 2.3 + 0.4 * d
+    # A linear ramp passes 10% to 90% in 0.8 of its length
+    assert rise_time(t, v, start=period, stop=9 * period) == pytest.approx(0.8 * ramp_ps * PS, rel=2e-3)
+    assert rise_time(t, v, start=period, stop=9 * period, low=0.2, high=0.8) == pytest.approx(0.6 * ramp_ps * PS,
+                                                                                               rel=2e-3)
+
+
+def test_rise_time_reads_rising_edges_only():
+    print("slow fall, fast rise")
+    t = np.linspace(0, 10e-9, 20001)
+    corners, levels = [], []
+    for k in range(10):
+        corners += [k * 1e-9, k * 1e-9 + 50 * PS, k * 1e-9 + 0.5e-9, k * 1e-9 + 0.9e-9]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    v = np.interp(t, corners, levels)
+    assert rise_time(t, v, start=0.95e-9, stop=9.95e-9) == pytest.approx(40 * PS, rel=1e-2)
+
+
+def test_rise_time_rejects_glitch_flat_and_bad_levels():
+    print("rise time, bad input")
+    period = 1e-9
+    t = np.linspace(0, 10e-9, 10001)
+    d, _ = clock(t, period, 0.5, 100 * PS, delay=0.3e-9)
+    glitched = d.copy()
+    # A dip back below 10% on one rising edge
+    glitched[(t > 4.29e-9) & (t < 4.31e-9)] = 0.0
+    with pytest.raises(MeasurementError, match="glitch"):
+        rise_time(t, glitched, start=1e-9, stop=9e-9)
+    with pytest.raises(MeasurementError, match="no swing"):
+        rise_time(t, 0 * t + 1.0)
+    with pytest.raises(MeasurementError, match="levels must"):
+        rise_time(t, d, low=0.9, high=0.1)
+    with pytest.raises(MeasurementError, match="at least 2 needed"):
+        rise_time(t, d, start=1e-9, stop=2.2e-9)
+    with pytest.raises(MeasurementError, match="non-finite"):
+        rise_time(t, np.where(t > 5e-9, np.nan, d))
+    with pytest.raises(MeasurementError, match="missing"):
+        rise_time(None, d)
