@@ -46,6 +46,7 @@ BENCH_RUNS = {
     "pfd": Run("PFD and pump bench"),
     "tspc": Run("counter bench"),
     "dutydet": Run("detector bench"),
+    "buftrack": Run("buffer tracking bench"),
     "spacing": Run("spacing bench"),
     "duty": Run("duty bench"),
     "logic": Run("logic bench", "rtl"),
