@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from buf import FREQUENCY, buffer_lines, code_drive  # noqa: E402
 from divchain import BIAS, waveforms  # noqa: E402
 from ring import seed  # noqa: E402
-from pllmeasure import (MeasurementError, NoBracket, crossings, duty_cycle, null_crossing, period_mean,  # noqa: E402
+from pllmeasure import (MeasurementError, crossings, duty_cycle, null_crossing, period_mean,  # noqa: E402
                         rise_time)
 from spicerun import Context, SimulationError, figure  # noqa: E402
 
@@ -17,30 +17,32 @@ SOURCES = (48.0, 52.0)
 CYCLES = 10
 SETTLE = 4
 PERIODS = 5
-WIDTH = 5
-MOVES = 2
+DECKS = 6
 TOP = 15
+
+# Start each source at the code where a step of about 0.46% puts the null, and guess the next code from a
+# step of 2.8 mV until two codes are read; both only choose which codes to read.
+FIRST = {48.0: 4, 52.0: -5}
+GUESS_STEP = 2.8e-3
 
 # The buffer's base current loads the source and moves its crossings a little
 SOURCE_TOLERANCE = 0.5
 
-# Start each window where a step of about 0.46% puts the null
-FIRST = {48.0: 2, 52.0: -6}
 
+def deck(ctx, codes, name):
+    """One buffer with its selector copy for each source, every deck with the same instances in the same order.
 
-def deck(ctx, windows, name):
-    """One buffer with its selector copy for each code of each source's window, every source its own."""
+    Under mismatch each instance then draws the same values in every deck, so the codes of one source are
+    read on one buffer.
+    """
     period = 1.0 / FREQUENCY
     step = period / 200
     parts = ["vdda vdda 0 {vdd}", "vddl vddl 0 {vddl}", "vss vss 0 0", BIAS, seed(ctx)]
-    index = 0
     vectors = []
-    for duty, first in windows.items():
-        for code in range(first, first + WIDTH):
-            parts.append(code_drive(index, code))
-            parts.append(buffer_lines(index, duty / 100))
-            vectors.append(f"v(in{index}p) v(in{index}n) v(out{index}p) v(out{index}n)")
-            index += 1
+    for index, duty in enumerate(SOURCES):
+        parts.append(code_drive(index, codes[duty]))
+        parts.append(buffer_lines(index, duty / 100))
+        vectors.append(f"v(in{index}p) v(in{index}n) v(out{index}p) v(out{index}n)")
     parts.append(f"""
 .options method=trap
 .control
@@ -62,69 +64,89 @@ def whole_periods(t, positive, negative, start, stop):
                                f"{PERIODS} needed")
 
 
-def read(ctx, windows, name):
-    """Each buffer's duty (%) and mean of outp - outn (V) over whole periods, and each source's duty and edge."""
-    ctx.run(name, deck(ctx, windows, name))
+def read(ctx, codes, name):
+    """Each source's buffer duty (%), mean of outp - outn (V), source duty (%) and source edge (s)."""
+    ctx.run(name, deck(ctx, codes, name))
     table = waveforms(ctx.folder / f"{name}.dat")
     time = table["time"]
     period = 1.0 / FREQUENCY
     start, stop = SETTLE * period, CYCLES * period
     if time[-1] < stop * (1 - 1e-6):
         raise SimulationError(f"{name} stopped at {time[-1] * 1e9:.4f} ns, before {stop * 1e9:.4f} ns")
-    readings, index = {}, 0
-    for duty, first in windows.items():
-        codes = list(range(first, first + WIDTH))
-        duties, means = [], []
-        for _ in codes:
-            positive, negative = table[f"v(out{index}p)"], table[f"v(out{index}n)"]
-            whole_periods(time, positive, negative, start, stop)
-            duties.append(duty_cycle(time, positive, negative, start, stop))
-            means.append(period_mean(time, positive, negative, start, stop))
-            index += 1
-        source_p, source_n = table[f"v(in{index - 1}p)"], table[f"v(in{index - 1}n)"]
+    readings = {}
+    for index, duty in enumerate(SOURCES):
+        positive, negative = table[f"v(out{index}p)"], table[f"v(out{index}n)"]
+        source_p, source_n = table[f"v(in{index}p)"], table[f"v(in{index}n)"]
+        whole_periods(time, positive, negative, start, stop)
         whole_periods(time, source_p, source_n, start, stop)
         source = duty_cycle(time, source_p, source_n, start, stop)
         if abs(source - duty) > SOURCE_TOLERANCE:
             raise MeasurementError(f"the {duty:g}% source reads {source:.3f}% at its crossings")
-        edge = rise_time(time, source_p, start, stop)
-        readings[duty] = (codes, duties, means, source, edge)
+        readings[duty] = (duty_cycle(time, positive, negative, start, stop),
+                          period_mean(time, positive, negative, start, stop),
+                          source, rise_time(time, source_p, start, stop))
     return readings
+
+
+def next_code(duty, read_so_far):
+    """The next code to read for one source, or None once two neighbouring codes bracket the null."""
+    codes = np.array(sorted(read_so_far), dtype=float)
+    means = np.array([read_so_far[code][1] for code in sorted(read_so_far)])
+    for lower, upper, low, high in zip(codes, codes[1:], means, means[1:]):
+        if upper - lower == 1 and low < 0 <= high:
+            return None
+
+    # Aim at the two codes around the null of a line through the readings
+    if codes.size == 1:
+        slope = GUESS_STEP
+    else:
+        slope = float(np.polyfit(codes, means, 1)[0])
+        if slope <= 0:
+            raise MeasurementError(f"source {duty:g}%: the mean does not rise over codes "
+                                   f"{', '.join(f'{code:+.0f}' for code in codes)}")
+    null = codes[-1] - means[-1] / slope
+    if not -TOP <= null <= TOP:
+        raise MeasurementError(f"source {duty:g}%: the null lies near code {null:+.1f}, outside the trim range")
+    below = min(max(int(np.floor(null)), -TOP), TOP - 1)
+    unread = [code for code in (below, below + 1) if code not in read_so_far]
+    if not unread:
+        raise MeasurementError(f"source {duty:g}%: codes {below:+d} and {below + 1:+d} are read but do not "
+                               f"bracket the null")
+    return min(unread, key=lambda code: abs(code - null))
 
 
 def main():
     ctx = Context()
     print(f"buffer duty tracking at {ctx.corner}: sources of {', '.join(f'{d:g}%' for d in SOURCES)} duty at "
-          f"{FREQUENCY / 1e9:g} GHz, {WIDTH} codes a source", file=sys.stderr, flush=True)
-    windows = dict(FIRST)
-    results = {}
+          f"{FREQUENCY / 1e9:g} GHz, one buffer a source", file=sys.stderr, flush=True)
+    codes = dict(FIRST)
+    found = {duty: {} for duty in SOURCES}
+    sources = {}
 
-    # Read each window, and move a window that holds no null
-    for attempt in range(MOVES + 1):
-        readings = read(ctx, windows, f"track_{attempt + 1}")
-        moved = {}
-        for duty, (codes, duties, means, source, edge) in readings.items():
-            for code, value, level in zip(codes, duties, means):
-                print(f"  source {duty:g}%, code {code:+3d}: duty {value:.3f} %, mean of outp - outn "
-                      f"{1e3 * level:+.3f} mV", file=sys.stderr, flush=True)
-            try:
-                results[duty] = (*null_crossing(codes, means, duties), source, edge)
-            except NoBracket as missing:
-                first = windows[duty] + missing.direction * (WIDTH - 1)
-                first = min(max(first, -TOP), TOP - WIDTH + 1)
-                if attempt == MOVES or first == windows[duty]:
-                    raise MeasurementError(f"source {duty:g}%: {missing}; no window left") from None
-                print(f"  source {duty:g}%: {missing}; next window from code {first:+d}", file=sys.stderr,
-                      flush=True)
-                moved[duty] = first
-        if not moved:
+    # Read a code of each source a deck until two neighbouring codes bracket each null
+    for attempt in range(DECKS):
+        readings = read(ctx, codes, f"track_{attempt + 1}")
+        for duty in SOURCES:
+            found[duty][codes[duty]] = readings[duty][:2]
+            sources[duty] = readings[duty][2:]
+            print(f"  source {duty:g}%, code {codes[duty]:+3d}: duty {readings[duty][0]:.3f} %, "
+                  f"mean of outp - outn {1e3 * readings[duty][1]:+.3f} mV", file=sys.stderr, flush=True)
+        following = {duty: next_code(duty, found[duty]) for duty in SOURCES}
+        if all(code is None for code in following.values()):
             break
-        windows = moved
+        codes = {duty: codes[duty] if code is None else code for duty, code in following.items()}
+    else:
+        raise MeasurementError(f"no bracket of every null after {DECKS} decks")
 
-    # Report the null of each source
-    errors = []
+    # Interpolate each null between its bracket
+    results, errors = {}, []
     for duty in SOURCES:
-        null, value, step, source, edge = results[duty]
+        read_codes = sorted(found[duty])
+        null, value, step = null_crossing(read_codes, [found[duty][code][1] for code in read_codes],
+                                          [found[duty][code][0] for code in read_codes])
+        results[duty] = (null, value, step)
         errors.append(value - 50.0)
+        source, edge = sources[duty]
         print(f"  source {duty:g}% (read {source:.3f}%, edge {edge * 1e12:.1f} ps): null at code {null:+.3f}, "
               f"duty there {value:.4f} %, {1e3 * step:.3f} mV a code", file=sys.stderr, flush=True)
     figure("null_err_pct", float(np.max(np.abs(errors))))
@@ -133,7 +155,7 @@ def main():
     figure("null_code_48", results[48.0][0])
     figure("null_code_52", results[52.0][0])
     figure("mean_step_mv", 1e3 * min(results[duty][2] for duty in SOURCES))
-    figure("source_edge_ps", 1e12 * max(results[duty][4] for duty in SOURCES))
+    figure("source_edge_ps", 1e12 * max(sources[duty][1] for duty in SOURCES))
     figure("cpu_s", ctx.cpu_seconds)
 
 

@@ -17,14 +17,14 @@ xun en vbn vss vss sg13_hv_nmos w=3u l=1u ng=3 ad=1.02p as=1.02p pd=8.04u ps=8.0
 xrmp vdda mp vss rppd w=1.6u l=5.9u
 xrmn vdda mn vss rppd w=1.6u l=5.9u
 
-* output stage, two instances a side for matching
-xq3a outn mp tail vss npn13G2 Nx=1
-xq3b outn mp tail vss npn13G2 Nx=1
-xq4a outp mn tail vss npn13G2 Nx=1
-xq4b outp mn tail vss npn13G2 Nx=1
+* output stage, one instance a side
+* Its offset is trimmed out, and a second instance a side left the null of the mean 0.12% rms from the
+* crossings under mismatch, against 0.08% with one.
+xq3 outn mp tail vss npn13G2 Nx=1
+xq4 outp mn tail vss npn13G2 Nx=1
 
 * output loads, 545 ohm for 300 mV at 11 units, two segments a side
-* Their mismatch moves the mean of outp - outn against the crossings, so each side gets 70 um2 of body.
+* Their mismatch moves the mean of outp - outn against the crossings, so each side gets 66 um2 of body.
 xrp1 vdda op1 vss rppd w=5.6u l=5.9u
 xrp2 op1 outp vss rppd w=5.6u l=5.9u
 xrn1 vdda on1 vss rppd w=5.6u l=5.9u
