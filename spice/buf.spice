@@ -23,7 +23,7 @@ xrmn vdda mn vss rppd w=1.6u l=5.9u
 xq3 outn mp tail vss npn13G2 Nx=1
 xq4 outp mn tail vss npn13G2 Nx=1
 
-* output loads, 545 ohm for 300 mV at 11 units, two segments a side
+* output loads, 572 ohm a side in two segments, about 315 mV at 11 units for 300 mV at 3.2 GHz
 * Their mismatch moves the mean of outp - outn against the crossings, so each side gets 66 um2 of body.
 xrp1 vdda op1 vss rppd w=5.6u l=5.9u
 xrp2 op1 outp vss rppd w=5.6u l=5.9u

@@ -27,6 +27,9 @@ Times are in seconds, frequencies in hertz. `start` and `stop` select a window i
 | `crossings(t, v, level, edge="rise")` | Times where `v` crosses `level` | Linear interpolation between the two samples around the crossing. A rise goes from below `level` to `level` or above; a fall goes the other way. `edge` is `"rise"`, `"fall"` or `"both"`. For a differential signal pass `vp - vn` and level 0. Fails when there is no crossing of the kind asked for |
 | `frequency(t, v, level=0, start=None, stop=None)` | Mean frequency | (n - 1) / (t_n - t_1) over the n rising crossings inside the window; at least 3 edges |
 | `duty_cycle(t, vp, vn, start=None, stop=None)` | Mean duty cycle in % | Time that vp - vn spends above 0, summed over the whole periods between the first and last rising crossings in the window, over their total length, x 100. Swapping vp and vn gives 100 minus the duty |
+| `period_mean(t, vp, vn, start=None, stop=None)` | Mean of vp - vn in V | The trapezoid integral of vp - vn from its first to its last rising zero crossing in the window, over that time, the level that a low-pass filter of vp - vn settles to; at least one whole period |
+| `rise_time(t, v, start=None, stop=None, low=0.1, high=0.9)` | Mean rise time in seconds | The swing runs from the least to the largest value in the window. Each rising crossing of the low share is paired with the next rising crossing of the high share, and the result is the mean of their differences; at least two whole edges |
+| `null_crossing(codes, means, duties)` | Null of a trim sweep | Codes ascending, with the mean of outp - outn (V) and the duty (%) at each. Returns the code where the mean crosses zero, interpolated linearly between the two codes that bracket it, the duty interpolated the same way, and the mean's step a code at the bracket. A mean at exactly zero on a code gives that code |
 | `phase_spacing_error(edge_lists, period=None)` | Worst adjacent phase spacing error in seconds | Rising edges of phases 0, 36, ..., 324 degrees in that order. Each edge of phase k is paired with the edge of phase k + 1 nearest to it plus T/10, and phase 324 pairs with phase 0 of the next cycle. The result is the largest \|spacing - T/10\|. T is the mean period of the ten lists unless given |
 | `pair_spacing_errors(edge_lists, period=None)` | Spacing error of each adjacent pair in seconds | The same pairing as `phase_spacing_error`. Entry k is the signed error of largest magnitude over the cycles for phases k and k + 1, positive where phase k + 1 comes late, and entry 9 is phase 324 against phase 0 of the next cycle. A pair that shares no cycle gives NaN. `phase_spacing_error` is the largest magnitude of these |
 | `phase_errors(ref_edges, fb_edges, start=None, stop=None)` | Phase error at the PFD for each reference edge | Returns (times, errors), times being the reference rising edges in the window and error = t_fb - t_ref with the nearest feedback rising edge. Positive means the feedback is late |
@@ -42,6 +45,9 @@ Times are in seconds, frequencies in hertz. `start` and `stop` select a window i
 | Function | Fails when |
 |---|---|
 | `frequency`, `duty_cycle` | fewer than 3 rising edges in the window, or an edge interval more than 25% away from the mean period (a glitch or a missing edge) |
+| `period_mean` | fewer than 2 rising crossings in the window, or uneven crossings |
+| `rise_time` | no swing in the window, levels outside 0 < low < high < 1, a rising edge that falls back below the low share before it reaches the high share (a glitch), or fewer than 2 whole edges |
+| `null_crossing` | codes not strictly increasing, means or duties of another length than the codes, a mean that does not rise from one code to the next (a swapped trim sign), or every mean on one side of zero, which raises `NoBracket`, a `MeasurementError` whose `direction` is +1 when the null lies above the codes and -1 below |
 | `phase_spacing_error`, `pair_spacing_errors` | not exactly ten lists, a list with fewer than 3 edges, or an interval more than 25% away from T |
 | `phase_errors` | a reference edge with no feedback edge within half a reference period, one feedback edge paired twice, more or fewer feedback edges than reference edges across the window, or uneven reference edges |
 | `hold_error`, `static_error` | fewer errors than `cycles`, or times and errors of different lengths |
@@ -76,4 +82,4 @@ print(f"hold_err_ps = {hold_error(times, errors) * 1e12:.4g}")
 
 ## Tests
 
-The tests build signals with known answers and check each function against them: trapezoid clocks with known edge times, 45% and 55% duty (which must not read the other way round), ten phases with chosen offsets (for each pair's error, one late phase and two phases listed the wrong way round), a 3.2 GHz clock phase-modulated at 100 MHz for spurs of -32, -40 and -55 dBc (within 0.5 dB) and an unmodulated one (below -80 dBc), and supply currents on uneven time steps. Where a function picks a worst value, the tests place unequal values in both orders. Each function also meets missing, empty, NaN, short, glitched and unordered input, which must raise `MeasurementError`. The table `tests/cases/pulse_table.txt` was written by ngspice from the deck beside it: a 100 MHz differential pulse with 45% duty and a 2.5 V supply into 1 kOhm (6.25 mW).
+The tests build signals with known answers and check each function against them: trapezoid clocks with known edge times, 45% and 55% duty (which must not read the other way round), ten phases with chosen offsets (for each pair's error, one late phase and two phases listed the wrong way round), a 3.2 GHz clock phase-modulated at 100 MHz for spurs of -32, -40 and -55 dBc (within 0.5 dB) and an unmodulated one (below -80 dBc), supply currents on uneven time steps, trapezoid ramps of known length for the rise time, and linear trim sweeps with a known null, whose duty must be read at the same fraction of the bracket. Where a function picks a worst value, the tests place unequal values in both orders. Each function also meets missing, empty, NaN, short, glitched and unordered input, which must raise `MeasurementError`, and a trim sweep whose mean falls with the code must fail. The table `tests/cases/pulse_table.txt` was written by ngspice from the deck beside it: a 100 MHz differential pulse with 45% duty and a 2.5 V supply into 1 kOhm (6.25 mW).
