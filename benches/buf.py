@@ -19,7 +19,7 @@ BLOCK_SETTLE = 6
 CODES = tuple(range(-15, 16))
 
 # Ramp of the ring-like source as a share of the period
-# The ring's own nodes rise in about 93 ps (10 to 90%) at 3.2 GHz, and a 0.37 ramp behind 400 ohm gives that.
+# The ring's own nodes rise in about 93 ps (10 to 90%) at 3.2 GHz, and a 0.37 ramp behind 400 ohm gives about 95 ps.
 RING_EDGE = 0.37
 
 
@@ -56,11 +56,11 @@ def code_drive(index, code, sign=None):
     return "\n".join(lines)
 
 
-def buffer_lines(index, duty=0.5, supply="vdda"):
+def buffer_lines(index, duty=0.5):
     """One buffer at its own trim inputs with its selector copy, driven by its own ring-like source."""
     trims = " ".join(f"t{index}_{bit}" for bit in range(5))
     return "\n".join([ring_clock(FREQUENCY, f"in{index}p", f"in{index}n", duty),
-                      f"xbuf{index} {supply} vss in{index}p in{index}n out{index}p out{index}n vbn {trims} buf",
+                      f"xbuf{index} vdda vss in{index}p in{index}n out{index}p out{index}n vbn {trims} buf",
                       f"xsel{index} vdda vss out{index}p out{index}n selector"])
 
 
