@@ -34,7 +34,7 @@ xrn2 on1 outn vss rppd w=5.6u l=5.9u
 xu tail vbn vss vss sg13_hv_nmos w=11u l=1u ng=11 ad=3.74p as=3.74p pd=29.48u ps=29.48u
 
 * trim magnitude, binary weights of two tail units in series
-* A pair of l=1u units keeps half a tail unit within 2% over the corners, where one l=2u device gave 0.38 to 0.47.
+* A pair of l=1u units carries 0.48 to 0.49 of a tail unit over the corners, where one l=2u device gave 0.38 to 0.47.
 xm0 dac vbn m0 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xn0 m0 vbn s0 vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xm1 dac vbn m1 vss sg13_hv_nmos w=2u l=1u ng=2 ad=0.68p as=0.68p pd=5.36u ps=5.36u
