@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty duty-serial lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty duty-filters duty-serial lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -95,18 +95,20 @@ loop-ratios: setup model extract
 		grep -E "^[a-z_0-9]+ = " build/loop-ratio-$$ratio.log; \
 	done
 
-# Run the duty bench's four mismatch samples at one corner, outside CI
-# A sample takes 5 to 8 CPU-minutes, over the bench's 2-minute budget, so the bench is not in signoff/pll.toml.
+# Run the duty bench's four mismatch samples at one corner, two at a time, as CI does
 DUTY_CORNER ?= tt
-DUTY_CELLS := ring,replica,buf,tapbuf,div2,divload,dutydet
 duty: setup extract
-	@set -e; for seed in 1 2 3 4; do \
-		log=build/duty-$(DUTY_CORNER)-$$seed.log; \
-		echo "duty bench at $(DUTY_CORNER), mismatch seed $$seed: $$log"; \
-		$(PYTHON) benches/handrun.py --corner $(DUTY_CORNER) --seed $$seed --dir build/duty-$(DUTY_CORNER)-$$seed \
-			--cells $(DUTY_CELLS) $(PYTHON) benches/duty.py > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
-		grep -E "^(trim_err_pct|untrim_err_pct|cpu_s) = " $$log; \
-	done
+	signoff sim signoff/pll.toml duty --corner $(DUTY_CORNER) --out build/duty-$(DUTY_CORNER) -j 2
+
+# Run the duty bench at tt, mismatch seed 1, then rerun its last search steps and stored codes with the
+# detector's filters preset to the bench's means, outside CI; the log is build/duty-filters.log
+DUTY_CELLS := ring,replica,buf,tapbuf,div2,divload,dutydet
+DUTY_FILTER_NS ?= 100
+duty-filters: setup extract
+	@mkdir -p build; log=build/duty-filters.log; echo "duty bench with the filter check at tt, mismatch seed 1: $$log"; \
+	$(PYTHON) benches/handrun.py --corner tt --seed 1 --dir build/duty-filters --cells $(DUTY_CELLS) \
+		$(PYTHON) benches/duty.py --filters $(DUTY_FILTER_NS) > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
+	grep -E "^[a-z_0-9]+ = " $$log
 
 # Run the serial trim of buffer 0 through the transistor detector at tt, mismatch seed 1, outside CI
 # The logic's trim engine runs through d_cosim, and the buffer's code sweep gives the parallel search's code.

@@ -7,7 +7,7 @@ RUN = re.compile(r"^(\S+): ([0-9.]+) s CPU$", re.M)
 
 # Budget of one run in CPU-minutes, from the architecture's run-time table
 # The drawn blocks' configuration has 5 minutes in all for its three corners of each bench.
-BUDGETS = {"ring": 10, "model": 9, "loop": 24, "duty": 2, "spacing": 2, "logic": 1, "flow": 10,
+BUDGETS = {"ring": 10, "model": 9, "loop": 24, "duty": 2.8, "spacing": 2, "logic": 1, "flow": 10,
            "freerun": 1.5, "replica": 0.1}
 
 # Budget in CPU-minutes that benches share over all their runs

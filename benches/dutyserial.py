@@ -16,7 +16,7 @@ import dutydet  # noqa: E402
 import dutytrim  # noqa: E402
 import ring  # noqa: E402
 from spicerun import Context, SimulationError, figure  # noqa: E402
-from pllmeasure import MeasurementError, duty_cycle  # noqa: E402
+from pllmeasure import MeasurementError, duty_cycle, period_mean  # noqa: E402
 
 FREQUENCY = 3.2e9
 PERIOD = 1 / FREQUENCY
@@ -46,7 +46,7 @@ STORED_READ = (10e-9, 30e-9)
 SERIAL_VECTORS = ["v(i0p)", "v(i0n)", "v(dec)", "v(clk)", "v(swap)", "v(s0)", "v(s1)", "v(s2)", "v(s3)",
                   "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(busy)", "v(finished)",
                   "v(xdet.mean0p)", "v(xdet.mean0n)"]
-SWEEP_VECTORS = ["v(i0p)", "v(i0n)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)"]
+SWEEP_VECTORS = ["v(i0p)", "v(i0n)", "v(t0)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(xdet.mean0p)", "v(xdet.mean0n)"]
 
 # Code sweep of the parallel search: zero and up from the start, then -1 and down
 # The one sign change gets a longer settle, because in a first sweep the duty was still moving by 0.1%
@@ -307,33 +307,59 @@ def code_at(data, when, vddl, what):
     return magnitude if bits[4] else -magnitude
 
 
-def mv_per_pct(swing):
-    """Detector input in mV for 1% of duty: the filtered difference is 2 x swing x (D - 0.5)."""
-    if not np.isfinite(swing) or swing < 0.05:
-        raise MeasurementError(f"buffer swing {swing * 1e3:.1f} mV is too small to relate the trip point to duty")
-    return 2 * swing * 1e3 / 100
+def read_mean(data, begin, end, what):
+    """Mean of i0p - i0n over the whole periods of a window in mV, the level that the detector's filter settles to."""
+    if data["time"][-1] < end:
+        raise MeasurementError(f"{what}: the run ended at {data['time'][-1] * 1e9:.3f} ns, before its window to "
+                               f"{end * 1e9:.3f} ns")
+    return 1e3 * period_mean(data["time"], data["v(i0p)"], data["v(i0n)"], begin, end)
+
+
+def filter_level(data, begin, end):
+    """Mean of the detector's filter output mean0p - mean0n over a window in mV."""
+    inside = (data["time"] >= begin) & (data["time"] <= end)
+    return 1e3 * float(np.mean(data["v(xdet.mean0p)"][inside] - data["v(xdet.mean0n)"][inside]))
 
 
 # Parallel search
 
-def parallel(ctx, trips):
-    """Duty at every trial code from one sweep, then both swap states' searches by the duty bench's rule."""
-    data = dutydet.table(ctx.folder / "sweep.txt")
+def parallel(data, vddl, trips):
+    """Every trial code's reading from one sweep, then both swap states' searches by the duty bench's rule.
+
+    Each decision compares the mean of i0p - i0n over the read window's whole periods with the trip point
+    of its swap state, both in mV, as the comparator does on its settled filter.
+    """
     readings = {}
     for window in sweep_windows():
         value, begin, end = window["value"], window["begin"], window["end"]
-        held = code_at(data, (begin + end) / 2, ctx.vddl, f"sweep code {value:+d}")
+        what = f"sweep code {value:+d}"
+        held = code_at(data, (begin + end) / 2, vddl, what)
         if held != value:
             raise MeasurementError(f"the sweep held code {held:+d} where {value:+d} was scheduled")
-        readings[value] = read_duty(data, begin, end, f"sweep code {value:+d}")
+        duty, swing = read_duty(data, begin, end, what)
+        readings[value] = {"duty": duty, "swing": swing, "mean": read_mean(data, begin, end, what),
+                           "filter": filter_level(data, begin, end)}
     searches = [dutytrim.Search(swap) for swap in (0, 1)]
     for search in searches:
         while not search.done:
             value = dutytrim.value_of(search.trial())
-            duty, swing = readings[value]
-            trip = trips[search.swap] / mv_per_pct(swing)
-            search.decide(dutytrim.decision(duty - 50.0, trip, search.swap))
+            search.decide(dutytrim.decision(readings[value]["mean"], trips[search.swap], search.swap))
     return readings, [search.code for search in searches]
+
+
+def agreement(serial_codes, parallel_codes):
+    """Steps from the parallel search to the serial trim: swap-0 end, swap-1 end and stored value.
+
+    Raises when any of the three lies more than one step away.
+    """
+    differences = [dutytrim.value_of(a) - dutytrim.value_of(b) for a, b in zip(serial_codes, parallel_codes)]
+    differences.append(dutytrim.stored(*serial_codes) - dutytrim.stored(*parallel_codes))
+    names = ("swap-0 search", "swap-1 search", "stored code")
+    far = [f"{name} {difference:+d}" for name, difference in zip(names, differences) if abs(difference) > 1]
+    if far:
+        raise MeasurementError("the serial trim lies more than one step from the parallel search: " + ", ".join(far)
+                               + " steps")
+    return differences
 
 
 # Serial search
@@ -431,12 +457,13 @@ def main():
     before = ctx.cpu_seconds
     (ctx.folder / "sweep.txt").unlink(missing_ok=True)
     ctx.run("serial_sweep", sweep_deck)
-    readings, parallel_codes = parallel(ctx, trips)
+    readings, parallel_codes = parallel(dutydet.table(ctx.folder / "sweep.txt"), ctx.vddl, trips)
     sweep_cpu = ctx.cpu_seconds - before
     parallel_value = dutytrim.stored(*parallel_codes)
     for value in sorted(SWEEP_CODES):
-        duty, swing = readings[value]
-        print(f"# code {value:+3d}: duty {duty:.3f}%, swing {swing * 1e3:.1f} mV", flush=True)
+        reading = readings[value]
+        print(f"# code {value:+3d}: duty {reading['duty']:.3f}%, mean {reading['mean']:+.2f} mV, filter "
+              f"{reading['filter']:+.2f} mV, swing {reading['swing'] * 1e3:.1f} mV", flush=True)
     print(f"# parallel: swap 0 ends on {dutytrim.value_of(parallel_codes[0]):+d}, swap 1 on "
           f"{dutytrim.value_of(parallel_codes[1]):+d}, stored {parallel_value:+d}", flush=True)
 
@@ -446,32 +473,33 @@ def main():
     steps, serial_codes, serial_value, serial_duty, serial_swing = serial(dutydet.table(ctx.folder / "serial.txt"),
                                                                           ctx.vddl, plan)
     serial_cpu = ctx.cpu_seconds - before
-    print("# decision  swap  trial  duty (%)  detector input (mV)  dec", flush=True)
+    print("# decision  swap  trial  duty (%)  detector input (mV)  sweep mean (mV)  dec", flush=True)
     for index, row in enumerate(steps):
         print(f"# {index + 1:8d}  {row['swap']:4d}  {row['value']:+5d}  {row['duty']:8.3f}  {row['mean_mv']:+19.2f}  "
-              f"{row['dec']:3d}", flush=True)
+              f"{readings[row['value']]['mean']:+15.2f}  {row['dec']:3d}", flush=True)
     print(f"# serial: swap 0 ends on {dutytrim.value_of(serial_codes[0]):+d}, swap 1 on "
           f"{dutytrim.value_of(serial_codes[1]):+d}, stored {serial_value:+d}", flush=True)
 
-    difference = serial_value - parallel_value
-    parallel_duty = readings[parallel_value][0]
     figure("trip0_mv", trips[0])
     figure("trip1_mv", trips[1])
-    figure("untrim_duty_pct", readings[0][0])
+    figure("untrim_duty_pct", readings[0]["duty"])
+    figure("serial_swap0_code", dutytrim.value_of(serial_codes[0]))
+    figure("serial_swap1_code", dutytrim.value_of(serial_codes[1]))
+    figure("parallel_swap0_code", dutytrim.value_of(parallel_codes[0]))
+    figure("parallel_swap1_code", dutytrim.value_of(parallel_codes[1]))
     figure("serial_code", serial_value)
     figure("parallel_code", parallel_value)
-    figure("code_difference", difference)
+    figure("code_difference", serial_value - parallel_value)
     figure("serial_duty_pct", serial_duty)
-    figure("parallel_duty_pct", parallel_duty)
+    figure("parallel_duty_pct", readings[parallel_value]["duty"])
     figure("serial_swing_mv", serial_swing * 1e3)
     figure("sweep_cpu_s", sweep_cpu)
     figure("serial_cpu_s", serial_cpu)
     figure("serial_cpu_s_per_ns", serial_cpu / (plan["stop"] * 1e9))
     figure("cpu_s", ctx.cpu_seconds)
-    if abs(difference) > 1:
-        raise MeasurementError(f"the serial trim stored {serial_value:+d}, {abs(difference)} steps from the "
-                               f"parallel search's {parallel_value:+d}")
-    progress(f"serial trim within one step of the parallel search ({difference:+d})")
+    differences = agreement(serial_codes, parallel_codes)
+    progress("serial trim within one step of the parallel search: swap 0 {:+d}, swap 1 {:+d}, stored {:+d}"
+             .format(*differences))
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ BITS = 5
 TOP = 1 << (BITS - 1)
 FULL = (1 << BITS) - 1
 MAGNITUDE_BITS = 4
-MIN_SWING = 0.05
 
 
 class TrimError(ValueError):
@@ -33,17 +32,17 @@ def buffer_bits(value):
     return [(magnitude >> bit) & 1 for bit in range(MAGNITUDE_BITS)] + [int(value >= 0)]
 
 
-def decision(duty_error, trip, swap):
-    """The comparator's dec for a duty error and the trip point of that swap state, both in % of duty.
+def decision(mean_mv, trip_mv, swap):
+    """The comparator's dec for the filtered mean of outp - outn and the trip point of that swap state, both in mV.
 
     With swap = 0 dec is 1 above the trip point; with swap = 1 the lines are exchanged, so dec is 1 below it.
     """
-    for name, number in (("duty error", duty_error), ("trip point", trip)):
+    for name, number in (("mean", mean_mv), ("trip point", trip_mv)):
         if number is None or not math.isfinite(number):
             raise TrimError(f"{name} is {number}")
     if swap not in (0, 1):
         raise TrimError(f"swap must be 0 or 1, not {swap}")
-    return int(duty_error > trip) if swap == 0 else int(duty_error < trip)
+    return int(mean_mv > trip_mv) if swap == 0 else int(mean_mv < trip_mv)
 
 
 class Search:
@@ -66,7 +65,7 @@ class Search:
         return self.code | self.bit
 
     def decide(self, dec):
-        """Keep the trial bit while the duty reads below the trip point; swap inverts dec."""
+        """Keep the trial bit while the mean reads below the trip point; swap inverts dec."""
         if dec not in (0, 1):
             raise TrimError(f"dec must be 0 or 1, not {dec}")
         if self.done:
@@ -76,34 +75,63 @@ class Search:
         self.bit >>= 1
 
 
-def mv_per_pct(swing):
-    """Detector input in mV for 1% of duty at a single-ended swing in V.
-
-    The filtered difference at the detector is 2 x swing x (D - 0.5).
-    """
-    if swing is None or not math.isfinite(swing) or swing < MIN_SWING:
-        raise TrimError(f"buffer swing {swing} V is too small to relate the trip point to duty")
-    return 2 * swing * 1e3 / 100
-
-
 def trim_all(read, trips_mv, buffers):
     """Both searches of every buffer, one read a step, and the stored values.
 
-    read(values) sets each buffer to its signed value and returns each buffer's duty (%) and swing (V).
-    The first read at code zero serves as the first trial of both searches. The swap-0 searches then
-    run to their end before the swap-1 searches, one trial of every buffer a read, and each trip
-    point (mV) becomes a duty offset through the swing of that read. Returns the duty and swing at
-    code zero, each buffer's two codes and its stored value.
+    read(values) sets each buffer to its signed value and returns each buffer's mean of outp - outn over
+    whole periods (mV) and its duty (%). The first read at code zero serves as the first trial of both
+    searches. The swap-0 searches then run to their end before the swap-1 searches, one trial of every
+    buffer a read, and every decision compares a mean with the trip point of its swap state (mV).
+    Returns the duty and mean at code zero, each buffer's two codes, its stored value and every
+    search's trials as (value, mean) pairs.
     """
     searches = {swap: [Search(swap) for _ in range(buffers)] for swap in (0, 1)}
-    untrimmed, swings = read([0] * buffers)
+    trials = {swap: [[] for _ in range(buffers)] for swap in (0, 1)}
+    means, untrimmed = read([0] * buffers)
+    check_reads(means, untrimmed, buffers)
     for swap in (0, 1):
-        for run, duty, swing in zip(searches[swap], untrimmed, swings):
-            run.decide(decision(duty - 50.0, trips_mv[swap] / mv_per_pct(swing), swap))
+        for k, (run, mean) in enumerate(zip(searches[swap], means)):
+            trials[swap][k].append((0, float(mean)))
+            run.decide(decision(mean, trips_mv[swap], swap))
     for swap in (0, 1):
         while not searches[swap][0].done:
-            duties, swings = read([value_of(run.trial()) for run in searches[swap]])
-            for run, duty, swing in zip(searches[swap], duties, swings):
-                run.decide(decision(duty - 50.0, trips_mv[swap] / mv_per_pct(swing), swap))
+            values = [value_of(run.trial()) for run in searches[swap]]
+            means, duties = read(values)
+            check_reads(means, duties, buffers)
+            for k, (run, value, mean) in enumerate(zip(searches[swap], values, means)):
+                trials[swap][k].append((value, float(mean)))
+                run.decide(decision(mean, trips_mv[swap], swap))
     codes = [(a.code, b.code) for a, b in zip(searches[0], searches[1])]
-    return {"untrimmed": untrimmed, "codes": codes, "stored": [stored(a, b) for a, b in codes]}
+    return {"untrimmed": list(untrimmed), "untrimmed_means": [trial[0][1] for trial in trials[0]], "codes": codes,
+            "stored": [stored(a, b) for a, b in codes], "trials": trials}
+
+
+def check_reads(means, duties, buffers):
+    if len(means) != buffers or len(duties) != buffers:
+        raise TrimError(f"a read gave {len(means)} means and {len(duties)} duties for {buffers} buffers")
+
+
+def one_code_steps(trials):
+    """Each search's one-code step of the mean (mV a code) from its last two trials, which are one code apart."""
+    steps = []
+    for swap in (0, 1):
+        for k, searched in enumerate(trials[swap]):
+            if len(searched) != BITS:
+                raise TrimError(f"buffer {k}'s swap-{swap} search holds {len(searched)} trials, not {BITS}")
+            (before, first), (after, second) = searched[-2:]
+            if abs(after - before) != 1:
+                raise TrimError(f"buffer {k}'s swap-{swap} search ends on {before:+d} and {after:+d}, "
+                                "not one code apart")
+            steps.append(abs(second - first))
+    return steps
+
+
+def trip_steps(trips_mv, steps):
+    """The comparator's raw offset in trim steps: the larger |trip point| over the smallest one-code step."""
+    smallest = min(steps)
+    if not math.isfinite(smallest) or smallest <= 0:
+        raise TrimError(f"a one-code step of the mean is {smallest} mV")
+    for trip in trips_mv:
+        if trip is None or not math.isfinite(trip):
+            raise TrimError(f"trip point is {trip}")
+    return max(abs(trip) for trip in trips_mv) / smallest

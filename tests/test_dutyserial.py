@@ -119,3 +119,76 @@ def test_sweep_covers_every_code_once():
         settle = after["begin"] - after["start"]
         signed = (before["value"] < 0) != (after["value"] < 0)
         assert settle == pytest.approx(dutyserial.SIGN_SETTLE if signed else dutyserial.SWEEP_SETTLE)
+
+
+def sweep_run(mean_mv, swing=0.28, held=None):
+    """A record of the sweep deck: buffer 0 as a sine whose mean follows mean_mv(value), each code in its window.
+
+    A sine's mean is its offset, so the duty at its crossings follows the mean but is never read by the search.
+    """
+    windows = dutyserial.sweep_windows()
+    time = np.arange(0, windows[-1]["end"] + 1e-9, dutyserial.PERIOD / 40)
+    offset = np.zeros_like(time)
+    code = np.zeros(time.size, dtype=int)
+    for window in windows:
+        inside = time >= window["start"]
+        offset[inside] = mean_mv(window["value"]) / 1e3
+        code[inside] = window["value"]
+    if held:
+        code[time >= held[0]] = held[1]
+    difference = 2 * swing * np.sin(2 * np.pi * time / dutyserial.PERIOD + 0.3) + offset
+    data = {"time": time, "v(i0p)": 2.3 + difference / 2, "v(i0n)": 2.3 - difference / 2,
+            "v(xdet.mean0p)": np.full_like(time, 2.31), "v(xdet.mean0n)": np.full_like(time, 2.30)}
+    for bit in range(dutyserial.BITS):
+        data[f"v(t{bit})"] = VDDL * np.array([dutytrim.buffer_bits(int(value))[bit] for value in code], dtype=float)
+    return data
+
+
+def test_parallel_decides_on_the_mean_in_mv():
+    print("parallel search on a sweep whose mean moves 7.3 mV a code, trip points of make duty-serial")
+    plant = lambda value: 3.09 + 7.3 * value  # noqa: E731
+    readings, codes = dutyserial.parallel(sweep_run(plant), VDDL, (16.43, -16.93))
+    for value in (-15, -3, 0, 1, 15):
+        assert readings[value]["mean"] == pytest.approx(plant(value), abs=0.05)
+    assert readings[0]["filter"] == pytest.approx(10.0, abs=1e-6)
+    # The mean crosses +16.43 mV between +1 and +2, and -16.93 mV between -3 and -2
+    assert [dutytrim.value_of(code) for code in codes] == [1, -3]
+    assert dutytrim.stored(*codes) == 0
+
+
+def test_parallel_follows_the_trip_points():
+    print("parallel search with the trip points moved by two steps")
+    plant = lambda value: 3.09 + 7.3 * value  # noqa: E731
+    _, codes = dutyserial.parallel(sweep_run(plant), VDDL, (16.43 + 14.6, -16.93 - 14.6))
+    assert [dutytrim.value_of(code) for code in codes] == [3, -5]
+
+
+def test_parallel_fails_on_a_wrong_code():
+    print("planted: the sweep holds a code that its schedule does not")
+    window = dutyserial.sweep_windows()[5]
+    data = sweep_run(lambda value: 7.3 * value, held=(window["start"] + 1e-9, 9))
+    with pytest.raises(MeasurementError, match="held code"):
+        dutyserial.parallel(data, VDDL, (16.43, -16.93))
+
+
+@pytest.mark.parametrize("serial_codes, parallel_codes, differences", [
+    ((17, 13), (17, 13), [0, 0, 0]), ((17, 13), (18, 12), [-1, 1, 0]), ((16, 14), (17, 13), [-1, 1, 0])])
+def test_agreement_within_one_step(serial_codes, parallel_codes, differences):
+    print(f"serial {serial_codes} against parallel {parallel_codes}")
+    assert dutyserial.agreement(serial_codes, parallel_codes) == differences
+
+
+@pytest.mark.parametrize("serial_codes, parallel_codes, named", [
+    ((17, 13), (21, 8), "swap-0 search -4, swap-1 search \\+5"),
+    ((17, 13), (17, 11), "swap-1 search \\+2"),
+    ((17, 13), (19, 12), "swap-0 search -2")])
+def test_agreement_fails_beyond_one_step(serial_codes, parallel_codes, named):
+    print(f"planted: serial {serial_codes} against parallel {parallel_codes}")
+    with pytest.raises(MeasurementError, match=named):
+        dutyserial.agreement(serial_codes, parallel_codes)
+
+
+def test_agreement_names_the_stored_code():
+    print("planted: both searches four steps off the same way")
+    with pytest.raises(MeasurementError, match="swap-0 search -4, swap-1 search -4, stored code -3"):
+        dutyserial.agreement((17, 13), (21, 17))
