@@ -29,8 +29,12 @@ BITS = 5
 # -7 still read 0.46% low one period later, so every read comes from a run that starts at its codes.
 STEPS_PER_PERIOD = 50
 START_PERIODS = 4
-READ_PERIODS = 1.65
 CHECK_READ_PERIODS = 3.1
+
+# Read one whole period from the first crossing, which ends within 1.53 periods at the period tolerance,
+# and stop a few time steps after the read
+READ_PERIODS = 1.55
+STOP_PERIODS = 0.05
 
 # Code drivers at vddl levels
 # Each trim input sits behind a logic output's resistance and its wire, as in the chip.
@@ -206,11 +210,11 @@ def whole_period(t, positive, negative, first, last, rising):
     first and last are crossings of positive - negative in the direction given by rising. The mean of
     the difference comes from pllmeasure.period_mean, read on the inverted pair for a falling start.
     """
-    margin = PERIOD / 10
+    lower, upper = max(first - PERIOD / 10, t[0]), min(last + PERIOD / 10, t[-1])
     if rising:
-        mean = period_mean(t, positive, negative, first - margin, last + margin)
+        mean = period_mean(t, positive, negative, lower, upper)
     else:
-        mean = -period_mean(t, negative, positive, first - margin, last + margin)
+        mean = -period_mean(t, negative, positive, lower, upper)
     inside = (t > first) & (t < last)
     times = np.concatenate(([first], t[inside], [last]))
     lines = []
@@ -294,7 +298,7 @@ def code_run(ctx, name, start, nodes, setting, control, values, steps, read):
     if first and any(value < 0 for value in values):
         raise SimulationError("the first code run must hold no negative value")
     data, log = ring_deck(ctx, name, start, setting, control, code_drivers(values, ctx.vddl), nodes.nodeset(values),
-                          steps, end + PERIOD / 4, "Duty of the ten buffers at held codes")
+                          steps, end + STOP_PERIODS * PERIOD, "Duty of the ten buffers at held codes")
     if first:
         nodes.take(log)
     reading = read_buffers(data, begin, end, read >= 3)
@@ -373,7 +377,7 @@ def filter_check(ctx, reads, name, trip, swap, length):
     vectors = [f"v(xdet.mean{k}{line})" for k in range(BUFFERS) for line in "pn"]
     data, log = ring_deck(ctx, f"filter_{name}", reads.start, reads.setting, reads.control,
                           code_drivers(reading["values"], ctx.vddl), reads.nodes.nodeset(reading["values"]),
-                          reads.steps, stop + PERIOD / 4, "Buffers at held codes with the detector's filters",
+                          reads.steps, stop + STOP_PERIODS * PERIOD, "Buffers at held codes with the detector's filters",
                           extra=detector_lines(ctx.vddl, reading["lines"]), vectors=vectors)
     late = stop - FILTER_WINDOW * PERIOD
     first = read_buffers(data, begin, end, False)
