@@ -132,23 +132,25 @@ designer's slip. Each must fail the row named below at every corner.
 | `tests/faults/ring_wrap_uncrossed.patch` | stage 1's secondary wrap is drawn uncrossed | LVS of the drawn ring (`signoff/ring.toml`) |
 
 The duty bench (`benches/duty.py`) trims the ten buffers on transistors under mismatch, with the extracted ring and
-replica, and finds each phase's code by the logic's search rule with the detector's trip points of the same sample
-applied in both swap states (see `doc/blocks/duty.md`). Each search step is a run of its own with every trim code held
-from time zero, so nothing is altered. It is not in `signoff/pll.toml` and CI does not run it, because a sample
-takes 295 to 497 CPU-seconds against its budget of 2 minutes (row bench_duty in `signoff/pending`), and `make duty`
-runs its four samples at one corner. Its figures below come from `signoff sim signoff/pll.toml duty --corner C -j 2`
-at revisions 4544e1f (tt) and 7ca4f28 (slow and fast), whose configuration held the bench, four samples (mismatch
-seeds 1 to 4) at each corner.
+replica, and finds each phase's code by the logic's search rule. Each decision compares the mean of the buffer's
+outp - outn over whole periods with the detector's trip point of the same sample and swap state, both in mV, as the
+comparator does (see `doc/blocks/duty.md`). Each search step is a run of its own with every trim code held from time
+zero. CI runs its four samples at each corner, and `make duty` runs them at one corner. The figures below come from
+`signoff sim signoff/pll.toml duty --corner tt -j 2` (mismatch seeds 1 to 4) and from `benches/handrun.py --seed 1`
+at slow and fast, at revision c664ec5, on a machine running up to two other simulations. Seeds 2 to 4 at slow and
+fast have not been run with this rule.
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Worst duty error after trim, four samples (%) | at most 1.5 (0.8 stretch) | 0.52 | 0.60 | 0.27 | duty bench, extracted ring and replica |
-| Worst duty error before trim, four samples (%) | reported | 1.14 | 2.15 | 0.90 | duty bench, extracted ring and replica |
-| Comparator trip points, both swap states (mV) | reported | 7 to 18 | 7 to 16 | 6 to 21 | duty bench, detector deck of each sample |
-| CPU a sample (s) | 120 | 295 to 368 | 338 to 380 | 456 to 497 | duty bench, on a shared machine |
+| Worst duty error after trim (%) | at most 1.5 (0.8 stretch) | 1.01 (four samples) | 1.16 (seed 1) | 0.62 (seed 1) | duty bench, extracted ring and replica |
+| Worst duty error before trim (%) | reported | 1.14 (four samples) | 1.56 (seed 1) | 0.81 (seed 1) | duty bench, extracted ring and replica |
+| Comparator trip points, both swap states (mV) | reported | 7 to 18 | 16 | 16 to 17 | duty bench, detector deck of each sample |
+| Comparator offset in trim steps | at most 5 | 1.0 to 2.8 | 2.2 | 3.1 | duty bench, row trip_steps |
+| CPU a sample (s) | 168 | 119 to 143 | 105 | 137 | duty bench |
 
-The duty rows stay in `signoff/pending` while the bench is outside CI, with every other open item, and the verdict
-is therefore `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The trim meets 1.5% in every sample run, but it hardly moves the duty, because the detector's mean follows the trim
+current's DC shift on one output as well as the duty, so each search nulls that mean and not the duty (design review
+U1). Two of the four samples at tt and the sample at slow miss the 0.8% stretch.
 
 ### Model runs with the control logic
 
@@ -229,7 +231,8 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make lock-plot` | installs the Python packages, compiles the model, takes the settling run at the typical corner from the last `signoff run` (or runs the loop bench alone through `signoff sim` when there is none), and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
-| `make duty-serial` | runs the logic's serial trim of buffer 0 (`rtl/duty_trim.sv` through d_cosim with Icarus) through the duty detector on transistors at the typical corner with mismatch seed 1, finds the parallel search's code for the same buffer from a code sweep of the same deck, and fails when the two stored codes are more than one trim step apart; about 70 CPU-minutes, log in `build/duty-serial.log` (see the duty trim bench guide, section Serial trim on transistors) |
+| `make duty` | runs the duty bench's four mismatch samples at one corner (`DUTY_CORNER`, tt by default) through `signoff sim`, two at a time, with logs in `build/duty-CORNER/`; `make duty-filters` runs seed 1 at tt and compares the bench's decisions with the detector's settled filters (see the duty trim bench guide) |
+| `make duty-serial` | runs the logic's serial trim of buffer 0 (`rtl/duty_trim.sv` through d_cosim with Icarus) through the duty detector on transistors at the typical corner with mismatch seed 1, finds the parallel search's codes for the same buffer from a code sweep of the same deck, each decision taken on the buffer's mean in mV against the trip points in mV, and fails when either search's end code or the stored code lies more than one trim step from the parallel search's; about 70 CPU-minutes, log in `build/duty-serial.log` (see the duty trim bench guide, section Serial trim on transistors) |
 | `make datasheet` | runs `benches/datasheet.py`, which writes `doc/datasheet.md` from the last whole `signoff run` (`build/signoff/pll`), `signoff/pending` and the plots, and fails when a figure that it needs is missing |
 
 `make gds` draws the ring's and the replica's layouts (`build/gds/`), and `make extract` extracts them and reduces

@@ -2,91 +2,130 @@
 
 The duty bench trims the ten output buffers on transistors and reports the worst duty error before and after trim. It runs the extracted ring and replica with all ten buffers (buf), each loaded by its PHY selector copy (benches/selector.spice), the tap buffer, the divider and its load, at the band and vctrl that the spacing fit finds for 3.2 GHz. Every device takes the kit's mismatch with the sample's seed, so the buffers, the ring and the detector differ from sample to sample.
 
+The bench decides as the detector does. The detector's comparator compares the filtered mean of a buffer's outp - outn with its own trip point, so each decision of the bench compares the mean of outp - outn over whole periods, in mV, with the trip point of that swap state, in mV, measured by a detector deck of the same sample. Nothing is converted to duty on the way. The duty itself is read only to report it.
+
 ## Operation
 
-You run its four mismatch samples at one corner with `make duty` (tt by default, `make duty DUTY_CORNER=slow` for
-another), which runs `benches/duty.py` through `benches/handrun.py` with mismatch seeds 1 to 4 and prints each sample's figures. The bench is not in `signoff/pll.toml`, so CI does not judge the rows duty_trimmed, duty_trimmed_stretch and duty_untrimmed, because a sample takes 5 to 8 CPU-minutes against its budget of 2 (see Results).
+CI runs the bench from `signoff/pll.toml` with four mismatch samples (seeds 1 to 4) at tt, slow and fast, for the rows duty_trimmed, duty_trimmed_stretch, duty_untrimmed and trip_steps. `make duty` runs the same four samples at one corner through `signoff sim`, two at a time (tt by default, `make duty DUTY_CORNER=slow` for another), and leaves the logs in `build/duty-CORNER/spec/duty/`. `signoff sim` runs two samples or more (`--samples 2`). For one sample, run `benches/handrun.py --corner tt --seed 1 --dir DIR --cells ring,replica,buf,tapbuf,div2,divload,dutydet python3 benches/duty.py`, as `make duty-filters` does.
 
 Each sample runs these decks one after the other:
 
 | Deck | What it does |
 |---|---|
-| duty_trip | the detector's offset search (8 geometric steps from 12 mV and 6 repeats of the smallest, three clock cycles a step) in each swap state; the trip point is the mean of the last five offsets |
+| duty_trip | the detector's trip search in each swap state; the trip point is the mean of the last five offsets |
 | ring_replica, ringpoints_start, spacing_fit | the spacing bench's fit of band and vctrl for 3.2 GHz on this sample's ring |
 | duty_read0 to duty_read8 | one code run a search step |
 | duty_check | one code run at the stored codes |
 
-A code run holds every trim input at its code from time zero, pulled to vddl or to ground through 2 kOhm into 20 fF like a logic output. The operating point therefore settles each buffer's DAC node and sign stage, and the run starts the ring from its running pattern and reads each buffer's duty from the zero crossings of outp - outn over its first whole period from four ring periods after the start, at 50 steps a period. The check run reads three whole periods. No deck is altered or resumed. A code change inside a transient would need about 3 ns before its read (see the note on the duty bench's code runs).
+A code run holds every trim input at its code from time zero, pulled to vddl or to ground through 2 kOhm into 20 fF like a logic output. The operating point therefore settles each buffer's DAC node and sign stage, and the run starts the ring from its running pattern at 50 steps a period. From four ring periods after the start it reads, over each buffer's first whole period, the duty from the zero crossings of outp - outn and the mean of outp - outn over the same period (`pllmeasure.period_mean`). The check run reads every whole period within 3.1 periods. No deck is altered or resumed, because a code change inside a transient needs about 3 ns before its read (see the note on the duty bench's code runs).
 
-The searches follow the logic's rule (rtl/duty_trim.sv). Each phase has two 5-bit successive-approximation searches in offset binary, one in each swap state, and swap inverts the decision. The stored code is the mean of the two codes as the logic computes it, (a + b + 1) / 2 in signed values with a half rounded towards zero. The detector's trip point of each swap state enters every decision of that state's search, converted to duty through the buffer's swing in the same read (1% of duty is 2 x swing / 100 at the detector, 6 mV at 300 mV). A search therefore ends on the code where the duty error equals that state's trip point, and the mean of the two codes cancels the common part of the offset.
+The code runs hold neither the detector nor its filters. The buffers drive only their selector copies, and none of the 40 code-run decks of the tt run in Results names the detector (the cells file only defines it). A settled filter draws no DC, so the mean over whole periods is the level that the filter settles to, and it is read without a filter capacitor that would start at the operating point's static level and pull the output. The section Filter check shows on one sample that the decisions agree with settled filters.
 
-Each code run sets every buffer to the trial value of its own search, so the ten searches of one swap state advance together. The first run, at code zero, is the first trial of both swap states and gives the untrimmed duty. Four runs finish the swap-0 searches and four more the swap-1 searches (`dutytrim.trim_all`).
+## How the bench decides
 
-The first code run also writes its operating point, in which every sign bit is high. Each later run takes a buffer's inner nodes for its nodeset from that point when the buffer's sign bit is high, and from the fit's point (code -16) when it is low. From the fit's point alone, a run with some sign bits high needed true gmin stepping.
+The searches follow the logic's rule (rtl/duty_trim.sv). Each phase has two 5-bit successive-approximation searches in offset binary, one in each swap state. The comparator sees line p - n in swap state 0 and line n - p in swap state 1, and the trip points are both given as line p - n at the filter input.
 
-The bench fails when a read cannot be made: a buffer without a whole period in its window or with crossings that do not alternate, a period more than 2% off 312.5 ps, a swing below 50 mV, a ring more than 1% off 3.2 GHz in any run, a run that stops early or an ngspice error, and a trip search whose last five offsets do not move both ways.
+| Swap | dec = 1 when the mean of outp - outn is | The trial bit is kept when |
+|---|---|---|
+| 0 | above trip0 | dec = 0 |
+| 1 | below trip1 | dec = 1 |
+
+A search therefore ends on the lower code of the pair whose means bracket its trip point. The stored code is the mean of the two codes as the logic computes it, (a + b + 1) / 2 in signed values with a half rounded towards zero, which cancels the common part of the comparator's offset.
+
+Each code run sets every buffer to the trial value of its own search, so the ten searches of one swap state advance together. The first run, at code zero, is the first trial of both swap states and gives the untrimmed duty. Four runs finish the swap-0 searches and four more the swap-1 searches (`dutytrim.trim_all`). The last two trials of every search are one code apart, and the difference of their means is that search's one-code step.
+
+The trip deck holds detector input 2 at the mean of a 50% clock and adds a DC offset between its lines. In each swap state it searches like the logic, with 8 steps from 12 mV (each 0.65 of the one before) and 6 repeats of the smallest, three clock cycles a step, and the trip point is the mean of the last five offsets. The trip points depend on the deck's largest time step. For seed 1 at tt, the detector bench's longer search (12 steps and 4 repeats) read +17.15 / -17.54 mV at 250 ps, +16.43 / -16.93 mV at 100 ps, +16.22 / -16.57 mV at 50 ps and +16.27 / -16.57 mV at 25 ps. The bench runs at 100 ps, where each trip point lies up to 0.36 mV further from zero than at 25 ps. Their mean moves by less than 0.1 mV, so the stored codes hardly feel it.
+
+The fit's operating point holds every buffer at code -16 (magnitude zero with the sign bit low). The first code run takes it with each buffer's two sign levels swapped and without the node that the sign switch pulls down, which gives its operating point in 14 to 24 Newton iterations in the runs of Results. Each later run takes a buffer's inner nodes from the first run's initial transient solution when its sign bit is high and from the fit's point when it is low, less the DAC node and the drains of the switches that are on.
+
+The bench fails when a read cannot be made: a buffer without a whole period in its window or with crossings that do not alternate, a period more than 2% off 312.5 ps, a swing below 50 mV, a ring more than 1% off 3.2 GHz in any run, a run that stops early or an ngspice error, a trip search whose last five offsets do not move both ways, and a search whose last two trials are not one code apart or a one-code step of zero.
 
 ## Figures
 
 | Figure | Meaning |
 |---|---|
-| trim_err_pct | worst \|duty - 50%\| over the ten outputs at the stored codes |
-| untrim_err_pct | the same at code zero |
+| trim_err_pct | worst \|duty - 50%\| over the ten outputs at the stored codes, from the crossings of the check run |
+| untrim_err_pct | the same at code zero, from the first code run |
 | trip0_mv, trip1_mv | detector trip point in swap state 0 and 1 (line p - n) |
-| trip_residual_pct | mean of the two trip points in % of duty, the offset that the two searches leave |
+| trip_residual_mv | mean of the two trip points, the offset that the two searches leave |
+| trip_steps | the comparator's raw offset in trim steps: the larger \|trip point\| over the smallest one-code step of the sample's 20 searches |
+| step_min_mv, step_max_mv | smallest and largest one-code step of the mean |
 | vctrl_v, band_code | the ring's operating point during the trim |
 | freq_ghz | the ring's frequency in the check run |
 | code_runs | code runs of the sample (ten) |
 | cpu_s | CPU seconds of all decks of the sample |
 
-The bench also prints every read, each phase's two search codes, its stored code and its duty at code zero and after trim, the frequency range of the code runs, and the CPU seconds of the trip deck, the fit (with its operating points), the searches and the check.
+The bench also prints every read with each buffer's code, duty and mean, each phase's two search codes, its stored code, its duty and mean at code zero and after trim, every one-code step, the frequency range of the code runs, and the CPU seconds of the trip deck, the fit (with its operating points), the searches and the check.
+
+## Filter check
+
+`make duty-filters` runs the bench at tt with seed 1 and then, outside CI, reruns three code runs with the detector attached: the last swap-0 step (duty_read4), the last swap-1 step (duty_read8) and the stored codes (duty_check). The detector (spice/dutydet.spice) takes all twenty buffer outputs, parked on select code 12 with its clock held low, after every other instance of the deck, so the ring and the buffers draw the same mismatch as in the code runs (vbn agrees to 1 uV). Each filter output starts (`.ic`) at the mean of its line that the code run read, and the run lasts 100 ns, five to six time constants of the filters. The bench compares the filters' mean over the last eight periods with the code run's mean and decides on both. Set `DUTY_FILTER_NS` for another length.
+
+The figures come from that command's run (`benches/handrun.py --corner tt --seed 1 ... benches/duty.py --filters 100`, revision fcd5ccc, extracted ring and replica, the other cells from their schematics).
+
+| Run | Largest \|filter - bench\| (mV) | Largest \|filter - output\| over the last periods (mV) | Largest drift of the output (mV) | Decisions, same / all | CPU (s) |
+|---|---|---|---|---|---|
+| duty_read4 (swap 0, trip +16.31 mV) | 0.444 | 0.006 | 0.459 | 10 / 10 | 349 |
+| duty_read8 (swap 1, trip -16.90 mV) | 0.437 | 0.006 | 0.452 | 10 / 10 | 349 |
+| duty_check (stored codes) | 0.436 | 0.006 | 0.459 | none taken | 307 |
+
+All twenty decisions agree with the settled filters. The nearest decision to its trip point had 1.25 mV to spare (buffer 4 at swap 1, -15.64 mV against -16.90 mV), against differences of at most 0.44 mV. After 100 ns every filter sits within 0.006 mV of its output's mean over the same periods, and over the bench's read period the output in the filter run matches the code run within 0.026 mV, so the preset filters neither pull the output nor lag it.
+
+The differences come from the outputs themselves. Each buffer's mean moves by up to 0.46 mV between the bench's read at the fifth period and the end of the run, with the same sign and size for a buffer at every code and a pattern over the ten buffers that follows the ring's start state. The input pairs start with one side warmer than the other, because the operating point holds the ring in its start pattern, and the kit's npn13G2 carries self-heating, so the pairs' offsets decay over a few tens of nanoseconds (see the design note on the duty bench's thermal start). With today's one-code step of 6.2 to 7.8 mV this is a sixteenth of a step. With a step of 1.7 to 2.7 mV it would be a sixth to a quarter of one, and the check should then be run again.
+
+## CPU
+
+A sample costs 104 to 143 CPU-seconds (see Results). The trip deck takes a quarter to a third, the fit 16 to 54 s (two fit decks when the neighbouring band is measured, as in sample 4 at tt), and each code run 5 to 7 s at tt and slow and 6 to 8 s at fast, where a time point takes half as many Newton iterations again. Nearly all of a code run is its 300 or so time points.
+
+| Run of tt, seed 1 | Trip (s) | Fit (s) | Searches (s) | Check (s) | Sample (s) |
+|---|---|---|---|---|---|
+| Before (revision 5dd2ce7), alone | 34.3 | 18.2 | 59.0 | 5.9 | 117.5 |
+| Before (revision 5dd2ce7), beside the after run | 33.5 | 19.2 | 57.9 | 6.7 | 117.3 |
+| After (revision fcd5ccc), beside the before run | 32.6 | 17.9 | 51.1 | 6.2 | 107.8 |
+| After (revision c664ec5), beside the same at fast | 32.1 | 18.0 | 46.2 | 7.0 | 103.3 |
+
+The runs were `benches/handrun.py --corner tt --seed 1` on an eight-core machine. The first had it to itself, and the others ran beside one to three other simulations. The main cut is the first code run's second operating point. It used to solve its operating point once to write it and again for its transient, and its buffers started from no nodeset, so it took 15 to 16 s against about 5.5 s for the later runs. It now solves one operating point from the swapped sign levels, and the later runs take the buffers' nodes from its initial transient solution, in 7 s. Each code run also stops 0.05 periods after its read instead of a quarter period. The stored codes and every figure stayed the same (see the design note on the duty bench's CPU, which also lists what was tried and not kept).
+
+The same trip deck took 32 to 39 s in the runs above, so the machine's load alone moves a sample by a sixth.
 
 ## Results
 
-The figures below come from `signoff sim signoff/pll.toml duty --corner tt --out DIR -j 2` (and the same with --corner slow and --corner fast), when signoff/pll.toml still held the bench's entry, on revision 4544e1f of the bench (tt) and on 7ca4f28, whose bench is the same (slow and fast), on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics, under the kit's mismatch with seeds 1 to 4. The CPU seconds were taken on a machine shared with other simulations (a load of about nine on eight cores), where the unchanged trip deck took 68 to 95 s against about 35 s when the earlier figures were recorded.
+The figures come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 2` (four samples, two at a time) and from `benches/handrun.py --corner C --seed 1` at slow and at fast, run side by side, all at revision c664ec5, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics. Beside the tt run the machine ran about two simulations of other work, and it ran none when the slow and fast runs started. `signoff sim` takes no single sample, so slow and fast ran by hand. Seeds 2 to 4 at slow and fast have not been run with this rule. The same runs at revision fcd5ccc, whose code runs went on for a quarter period after their reads, gave the same figures, with 104.6 to 138.8 s a sample at tt and 131.5 s (slow) and 165.5 s (fast) beside two or three other simulations.
 
 | Sample (tt) | 1 | 2 | 3 | 4 |
 |---|---|---|---|---|
 | untrim_err_pct (%) | 0.784 | 1.137 | 0.876 | 1.025 |
-| trim_err_pct (%) | 0.325 | 0.258 | 0.519 | 0.296 |
+| trim_err_pct (%) | 0.587 | 0.850 | 0.588 | 1.013 |
 | trip0_mv / trip1_mv (mV) | +16.31 / -16.90 | -10.33 / +9.74 | +17.49 / -18.07 | -6.95 / +7.23 |
-| trip_residual_pct (%) | -0.051 | -0.053 | -0.052 | +0.023 |
-| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 -1 0 1 1 | 0 1 1 1 0 0 -2 -2 0 1 | 0 0 1 -1 0 1 -1 -1 0 0 | 1 0 0 0 0 0 -2 0 2 1 |
+| trip_residual_mv (mV) | -0.29 | -0.29 | -0.29 | +0.14 |
+| trip_steps | 2.52 | 1.66 | 2.78 | 1.04 |
+| step_min_mv / step_max_mv (mV) | 6.70 / 7.69 | 6.21 / 7.52 | 6.50 / 7.83 | 6.98 / 7.35 |
+| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 0 0 0 0 | 0 0 1 0 0 0 -1 0 0 0 | 0 0 0 -1 0 1 0 0 0 0 | 0 0 0 0 0 0 0 0 0 0 |
 | freq_ghz (check run) | 3.193 | 3.193 | 3.192 | 3.202 |
-| cpu_s | 295 | 302 | 329 | 368 |
-| trip / fit / searches / check (s) | 93 / 51 / 137 / 14 | 93 / 71 / 125 / 14 | 69 / 92 / 156 / 13 | 71 / 142 / 139 / 17 |
+| cpu_s | 119.3 | 125.5 | 127.3 | 143.2 |
+| trip / fit / searches / check (s) | 38.6 / 20.6 / 52.6 / 7.5 | 39.4 / 27.3 / 52.1 / 6.7 | 32.4 / 39.1 / 49.7 / 6.2 | 33.5 / 53.5 / 50.4 / 5.8 |
 
-| Sample (slow) | 1 | 2 | 3 | 4 |
-|---|---|---|---|---|
-| untrim_err_pct (%) | 1.563 | 1.744 | 1.542 | 2.148 |
-| trim_err_pct (%) | 0.507 | 0.485 | 0.341 | 0.602 |
-| trip0_mv / trip1_mv (mV) | +15.60 / -15.52 | -11.54 / +11.81 | +16.31 / -16.48 | -7.31 / +7.47 |
-| Stored codes, buffers 0 to 9 | 0 -1 0 0 -2 1 -1 0 1 1 | -1 1 1 1 0 0 -2 -1 1 2 | 0 -1 1 -2 0 2 -1 -1 2 0 | 1 0 0 0 0 0 -3 0 1 0 |
-| freq_ghz (check run) | 3.210 | 3.213 | 3.208 | 3.203 |
-| cpu_s | 338 | 380 | 373 | 341 |
-| trip / fit / searches / check (s) | 89 / 61 / 166 / 22 | 91 / 57 / 216 / 18 | 100 / 56 / 202 / 15 | 97 / 57 / 173 / 14 |
+| Seed 1 | slow | fast |
+|---|---|---|
+| untrim_err_pct (%) | 1.563 | 0.813 |
+| trim_err_pct (%) | 1.161 | 0.623 |
+| trip0_mv / trip1_mv (mV) | +15.60 / -15.52 | +16.31 / -17.13 |
+| trip_residual_mv (mV) | +0.04 | -0.41 |
+| trip_steps | 2.15 | 3.15 |
+| step_min_mv / step_max_mv (mV) | 7.25 / 7.95 | 5.44 / 6.92 |
+| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 0 0 0 0 | 0 0 0 0 -1 0 0 0 0 0 |
+| freq_ghz (check run) | 3.210 | 3.195 |
+| vctrl_v, band_code | 1.268, 0111 | 1.229, 1101 |
+| cpu_s | 104.9 | 136.8 |
+| trip / fit / searches / check (s) | 33.3 / 20.7 / 45.1 / 5.8 | 35.6 / 27.6 / 64.6 / 9.1 |
 
-| Sample (fast) | 1 | 2 | 3 | 4 |
-|---|---|---|---|---|
-| untrim_err_pct (%) | 0.813 | 0.878 | 0.669 | 0.903 |
-| trim_err_pct (%) | 0.233 | 0.266 | 0.188 | 0.258 |
-| trip0_mv / trip1_mv (mV) | +16.31 / -17.13 | -13.95 / +13.82 | +20.01 / -20.62 | -6.25 / +6.99 |
-| Stored codes, buffers 0 to 9 | 0 -1 -1 0 -2 0 -1 0 1 1 | -1 1 1 1 0 0 -2 -1 0 2 | 0 -1 1 -2 0 2 -1 -1 1 0 | 1 0 0 0 0 -1 -2 0 2 1 |
-| freq_ghz (check run) | 3.195 | 3.195 | 3.194 | 3.194 |
-| cpu_s | 478 | 497 | 485 | 456 |
-| trip / fit / searches / check (s) | 115 / 79 / 263 / 22 | 109 / 86 / 280 / 22 | 87 / 80 / 297 / 21 | 99 / 76 / 260 / 21 |
+Every sample trims within the specification's 1.5%, but two of the four at tt and the one at slow miss the 0.8% stretch. The trim does little. 35 of the 40 stored codes at tt are zero, as are 9 of the 10 at slow and at fast, and the worst buffer of sample 4 at tt goes from 51.025% to 51.013%. Each search now ends where the mean of outp - outn meets its trip point, and that mean follows the trim current's DC shift on one output as well as the duty (a one-code step of 6.2 to 7.8 mV, where the duty alone would give about 2.7 mV). A buffer's own DC offset therefore sets its null, not its duty. With the earlier rule, which converted the trip points to duty through the swing, the same seeds read 0.26 to 0.52% after trim at tt and 0.51% and 0.23% at slow and fast (seed 1), but the transistor detector does not decide that way (design review U1). The cure lies in the buffer and the detector, whose mean must follow the duty alone.
 
-Every one of the twelve samples trims within the specification's 1.5% and its 0.8% stretch, worst 0.52% (tt), 0.60% (slow) and 0.27% (fast). The detector's trip points are 6 to 21 mV and of opposite sign in the two swap states, and the mean of the two searches' codes leaves at most 0.07% of duty. The stored codes stay within 3 steps of zero, but at fast one search of sample 3 reaches 13 of its 15 steps, where the comparator trips at 20 mV, so the comparator's offset rather than the buffers' duty error sets how much of the trim range is used.
-
-Against the bench with altered transients (revision 1887fb7, 100 steps a period, reads over 3.1 periods), 37 of the 40 stored codes at tt are the same and three differ by one step (sample 2 buffer 7, sample 3 buffers 1 and 5). untrim_err_pct differs by -0.04 to +0.04% of duty. The two benches differ in the time step (50 against 100 steps a period) and in the read (one period against three). trim_err_pct moves by -0.07 to +0.07%, and the trip points are the same, because the trip deck has not changed.
-
-At slow and fast the earlier runs recorded figures but no codes. untrim_err_pct agrees within 0.02% at slow and 0.03% at fast, and trim_err_pct is 0.09 to 0.32% lower at slow and between 0.003% lower and 0.04% higher at fast.
-
-The bench takes 295 to 368 CPU seconds a sample at tt, 338 to 380 at slow and 456 to 497 at fast on the shared machine, against 775 to 883, 331 to 648 and 737 to 947 for the altered transients when the machine was quieter, and it stays over its budget of 2 CPU-minutes. The trip deck (69 to 115 s) and the fit (51 to 142 s, two fit decks when the neighbouring band is measured) alone exceed the budget. At tt the first code run takes 29 to 48 s, because it solves its operating point twice, and each later run 10 to 17 s, of which 322 time points take about 9 s and an operating point of 14 to 24 Newton iterations the rest. Before the later runs took their nodesets from points of the same sign, a hand run of read 1 at tt spent 39 iterations and about 10 s in its operating point.
+trip_steps is 1.0 to 2.8 at tt, 2.2 at slow and 3.1 at fast, inside the row's 5 because today's one-code step is large. It rises by the same factor by which the step falls.
 
 ## Serial trim on transistors
 
-The logic trims one phase at a time through the shared detector, and this bench cannot afford that (about 21 us of simulation for the ten phases). `make duty-serial` therefore runs the serial trim once, for buffer 0, and checks that it stores a code within one trim step of the code that the bench's parallel search finds for the same buffer. It runs at tt with mismatch seed 1 through benches/handrun.py, and the logic's own trim engine decides every step: rtl/duty_trim.sv with its decision and reset synchronisers and the register block, compiled by Icarus and run through d_cosim, drives the detector's select and swap and the buffer's trim code through kit inverters and reads dec at every reference edge. The comparator clock is the logic's reference. The run covers phase 0 from the start pulse to the store, ten decisions of 21 cycles (2.19 us).
+The logic trims one phase at a time through the shared detector, and this bench cannot afford that (about 21 us of simulation for the ten phases). `make duty-serial` therefore runs the serial trim once, for buffer 0, and checks that each of its two searches ends, and that it stores a code, within one trim step of the bench's parallel search for the same buffer. It runs at tt with mismatch seed 1 through benches/handrun.py, and the logic's own trim engine decides every step: rtl/duty_trim.sv with its decision and reset synchronisers and the register block, compiled by Icarus and run through d_cosim, drives the detector's select and swap and the buffer's trim code through kit inverters and reads dec at every reference edge. The comparator clock is the logic's reference. The run covers phase 0 from the start pulse to the store, ten decisions of 21 cycles (2.19 us).
 
 | Part | How it is simulated |
 |---|---|
@@ -100,9 +139,9 @@ The logic trims one phase at a time through the shared detector, and this bench 
 
 The ring stand-in takes its swing and edge rate from op0 and on0 of the free-running bench at tt (`signoff sim signoff/ring.toml freerun --corner tt`, extracted ring, 3.119 GHz): each line swings 265 mV, and op0 - on0 rises from 10% to 90% in 93.5 ps. The ring was left out for its cost. In 30 ns probes of the deck (`benches/dutyserial.py --cost 30`) the detector and one buffer cost 2.97 CPU-seconds a nanosecond at 100 steps a period and 1.63 at 50, the start included, and the ring with its real loads would add about 1.5, so the 2.19 us would have taken about two CPU-hours. The trim decks run at 50 steps a period. The deck with the extracted replica as bias found no operating point, and every trim deck finds its own by a short transient (see the design notes).
 
-The parallel search follows the duty bench. The detector bench's trip-point search (12 steps from 12 mV, four repeats at 0.1 mV) gives the comparator's trip point in each swap state, and a code sweep of the same deck, without alter, holds each of the 31 codes in turn (6 ns each, 16 ns after the one sign change) and reads the buffer's duty from its output crossings. The duty bench's search rule then runs on that table, with the trip point converted to duty through the buffer's own swing. The three decks place the detector in the same position of the netlist, so it draws the same mismatch in each, and the bench checks this on the detector's window divider, which sits at 0.951425, 1.253176 and 1.551721 V in all three. The bench fails when a decision is not a logic level, when a code of the logic does not follow the decisions read at the detector, when a read window is missing, or when the two stored codes are more than one step apart.
+The parallel search follows the duty bench. The detector bench's trip-point search (12 steps from 12 mV, four repeats at 0.1 mV) gives the comparator's trip point in each swap state, and a code sweep of the same deck, without alter, holds each of the 31 codes in turn (6 ns each, 16 ns after the one sign change) and reads, over the whole periods of each code's last 3 ns, the buffer's duty from its output crossings and the mean of i0p - i0n. The duty bench's search rule then runs on that table, each decision comparing the mean with the trip point of its swap state, both in mV. The sweep also prints the detector's filtered difference at input 0 for each code. It is not used, because a filter does not settle in 6 ns. With the code stepping every 6 ns, the filter can lag the output by about 20 mV (an estimate from its 17 ns time constant and 7 mV a code), which pulls the output's mean by about 0.2 mV through the buffer's 375 Ohm load against the filter's 40 kOhm. The three decks place the detector in the same position of the netlist, so it draws the same mismatch in each, and the bench checks this on the detector's window divider, which sat at 0.951425, 1.253176 and 1.551721 V in all three. The bench fails when a decision is not a logic level, when a code of the logic does not follow the decisions read at the detector, when a read window is missing, or when either search's end code or the stored code lies more than one step from the parallel search's. Unit tests check the parallel search and this comparison on made-up sweeps and codes (tests/test_dutyserial.py), and a 5 ns cost probe of the serial deck (`benches/dutyserial.py --cost 5`, tt, seed 1) ran at revision fcd5ccc in 7.5 CPU-seconds, 1.5 a nanosecond with the start. The whole target has not been run with this rule.
 
-The figures come from `make duty-serial` at revision 3e270ab (schematic buffer and detector, no extracted cells in the trim decks).
+The figures below come from `make duty-serial` at revision 3e270ab (schematic buffer and detector, no extracted cells in the trim decks), whose parallel search still converted the trip points to duty through the buffer's swing and checked the stored codes alone.
 
 | Figure | Serial trim (logic, detector) | Parallel search (code sweep) |
 |---|---|---|
@@ -134,3 +173,5 @@ The whole target took 4166 CPU-seconds. In the sweep the duty rises from 43.18% 
 The serial trim stored 0, one step from the parallel search's -1, which meets the design review's test (R10) of one step. Its two searches, however, ended on +1 and -3, not on +5 and -8. The comparator decided as its trip points predict (at swap 0 it read 17.46 mV above 16.43 mV as high and 10.71 mV as low), but the filtered difference at the detector moved about 7.3 mV a trim step (3.09 mV at code 0, 61.66 mV at +8), while 2 x swing x (D - 0.5) gives about 2.6 mV a step. The trim current also shifts the DC level of the output that it is drawn from (about 8 mV a step on a load, see the buffer's guide), and the detector averages that shift with the duty. The duty bench's conversion of a trip point to duty through the swing alone therefore moves each search too far, by 4 to 5 steps here, and the two errors cancel in the mean only as far as the shift is the same for both signs. The duty at the serial trim's stored code is 50.47%, and at the parallel search's 49.96%.
 
 The log of this run also holds lines of a second copy of the same command, which ran in the same folder and was stopped during its serial transient. Both copies ran the same decks, and their trip points, divider check and sweep agree line for line. The figures above come from the copy that finished.
+
+Under the present check this run would have failed, because its two searches ended 4 and 5 steps from the parallel search's.
