@@ -167,7 +167,7 @@ class Nodes:
     therefore takes each buffer's sign levels swapped and leaves out the node that the sign bit's
     switch pulls down, and its own initial transient solution then gives the buffers' inner nodes
     with the sign bit high. Each later run takes a buffer's inner nodes from the point of the same
-    sign, less the DAC node and the switch drains of the bits that are on, whose levels both points
+    sign, less the DAC node and the sink and switch nodes of the bits that are on, whose levels both points
     hold at magnitude zero, and no trim input's level.
     """
 
@@ -191,6 +191,7 @@ class Nodes:
             for bit in range(BITS - 1):
                 if bits[bit]:
                     guess.pop(f"{prefix}s{bit}", None)
+                    guess.pop(f"{prefix}m{bit}", None)
         return ringpoints.nodeset_line({name: level for name, level in guess.items() if name not in NAMES})
 
     def take(self, log):

@@ -21,10 +21,11 @@ STOP = 100e-6
 LOCK_SPAN = 2e-6
 VCTRL_LIMIT = 0.2
 
-# Behavioural detector: stated duty errors of the ten buffers at code 0, the buffer bench's mean trim step at tt,
-# and the trip points in swap states 0 and 1 of mismatch sample 1 of the detector at tt
+# Behavioural detector: stated duty errors of the ten buffers at code 0, the buffer bench's mean trim step at tt
+# in duty and in volts of the filtered outp - outn that the comparator sees, and the trip points in swap states 0
+# and 1 of mismatch sample 1 of the detector at tt
 DETECTOR = {"errors": [0.008, -0.011, 0.015, -0.004, 0.002, -0.016, 0.010, -0.007, 0.005, -0.013],
-            "step": 0.00388, "trips": (20.33e-3, -19.91e-3)}
+            "step": 0.00460, "gain": 2.83e-3, "trips": (20.33e-3, -19.91e-3)}
 
 
 def progress(text):
@@ -50,10 +51,13 @@ def nearest(fits, target):
 
 
 def duty_after(codes):
-    """Each phase's duty error after trim (fraction), and the duty that the averaged detector reads as 50%."""
-    errors = [DETECTOR["errors"][k] + DETECTOR["step"] * logicloop.trim_value(code) for k, code in enumerate(codes)]
-    centre = 0.5 * (DETECTOR["trips"][0] + DETECTOR["trips"][1]) / logicloop.DUTY_VOLTS
-    return errors, centre
+    """Each phase's duty error after trim (fraction), and its distance in trim codes from the level that the
+    averaged detector reads as 50%, both as the detector model computes them."""
+    values = [logicloop.trim_value(code) for code in codes]
+    errors = [DETECTOR["errors"][k] + DETECTOR["step"] * value for k, value in enumerate(values)]
+    centre = 0.5 * (DETECTOR["trips"][0] + DETECTOR["trips"][1])
+    levels = [logicloop.DUTY_VOLTS * DETECTOR["errors"][k] + DETECTOR["gain"] * value for k, value in enumerate(values)]
+    return errors, [(level - centre) / DETECTOR["gain"] for level in levels]
 
 
 def microseconds(value):
@@ -66,7 +70,7 @@ def judge(ctx, ratio, result, data, schedule):
     end = schedule["reads"]
     vlock = logicloop.window_mean(data, "v(vctrl)", end - LOCK_SPAN, end)
     ring = logicloop.ring_frequency(data, end - LOCK_SPAN, end)
-    errors, centre = duty_after(result["trims_read"])
+    errors, steps = duty_after(result["trims_read"])
     final, first = result["final"], result["first"]
     trim_time = first["trim_done"]
     checks = [
@@ -77,7 +81,7 @@ def judge(ctx, ratio, result, data, schedule):
         ("lost_lock never set", not result["ever"]["lost_lock"]),
         (f"counter code m gives N = {ratio}", result["ratio_out"] == ratio),
         ("every phase within one trim step of the detector's 50%",
-         all(abs(e - centre) <= DETECTOR["step"] + 1e-12 for e in errors))]
+         all(abs(s) <= 1 + 1e-9 for s in steps))]
     print(f"# N = {ratio}: band found {result['band_read']:04b} (b outputs {result['band_out']:04b}), "
           f"band_fail {int(final['band_fail'])}, band_done after {microseconds(first['band_done'])}, "
           f"locked after {microseconds(first['locked'])}")
@@ -87,7 +91,7 @@ def judge(ctx, ratio, result, data, schedule):
     for k, code in enumerate(result["trims_read"]):
         print(f"# N = {ratio}: phase {k} code {code:05b} ({logicloop.trim_value(code):+d}), duty error "
               f"{100 * DETECTOR['errors'][k]:+.2f}% at code 0, {100 * errors[k]:+.3f}% after trim, "
-              f"{(errors[k] - centre) / DETECTOR['step']:+.2f} steps from the detector's 50%")
+              f"{steps[k]:+.2f} steps from the detector's 50%")
     for name, passed in checks:
         print(f"# N = {ratio}: {'PASS' if passed else 'FAIL'} {name}")
     passed = all(p for _, p in checks)
@@ -95,7 +99,7 @@ def judge(ctx, ratio, result, data, schedule):
     row = {"ratio": ratio, "band": f"{result['band_read']:04b}", "band_fail": int(final["band_fail"]),
            "band_done_us": first["band_done"], "locked_us": first["locked"], "vlock": vlock,
            "trim_done": int(final["trim_done"]), "trim_us": trim_time, "codes": result["trims_read"],
-           "worst_steps": max(abs(e - centre) for e in errors) / DETECTOR["step"], "passed": passed}
+           "worst_steps": max(abs(s) for s in steps), "passed": passed}
     return passed, row
 
 
@@ -106,7 +110,7 @@ def main():
     print(f"# cold start at {ctx.corner}, {ctx.temp:g} C, vdda {ctx.vdd:g} V, window {low:.3f} to {high:.3f} V, "
           f"stop {STOP * 1e6:.0f} us a run")
     print("# detector: duty errors " + " ".join(f"{100 * e:+.1f}%" for e in DETECTOR["errors"])
-          + f", step {100 * DETECTOR['step']:.3f}% a code, trip points {1e3 * DETECTOR['trips'][0]:+.2f} / "
+          + f", step {100 * DETECTOR['step']:.3f}% and {1e3 * DETECTOR['gain']:.2f} mV a code, trip points {1e3 * DETECTOR['trips'][0]:+.2f} / "
           f"{1e3 * DETECTOR['trips'][1]:+.2f} mV")
 
     # Measure the ring, the pump and the filter once

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module duty_detector #(
-    parameter real STEP   = 0.00388,
+    parameter real GAIN   = 2.83e-3,
     parameter real TRIP0  = 0.0,
     parameter real TRIP1  = 0.0,
     parameter real ERROR0 = 0.0,
@@ -21,7 +21,8 @@ module duty_detector #(
     input  logic [9:0]  control,
     output logic        dec
 );
-    // Filter time constant of each buffer's low-pass and of the mux, and 6 mV at the comparator for 1% of duty
+    // Filter time constant of each buffer's low-pass and of the mux, 6 mV at the comparator for 1% of duty,
+    // and GAIN volts at the comparator for one trim code
     localparam real FILTER_TAU = 22.0;
     localparam real VOLTS      = 0.6;
 
@@ -57,7 +58,7 @@ module duty_detector #(
     endfunction
 
     function automatic real level(input int k);
-        return VOLTS * (errors[k] + STEP * trim_value(trims_now, k));
+        return VOLTS * errors[k] + GAIN * trim_value(trims_now, k);
     endfunction
 
     // Decay each buffer's filter and the mux filter to the present time with the inputs held since the last event

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module logic_detector_cosim #(
-    parameter real STEP   = 0.00388,
+    parameter real GAIN   = 2.83e-3,
     parameter real TRIP0  = 0.0,
     parameter real TRIP1  = 0.0,
     parameter real ERROR0 = 0.0,
@@ -31,7 +31,7 @@ module logic_detector_cosim #(
     );
 
     duty_detector #(
-        .STEP(STEP), .TRIP0(TRIP0), .TRIP1(TRIP1),
+        .GAIN(GAIN), .TRIP0(TRIP0), .TRIP1(TRIP1),
         .ERROR0(ERROR0), .ERROR1(ERROR1), .ERROR2(ERROR2), .ERROR3(ERROR3), .ERROR4(ERROR4),
         .ERROR5(ERROR5), .ERROR6(ERROR6), .ERROR7(ERROR7), .ERROR8(ERROR8), .ERROR9(ERROR9)
     ) detector (

@@ -254,7 +254,7 @@ def logic_lines():
 
 def compile_models(folder, detector):
     """Compile the logic with the detector model for d_cosim with Icarus; return the CPU seconds."""
-    values = {"STEP": detector["step"], "TRIP0": detector["trips"][0], "TRIP1": detector["trips"][1]}
+    values = {"GAIN": detector["gain"], "TRIP0": detector["trips"][0], "TRIP1": detector["trips"][1]}
     values.update({f"ERROR{k}": error for k, error in enumerate(detector["errors"])})
     command = ["iverilog", "-g2012", "-o", "logic_detector_cosim.vvp", "-s", "logic_detector_cosim",
                *[f"-Plogic_detector_cosim.{name}={value:.9e}" for name, value in values.items()],
@@ -272,7 +272,7 @@ def deck(params, oscillator, writes, stop, detector, temp, f_ref=F_REF, table="l
 
     params holds vdd, vddl, pump (currents and charge), filter and divider from the model's fit;
     oscillator comes from bank_oscillator() or band_oscillator(); writes are the bus writes
-    (address, data), CTRL last; detector holds the duty errors, trim step and trip points;
+    (address, data), CTRL last; detector holds the duty errors, trim step, gain a code and trip points;
     temp is a value in volts (1 V for 100 C) or a PWL source value. Returns the deck text, the
     bus and reference files by name, and the bus schedule.
     """
