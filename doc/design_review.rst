@@ -272,3 +272,66 @@ so and the finding has a row in ``signoff/pending``.
      - Every resistor whose drop follows a tail current takes the same rppd and rhigh mix, or its block a bias
        of its own.
      - Not built yet, with T1. Pending (review_T1).
+   * - U1
+     - The buffer drew its trim current from one output, so each step moved the detector's filtered mean by 7.2
+       to 8.5 mV while the duty moved by only 0.47 to 0.76%, and a search on the mean left half or more of each
+       phase's error (1.46% at slow, seed 4). The duty bench converted the trip point to duty through the swing
+       and did not see it.
+     - serious
+     - The buffer is two CML stages: the trim acts on the first stage, and a limiting output stage drives the
+       selector and the detector, so the mean of outp - outn follows the crossings alone. The duty bench decides
+       on the whole-period mean of outp - outn in mV against the trip point in mV of the same sample.
+     - Buffer tracking bench at tt, slow and fast (row duty_tracking). Duty bench in every sign-off run (rows
+       duty_trimmed, duty_trimmed_stretch, duty_untrimmed). ``make duty-serial``: each of the serial trim's two
+       searches within one step of the bench's search for the same buffer and sample (duty guide).
+   * - U2
+     - The specification's duty row was not judged in CI, because a sample was measured at 5 to 8 CPU-minutes
+       on a busy machine.
+     - serious
+     - The duty bench is in ``signoff/pll.toml`` with four samples at tt, slow and fast.
+     - Rows duty_trimmed, duty_trimmed_stretch and duty_untrimmed in every sign-off run.
+   * - U3
+     - CI's wall time follows the loop bench at its slowest corner and the filter fault's model-bench reruns,
+       not the CPU sum, and a busy machine doubles the CPU of the same deck.
+     - serious
+     - The whole CI is held at 60 minutes on 8 cores and under 240 CPU-minutes, and each bench's figure in the
+       architecture is a design guide.
+     - ``.ci/run`` prints each bench's CPU time, the whole CPU and the wall time (``benches/cputime.py``).
+   * - U4
+     - A limiting sense stage after the filters' inputs would trim its own offset into the output, because the
+       swap chops only what follows it.
+     - serious
+     - No sense stage: the trim sits ahead of the limiting output stage, whose offset is a real duty error that
+       the trim removes. Every stage of the detector sits after the swap.
+     - Duty bench at slow under mismatch (row duty_trimmed); detector bench (row detector_residual).
+   * - U5
+     - A code run that reads the filter's node while the filter starts from its static value reads about one
+       trim step off.
+     - minor
+     - The code runs leave the detector out and read the whole-period mean of the buffer output, the level that
+       the filter settles to.
+     - ``make duty-filters``: the decisions of one sample against runs whose filters are preset and held (duty
+       guide).
+   * - U6
+     - One trim at start-up leaves a Vbe-driven duty error that grows 1.71 times from -40 to 125 C.
+     - serious
+     - A tracking mode (track_en) keeps stepping each swap state's code toward its own null after trim_done.
+     - Not built yet. Pending (review_U6).
+   * - U7
+     - The trim step is a whole step of quantisation in the stored mean of two searches.
+     - minor
+     - The duty budget carries a whole step at the slowest corner.
+     - Duty bench (rows duty_trimmed and duty_trimmed_stretch); the buffer bench prints the step at each corner.
+   * - U8
+     - The comparator samples the same point of the filter's ripple at every decision, because the ring is
+       locked to its clock.
+     - minor
+     - The ripple at the sampling instants is held under 0.05% of duty at 2.4 GHz.
+     - Detector bench (row detector_ripple).
+   * - U9
+     - With the mean following the duty, a trim step moves it by only 2 to 3 mV, so a 20 mV comparator offset is
+       7 or more steps, and a search can end at the end of its range unflagged.
+     - minor
+     - The comparator's raw offset stays within five steps at the smallest step under mismatch; the logic flags
+       a saturated search (trim_sat).
+     - Duty bench (row trip_steps). The trim_sat flag is not built yet. Pending (review_U6).
