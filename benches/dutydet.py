@@ -1,10 +1,11 @@
 """Duty detector bench"""
+import argparse
 import sys
 
 import numpy as np
 
 from spicerun import Context, SimulationError, figure, read_table
-from pllmeasure import MeasurementError, duty_cycle
+from pllmeasure import MeasurementError, crossings, duty_cycle, sampled_ripple
 
 FREQUENCY = 2.4e9
 PERIOD = 1 / FREQUENCY
@@ -16,6 +17,11 @@ MV_PER_PCT = 6.0
 DUTIES = {0: 0.48, 1: 0.52, 2: 0.50}
 LOW_EDGE, HIGH_EDGE = 0.38, 0.62
 STEP_CLOCKED = PERIOD / 10
+STEP_RIPPLE = PERIOD / 20
+GAIN_PERIODS = 12
+RIPPLE_PERIODS = 2
+RIPPLE_STOP = 28e-9
+RIPPLE_FROM = 10e-9
 SELECT_WINDOW = 120e-9
 
 
@@ -167,17 +173,18 @@ wrdata search.txt v(dec) v(offset)
 def steps_deck(ctx):
     """Read inputs 0 and 1, clocked at 48% and 52%, in both swap states.
 
-    A newly selected input waits three decisions for its filter, and a swap on the same input one.
+    Input 0 starts settled and waits one decision. After a swap the input waits two decisions, and
+    the newly selected input 1 waits eight, so that the compare nodes have settled for the gain read.
     """
     ns = 1e-9
     checks, codes, swaps = [], [], []
     time = 0.0
-    for code, swap, wait in ((0, 0, 3), (0, 1, 1), (1, 1, 3), (1, 0, 1)):
+    for code, swap, wait in ((0, 0, 1), (0, 1, 2), (1, 1, 8), (1, 0, 2)):
         codes.append((time, code))
         swaps.append((time, swap))
         checks.append({"swap": swap, "code": code, "begin": time,
                        "samples": [time + (wait + k) * CYCLE + 4 * ns for k in range(2)],
-                       "duty": (time + (wait - 1) * CYCLE, time + (wait + 1) * CYCLE)})
+                       "duty": (time + max(wait - 1, 0.2) * CYCLE, time + (wait + 1) * CYCLE)})
         time += (wait + 2) * CYCLE
     stop = time
     body = common(ctx)
@@ -193,7 +200,7 @@ def steps_deck(ctx):
 set wr_singlescale
 set wr_vecnames
 tran 5p {stop:.6g} 0 {STEP_CLOCKED:.3g}
-wrdata steps.txt v(dec) v(i0p) v(i0n) v(i1p) v(i1n) i(vdda)
+wrdata steps.txt v(dec) v(i0p) v(i0n) v(i1p) v(i1n) v(xdet.comparep) v(xdet.comparen) i(vdda)
 .endc
 """
     return ctx.deck("Duty detector duty steps", body), checks
@@ -221,6 +228,26 @@ wrdata {name}.txt v(dec) v(vctrl) i(vdda)
 .endc
 """
     return ctx.deck(f"Duty detector window inputs at {level} V", body), samples
+
+
+def ripple_deck(ctx):
+    """Input 0 clocked at 50% from its settled mean, read through code 0 over three decisions."""
+    body = common(ctx)
+    body += cml_input(0, 0.5, ctx.vdd, [(0, RIPPLE_STOP)])
+    body += static_inputs(ctx, range(1, 10))
+    body += f"vctrlsource vctrlsource 0 {ctx.vdd / 2}\nrctrl vctrlsource vctrl 1k\ncctrl vctrl 0 4p\n"
+    for port, changes in code_changes([(0, 0)]).items():
+        body += logic_input(port, changes, ctx.vddl)
+    body += logic_input("swap", [], ctx.vddl)
+    body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {RIPPLE_STOP:.6g} 0 {STEP_RIPPLE:.3g}
+wrdata ripple.txt v(xdet.comparep) v(xdet.comparen) v(xdet.clockhigh)
+.endc
+"""
+    return ctx.deck("Duty detector ripple at the sampling instants", body)
 
 
 def kick_deck(ctx):
@@ -265,12 +292,9 @@ def level_at(time, value, when):
     return float(np.interp(when, time, value))
 
 
-def main():
-    ctx = Context()
-    vddl = ctx.vddl
-
-    print("trip points", file=sys.stderr, flush=True)
-    deck, states = search_deck(ctx, count=8, ratio=0.5)
+def trip_points(ctx, count=8, repeats=6):
+    """The trip point of each swap state in mV of line p - n, from the search deck."""
+    deck, states = search_deck(ctx, count=count, repeats=repeats)
     (ctx.folder / "search.txt").unlink(missing_ok=True)
     ctx.run("dutydet_search", deck)
     wave = table(ctx.folder / "search.txt")
@@ -284,11 +308,12 @@ def main():
         trips.append(float(np.mean(offsets)))
         print(f"swap {state['swap']}: trip {trips[-1]:+.3f} mV from {np.round(offsets, 3).tolist()}",
               file=sys.stderr)
-    direct, swapped = trips
-    raw = max(abs(direct), abs(swapped))
-    residual = (direct + swapped) / 2
+    return trips
 
-    print("duty steps", file=sys.stderr, flush=True)
+
+def duty_steps(ctx):
+    """Whether dec gives the sign of the 48% and 52% inputs in both swap states, the vdda current and the gain."""
+    vddl = ctx.vddl
     deck, checks = steps_deck(ctx)
     (ctx.folder / "steps.txt").unlink(missing_ok=True)
     ctx.run("dutydet_steps", deck)
@@ -310,10 +335,29 @@ def main():
     settled = time > 2 * CYCLE
     current = -np.trapezoid(wave["i(vdda)"][settled], time[settled]) / (time[settled][-1] - time[settled][0])
 
-    print("window inputs", file=sys.stderr, flush=True)
+    # Read the gain at the compare nodes from the settled 48% and 52% inputs in swap states 0 and 1
+    compared = wave["v(xdet.comparep)"] - wave["v(xdet.comparen)"]
+    levels, duties = [], []
+    for check in (checks[0], checks[2]):
+        end = check["samples"][0]
+        inside = (time > end - GAIN_PERIODS * PERIOD) & (time < end)
+        times = np.concatenate(([end - GAIN_PERIODS * PERIOD], time[inside], [end]))
+        values = np.interp(times, time, compared)
+        sign = -1 if check["swap"] else 1
+        levels.append(sign * float(np.trapezoid(values, times)) / (GAIN_PERIODS * PERIOD))
+        index = check["code"]
+        duties.append(duty_cycle(time, wave[f"v(i{index}p)"], wave[f"v(i{index}n)"], *check["duty"]))
+        print(f"code {index}: duty {duties[-1]:.3f}%, compare nodes {1000 * levels[-1]:+.3f} mV", file=sys.stderr)
+    gain = 1000 * (levels[1] - levels[0]) / (duties[1] - duties[0])
+    print(f"gain at the compare nodes {gain:.3f} mV per % of duty", file=sys.stderr)
+    return decisions_ok, current, gain
+
+
+def window(ctx):
+    """Whether codes 10 and 11 read vctrl right 0.35 V below, at and above the window centre."""
+    vddl = ctx.vddl
     window_ok = True
     low_edge, high_edge = LOW_EDGE * ctx.vdd, HIGH_EDGE * ctx.vdd
-    # Place vctrl 0.35 V below, at and above the window centre, which is half of vdda
     for number, level in enumerate(ctx.vdd / 2 + np.array([-0.35, 0.0, 0.35])):
         name = f"dutydet_window{number}"
         deck, samples = window_deck(ctx, round(level, 4), name)
@@ -330,8 +374,30 @@ def main():
             window_ok &= ok
             print(f"vctrl {level:.2f} V code {code}: dec {[int(v > vddl / 2) for v in sampled]}, "
                   f"{'ok' if ok else 'WRONG'}", file=sys.stderr)
+    return window_ok
 
-    print("charge into vctrl", file=sys.stderr, flush=True)
+
+def ripple(ctx, gain):
+    """Ripple of the compare nodes at the latch's sampling instants, in % of duty."""
+    (ctx.folder / "ripple.txt").unlink(missing_ok=True)
+    ctx.run("dutydet_ripple", ripple_deck(ctx))
+    wave = table(ctx.folder / "ripple.txt")
+    if wave["time"][-1] < RIPPLE_STOP - 1e-12:
+        raise SimulationError("the ripple run ended early")
+    clock = wave["v(xdet.clockhigh)"]
+    instants = crossings(wave["time"], clock, ctx.vdd / 2, "rise")
+    instants = instants[instants > RIPPLE_FROM]
+    if instants.size < 2:
+        raise SimulationError(f"{instants.size} latch clock edges after {RIPPLE_FROM * 1e9:.0f} ns, 2 needed")
+    compared = wave["v(xdet.comparep)"] - wave["v(xdet.comparen)"]
+    peak, at_instants = sampled_ripple(wave["time"], compared, instants, PERIOD, RIPPLE_PERIODS)
+    print(f"ripple at the compare nodes over {RIPPLE_PERIODS} ring periods before each of {instants.size} "
+          f"sampling instants: peak {1e6 * peak:.2f} uV, at the instants {1e6 * at_instants:.2f} uV", file=sys.stderr)
+    return 1000 * peak / gain
+
+
+def vctrl_charge(ctx):
+    """Charge and peak current between vctrl and the block after code 10 follows the parking code."""
     (ctx.folder / "kick.txt").unlink(missing_ok=True)
     ctx.run("dutydet_kick", kick_deck(ctx))
     wave = table(ctx.folder / "kick.txt")
@@ -343,10 +409,48 @@ def main():
     peak = 1e9 * float(np.max(np.abs(into_vctrl)))
     print(f"vctrl gives {charge:+.1f} fC to the detector in 250 ns after code 10 is selected, "
           f"peak {peak:.0f} nA", file=sys.stderr)
+    return charge, peak
 
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--search", action="store_true", help="run the trip-point search alone")
+    parser.add_argument("--repeats", type=int, default=6, help="search steps at the smallest step")
+    args = parser.parse_args()
+    ctx = Context()
+
+    # Search the trip points
+    print("trip points", file=sys.stderr, flush=True)
+    direct, swapped = trip_points(ctx, repeats=args.repeats)
+    raw = max(abs(direct), abs(swapped))
+    residual = (direct + swapped) / 2
+    figure("trip_direct_mv", direct)
+    figure("trip_swapped_mv", swapped)
     figure("raw_offset_mv", raw)
     figure("residual_offset_pct", abs(residual) / MV_PER_PCT)
+    if args.search:
+        figure("cpu_s", ctx.cpu_seconds)
+        return
+
+    # Read the duty steps
+    print("duty steps", file=sys.stderr, flush=True)
+    decisions_ok, current, gain = duty_steps(ctx)
+
+    # Read the ripple at the sampling instants
+    print("ripple", file=sys.stderr, flush=True)
+    ripple_pct = ripple(ctx, gain)
+
+    # Read the window inputs
+    print("window inputs", file=sys.stderr, flush=True)
+    window_ok = window(ctx)
+
+    # Measure the charge taken from vctrl
+    print("charge into vctrl", file=sys.stderr, flush=True)
+    charge, peak = vctrl_charge(ctx)
+
     figure("dec_ok", 1.0 if decisions_ok else 0.0)
+    figure("gain_mv_per_pct", gain)
+    figure("ripple_pct", ripple_pct)
     figure("window_ok", 1.0 if window_ok else 0.0)
     figure("vctrl_charge_fc", abs(charge))
     figure("vctrl_peak_na", peak)

@@ -1,7 +1,7 @@
 """Edges, frequency, duty cycle and phase spacing"""
 import numpy as np
 
-from .checks import increasing, number, regular, samples, waveform, window
+from .checks import count, increasing, number, regular, samples, waveform, window
 from .errors import MeasurementError
 
 EDGES = ("rise", "fall", "both")
@@ -92,6 +92,34 @@ def period_mean(t, vp, vn, start=None, stop=None):
     times = np.concatenate(([rises[0]], t[inside], [rises[-1]]))
     values = np.concatenate(([0.0], difference[inside], [0.0]))
     return float(np.trapezoid(values, times) / (rises[-1] - rises[0]))
+
+
+def sampled_ripple(t, v, instants, period, periods=2):
+    """Ripple of v read at sampling instants, in the units of v.
+
+    For each instant, v is averaged over the whole periods that end at it. Returns the largest
+    deviation from that mean anywhere in those periods, which bounds the ripple that the instant
+    can catch, and the largest deviation at the instants themselves.
+    """
+    t, v = waveform(t, v)
+    period = number("period", period, positive=True)
+    count("periods", periods)
+    instants = increasing("instants", instants)
+    span = periods * period
+    if instants[0] - span < t[0] or instants[-1] > t[-1]:
+        raise MeasurementError(f"the periods before the instants reach outside the trace "
+                               f"({t[0]:g} to {t[-1]:g})")
+    peak, at_instants = 0.0, 0.0
+    for instant in instants:
+        # Integrate over the whole periods, the ends interpolated onto the trace
+        begin = instant - span
+        inside = (t > begin) & (t < instant)
+        times = np.concatenate(([begin], t[inside], [instant]))
+        values = np.concatenate(([np.interp(begin, t, v)], v[inside], [np.interp(instant, t, v)]))
+        mean = np.trapezoid(values, times) / span
+        peak = max(peak, float(np.max(np.abs(values - mean))))
+        at_instants = max(at_instants, abs(float(values[-1] - mean)))
+    return peak, at_instants
 
 
 def worst_duty_error(duties):

@@ -3,67 +3,70 @@
 + vctrl s0 s1 s2 s3 swap clk dec
 
 * Filter each buffer output
-* The resistor sits at the buffer, so the long route to the mux carries only the mean.
-* 40 kOhm and 0.43 pF give a 9 MHz corner and put about 4 fF of resistor body on the buffer.
+* The resistor sits at the buffer, so the long route to the mux carries only the mean, and it puts
+* about 4 fF of resistor body on the buffer.
+* The filter is two RC sections: 40 kOhm into 0.13 pF here, then the mux resistance into the
+* amplifier's input capacitance of about 0.3 pF. The small first capacitor keeps the step response
+* near 20 ns (63%) so that a search step of three reference cycles has settled.
 xr0p i0p mean0p vss rppd w=0.5u l=77u
-xc0p mean0p vss cap_cmim w=16u l=16u
+xc0p mean0p vss cap_cmim w=8u l=8u
 cw0p mean0p vss 30f  ; wire estimate
 xr0n i0n mean0n vss rppd w=0.5u l=77u
-xc0n mean0n vss cap_cmim w=16u l=16u
+xc0n mean0n vss cap_cmim w=8u l=8u
 cw0n mean0n vss 30f  ; wire estimate
 xr1p i1p mean1p vss rppd w=0.5u l=77u
-xc1p mean1p vss cap_cmim w=16u l=16u
+xc1p mean1p vss cap_cmim w=8u l=8u
 cw1p mean1p vss 30f  ; wire estimate
 xr1n i1n mean1n vss rppd w=0.5u l=77u
-xc1n mean1n vss cap_cmim w=16u l=16u
+xc1n mean1n vss cap_cmim w=8u l=8u
 cw1n mean1n vss 30f  ; wire estimate
 xr2p i2p mean2p vss rppd w=0.5u l=77u
-xc2p mean2p vss cap_cmim w=16u l=16u
+xc2p mean2p vss cap_cmim w=8u l=8u
 cw2p mean2p vss 30f  ; wire estimate
 xr2n i2n mean2n vss rppd w=0.5u l=77u
-xc2n mean2n vss cap_cmim w=16u l=16u
+xc2n mean2n vss cap_cmim w=8u l=8u
 cw2n mean2n vss 30f  ; wire estimate
 xr3p i3p mean3p vss rppd w=0.5u l=77u
-xc3p mean3p vss cap_cmim w=16u l=16u
+xc3p mean3p vss cap_cmim w=8u l=8u
 cw3p mean3p vss 30f  ; wire estimate
 xr3n i3n mean3n vss rppd w=0.5u l=77u
-xc3n mean3n vss cap_cmim w=16u l=16u
+xc3n mean3n vss cap_cmim w=8u l=8u
 cw3n mean3n vss 30f  ; wire estimate
 xr4p i4p mean4p vss rppd w=0.5u l=77u
-xc4p mean4p vss cap_cmim w=16u l=16u
+xc4p mean4p vss cap_cmim w=8u l=8u
 cw4p mean4p vss 30f  ; wire estimate
 xr4n i4n mean4n vss rppd w=0.5u l=77u
-xc4n mean4n vss cap_cmim w=16u l=16u
+xc4n mean4n vss cap_cmim w=8u l=8u
 cw4n mean4n vss 30f  ; wire estimate
 xr5p i5p mean5p vss rppd w=0.5u l=77u
-xc5p mean5p vss cap_cmim w=16u l=16u
+xc5p mean5p vss cap_cmim w=8u l=8u
 cw5p mean5p vss 30f  ; wire estimate
 xr5n i5n mean5n vss rppd w=0.5u l=77u
-xc5n mean5n vss cap_cmim w=16u l=16u
+xc5n mean5n vss cap_cmim w=8u l=8u
 cw5n mean5n vss 30f  ; wire estimate
 xr6p i6p mean6p vss rppd w=0.5u l=77u
-xc6p mean6p vss cap_cmim w=16u l=16u
+xc6p mean6p vss cap_cmim w=8u l=8u
 cw6p mean6p vss 30f  ; wire estimate
 xr6n i6n mean6n vss rppd w=0.5u l=77u
-xc6n mean6n vss cap_cmim w=16u l=16u
+xc6n mean6n vss cap_cmim w=8u l=8u
 cw6n mean6n vss 30f  ; wire estimate
 xr7p i7p mean7p vss rppd w=0.5u l=77u
-xc7p mean7p vss cap_cmim w=16u l=16u
+xc7p mean7p vss cap_cmim w=8u l=8u
 cw7p mean7p vss 30f  ; wire estimate
 xr7n i7n mean7n vss rppd w=0.5u l=77u
-xc7n mean7n vss cap_cmim w=16u l=16u
+xc7n mean7n vss cap_cmim w=8u l=8u
 cw7n mean7n vss 30f  ; wire estimate
 xr8p i8p mean8p vss rppd w=0.5u l=77u
-xc8p mean8p vss cap_cmim w=16u l=16u
+xc8p mean8p vss cap_cmim w=8u l=8u
 cw8p mean8p vss 30f  ; wire estimate
 xr8n i8n mean8n vss rppd w=0.5u l=77u
-xc8n mean8n vss cap_cmim w=16u l=16u
+xc8n mean8n vss cap_cmim w=8u l=8u
 cw8n mean8n vss 30f  ; wire estimate
 xr9p i9p mean9p vss rppd w=0.5u l=77u
-xc9p mean9p vss cap_cmim w=16u l=16u
+xc9p mean9p vss cap_cmim w=8u l=8u
 cw9p mean9p vss 30f  ; wire estimate
 xr9n i9n mean9n vss rppd w=0.5u l=77u
-xc9n mean9n vss cap_cmim w=16u l=16u
+xc9n mean9n vss cap_cmim w=8u l=8u
 cw9n mean9n vss 30f  ; wire estimate
 
 * Filter vctrl
@@ -231,11 +234,7 @@ xpcrossp busn swappedbar comparep vdda sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.4p as
 xncrossn busp swapped comparen vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
 xpcrossn busp swappedbar comparen vdda sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
 
-* Hold the comparator inputs
-* The capacitors absorb the comparator kickback and, with the mux resistance, add a second pole
-* that keeps the sampled clock ripple under 0.1 mV.
-xccomparep comparep vss cap_cmim w=8u l=8u
-xccomparen comparen vss cap_cmim w=8u l=8u
+* Load the compare nodes
 cwbusp busp vss 10f  ; wire estimate
 cwbusn busn vss 10f  ; wire estimate
 cwcomparep comparep vss 5f  ; wire estimate
@@ -252,9 +251,54 @@ xdriveclockn clockhigh shiftbar vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.8p a
 xdriveclockp clockhigh shiftbar vdda vdda sg13_hv_pmos w=4u l=0.45u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u  ; drives the tail and four reset gates
 cwclockhigh clockhigh vss 10f  ; wire estimate
 
+* Amplify the compared pair
+* Two resistive-load stages after the swap keep the latch's kickback off the mux and divide the
+* latch's offset by their gain (20 to 34 over the corners), and chopping cancels their own offset.
+* Each tail is a resistor, so the current follows the input level and the loads' drop follows it.
+xamp1p amp1n comparep amp1tail vss sg13_hv_nmos w=30u l=1u ng=6 ad=6p as=8p pd=32.4u ps=43.2u  ; 30 um2 for 1.5 mV of offset while its gate slows the filters little
+xamp1n amp1p comparen amp1tail vss sg13_hv_nmos w=30u l=1u ng=6 ad=6p as=8p pd=32.4u ps=43.2u
+xrload1p vdda amp1p vss rppd w=2u l=120u  ; 15.6 kOhm, wide for 0.1% matching
+xrload1n vdda amp1n vss rppd w=2u l=120u
+xrtail1 amp1tail vss vss rppd w=2u l=80u  ; about 110 uA at tt
+xamp2p amp2n amp1p amp2tail vss sg13_hv_nmos w=20u l=1u ng=4 ad=4p as=6p pd=21.6u ps=32.4u  ; its offset counts divided by the first gain of 5 to 6
+xamp2n amp2p amp1n amp2tail vss sg13_hv_nmos w=20u l=1u ng=4 ad=4p as=6p pd=21.6u ps=32.4u
+xrload2p vdda amp2p vss rppd w=1u l=60u
+xrload2n vdda amp2n vss rppd w=1u l=60u
+xrtail2 amp2tail vss vss rppd w=1u l=40u  ; about 65 uA at tt
+cwamp1p amp1p vss 10f  ; wire estimate
+cwamp1n amp1n vss 10f  ; wire estimate
+cwamp2p amp2p vss 10f  ; wire estimate
+cwamp2n amp2n vss 10f  ; wire estimate
+
+* Decode the window codes
+* Codes 10 to 15 take the compare nodes straight to the latch, because the amplifier needs the
+* buffer level at its inputs and the window edges sit far below it.
+xnwindow3 windowbar select3 windowlow vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xnwindow1 windowlow select1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xnwindow2 windowlow select2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xpwindow3 windowbar select3 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xpwindow1 windowhigh select1 vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xpwindow2 windowbar select2 windowhigh vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xnwindow window windowbar vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+xpwindow window windowbar vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 ad=0.2p as=0.2p pd=1.8u ps=1.8u
+
+* Pick the latch inputs
+xnamplifiedp amp2p windowbar decidep vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+xpamplifiedp amp2p window decidep vdda sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u  ; the pmos carries the 2 V amplifier level
+xnamplifiedn amp2n windowbar deciden vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+xpamplifiedn amp2n window deciden vdda sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+xndirectp comparep window decidep vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+xpdirectp comparep windowbar decidep vdda sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+xndirectn comparen window deciden vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.4p as=0.4p pd=2.8u ps=2.8u
+xpdirectn comparen windowbar deciden vdda sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u
+xcdecidep decidep vss cap_cmim w=8u l=8u  ; takes up the latch's kickback
+xcdeciden deciden vss cap_cmim w=8u l=8u
+cwdecidep decidep vss 5f  ; wire estimate
+cwdeciden deciden vss 5f  ; wire estimate
+
 * Compare on the rising clock
-xinputp drainp comparep tail vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u  ; long gates for a small raw offset
-xinputn drainn comparen tail vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u
+xinputp drainp decidep tail vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u  ; long gates for a small raw offset
+xinputn drainn deciden tail vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u
 xtail tail clockhigh vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.8p as=0.8p pd=4.8u ps=4.8u  ; medium, so the pair integrates before the latch takes over and still works at a 0.84 V input
 xcrossnp latchp latchn drainp vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u  ; large, the latch offset dominates at a 2.3 V input
 xcrossnn latchn latchp drainn vss sg13_hv_nmos w=4u l=1u ng=2 ad=0.8p as=1.6p pd=4.8u ps=9.6u
