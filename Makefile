@@ -9,7 +9,7 @@ LOOP_CELLS := ring,replica,buf,tapbuf,divload,div2,cml2cmos,tspc,pfd,cp,lf,dutyd
 SIGNED_SETTLE := build/signoff/pll/spec/loop/tt/settle.txt
 SIM_SETTLE := build/signoff/pll.sim.loop/spec/loop/tt/settle.txt
 
-.PHONY: datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty duty-serial lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
+.PHONY: dutydet-mismatch datasheet spacing-slow ratio-study all setup build gds extract layout-plot model test pytest signoff logic flow duty duty-serial lock-plot loop-long loop-ratios tuning-plot noise-plot coldstart ramp crossings clean
 
 all: build
 
@@ -107,6 +107,11 @@ duty: setup extract
 			--cells $(DUTY_CELLS) $(PYTHON) benches/duty.py > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
 		grep -E "^(trim_err_pct|untrim_err_pct|cpu_s) = " $$log; \
 	done
+
+# Search the detector's trip points over mismatch seeds 1 to 8 at tt, slow and fast, outside CI
+# The search deck alone runs, two samples at a time; the logs are in build/dutydet-mismatch/all/.
+dutydet-mismatch: setup
+	$(PYTHON) benches/dutydet_mismatch.py --corners tt,slow,fast --seeds 1-8
 
 # Run the serial trim of buffer 0 through the transistor detector at tt, mismatch seed 1, outside CI
 # The logic's trim engine runs through d_cosim, and the buffer's code sweep gives the parallel search's code.
