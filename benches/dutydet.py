@@ -114,7 +114,7 @@ def static_inputs(ctx, indices):
     return text
 
 
-def search_deck(ctx, count=12, repeats=4, cycles=3, ratio=0.65):
+def search_deck(ctx, count=8, repeats=6, cycles=3, ratio=0.65):
     """Search the trip point of input 2, held at the mean of a 50% clock, in each swap state.
 
     The offset takes count steps from 12 mV down, each ratio of the one before, then repeats more
@@ -350,6 +350,8 @@ def duty_steps(ctx):
         print(f"code {index}: duty {duties[-1]:.3f}%, compare nodes {1000 * levels[-1]:+.3f} mV", file=sys.stderr)
     gain = 1000 * (levels[1] - levels[0]) / (duties[1] - duties[0])
     print(f"gain at the compare nodes {gain:.3f} mV per % of duty", file=sys.stderr)
+    if not gain > 0:
+        raise SimulationError(f"the compare nodes do not follow the duty (gain {gain:.3f} mV per %)")
     return decisions_ok, current, gain
 
 
