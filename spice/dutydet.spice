@@ -253,18 +253,18 @@ cwclockhigh clockhigh vss 10f  ; wire estimate
 
 * Amplify the compared pair
 * Two resistive-load stages after the swap keep the latch's kickback off the mux and divide the
-* latch's offset by their gain (20 to 34 over the corners), and chopping cancels their own offset.
+* latch's offset by their gain (22 to 31 over the corners), and chopping cancels their own offset.
 * Each tail is a resistor, so the current follows the input level and the loads' drop follows it.
 xamp1p amp1n comparep amp1tail vss sg13_hv_nmos w=30u l=1u ng=6 ad=6p as=8p pd=32.4u ps=43.2u  ; 30 um2 for 1.5 mV of offset while its gate slows the filters little
 xamp1n amp1p comparen amp1tail vss sg13_hv_nmos w=30u l=1u ng=6 ad=6p as=8p pd=32.4u ps=43.2u
 xrload1p vdda amp1p vss rppd w=2u l=120u  ; 15.6 kOhm, wide for 0.1% matching
 xrload1n vdda amp1n vss rppd w=2u l=120u
-xrtail1 amp1tail vss vss rppd w=2u l=80u  ; about 110 uA at tt
-xamp2p amp2n amp1p amp2tail vss sg13_hv_nmos w=20u l=1u ng=4 ad=4p as=6p pd=21.6u ps=32.4u  ; its offset counts divided by the first gain of 5 to 6
+xrtail1 amp1tail vss vss rppd w=2u l=80u  ; about 120 uA at tt
+xamp2p amp2n amp1p amp2tail vss sg13_hv_nmos w=20u l=1u ng=4 ad=4p as=6p pd=21.6u ps=32.4u  ; its offset counts divided by the first gain of 5.6 to 6.5
 xamp2n amp2p amp1n amp2tail vss sg13_hv_nmos w=20u l=1u ng=4 ad=4p as=6p pd=21.6u ps=32.4u
 xrload2p vdda amp2p vss rppd w=1u l=60u
 xrload2n vdda amp2n vss rppd w=1u l=60u
-xrtail2 amp2tail vss vss rppd w=1u l=40u  ; about 65 uA at tt
+xrtail2 amp2tail vss vss rppd w=1u l=40u  ; about 60 uA at tt
 cwamp1p amp1p vss 10f  ; wire estimate
 cwamp1n amp1n vss 10f  ; wire estimate
 cwamp2p amp2p vss 10f  ; wire estimate
