@@ -7,10 +7,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import handrun
 import numpy as np
 
 import dutydet
+import handrun
 from spicerun import Context
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,7 +26,7 @@ GROUPS = {
     "mux": r"x[np](pair|quad|octet|bus|straight|cross|amplified|direct)\w+",
     "select": r"x(pull|lift)(s[0-3]|swap)\w*|x[np]window\w*",
     "output": r"x(won|set|keep)\w+",
-    "passive": r"x(r\d[pn]|c\d[pn]|ccompare[pn]|rctrl|cctrl|rbottom|rlower|rupper|rtop|cedge\w+)",
+    "passive": r"x(r\d[pn]|c\d[pn]|ccompare[pn]|cdecide[pn]|rctrl|cctrl|rbottom|rlower|rupper|rtop|cedge\w+)",
 }
 KIT_DEVICE = re.compile(r"\s(sg13_hv_nmos|sg13_hv_pmos|sg13_lv_nmos|sg13_lv_pmos|rppd|rhigh|cap_cmim)\s")
 
@@ -107,12 +107,12 @@ wrdata staircase.txt v(dec) v(offset)
     print(f"trip_up_mv = {up:.6g}\ntrip_down_mv = {down:.6g}\ncpu_s = {ctx.cpu_seconds:.6g}", flush=True)
 
 
-def run(corner, seed, folder, groups, mode="search", step=3.0, reach=24.0, repeats=6, netlist=None):
+def run(corner, seed, folder, groups, models, mode="search", step=3.0, reach=24.0, repeats=6, netlist=None):
     """One search deck at a corner and seed; the bench's figures as a dict."""
     folder.mkdir(parents=True, exist_ok=True)
     header = handrun.header(corner, seed)
     if groups:
-        header = header.replace(str(handrun.MODELS), str(quiet_models(ROOT / "build" / "dutydet-mismatch" / "models")))
+        header = header.replace(str(handrun.MODELS), str(models))
     (folder / "header.spice").write_text(header)
     (folder / "cells.spice").write_text(quiet(Path(netlist or ROOT / "spice" / "dutydet.spice").read_text(), groups))
     _, _, _, _, _, temp, vdd, vddl = handrun.CORNERS[corner]
@@ -177,10 +177,13 @@ def main():
     print(f"trip points of {len(jobs)} samples, mismatch in every group but: {', '.join(groups) or 'none'}",
           flush=True)
 
+    models = quiet_models(ROOT / args.dir / "models") if groups else None
+
     # Run the samples two at a time
     def one(job):
         corner, seed = job
-        result = run(corner, seed, ROOT / args.dir / tag / f"{corner}-{seed or 'nominal'}", groups, mode, args.step, args.reach, args.repeats, args.netlist)
+        folder = ROOT / args.dir / tag / f"{corner}-{seed or 'nominal'}"
+        result = run(corner, seed, folder, groups, models, mode, args.step, args.reach, args.repeats, args.netlist)
         if "error" in result:
             rough = " / ".join(f"{result[key]:+.2f}" if key in result else "?" for key in ("rough0", "rough1"))
             print(f"{corner} seed {seed}: FAILED, {result['error']} (rough trip {rough} mV)", flush=True)
