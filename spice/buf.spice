@@ -1,21 +1,27 @@
 * CML output buffer with duty trim
 .subckt buf vdda vss inp inn outp outn vbn t0 t1 t2 t3 t4
 
-* first stage, two instances a side for matching
+* first stage, three instances a side for matching and for the ring's load
 xq1a mn inp ep vss npn13G2 Nx=1
 xq1b mn inp ep vss npn13G2 Nx=1
+xq1c mn inp ep vss npn13G2 Nx=1
 xq2a mp inn en vss npn13G2 Nx=1
 xq2b mp inn en vss npn13G2 Nx=1
+xq2c mp inn en vss npn13G2 Nx=1
 
 * first stage emitters, split tails of 3 units
-* A trim current drawn from one emitter moves the input crossing by I x R / 2, whatever the pair's gm.
-xre ep en vss rppd w=3.8u l=5.9u   $ 420 ohm, 5 mV a step at half a unit; ring load's l for the same contact share
+* The emitter resistor keeps the stage near linear through the crossing, so the gain that a trim step sees
+* varies little with temperature and corner.
+xre ep en vss rppd w=1.07u l=5.9u   $ 1.5 kohm; ring load's l for the same contact share
 xup ep vbn vss vss sg13_hv_nmos w=3u l=1u ng=3 ad=1.02p as=1.02p pd=8.04u ps=8.04u
 xun en vbn vss vss sg13_hv_nmos w=3u l=1u ng=3 ad=1.02p as=1.02p pd=8.04u ps=8.04u
 
-* first stage loads, 1 kohm for 300 mV at 6 units
-xrmp vdda mp vss rppd w=1.6u l=5.9u
-xrmn vdda mn vss rppd w=1.6u l=5.9u
+* first stage loads, 1 kohm for 300 mV at 6 units, tapped for the trim
+* A trim current drawn from a tap lowers that output by I x R1 and leaves the pair's currents alone.
+xrmp1 vdda tp vss rppd w=7.82u l=5.9u   $ 205 ohm, 4.9 mV a step at half a unit
+xrmp2 tp mp vss rppd w=2.02u l=5.9u    $ 795 ohm
+xrmn1 vdda tn vss rppd w=7.82u l=5.9u   $ 205 ohm
+xrmn2 tn mn vss rppd w=2.02u l=5.9u    $ 795 ohm
 
 * output stage, one instance a side
 * Its offset is trimmed out, and a second instance a side left the null of the mean 0.12% rms from the
@@ -55,14 +61,14 @@ xir1 vdda signb vss rppd w=0.5u l=219u  $ 114 kohm, one unit pulls signb near vs
 xis2 signa signb vss vss sg13_hv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xir2 vdda signa vss rppd w=0.5u l=219u  $ 114 kohm, about 22 uA while t4 is low
 
-* sign steering, t4 = 1 pulls the trim current from the inp side's emitter
-xsn ep signa dac vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
-xsp en signb dac vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+* sign steering, t4 = 1 pulls the trim current from the inp side's load
+xsn tn signa dac vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+xsp tp signb dac vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
 
-* dummy of the magnitude node on the other emitter
-* A capacitance on one emitter alone moved the duty by 0.1% at fast, so the two zero codes differed.
-xdn ep signb dummy vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
-xdp en signa dummy vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+* dummy of the magnitude node on the other tap
+* A capacitance on one side alone moved the duty by 0.1% at fast, so the two zero codes differed.
+xdn tn signb dummy vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
+xdp tp signa dummy vss sg13_hv_nmos w=16u l=0.5u ng=4 ad=5.44p as=5.44p pd=42.88u ps=42.88u
 xdm dummy vss vss vss sg13_hv_nmos w=15u l=1u ng=15 ad=5.1p as=5.1p pd=40.2u ps=40.2u   $ drains of the four magnitude devices
 
 * wire estimate
