@@ -54,13 +54,13 @@ The figures come from one run of `make crossings CROSSING_CORNERS=cross_sc`, on 
 | PFD and pump | Path skew, inputs driven alike (ps) | 2.09 | at most 2 | **miss** |
 | detector | Offset left after chopping (% of duty) | 0.002 | at most 0.3 | pass |
 | detector | Window inputs at vcm - 0.35 and vcm + 0.35 V | correct | correct | pass |
-| buffer | Trim range, code -15 / +15 (% of duty) | -6.96 / +6.85 | reported | |
-| buffer | Smallest and largest step (% of duty) | 0.413 / 0.488 | reported | |
+| buffer | Trim range, code -15 / +15 (% of duty) | -6.84 / +6.88 | reported | |
+| buffer | Smallest and largest step (% of duty) | 0.447 / 0.470 | reported | |
 | buffer | Trim monotonic over all 31 codes | yes | reported | |
-| buffer | Mean of outp - outn a step (mV) | 2.89 | reported | |
-| buffer | Delay (ps) and swing on outp (mV) | 32.6, 308 | reported | |
+| buffer | Mean of outp - outn a step (mV) | 2.87 | reported | |
+| buffer | Delay (ps) and swing on outp (mV) | 44.3, 306 | reported | |
 
-The buffer rows come from a later run of `make crossings CROSSING_BENCHES=buf` with the two-stage buffer, on the schematic.
+The buffer rows come from a later run of `make crossings CROSSING_BENCHES=buf` with the two-stage buffer whose trim is drawn from the first stage's loads, on the schematic.
 
 The ring runs 14% faster here than at tt, because the bcs passives at -40 C shorten R x C by more than the wcs npn13G2 lengthens it. The presets move to lower settings, 2.4 GHz from code 1100 at tt to 1001 at vctrl 1.277 V, and 3.2 GHz from 0010 to the slow range's 1110 at 1.151 V. Band 0 of the slow range ends at 1.96 GHz, 15% below the row's limit. Every block works, and the two misses are the PFD and pump bench's.
 
@@ -86,13 +86,13 @@ The figures come from one run of `make crossings CROSSING_CORNERS=cross_fh`, on 
 | PFD and pump | Path skew, inputs driven alike (ps) | 0.72 | at most 2 | pass |
 | detector | Offset left after chopping (% of duty) | 0.002 | at most 0.3 | pass |
 | detector | Window inputs at vcm - 0.35 and vcm + 0.35 V | correct | correct | pass |
-| buffer | Trim range, code -15 / +15 (% of duty) | -6.86 / +6.69 | reported | |
-| buffer | Smallest and largest step (% of duty) | 0.427 / 0.478 | reported | |
+| buffer | Trim range, code -15 / +15 (% of duty) | -7.82 / +7.86 | reported | |
+| buffer | Smallest and largest step (% of duty) | 0.516 / 0.535 | reported | |
 | buffer | Trim monotonic over all 31 codes | yes | reported | |
-| buffer | Mean of outp - outn a step (mV) | 2.69 | reported | |
-| buffer | Delay (ps) and swing on outp (mV) | 38.5, 287 | reported | |
+| buffer | Mean of outp - outn a step (mV) | 3.12 | reported | |
+| buffer | Delay (ps) and swing on outp (mV) | 50.7, 282 | reported | |
 
-The buffer rows come from a later run of `make crossings CROSSING_BENCHES=buf` with the two-stage buffer, on the schematic.
+The buffer rows come from a later run of `make crossings CROSSING_BENCHES=buf` with the two-stage buffer whose trim is drawn from the first stage's loads, on the schematic.
 
 The ring runs between the slow corner and tt, 14% slower than tt at the top, because the wcs passives at 125 C lengthen R x C and the bcs npn13G2 takes back only part of it. Its highest frequency keeps 18% over the row's limit, and the 3.2 GHz preset is code 0101 at vctrl 1.171 V. Every block works.
 
@@ -109,7 +109,7 @@ The spread comes from the 100 ps edge, which settles 5 to 7 ps later than the 50
 
 At the fast and hot crossing the PFD and pump offset for zero charge reaches -20.1 ps at vcm + 0.3 V, and up to -21.9 ps over the reference edges, which means that the loop would settle with fb about 20 ps before ref. The row is reported without a limit, but its size is that of the loop's 20 ps limit on the static phase error. The loop bench, run once at each crossing (next section), settles there with a static phase error of 10.0 ps, half the offset that this bench reports, as at the locked corners, where the loop's static error also stayed below this bench's offset.
 
-The two-stage buffer's trim range is 6.7 to 7.0% of duty each way at both crossings, with steps of 0.41 to 0.49%, as at the locked corners.
+The two-stage buffer's trim range is 6.8 to 7.9% of duty each way at the two crossings, with steps of 0.45 to 0.54%, inside the 0.43 to 0.58% of the locked corners.
 
 ## Loop bench at the crossings
 
@@ -159,8 +159,8 @@ CPU seconds of each bench on one thread, from the runs of the tables above, on a
 | PFD and pump | 127.0 | 105.4 |
 | counter | 31.8 | 33.2 |
 | detector | 117.9 | 116.5 |
-| buffer | 596.7 | 133.0 |
+| buffer | 559.4 | 146.6 |
 | ring | 867.6 | 574.5 |
-| all | 1786.6 | 1004.9 |
+| all | 1749.3 | 1018.5 |
 
-The buffer's figures come from its later run with the two-stage buffer, whose 32-buffer trim deck took 578 s at the slow and cold crossing against 116 s at the fast and hot one. Its operating point there needed dynamic gmin stepping, and the tracking bench's two-buffer decks took their usual 5 s each at the same crossing. At the slow and cold crossing the first ring deck ran outside its schedule and was run again. The first runs, before the benches were mended, cost more. The ring bench at the slow and cold crossing failed after 1314 s, and at the fast and hot crossing it took 1503 s, because with the typical schedule guess every deck ran outside its schedule and was run again, some twice.
+The buffer's figures come from its later run with the two-stage buffer whose trim is drawn from the first stage's loads. Its 32-buffer trim deck took 534 s at the slow and cold crossing against 129 s at the fast and hot one. Its operating point there needed dynamic gmin stepping, and the tracking bench's two-buffer decks took their usual 4.5 s each at the same crossing (benches/handrun.py at each crossing, null_err_pct 0.016% at the slow and cold crossing and 0.032% at the fast and hot one). At the slow and cold crossing the first ring deck ran outside its schedule and was run again. The first runs, before the benches were mended, cost more. The ring bench at the slow and cold crossing failed after 1314 s, and at the fast and hot crossing it took 1503 s, because with the typical schedule guess every deck ran outside its schedule and was run again, some twice.

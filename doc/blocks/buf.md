@@ -10,7 +10,7 @@ The first stage is an npn13G2 pair with three instances a side. Each emitter has
 
 The emitter resistor drops 225 mV when the stage switches fully, far more than the transistors' 2 kT/q, so the stage stays near linear through the crossing and its gain there varies little with temperature and corner. In an AC run at balance the gain is 0.98 at slow, 1.06 at tt and 1.12 at fast, with a bandwidth of 7.3, 8.3 and 9.4 GHz. The ring's lines swing about 265 mV, so in the ring the first stage does not switch fully, and the output stage does the limiting.
 
-The emitter resistor also sets how closely the emitters follow the ring node, and so the ring's load. With 1.5 kohm and two instances a side the ring ran 4.3% faster than with the earlier 420 ohm. The third instance a side holds the free-running ring within 1.5% of its earlier frequency, and it lowers the stage's offset under the kit's per-instance area mismatch.
+The emitter resistor also sets how closely the emitters follow the ring node, and so the ring's load. With 1.5 kohm and two instances a side the ring ran 4.3% faster than with the earlier 420 ohm. The third instance a side holds the free-running ring within 2% of its earlier frequencies of 3.106 and 3.119 GHz, and it lowers the stage's offset under the kit's per-instance area mismatch.
 
 ### Duty trim
 
@@ -18,12 +18,12 @@ The trim current is drawn from the tap of one first-stage load. It lowers that o
 
 - The magnitude has four binary-weighted current sinks. Each is two tail units in series (w = 1, 2, 4 and 8 um, l = 1 um, one finger a micrometre), which carry 0.48 to 0.49 of a unit at every corner in a DC run at 1.4 V. A single device drawn twice as long gave 0.38 to 0.47 of a unit over the corners. Each sink stands on a grounded-source sg13_lv_nmos switch driven by its code bit, and the switches scale with their bits.
 - The sign is turned into two vdda-level gate drives inside the block, as before: one tail unit on a t4 switch pulls signb low against 114 kohm, and signb drives a second stage that gives signa. One of the two stages always draws about 22 uA.
-- Two sg13_hv_nmos steering devices (w = 16 um, l = 0.5 um) with their gates at signa and signb connect the sinks to the tap of the inn side's load (t4 = 1) or of the inp side's load (t4 = 0). A steering device works as a source follower, so its width sets the sinks' headroom. In a DC run at code ±15 the sinks' node sits at 1.06 V at slow, 1.24 V at tt and 1.42 V at fast, where the earlier emitter trim had 1.0 V at slow, and the taps stay at 2.24 V or more.
+- Two sg13_hv_nmos steering devices (w = 16 um, l = 0.5 um) with their gates at signa and signb connect the sinks to the tap of the load of the inp side's transistors (t4 = 1) or of the inn side's (t4 = 0). A steering device works as a source follower, so its width sets the sinks' headroom. In a DC run at code ±15 the sinks' node sits at 1.06 V at slow, 1.24 V at tt and 1.42 V at fast, where the earlier emitter trim had 1.0 V at slow, and the taps stay at 2.24 V or more.
 - A dummy node with the drains of the four sinks (one device, w = 15 um) hangs on the other tap through a second pair of steering devices, so that each side's load always sees one on steering device and one sink node.
 
 A code of t4 = 1 lowers mn, the output of the inp side's transistors, and so raises the duty cycle of outp - outn. A code of t4 = 0 lowers mp and the duty. The magnitude is t0 + 2 t1 + 4 t2 + 8 t3. A magnitude of zero turns the trim current off whatever t4 is, and both codes of magnitude zero give the same duty within 0.0002%.
 
-The largest offset, about 74 mV at code ±15, also lowers the trimmed side's low level, which biases the base-collector junction of the transistor that is on by 74 mV more. That is the only way in which the code reaches the ring, and it moves the ring's period by at most 0.15% (see the measured results).
+The largest offset, about 74 mV at code ±15, also lowers the trimmed side's low level, which biases the base-collector junction of the transistor that is on by 74 mV more. This most likely accounts for the small change of the ring's period that remains, at most 0.15% (see the measured results).
 
 ### Output stage
 
@@ -194,6 +194,21 @@ The same bench ran by hand under the kit's mismatch (`benches/handrun.py --seed 
 
 The earlier buffer, with the emitter trim, gave 0.084% rms at tt over seeds 1 to 10 and, run the same way, 0.092% over seeds 11 to 20 (worst 0.260%), so 0.088% over seeds 1 to 20. Its figures at slow and fast were 0.112% and 0.066% rms over seeds 1 to 4. The spread comes mostly from the npn13G2 area mismatch of the selector copy and of both stages, which the kit draws at 10% an instance (see the design notes). With two output instances a side, runs with the HBT mismatch alone gave 0.12% rms at tt for the earlier buffer.
 
+### Crossings
+
+`make crossings CROSSING_BENCHES=buf` ran the buffer bench at both crossings, and the tracking bench ran by hand at each (`benches/handrun.py --corner C --cells buf,replica`).
+
+| Figure | Slow and cold | Fast and hot |
+|---|---|---|
+| Trim range, code -15 / +15 (% of duty) | -6.84 / +6.88 | -7.82 / +7.86 |
+| Smallest and largest step over all 31 codes (%) | 0.447 / 0.470 | 0.516 / 0.535 |
+| Monotonic over all 31 codes | yes | yes |
+| Mean of outp - outn a step, mean (mV) | 2.87 | 3.12 |
+| Delay (ps) and swing on outp (mV) | 44.3, 306 | 50.7, 282 |
+| vdda current at code 0 (mA) | 0.976 | 0.762 |
+| null_err_pct of the tracking bench (%) | 0.016 | 0.032 |
+| CPU of the buffer bench and the tracking bench (s) | 559, 10.0 | 147, 10.9 |
+
 ### Load on the ring
 
 The ring-load check ran at each corner with the command above (folders build/rl-tt, build/rl-slow and build/rl-fast), at b3 = 0, band 2 and vctrl = vcm, with the extracted ring and replica and this buffer from its schematic.
@@ -203,7 +218,7 @@ The ring-load check ran at each corner with the command above (folders build/rl-
 | Period at code 0 (ps) | 315.85 | 406.51 | 249.97 |
 | Period at code +8 (ps) | 315.95 (+0.032%) | 406.79 (+0.070%) | 250.02 (+0.020%) |
 | Period at code -15 (ps) | 316.06 (+0.067%) | 407.13 (+0.152%) | 250.07 (+0.040%) |
-| CPU of the check (s) | 123 | 146 | 175 |
+| CPU of the check (s) | 105 | 146 | 175 |
 
 At the duty bench's 3.2 GHz setting at tt (`--band 3 --control 1.157`) the periods are 304.41, 304.51 (+0.032%) and 304.61 ps (+0.067%), in 103 CPU seconds. The duty bench read 313.1 ps there at code zero with the earlier buffer. It fits its own setting and vctrl, so the faster ring moves its fit, not its reads. With the emitter trim the same check at tt read 321.57 ps at code 0, 330.28 ps at +8 (+2.71%) and 336.70 ps at -15 (+4.70%) (see the design notes).
 
