@@ -188,11 +188,12 @@ The same bench ran by hand under the kit's mismatch (`benches/handrun.py --seed 
 |---|---|---|---|---|
 | tt, 1 to 10 | 20 | 0.088 | 0.253 | 149 |
 | tt, 11 to 20 | 20 | 0.065 | 0.144 | 130 |
-| tt, 1 to 20 | 40 | 0.077 | 0.253 | 279 |
+| tt, 21 to 40 | 40 | 0.098 | 0.242 | 311 |
+| tt, 1 to 40 | 80 | 0.088 | 0.253 | 590 |
 | slow, 1 to 4 | 8 | 0.114 | 0.274 | 62 |
 | fast, 1 to 4 | 8 | 0.080 | 0.194 | 72 |
 
-The earlier buffer, with the emitter trim, gave 0.084% rms at tt over seeds 1 to 10 and, run the same way, 0.092% over seeds 11 to 20 (worst 0.260%), so 0.088% over seeds 1 to 20. Its figures at slow and fast were 0.112% and 0.066% rms over seeds 1 to 4. The spread comes mostly from the npn13G2 area mismatch of the selector copy and of both stages, which the kit draws at 10% an instance (see the design notes). With two output instances a side, runs with the HBT mismatch alone gave 0.12% rms at tt for the earlier buffer.
+The earlier buffer, with the emitter trim, ran the same way at tt gives 0.085% rms over seeds 1 to 10 (worst 0.177%), 0.092% over seeds 11 to 20, 0.103% over seeds 21 to 40 and 0.096% over seeds 1 to 40 (worst 0.260%). Its figures at slow and fast were 0.112% and 0.066% rms over seeds 1 to 4. Seeds 1 to 10 alone read a little higher for this buffer than for the earlier one, but the two buffers draw different values at the same seed, and over 80 buffers this one is the lower. The spread comes mostly from the npn13G2 area mismatch of the selector copy and of both stages, which the kit draws at 10% an instance (see the design notes). With two output instances a side, runs with the HBT mismatch alone gave 0.12% rms at tt for the earlier buffer.
 
 ### Crossings
 
