@@ -165,7 +165,7 @@ The buffer bench ran by hand at each corner with the command above (folders buil
 
 The step spreads over the corners by the first stage's edge, from 0.44% at fast to 0.56% at slow, 10 to 15% either side of tt. At each corner the smallest and largest steps lie within 5% of each other, because the first stage is near linear over the trim's offsets. At code ±15 the buffer draws about 0.36 mA more than at code zero (1.23 against 0.87 mA at tt in a DC run), as before.
 
-The delay grew from 35 to 47 ps at tt, because the first stage now has a gain near 1 and drives three instances' collector capacitance a side. Every buffer has the same delay, so the phases keep their spacing. At slow the swing on outp is 279 mV, against 285 mV with the earlier first stage. The vdda current at code zero is that of the earlier buffer, so the loop's power row does not change.
+The delay grew from 35 to 47 ps at tt with the first stage's lower gain and its third instance a side. Every buffer has the same delay, so the phases keep their spacing. At slow the swing on outp is 279 mV, against 285 mV with the earlier first stage. The vdda current at code zero is that of the emitter-trimmed buffer, so the estimate of about 54 mW for the loop's power at tt still holds (52.8 mW measured with the single-stage buffer at 0.825 mA, plus 10 x 0.046 mA x 2.5 V). The loop bench has not been run with this buffer.
 
 ### Tracking bench
 
