@@ -23,9 +23,9 @@ VCTRL_LIMIT = 0.2
 
 # Behavioural detector: stated duty errors of the ten buffers at code 0, the buffer bench's mean trim step at tt
 # in duty and in volts of the filtered outp - outn that the comparator sees, and the trip points in swap states 0
-# and 1 of mismatch sample 1 of the detector at tt
+# and 1 of mismatch seed 1 of the detector at tt (make dutydet-mismatch)
 DETECTOR = {"errors": [0.008, -0.011, 0.015, -0.004, 0.002, -0.016, 0.010, -0.007, 0.005, -0.013],
-            "step": 0.00460, "gain": 2.83e-3, "trips": (20.33e-3, -19.91e-3)}
+            "step": 0.00484, "gain": 2.98e-3, "trips": (1.33e-3, -1.21e-3)}
 
 
 def progress(text):

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module logic_detector_cosim #(
-    parameter real GAIN   = 2.83e-3,
+    parameter real GAIN   = 2.98e-3,
     parameter real TRIP0  = 0.0,
     parameter real TRIP1  = 0.0,
     parameter real ERROR0 = 0.0,
