@@ -167,7 +167,7 @@ class Nodes:
     therefore takes each buffer's sign levels swapped and leaves out the node that the sign bit's
     switch pulls down, and its own initial transient solution then gives the buffers' inner nodes
     with the sign bit high. Each later run takes a buffer's inner nodes from the point of the same
-    sign, less the DAC node, the first stage's taps and outputs, and the sink and switch nodes of the
+    sign, less the DAC node and the sink and switch nodes of the
     bits that are on, whose levels both points hold at magnitude zero, and no trim input's level.
     """
 
@@ -187,8 +187,7 @@ class Nodes:
                 guess.update({name: level for name, level in self.positive.items() if name.startswith(prefix)})
             bits = dutytrim.buffer_bits(value)
             if any(bits[:BITS - 1]):
-                for node in ("dac", "tp", "tn", "mp", "mn"):
-                    guess.pop(prefix + node, None)
+                guess.pop(prefix + "dac", None)
             for bit in range(BITS - 1):
                 if bits[bit]:
                     guess.pop(f"{prefix}s{bit}", None)

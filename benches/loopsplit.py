@@ -19,6 +19,11 @@ from spicerun import ROOT, Context, SimulationError, figure  # noqa: E402
 
 CHECK_CYCLES = 10
 END_MARGIN = 1e-9
+
+# Hold of the ten cycles before their release
+# The devices start at ambient and their self-heating slows the ring by about 0.03% up to some 30 ns, as much as
+# the first pump pulse's correction in the first cycle, so the deck holds the preset until then.
+CYCLES_SETTLE = 30e-9
 PARKED = 12
 SETTLE_EDGES = 2
 FREE = 1e-9
@@ -255,14 +260,14 @@ def settle(ctx, preset, bias, pump, extend=0.0):
 def transistor_cycles(ctx, preset, bias, pump):
     """The whole transistor deck released at the preset with the reference ahead; count and sign of correction."""
     saves = ["v(ref)", "v(fb)", "v(xpll.xosc.op0)", "v(xpll.xosc.on0)", "v(xpll.vctrl)", "i(vdda)", "i(vddl)"]
-    stop = loop.SETTLE + (CHECK_CYCLES + 4) * loop.PERIOD
+    stop = CYCLES_SETTLE + (CHECK_CYCLES + 4) * loop.PERIOD
     body = loop.deck_body(ctx, preset, bias, pump, [], stop, True, saves, 1 / (50 * loop.F_OUT))
     includes = [loop.top_level([], ctx.folder), "spice/oscillator.spice", "benches/selector.spice"]
     session = ctx.session("cycles", ctx.deck("PLL on transistors, ten cycles from the preset", body, includes),
                           minutes=120)
     try:
         run = loop.Run(ctx, session, saves, "cycles.txt")
-        run.arm(loop.SETTLE, loop.RATIO / preset["f0"])
+        run.arm(CYCLES_SETTLE, loop.RATIO / preset["f0"])
 
         # End just past the feedback edge that closes the tenth cycle
         end = run.first + CHECK_CYCLES * loop.PERIOD + END_MARGIN
@@ -278,7 +283,7 @@ def transistor_cycles(ctx, preset, bias, pump):
 
     # Frequency while held at the preset, from the ring's own edges
     oscillator = data["v(xpll.xosc.op0)"] - data["v(xpll.xosc.on0)"]
-    held = pllmeasure.frequency(time, oscillator, 0.0, loop.SETTLE - 6e-9, run.release)
+    held = pllmeasure.frequency(time, oscillator, 0.0, CYCLES_SETTLE - 6e-9, run.release)
 
     # Count ring cycles between feedback edges
     ring_edges = pllmeasure.crossings(time, oscillator, 0.0, "rise")

@@ -206,8 +206,21 @@ def run_cycles(ctx, name, title, level, ref_times, fb_times, source=None, start=
 
     With carried, also the state of those nets at the time quiet.
     """
-    log = ctx.run(name, ctx.deck(title, tran_deck(ctx, level, name, ref_times, fb_times, source, start, carried,
-                                                  quiet)))
+    deck = ctx.deck(title, tran_deck(ctx, level, name, ref_times, fb_times, source, start, carried, quiet))
+    try:
+        log = ctx.run(name, deck)
+    except SimulationError as failure:
+        # Solve again with KLU when the operating point alone failed
+        # Sparse's gmin and source stepping found no operating point of the model's pump deck at 1.2912 V (tt),
+        # while 1.2900 V and KLU at 1.2912 V solved at once.
+        if "op failed" not in str(failure):
+            raise
+        print(f"{name}: operating point failed with the default solver, solving again with KLU", file=sys.stderr,
+              flush=True)
+        retry = deck.replace("noopiter\n", "noopiter klu\n", 1)
+        if retry == deck:
+            raise
+        log = ctx.run(name, retry)
     found = dict((int(k), float(v)) for k, v in re.findall(r"(?m)^carried(\d+)\s*=\s*(\S+)", log))
     if len(found) != len(carried):
         raise SimulationError(f"{name}: {len(found)} of {len(carried)} carried nets read")
