@@ -39,13 +39,14 @@ CHECK_MEASURE_PERIODS = 12
 
 # First guesses at typical for the schedule only: band 0 at the window ends, the rise of the
 # centre above their geometric mean, the band step, and the change of the log half-span a band
-# They are a fit to the extracted ring's three corners, set 1.5% low so that every point of those
-# tables lies within the 3% margin, and the bench's own table, not this guess, gives every figure.
-GUESS = {0: (2.384e9, 3.031e9), 1: (1.655e9, 2.067e9)}
-RISE = {0: 1.0065, 1: 1.0025}
-BAND_STEP = {0: 1.0619, 1: 1.0647}
-SPAN_STEP = {0: -0.0057, 1: -0.0026}
-CORNER_SCALE = {"tt": 1.0, "slow": 0.780, "fast": 1.274, "cross_sc": 1.16, "cross_fh": 0.855}
+# They are a least-squares fit in log frequency to the extracted ring's tables at the three corners,
+# with the two-stage buffers as load, set 1% low so that every point of those tables lies within
+# 2.4% and so within the 3% margin, and the bench's own table, not this guess, gives every figure.
+GUESS = {0: (2.414e9, 3.084e9), 1: (1.680e9, 2.106e9)}
+RISE = {0: 1.0053, 1: 0.9999}
+BAND_STEP = {0: 1.0637, 1: 1.0665}
+SPAN_STEP = {0: -0.0058, 1: -0.0025}
+CORNER_SCALE = {"tt": 1.0, "slow": 0.781, "fast": 1.267, "cross_sc": 1.16, "cross_fh": 0.855}
 MARGIN = 0.03
 RETRIES = 3
 
