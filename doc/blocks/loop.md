@@ -51,12 +51,14 @@ the range that the detector accepts (see the detector's guide).
 ## Ten cycles on transistors
 
 The whole deck starts from zero with the same holds. A 1 mA current pulse on the ring nodes at 2 ns starts the ring
-as a travelling wave. The run goes on in 2 ns pieces until it passes the first feedback edge after 12 ns, then places
+as a travelling wave. The run goes on in 2 ns pieces until it passes the first feedback edge after 30 ns, then places
 the reference so that its first edge comes 300 ps before the next feedback edge (one fitted feedback period later),
 with the clearing edge between them, and lets go 1 ns before that edge. It runs ten reference cycles and ends 1 ns
 after the reference edge that closes the tenth, past the feedback edge that follows it. Every feedback cycle must
 hold exactly 32 ring cycles, and the error must shrink towards zero while vctrl moves the right way. The ring
-frequency while the loop is held is read from op0 - on0 between 6 ns and the release. The power is the mean of both
+frequency while the loop is held is read from op0 - on0 between 24 ns and the release. The hold lasts 30 ns because
+every device starts at ambient and its self-heating slows the ring by about 0.03% until some 30 ns, which in the first
+cycle is as large as the first pump pulse's correction (see the note on the ten cycles' thermal start). The power is the mean of both
 supplies over the last five cycles, with the selector loads on their own supply.
 
 ## Figures
