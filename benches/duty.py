@@ -31,9 +31,10 @@ STEPS_PER_PERIOD = 50
 START_PERIODS = 4
 CHECK_READ_PERIODS = 3.1
 
-# Read one whole period from the first crossing, which ends within 1.53 periods at the period tolerance,
-# and stop a few time steps after the read
-READ_PERIODS = 1.55
+# Read one whole period from the first crossing, which ends within 1.62 periods for a duty between 40% and
+# 60% at the period tolerance, and stop a few time steps after the read
+# A 1.55-period read missed its period at slow, where the untrimmed duty reaches 46% and a trial moves it 5%.
+READ_PERIODS = 1.65
 STOP_PERIODS = 0.05
 
 # Code drivers at vddl levels
