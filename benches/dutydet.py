@@ -260,7 +260,7 @@ def kick_deck(ctx):
 * Loop filter with its pump idle, biased at the window centre through 1 GOhm
 vcentre centre 0 {ctx.vdd / 2}
 rcentre centre filter 1g
-rfilter filter zero 3.5k
+rfilter filter zero 3.3k
 cfilter1 zero 0 90p
 cfilter2 filter 0 4p
 vmeter filter vctrl 0
