@@ -74,20 +74,19 @@ so and the finding has a row in ``signoff/pending``.
      - serious
      - Each buffer output has its own low-pass; sg13_hv switches select and swap DC levels ahead of one chopped
        comparator.
-     - Dutydet bench at every corner (row detector_residual). The duty bench (``make duty``) trims four mismatch
-       samples at each corner within 1.5%, outside CI for its CPU time (pending).
+     - Dutydet bench at every corner (row detector_residual). Duty bench with four mismatch samples at tt, slow
+       and fast in every sign-off run (rows duty_trimmed, duty_untrimmed, trip_steps).
    * - R10
      - The serial trim through the shared detector needs about 67 CPU-minutes a sample.
      - serious
      - The duty bench trims in parallel and adds the comparator's residual; the serial trim runs in the model,
        the logic bench and one recorded run.
-     - Duty bench (``make duty``): 295 to 497 CPU-seconds a sample, over its 2 minutes, with one held-code run a
-       search step, so it runs outside CI (pending). ``make duty-serial`` runs the serial trim of buffer 0 once
-       at tt with mismatch seed 1: rtl/duty_trim.sv through d_cosim, the detector and the buffer on transistors
-       (schematic), the ring replaced by an ideal 3.2 GHz source with its swing and edge rate. It stored 0 against
-       the parallel search's -1 on a code sweep of the same deck, one step apart, in 4166 CPU-seconds (3651 for the
-       2.19 us transient). The two searches ended on +1 and -3 against +5 and -8, because the detector also sees the
-       trim current's DC shift (duty trim bench guide, Serial trim on transistors).
+     - Duty bench in every sign-off run, one held-code run a search step, each decision on the buffer's mean in mV
+       against the trip point in mV. ``make duty-serial`` runs the serial trim of buffer 0 once at tt with
+       mismatch seed 1 (rtl/duty_trim.sv through d_cosim, the detector and the buffer on transistors, an ideal
+       3.2 GHz source for the ring) and fails unless each of its two searches and its stored code lie within one
+       step of the parallel search's on a code sweep of the same deck (duty trim bench guide, Serial trim on
+       transistors).
    * - R11
      - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.
      - serious
@@ -133,8 +132,8 @@ so and the finding has a row in ``signoff/pending``.
        bench applies the comparator's raw offset inside that search.
      - Dutydet bench reports the raw offset and the residual after averaging both swap states. The logic bench
        trims with a raw offset of 20 mV in each swap state (case duty_offset, row logic_bench). The duty bench
-       (``make duty``) applies each sample's raw trip points inside both searches and leaves at most 0.07% of duty;
-       it runs outside CI for its CPU time (pending).
+       applies each sample's raw trip points inside both searches in every sign-off run (rows duty_trimmed and
+       trip_steps).
    * - S2
      - A static error read while the phase error still moves reports the settling tail, not the loop's offset.
      - serious
@@ -238,8 +237,8 @@ so and the finding has a row in ``signoff/pending``.
      - The duty bench cannot settle the detector's filters within its budget.
      - serious
      - Each code is found from the buffer's crossings, with the comparator's offset applied inside the search.
-     - Duty bench (``make duty``, doc/blocks/duty.md): each read is a run with the codes held from time zero,
-       outside CI for its CPU time (pending).
+     - Duty bench in every sign-off run (doc/blocks/duty.md): each read is a run with the codes held from time
+       zero, and each decision reads the whole-period mean that the filter settles to (design review U5).
    * - T1, T5
      - The ring falls 12.1% from -40 to 125 C at a fixed setting and vctrl, so a calibration at one end of the
        temperature range loses the control window at the other.
