@@ -213,7 +213,7 @@ the loop bench uses.
 | tspc_model | divide by 6, 7, 8 | synchronous 3-bit counter of master-slave latches (tau = 15 ps) that wraps after 5 (m1 m0 = 00) or 6 (01), or counts through 7 (10); out is the top bit, which rises once a count cycle |
 | pfd_model | tri-state PFD | D = 1 flip-flops on ref and fb, tau = 10 ps; the reset is the AND of both outputs through three thresholded RC stages of 0.135 ns, which gives the 0.3 ns reset overlap measured on the model |
 | cp_model | charge pump | I = 20 uA x (1 + u0 + 2 u1 + 4 u2) x (up - dn), each switch weighted by tanh((v - vb) / 100 mV), limited 0.3 V from either rail; hold ties vctrl to vcm through 1 kOhm; vcm = vdda / 2 through 2 kOhm; iref loaded with 20 kOhm |
-| lf_model | loop filter | R1 3.5 kOhm in series with C1 90 pF, C2 4 pF shunt |
+| lf_model | loop filter | R1 3.3 kOhm in series with C1 90 pF, C2 4 pF shunt |
 | dutydet_model | duty detector | 5 fF on each input; dec held low through 10 kOhm |
 
 ## Limits

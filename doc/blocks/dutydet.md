@@ -66,7 +66,7 @@ The bench has five parts:
 - Duty steps: inputs 0 and 1 are driven with 2.4 GHz differential CML clocks of 48% and 52% duty from 375 ohm sources with 30 ps edges and 40 fF loads, with a largest time step of a tenth of the period. Input 0 starts settled and is read after one decision, a swapped input after two, and the newly selected input 1 after eight. dec_ok is 1 when dec gives the sign of the duty (measured on the input waveform) in both swap states. The bench also takes the mean of the compare nodes' difference over twelve ring periods at the 48% and 52% reads, and gain_mv_per_pct is its change per % of measured duty.
 - Ripple: input 0 runs at 50% duty from its settled mean, with code 0 selected and a largest time step of a twentieth of the period. At each rising edge of the latch clock after 10 ns, the bench averages the compare nodes' difference over the two ring periods that end at the edge and takes the largest deviation from that mean within them, which bounds what the edge can catch. ripple_pct is the largest such deviation divided by gain_mv_per_pct.
 - Window: vctrl is held 0.35 V below, at and above the window centre (half of vdda), and codes 10 and 11 are read. window_ok is 1 when every decision is right.
-- Charge into vctrl: the bench selects code 12 after code 0, then code 10 110 ns later, while vctrl sits on the loop filter (3.5 kOhm, 90 pF, 4 pF) with the pump idle. It reports the charge that flows between vctrl and the block in the 250 ns after code 10 is selected, and its peak current. A current i into the loop filter looks to the loop like a phase offset of i x 10 ns / 140 uA.
+- Charge into vctrl: the bench selects code 12 after code 0, then code 10 110 ns later, while vctrl sits on the loop filter (3.3 kOhm, 90 pF, 4 pF) with the pump idle. It reports the charge that flows between vctrl and the block in the 250 ns after code 10 is selected, and its peak current. A current i into the loop filter looks to the loop like a phase offset of i x 10 ns / 140 uA.
 
 Clocks and codes enter through kit inverters on vddl, and dec drives a kit inverter. In the trip-point, duty-step and ripple decks vctrl is held at half of vdda through 1 kOhm.
 
