@@ -117,7 +117,7 @@ dutydet-mismatch: setup
 
 # Run the serial trim of buffer 0 through the transistor detector at tt, mismatch seed 1, outside CI
 # The logic's trim engine runs through d_cosim, and the buffer's code sweep gives the parallel search's code.
-# It takes about 70 CPU-minutes; the log is build/duty-serial.log.
+# It took 42 CPU-minutes at tt; the log is build/duty-serial.log.
 duty-serial: setup extract
 	@mkdir -p build; log=build/duty-serial.log; echo "serial duty trim at tt, mismatch seed 1: $$log"; \
 	$(PYTHON) benches/handrun.py --corner tt --seed 1 --dir build/duty-serial --cells dutydet,buf,replica \

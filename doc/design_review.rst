@@ -85,8 +85,9 @@ so and the finding has a row in ``signoff/pending``.
        against the trip point in mV. ``make duty-serial`` runs the serial trim of buffer 0 once at tt with
        mismatch seed 1 (rtl/duty_trim.sv through d_cosim, the detector and the buffer on transistors, an ideal
        3.2 GHz source for the ring) and fails unless each of its two searches and its stored code lie within one
-       step of the parallel search's on a code sweep of the same deck (duty trim bench guide, Serial trim on
-       transistors).
+       step of the parallel search's on a code sweep of the same deck. Its run at revision 4d0037a passed, with
+       searches ending on +1 and 0 against +1 and +1 and both storing +1, in 42 CPU-minutes (duty trim bench
+       guide, Serial trim results).
    * - R11
      - 2.5 us at 3.2 GHz is about 25 CPU-minutes, and a fault caught by the lock row adds 75 more.
      - serious
@@ -282,7 +283,8 @@ so and the finding has a row in ``signoff/pending``.
        on the whole-period mean of outp - outn in mV against the trip point in mV of the same sample.
      - Buffer tracking bench at tt, slow and fast (row duty_tracking). Duty bench in every sign-off run (rows
        duty_trimmed, duty_trimmed_stretch, duty_untrimmed). ``make duty-serial``: each of the serial trim's two
-       searches within one step of the bench's search for the same buffer and sample (duty guide).
+       searches within one step of the bench's search for the same buffer and sample; met at tt, seed 1 (duty
+       guide).
    * - U2
      - The specification's duty row was not judged in CI, because a sample was measured at 5 to 8 CPU-minutes
        on a busy machine.
@@ -310,7 +312,8 @@ so and the finding has a row in ``signoff/pending``.
      - The code runs leave the detector out and read the whole-period mean of the buffer output, the level that
        the filter settles to.
      - ``make duty-filters``: the decisions of one sample against runs whose filters are preset and held (duty
-       guide).
+       guide). At tt, seed 1, 18 of 20 decisions agree; the two that differ lie within 0.13 mV of the trip
+       point, inside the outputs' thermal drift of up to 0.63 mV after the start. Pending (review_U5).
    * - U6
      - One trim at start-up leaves a Vbe-driven duty error that grows 1.71 times from -40 to 125 C.
      - serious

@@ -6,7 +6,8 @@ apart, at 2.4, 2.8 or 3.2 GHz to the PHY's phase selectors. The oscillator is a 
 differential ring of npn13G2 CML stages with rppd loads. Each stage sums a primary pair, driven by the previous
 stage, and a secondary pair, driven by the stage two back. A constant tail current is steered between the pairs:
 a band code sets the secondary share, the control voltage steers the rest, and a range bit adds a switched
-capacitor to every ring node. A replica holds the CML swing at 400 mV over process, supply and temperature.
+capacitor to every ring node. A replica holds the CML swing at 400 mV over process, supply and temperature. Each output buffer has two CML stages,
+with its duty trim ahead of a limiting output stage, so that the duty detector's mean follows the output's crossings.
 
 ```
  ref 100 MHz ─► PFD ─► CP ─► LF ─► vctrl ─► RING (5 x CML, feed-forward) ─► 10 x BUF ─► PHY selectors
@@ -158,17 +159,19 @@ U1). Two of the four samples at tt and the sample at slow miss the 0.8% stretch.
 d_cosim, and with a behavioural duty detector of stated duty errors and comparator offsets. Its oscillator is fitted
 to the extracted ring with its real loads, at 27 C for the cold start, and at -40 C and 125 C for the ramp. The cold
 start enables the PLL over the register bus from power-up, with auto_relock set. The cold start figures come from
-`make coldstart` at revision d3e6a8c, which took 625 CPU-seconds, 451 s of them in the ring sweep of all 16 settings.
+`make coldstart` at revision 4d0037a, which took 1082 CPU-seconds beside two other simulations, 832 s of them in the
+ring sweep of all 16 settings. Its behavioural detector moves the mean by 2.98 mV a trim step, the buffer bench's
+mean step at tt, and takes its trip points from the detector's mismatch run at seed 1 (+1.33 / -1.21 mV).
 
 | Figure | N = 24 | N = 28 | N = 32 | Run |
 |---|---|---|---|---|
-| Band found | 1100 | 0000 | 0010 | model at tt with the RTL, `make coldstart` |
+| Band found | 1100 | 1110 | 0010 | model at tt with the RTL, `make coldstart` |
 | band_fail | 0 | 0 | 0 | model at tt with the RTL, `make coldstart` |
 | band_done after enable (us) | 23.18 | 23.18 | 20.45 | model at tt with the RTL, `make coldstart` |
 | locked after enable (us) | 33.42 | 33.42 | 30.69 | model at tt with the RTL, `make coldstart` |
-| Lock vctrl (V), vcm 1.25 V | 1.209 | 1.321 | 1.349 | model at tt with the RTL, `make coldstart` |
+| Lock vctrl (V), vcm 1.25 V | 1.154 | 1.265 | 1.292 | model at tt with the RTL, `make coldstart` |
 | trim_done after enable (us) | 54.55 | 54.55 | 51.82 | model at tt with the RTL, `make coldstart` |
-| Worst phase after trim (trim steps from the detector's 50%) | 0.49 | 0.49 | 0.49 | model at tt with the RTL, `make coldstart` |
+| Worst phase after trim (trim steps from the detector's 50%) | 0.43 | 0.43 | 0.43 | model at tt with the RTL, `make coldstart` |
 | Verdict | PASS | PASS | PASS | model at tt with the RTL, `make coldstart` |
 
 The ramp figures come from `make ramp` at revision d3e6a8c, which took 994 CPU-seconds, 913 s of them in its ring
@@ -232,7 +235,8 @@ On a fresh machine, from the repository root:
 | `make lock-plot` | installs the Python packages, compiles the model, takes the settling run at the typical corner from the last `signoff run` (or runs the loop bench alone through `signoff sim` when there is none), and writes `doc/plots/lock_transient.png` |
 | `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make duty` | runs the duty bench's four mismatch samples at one corner (`DUTY_CORNER`, tt by default) through `signoff sim`, two at a time, with logs in `build/duty-CORNER/`; `make duty-filters` runs seed 1 at tt and compares the bench's decisions with the detector's settled filters (see the duty trim bench guide) |
-| `make duty-serial` | runs the logic's serial trim of buffer 0 (`rtl/duty_trim.sv` through d_cosim with Icarus) through the duty detector on transistors at the typical corner with mismatch seed 1, finds the parallel search's codes for the same buffer from a code sweep of the same deck, each decision taken on the buffer's mean in mV against the trip points in mV, and fails when either search's end code or the stored code lies more than one trim step from the parallel search's; about 70 CPU-minutes, log in `build/duty-serial.log` (see the duty trim bench guide, section Serial trim on transistors) |
+| `make duty-serial` | runs the logic's serial trim of buffer 0 (`rtl/duty_trim.sv` through d_cosim with Icarus) through the duty detector on transistors at the typical corner with mismatch seed 1, finds the parallel search's codes for the same buffer from a code sweep of the same deck, each decision taken on the buffer's mean in mV against the trip points in mV, and fails when either search's end code or the stored code lies more than one trim step from the parallel search's; 42 CPU-minutes at revision 4d0037a, where it passed (codes +1 and 0 against +1 and +1, both storing +1), log in `build/duty-serial.log` (see the duty trim bench guide, section Serial trim results) |
+| `make dutydet-mismatch` | searches the detector's trip points over mismatch seeds 1 to 8 at tt, slow and fast, two samples at a time, logs in `build/dutydet-mismatch/` (see the detector's guide) |
 | `make datasheet` | runs `benches/datasheet.py`, which writes `doc/datasheet.md` from the last whole `signoff run` (`build/signoff/pll`), `signoff/pending` and the plots, and fails when a figure that it needs is missing |
 
 `make gds` draws the ring's and the replica's layouts (`build/gds/`), and `make extract` extracts them and reduces

@@ -103,7 +103,7 @@ about 75 CPU-seconds. Each target measures its ring fits once, and those ring de
 
 | Target | What it runs | CPU at tt |
 |---|---|---|
-| `make coldstart` | all 16 settings of the ring at the window's ends and centre (one sweep of the ring bench, 48 points), then a cold start from power-up at N = 24, 28 and 32 | 1481 s, of which the ring sweep 1116 s |
+| `make coldstart` | all 16 settings of the ring at the window's ends and centre (one sweep of the ring bench, 48 points), then a cold start from power-up at N = 24, 28 and 32 | 1082 s beside two other simulations, of which the ring sweep 832 s |
 | `make ramp` | every setting at vcm at -40 C, the kept setting at three points at -40 C and 125 C, then a lock at -40 C and a ramp to 125 C at N = 32 | 2027 s, of which the ring decks 1907 s |
 
 The ring decks at -40 C and 125 C take longer than at 27 C, because the ring bench schedules its decks from guesses
@@ -119,40 +119,39 @@ at the corner's own temperature and runs each deck again once a point runs outsi
 | pump | UP and DN currents of the DC sweep at 7 units as a function of vctrl over the window, scaled by (1 + u0 + 2 u1 + 4 u2) / 7 and off while hold is set; hold ties vctrl to vcm through 1 kOhm, and the current falls to zero within 0.3 V of either rail (both stated, not measured) |
 | filter | R1, C1 and C2 at the corner, both capacitors empty at power-up |
 | logic | `pll_logic_cosim`, wrapped with the detector model in `logic_detector_cosim.sv`, because ngspice holds only one Icarus simulation a run |
-| duty detector | `duty_detector.sv`: each buffer's duty is its stated error plus 0.388% of duty a trim code (the buffer bench's mean step at tt), through its own 22 ns filter, the mux with swap and a 22 ns mux filter, and a comparator at each rising clk with the trip point of the swap state, dec 1 ns later; the window inputs compare vctrl through the 0.8 us tap with 0.38 and 0.62 of vdda in ngspice, at the same trip points |
+| duty detector | `duty_detector.sv`: each buffer's level at the comparator is 6 mV for each 1% of its stated duty error plus 2.98 mV a trim code (GAIN, the buffer bench's mean step of the mean of outp - outn at tt), through its own 22 ns filter, the mux with swap and a 22 ns mux filter, and a comparator at each rising clk with the trip point of the swap state, dec 1 ns later; the duty after trim is read as the stated error plus 0.484% of duty a code (the buffer bench's mean duty step at tt); the window inputs compare vctrl through the 0.8 us tap with 0.38 and 0.62 of vdda in ngspice, at the same trip points |
 | bus | a digital source: reset for 10 cycles, then the writes at falling edges of the reference, CTRL last (enable, ratio, auto_relock, and for the ramp band_override after a write of BAND); the address then rests on STATUS, and BAND, TRIM0..9 and STATUS are read at the end |
 
 The detector's stated values are the duty errors +0.8, -1.1, +1.5, -0.4, +0.2, -1.6, +1.0, -0.7, +0.5 and -1.3% of
-the ten buffers at code 0, and trip points of +20.33 mV (swap 0) and -19.91 mV (swap 1), which are mismatch sample
-1 of the detector at tt, the largest comparator offset of the four samples. The record is sampled once a reference
-cycle, 7.5 ns after each rising edge, and every time below counts from the rising edge that takes the CTRL write.
+the ten buffers at code 0, and trip points of +1.33 mV (swap 0) and -1.21 mV (swap 1), mismatch sample 1 of the
+detector at tt in `make dutydet-mismatch`. The record is sampled once a reference cycle, 7.5 ns after each rising
+edge, and every time below counts from the rising edge that takes the CTRL write.
 
 ### Cold start
 
 Each run is 100 us long. A run passes when, at the end, locked and trim_done are set, band_fail has never been set,
 the mean vctrl over the last 2 us lies within 0.2 V of vcm, lost_lock has never been set, the logic's counter code
 gives the run's N, and every phase's duty after trim lies within one trim step of the duty that the averaged
-detector reads as 50%. The results of `make coldstart` (model at tt with the RTL) are:
+detector reads as 50%. The results of `make coldstart` at revision 4d0037a (model at tt with the RTL, extracted ring and replica) are:
 
 | N | Band found | band_fail | band_done | locked | Lock vctrl | trim_done | Trim done at | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| 24 | 1100 | 0 | 23.18 us | 33.42 us | 1.2058 V | 1 | 54.55 us | PASS |
-| 28 | 1110 | 0 | 23.18 us | 33.42 us | 1.3251 V | 1 | 54.55 us | PASS |
-| 32 | 0010 | 0 | 20.45 us | 30.69 us | 1.3617 V | 1 | 51.82 us | PASS |
+| 24 | 1100 | 0 | 23.18 us | 33.42 us | 1.1538 V | 1 | 54.55 us | PASS |
+| 28 | 1110 | 0 | 23.18 us | 33.42 us | 1.2649 V | 1 | 54.55 us | PASS |
+| 32 | 0010 | 0 | 20.45 us | 30.69 us | 1.2916 V | 1 | 51.82 us | PASS |
 
-The ring ran at the target within 0.01% over the last 2 us of each run. At N = 28 the search kept 1110 (2.7486 GHz
-at vcm), while 0000 (2.7511 GHz) is 0.09% nearer the target. That is less than one count of the band search
-(0.39%), and the lock point stayed 0.075 V from vcm. The trim codes were the same at every ratio, because the
-detector's values do not depend on N:
+The ring ran within 0.01% of the target at the end of each run, and each search kept the setting whose vcm frequency
+the fits put nearest the target. The trim codes were the same at every ratio, because the detector's values do not
+depend on N:
 
 | Phase | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Code t4..t0 | 00010 | 10011 | 00100 | 10001 | 10000 | 10100 | 00010 | 10010 | 00001 | 10011 |
-| Trim (codes) | -2 | +3 | -4 | +1 | 0 | +4 | -2 | +2 | -1 | +3 |
-| Duty after trim (%) | +0.024 | +0.064 | -0.052 | -0.012 | +0.200 | -0.048 | +0.224 | +0.076 | +0.112 | -0.136 |
+| Code t4..t0 | 00010 | 10010 | 00011 | 10001 | 10000 | 10011 | 00010 | 10001 | 00001 | 10011 |
+| Trim (codes) | -2 | +2 | -3 | +1 | 0 | +3 | -2 | +1 | -1 | +3 |
+| Duty after trim (%) | -0.168 | -0.132 | +0.048 | +0.084 | +0.200 | -0.148 | +0.032 | -0.216 | +0.016 | +0.152 |
 
-The worst phase ended 0.49 steps from the detector's 50%, so the 20 mV comparator offset was cancelled by the two
-swap states.
+The worst phase ended 0.43 steps from the detector's 50%, so the two swap states cancelled the comparator's offset
+of about 1.3 mV.
 
 ### Temperature ramp
 

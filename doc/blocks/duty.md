@@ -2,6 +2,8 @@
 
 The duty bench trims the ten output buffers on transistors and reports the worst duty error before and after trim. It runs the extracted ring and replica with all ten buffers (buf), each loaded by its PHY selector copy (benches/selector.spice), the tap buffer, the divider and its load, at the band and vctrl that the spacing fit finds for 3.2 GHz. Every device takes the kit's mismatch with the sample's seed, so the buffers, the ring and the detector differ from sample to sample.
 
+Each buffer carries its trim ahead of a limiting output stage (see the buffer's guide), so the mean of its outp - outn follows the duty of the output's crossings alone, and its zero lies at 50% duty.
+
 The bench decides as the detector does. The detector's comparator compares the filtered mean of a buffer's outp - outn with its own trip point, so each decision of the bench compares the mean of outp - outn over whole periods, in mV, with the trip point of that swap state, in mV, measured by a detector deck of the same sample. Nothing is converted to duty on the way. The duty itself is read only to report it.
 
 ## Operation
@@ -19,7 +21,7 @@ Each sample runs these decks one after the other:
 
 A code run holds every trim input at its code from time zero, pulled to vddl or to ground through 2 kOhm into 20 fF like a logic output. The operating point therefore settles each buffer's DAC node and sign stage, and the run starts the ring from its running pattern at 50 steps a period. From four ring periods after the start it reads, over each buffer's first whole period, the duty from the zero crossings of outp - outn and the mean of outp - outn over the same period (`pllmeasure.period_mean`). The check run reads every whole period within 3.1 periods. No deck is altered or resumed, because a code change inside a transient needs about 3 ns before its read (see the note on the duty bench's code runs).
 
-The code runs hold neither the detector nor its filters. The buffers drive only their selector copies, and none of the 40 code-run decks of the tt run in Results names the detector (the cells file only defines it). A settled filter draws no DC, so the mean over whole periods is the level that the filter settles to, and it is read without a filter capacitor that would start at the operating point's static level and pull the output. The section Filter check shows on one sample that the decisions agree with settled filters.
+The code runs hold neither the detector nor its filters. The buffers drive only their selector copies, and none of the 40 code-run decks of the tt run in Results names the detector (the cells file only defines it). A settled filter draws no DC, so the mean over whole periods is the level that the filter settles to, and it is read without a filter capacitor that would start at the operating point's static level and pull the output. The section Filter check compares the decisions with settled filters on one sample, where 18 of 20 agree.
 
 ## How the bench decides
 
@@ -34,9 +36,9 @@ A search therefore ends on the lower code of the pair whose means bracket its tr
 
 Each code run sets every buffer to the trial value of its own search, so the ten searches of one swap state advance together. The first run, at code zero, is the first trial of both swap states and gives the untrimmed duty. Four runs finish the swap-0 searches and four more the swap-1 searches (`dutytrim.trim_all`). The last two trials of every search are one code apart, and the difference of their means is that search's one-code step.
 
-The trip deck holds detector input 2 at the mean of a 50% clock and adds a DC offset between its lines. In each swap state it searches like the logic, with 8 steps from 12 mV (each 0.65 of the one before) and 6 repeats of the smallest, three clock cycles a step, and the trip point is the mean of the last five offsets. The trip points depend on the deck's largest time step. For seed 1 at tt, the detector bench's longer search (12 steps and 4 repeats) read +17.15 / -17.54 mV at 250 ps, +16.43 / -16.93 mV at 100 ps, +16.22 / -16.57 mV at 50 ps and +16.27 / -16.57 mV at 25 ps. The bench runs at 100 ps, where each trip point lies up to 0.36 mV further from zero than at 25 ps. Their mean moves by less than 0.1 mV, so the stored codes hardly feel it.
+The trip deck holds detector input 2 at the mean of a 50% clock and adds a DC offset between its lines. In each swap state it searches like the logic, with 8 steps from 12 mV (each 0.65 of the one before) and 6 repeats of the smallest, three clock cycles a step, and the trip point is the mean of the last five offsets. The trip points depend on the deck's largest time step. On the earlier detector, whose trip points lay near 16 mV, seed 1 at tt read up to 0.36 mV further from zero at the bench's 100 ps than at 25 ps, with their mean within 0.1 mV. This has not been measured again on the present detector.
 
-The fit's operating point holds every buffer at code -16 (magnitude zero with the sign bit low). The first code run takes it with each buffer's two sign levels swapped and without the node that the sign switch pulls down, which gives its operating point in 14 to 24 Newton iterations in the runs of Results. Each later run takes a buffer's inner nodes from the first run's initial transient solution when its sign bit is high and from the fit's point when it is low, less the DAC node and the drains of the switches that are on.
+The fit's operating point holds every buffer at code -16 (magnitude zero with the sign bit low). The first code run takes it with each buffer's two sign levels swapped and without the node that the sign switch pulls down, which gives its operating point in 14 to 24 Newton iterations in the runs of Results. Each later run takes a buffer's inner nodes from the first run's initial transient solution when its sign bit is high and from the fit's point when it is low, less the DAC node and the sink and switch nodes (m and s) of the bits that are on, whose levels both points hold at magnitude zero.
 
 The bench fails when a read cannot be made: a buffer without a whole period in its window or with crossings that do not alternate, a period more than 2% off 312.5 ps, a swing below 50 mV, a ring more than 1% off 3.2 GHz in any run, a run that stops early or an ngspice error, a trip search whose last five offsets do not move both ways, and a search whose last two trials are not one code apart or a one-code step of zero.
 
@@ -61,17 +63,17 @@ The bench also prints every read with each buffer's code, duty and mean, each ph
 
 `make duty-filters` runs the bench at tt with seed 1 and then, outside CI, reruns three code runs with the detector attached: the last swap-0 step (duty_read4), the last swap-1 step (duty_read8) and the stored codes (duty_check). The detector (spice/dutydet.spice) takes all twenty buffer outputs, parked on select code 12 with its clock held low, after every other instance of the deck, so the ring and the buffers draw the same mismatch as in the code runs (vbn agrees to 1 uV). Each filter output starts (`.ic`) at the mean of its line that the code run read, and the run lasts 100 ns, five to six time constants of the filters. The bench compares the filters' mean over the last eight periods with the code run's mean and decides on both. Set `DUTY_FILTER_NS` for another length.
 
-The figures come from that command's run (`benches/handrun.py --corner tt --seed 1 ... benches/duty.py --filters 100`, revision fcd5ccc, extracted ring and replica, the other cells from their schematics).
+The figures come from that command's run (`make duty-filters`, revision 4d0037a, extracted ring and replica, the other cells from their schematics), beside two other simulations. Its code runs gave the bench's own figures for this sample: trip points +1.328 / -1.213 mV, one-code steps of 3.93 to 4.14 mV, 1.864% before trim and 0.509% after.
 
 | Run | Largest \|filter - bench\| (mV) | Largest \|filter - output\| over the last periods (mV) | Largest drift of the output (mV) | Decisions, same / all | CPU (s) |
 |---|---|---|---|---|---|
-| duty_read4 (swap 0, trip +16.31 mV) | 0.444 | 0.006 | 0.459 | 10 / 10 | 349 |
-| duty_read8 (swap 1, trip -16.90 mV) | 0.437 | 0.006 | 0.452 | 10 / 10 | 349 |
-| duty_check (stored codes) | 0.436 | 0.006 | 0.459 | none taken | 307 |
+| duty_read4 (swap 0, trip +1.328 mV) | 0.497 | under 0.001 | 0.516 | 8 / 10 | 556 |
+| duty_read8 (swap 1, trip -1.213 mV) | 0.553 | under 0.001 | 0.573 | 10 / 10 | 648 |
+| duty_check (stored codes) | 0.591 | under 0.001 | 0.630 | none taken | 584 |
 
-All twenty decisions agree with the settled filters. The nearest decision to its trip point had 1.25 mV to spare (buffer 4 at swap 1, -15.64 mV against -16.90 mV), against differences of at most 0.44 mV. After 100 ns every filter sits within 0.006 mV of its output's mean over the same periods, and over the bench's read period the output in the filter run matches the code run within 0.026 mV, so the preset filters neither pull the output nor lag it.
+18 of the 20 decisions agree with the settled filters, and two do not. At the last swap-0 step, buffer 2 read +1.373 mV in the bench and +1.211 mV at the settled filter, and buffer 8 +1.199 mV and +1.450 mV, against a trip point of +1.328 mV. With the settled decisions buffer 2 would end its swap-0 search on +1 instead of 0 and store +1 instead of 0, and buffer 8 would end on -2 and store the same -1. Every filter sits within 0.0004 mV of its output's mean (the run's filter_output_diff_max_mv) over the same periods at the end, so the preset filters neither pull the outputs nor lag them.
 
-The differences come from the outputs themselves. Each buffer's mean moves by up to 0.46 mV between the bench's read at the fifth period and the end of the run, with the same sign and size for a buffer at every code and a pattern over the ten buffers that follows the ring's start state. The input pairs start with one side warmer than the other, because the operating point holds the ring in its start pattern, and the kit's npn13G2 carries self-heating, so the pairs' offsets decay over a few tens of nanoseconds (see the design note on the duty bench's thermal start). With today's one-code step of 6.2 to 7.8 mV this is a sixteenth of a step. With a step of 1.7 to 2.7 mV it would be a sixth to a quarter of one, and the check should then be run again.
+The differences come from the outputs themselves. Each buffer's mean moves by up to 0.63 mV between the bench's read at the fifth period and the end of the run, with the same sign and size for a buffer at every code and a pattern over the ten buffers that follows the ring's start state. The input pairs start with one side warmer than the other, because the operating point holds the ring in its start pattern, and the kit's npn13G2 carries self-heating, so the pairs' offsets decay over a few tens of nanoseconds (see the design note on the duty bench's thermal start). With a one-code step of 3.9 to 4.1 mV this is a sixth of a step, enough to flip a decision that lies within it of the trip point. The item stays open in the project's list of open items.
 
 ## CPU
 
@@ -139,39 +141,37 @@ The logic trims one phase at a time through the shared detector, and this bench 
 
 The ring stand-in takes its swing and edge rate from op0 and on0 of the free-running bench at tt (`signoff sim signoff/ring.toml freerun --corner tt`, extracted ring, 3.119 GHz): each line swings 265 mV, and op0 - on0 rises from 10% to 90% in 93.5 ps. The ring was left out for its cost. In 30 ns probes of the deck (`benches/dutyserial.py --cost 30`) the detector and one buffer cost 2.97 CPU-seconds a nanosecond at 100 steps a period and 1.63 at 50, the start included, and the ring with its real loads would add about 1.5, so the 2.19 us would have taken about two CPU-hours. The trim decks run at 50 steps a period. The deck with the extracted replica as bias found no operating point, and every trim deck finds its own by a short transient (see the design notes).
 
-The parallel search follows the duty bench. The detector bench's trip-point search (12 steps from 12 mV, four repeats at 0.1 mV) gives the comparator's trip point in each swap state, and a code sweep of the same deck, without alter, holds each of the 31 codes in turn (6 ns each, 16 ns after the one sign change) and reads, over the whole periods of each code's last 3 ns, the buffer's duty from its output crossings and the mean of i0p - i0n. The duty bench's search rule then runs on that table, each decision comparing the mean with the trip point of its swap state, both in mV. The sweep also prints the detector's filtered difference at input 0 for each code. It is not used, because a filter does not settle in 6 ns. With the code stepping every 6 ns, the filter can lag the output by about 20 mV (an estimate from its 17 ns time constant and 7 mV a code), which pulls the output's mean by about 0.2 mV through the buffer's 375 Ohm load against the filter's 40 kOhm. The three decks place the detector in the same position of the netlist, so it draws the same mismatch in each, and the bench checks this on the detector's window divider, which sat at 0.951425, 1.253176 and 1.551721 V in all three. The bench fails when a decision is not a logic level, when a code of the logic does not follow the decisions read at the detector, when a read window is missing, or when either search's end code or the stored code lies more than one step from the parallel search's. Unit tests check the parallel search and this comparison on made-up sweeps and codes (tests/test_dutyserial.py), and a 5 ns cost probe of the serial deck (`benches/dutyserial.py --cost 5`, tt, seed 1) ran at revision fcd5ccc in 7.5 CPU-seconds, 1.5 a nanosecond with the start. The whole target has not been run with this rule.
+The parallel search follows the duty bench. The detector bench's trip-point search (12 steps from 12 mV, four repeats at 0.1 mV) gives the comparator's trip point in each swap state, and a code sweep of the same deck, without alter, holds each of the 31 codes in turn (6 ns each, 16 ns after the one sign change) and reads, over the whole periods of each code's last 3 ns, the buffer's duty from its output crossings and the mean of i0p - i0n. The duty bench's search rule then runs on that table, each decision comparing the mean with the trip point of its swap state, both in mV. The sweep also prints the detector's filtered difference at input 0 for each code. It is not used, because a filter does not settle in 6 ns. With the code stepping every 6 ns, the filter lags the output by about 10 mV (the sweep's mean and filter columns, at 4.2 mV a code), which pulls the output's mean by about 0.15 mV through the buffer's 572 Ohm load against the filter's 40 kOhm. The three decks place the detector in the same position of the netlist, so it draws the same mismatch in each, and the bench checks this on the detector's window divider, which sat at 0.951425, 1.253176 and 1.551721 V in all three. The bench fails when a decision is not a logic level, when a code of the logic does not follow the decisions read at the detector, when a read window is missing, or when either search's end code or the stored code lies more than one step from the parallel search's. Unit tests check the parallel search and this comparison on made-up sweeps and codes (tests/test_dutyserial.py), and a 5 ns cost probe of the serial deck (`benches/dutyserial.py --cost 5`, tt, seed 1) ran at revision fcd5ccc in 7.5 CPU-seconds, 1.5 a nanosecond with the start.
 
-The figures below come from `make duty-serial` at revision 3e270ab (schematic buffer and detector, no extracted cells in the trim decks), whose parallel search still converted the trip points to duty through the buffer's swing and checked the stored codes alone.
+## Serial trim results
+
+The figures below come from `make duty-serial` at revision 4d0037a (buffer and detector from their schematics, the logic through d_cosim), beside up to two other simulations. The target passed.
 
 | Figure | Serial trim (logic, detector) | Parallel search (code sweep) |
 |---|---|---|
-| Trip point, swap 0 / swap 1 (mV) | comparator on transistors | +16.43 / -16.93 (trip search) |
-| Swap-0 search ends on | +1 | +5 |
-| Swap-1 search ends on | -3 | -8 |
-| Stored code | 0 | -1 |
-| Duty at the stored code (%) | 50.473 | 49.958 |
-| Difference of the stored codes (trim steps) | +1 | |
-| CPU (s) | 3651 (2.19 us) | 383 (the sweep, 217 ns) |
+| Trip point, swap 0 / swap 1 (mV) | comparator on transistors | +1.328 / -1.213 (trip search) |
+| Swap-0 search ends on | +1 | +1 |
+| Swap-1 search ends on | 0 | +1 |
+| Stored code | +1 | +1 |
+| Duty at the stored code (%) | 49.941 | 49.839 |
+| Difference from the parallel search (trim steps) | 0, 1 and 0 | |
+| CPU (s) | 2249 (2.19 us, 1.03 a nanosecond) | 217 (the sweep) |
 
-The logic's ten decisions, with the duty of buffer 0 read in the serial run over the 35 ns before each sample and the filtered difference at detector input 0 over the same window:
+The logic's ten decisions, with the duty of buffer 0 read in the serial run over the window before each sample, the filtered difference at detector input 0 over the same window, and the sweep's mean of i0p - i0n at the same code:
 
-| Decision | Swap | Trial code | Duty in the serial run (%) | Filtered input 0 (mV) | dec |
-|---|---|---|---|---|---|
-| 1 | 0 | +0 | 50.452 | +3.09 | 0 |
-| 2 | 1 | +0 | 50.452 | +3.08 | 0 |
-| 3 | 0 | +8 | 54.183 | +61.66 | 1 |
-| 4 | 1 | -8 | 46.728 | -55.23 | 1 |
-| 5 | 0 | +4 | 52.262 | +32.20 | 1 |
-| 6 | 1 | -4 | 48.560 | -25.99 | 1 |
-| 7 | 0 | +2 | 51.352 | +17.46 | 1 |
-| 8 | 1 | -2 | 49.487 | -11.26 | 0 |
-| 9 | 0 | +1 | 50.937 | +10.71 | 0 |
-| 10 | 1 | -3 | 49.004 | -18.88 | 1 |
+| Decision | Swap | Trial code | Duty in the serial run (%) | Filtered input 0 (mV) | Sweep's mean (mV) | dec |
+|---|---|---|---|---|---|---|
+| 1 | 0 | +0 | 49.219 | -4.82 | -5.93 | 0 |
+| 2 | 1 | +0 | 49.219 | -4.82 | -5.93 | 1 |
+| 3 | 0 | +8 | 54.861 | +28.57 | +28.41 | 1 |
+| 4 | 1 | +8 | 54.861 | +28.57 | +28.41 | 0 |
+| 5 | 0 | +4 | 52.042 | +11.81 | +11.46 | 1 |
+| 6 | 1 | +4 | 52.042 | +11.81 | +11.46 | 0 |
+| 7 | 0 | +2 | 50.649 | +3.49 | +2.91 | 1 |
+| 8 | 1 | +2 | 50.649 | +3.49 | +2.91 | 0 |
+| 9 | 0 | +1 | 49.928 | -0.67 | -1.45 | 0 |
+| 10 | 1 | +1 | 49.928 | -0.67 | -1.45 | 0 |
 
-The whole target took 4166 CPU-seconds. In the sweep the duty rises from 43.18% at code -15 to 57.73% at +15, a mean step of 0.485%, more than the buffer bench's 0.388% because the ring stand-in's edges are slower than that bench's source. Code 0 gives 50.35%. The trip points are 2.93% and -3.02% of duty at the buffer's 280 mV swing, so the parallel search ends each search about 3% of duty from 50%, and both of its codes sit about half a step inside their brackets.
+The whole target took 2515 CPU-seconds. In the sweep the duty rises from 38.54% at code -15 to 59.79% at +15, a mean step of 0.71%, and the mean of i0p - i0n from -67.97 to +57.74 mV, 4.2 mV a step. Code 0 gives 49.10%. The comparator decided as its trip points predict at every step. The one difference lies in the last swap-1 decision: the filtered input settled at -0.67 mV at code +1 in the serial run, against the sweep's -1.45 mV read over the last 3 ns of the code's 6 ns, and the trip point of -1.213 mV lies between them, so the serial search kept 0 where the parallel one kept +1. Both pairs of end codes round to the same stored code, +1.
 
-The serial trim stored 0, one step from the parallel search's -1, which meets the design review's test (R10) of one step. Its two searches, however, ended on +1 and -3, not on +5 and -8. The comparator decided as its trip points predict (at swap 0 it read 17.46 mV above 16.43 mV as high and 10.71 mV as low), but the filtered difference at the detector moved about 7.3 mV a trim step (3.09 mV at code 0, 61.66 mV at +8), while 2 x swing x (D - 0.5) gives about 2.6 mV a step. The trim current also shifts the DC level of the output that it is drawn from (about 8 mV a step on a load, see the buffer's guide), and the detector averages that shift with the duty. The duty bench's conversion of a trip point to duty through the swing alone therefore moves each search too far, by 4 to 5 steps here, and the two errors cancel in the mean only as far as the shift is the same for both signs. The duty at the serial trim's stored code is 50.47%, and at the parallel search's 49.96%.
-
-The log of this run also holds lines of a second copy of the same command, which ran in the same folder and was stopped during its serial transient. Both copies ran the same decks, and their trip points, divider check and sweep agree line for line. The figures above come from the copy that finished.
-
-Under the present check this run would have failed, because its two searches ended 4 and 5 steps from the parallel search's.
+The earlier run of this target (revision 3e270ab), on the single-stage buffer whose trim shifted one output's DC level, ended its searches on +1 and -3 where the parallel search, which then converted the trip points to duty through the swing, ended on +5 and -8. That disagreement was the finding of design review U1 (see the design note on the detector's mean).
