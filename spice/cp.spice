@@ -124,17 +124,22 @@ xb3 ba ba vss vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=
 xb4 dump ba vss vss sg13_hv_nmos w=4u l=1u ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
 xcd dump vss cap_cmim w=36.5u l=36.5u  ; 2 pF absorbs unbalanced steering
 
-* Make the window centre, the shifter cascode bias and the switch gate rails
+* Make the shifter cascode bias and the switch gate rails
 xrv1 vdda vcas vss rppd w=1u l=37u  ; 9.6 kOhm, vcas near 0.76 vdda
 xrv2 vcas vgate vss rppd w=1u l=12.3u  ; 3.2 kOhm, vgate near 0.68 vdda
-xrv3 vgate vcm vss rppd w=1u l=27.7u  ; 7.2 kOhm
-xrv4 vcm vlow vss rppd w=1u l=58.5u  ; 15.2 kOhm, vlow near 0.12 vdda
+xrv3 vgate vmid vss rppd w=1u l=27.7u  ; 7.2 kOhm
+xrv4 vmid vlow vss rppd w=1u l=58.5u  ; 15.2 kOhm, vlow near 0.12 vdda
 xrv5a vlow vtail vss rppd w=1u l=9.25u  ; 4.8 kOhm in two, 62 uA in the chain
-xrv5b vtail vss vss rppd w=1u l=9.25u  ; three strips either side of vcm, so their head resistance cancels
-xcv vcm vss cap_cmim w=51.6u l=51.6u  ; 4 pF
+xrv5b vtail vss vss rppd w=1u l=9.25u  ; three strips either side of vmid, so that it sits at vdda / 2
 xcc vcas vss cap_cmim w=25.8u l=25.8u  ; 1 pF
 xcg vgate vss cap_cmim w=51.6u l=51.6u  ; 4 pF takes the switch gate charge
 xcl vlow vss cap_cmim w=51.6u l=51.6u  ; 4 pF
+
+* Make vcm on its own divider
+* The switch drivers draw their gate charge from vgate and vlow, which moved a vcm on their chain by 7 mV within 100 ns of the pump's first pulses.
+xrm1 vdda vcm vss rppd w=1u l=38.5u  ; 10 kOhm, two equal strips put vcm at vdda / 2
+xrm2 vcm vss vss rppd w=1u l=38.5u  ; 10 kOhm, a 5 kOhm source as the chain had
+xcv vcm vss cap_cmim w=51.6u l=51.6u  ; 4 pF
 
 * Tie vctrl to vcm on hold
 xh1 vctrl ho vcm vss sg13_hv_nmos w=16u l=0.45u ad=5.44e-12 as=5.44e-12 pd=3.268e-05 ps=3.268e-05  ; wide, the gate drive falls to about 1.2 V at slow and cold

@@ -8,7 +8,7 @@ The pmos sources mirror iref. The replica bias block sinks 20 uA from iref, and 
 
 The UP and DN inputs are level-shifted inside the pump. Each passes through an sg13_lv inverter on vddl and a current-mirror shifter whose sg13_lv_nmos pull-downs sit under sg13_hv_nmos cascodes. The mirror conducts only during a pulse. The switch gates swing between vdda and a low rail vlow (pmos switches) or between vss and a high rail vgate (nmos switches), so that the switches stay saturated at every control voltage and their channel charge does not depend on vctrl. Each vctrl switch closes before its dump switch opens. The pmos switch driver has a strong pull-down and a weak pull-up (w=1.7u), sized so that UP and DN conduct for the same time.
 
-One rppd chain from vdda makes vcas (about 0.76 vdda) for the shifter cascodes, vgate (0.68 vdda), vcm (0.5 vdda) and vlow (0.12 vdda), each with a cap_cmim to vss. vcm is therefore vdda / 2 and tracks the supply (1.19 V at 2.375 V, 1.31 V at 2.625 V). Its source resistance is about 10 kOhm.
+One rppd chain from vdda makes vcas (about 0.76 vdda) for the shifter cascodes and the switch drivers' rails vgate (0.68 vdda) and vlow (0.12 vdda), each with a cap_cmim to vss. vcm has a divider of its own, two equal 10 kOhm rppd strips from vdda to vss with 4 pF, because the drivers draw their gate charge from vgate and vlow, and a vcm on their chain moved by 7 mV within 100 ns of the pump's first pulses (see the design note on vcm and the gate rails). vcm is vdda / 2 and tracks the supply (1.19 V at 2.375 V, 1.31 V at 2.625 V). Its source resistance is 5 kOhm.
 
 The dump buffer and the matching amplifier use sg13_lv_pmos input pairs, each pair in its own n-well tied to its shared source, because neither sg13_hv input pair covers the control window (vcm - 0.4 V to vcm + 0.4 V) on a 2.375 V supply. No lv device sees more than about 1.2 V across any two terminals.
 
@@ -48,6 +48,6 @@ benches/pfd.py measures the detector and pump together, on the schematic, run by
 | vctrl minus vcm with hold and UP asserted (mV), earlier run | 0.13 | 0.19 | 1.18 |
 | vcm (V), earlier run | 1.245 | 1.183 | 1.307 |
 
-A positive zero-charge delay means the loop will settle with fb that much later than ref. The last three rows come from an earlier hand run with --units, with the control levels fixed at 0.95, 1.25 and 1.55 V and both inputs driven from 100 ps edges through 200 Ohm. The units and hold checks do not depend on the detector, and the run of the present bench has not repeated them. In that run the hold figure was taken with vctrl pulled towards 0.95 V through 1 MOhm, and the bench now pulls it towards vcm - 0.3 V. The vdda current is the average over the reference cycle with ref and fb together, and includes the dump buffer, the matching amplifier and the 62 uA of the rppd chain.
+A positive zero-charge delay means the loop will settle with fb that much later than ref. The last three rows come from an earlier hand run with --units, with the control levels fixed at 0.95, 1.25 and 1.55 V and both inputs driven from 100 ps edges through 200 Ohm. The units and hold checks do not depend on the detector, and the run of the present bench has not repeated them. In that run the hold figure was taken with vctrl pulled towards 0.95 V through 1 MOhm, and the bench now pulls it towards vcm - 0.3 V. The vdda current is the average over the reference cycle with ref and fb together, and includes the dump buffer, the matching amplifier and the 62 uA of the rppd chain, but not the 125 uA of the vcm divider, which came later.
 
 The charge gain differs between the two sides of coincidence, because UP and DN do not switch alike. At fast the gain is 150 uA with fb early and 129 uA with fb late, and the lowest segment is the one reported. The model should take the measured gain on each side. The offset comes from the different switching thresholds and edge rates of the pmos and nmos switches, which are balanced by the size of the pmos driver's pull-up, so it moves with process and temperature. In the crossings at 2.375 / 1.14 V, run by hand with the earlier detector and bench, the offset was -15.6, -16.5 and -20.0 ps at the three control voltages for ff at 125 C (0.47% mismatch) and +14.1, +14.8 and +12.9 ps for ss at -40 C (0.12% mismatch). The crossings have not been repeated with the present detector. The random mismatch of the unit cells has not been simulated.
