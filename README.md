@@ -28,52 +28,57 @@ The ring and its replica are drawn (`layout/`), and every bench simulates them a
 extraction of the layout, with each MOS's fingers merged back into one device and coupling under 0.1 fF moved to
 ground (see the ring's guide). The other blocks are simulated from their schematics, with junction areas and
 estimated wire loads. Every figure below comes from the `signoff run` inside one clean-clone CI run (`bash .ci/run`)
-of revision cae5c1d, at the three corners of the locked limits: tt (27 C, 2.5/1.2 V), slow (ss, 125 C,
+of revision cdd484e, at the three corners of the locked limits: tt (27 C, 2.5/1.2 V), slow (ss, 125 C,
 2.375/1.14 V) and fast (ff, -40 C, 2.625/1.26 V), except where the last column names a make target. The last column
 names the bench and the run. The loop and model rows are figures of the behavioural model where the run says so,
 and the jitter is an estimate from device noise and the impulse sensitivity function (see `doc/blocks/jitter.md`).
 
 | Figure | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Lowest frequency (GHz) | at most 2.3 | 1.666 | 1.310 | 2.110 | ring bench |
-| Highest frequency (GHz) | at least 3.3 | 4.479 | 3.440 | 5.758 | ring bench |
-| Smallest overlap of adjacent bands (%) | at least 3 | 12.6 | 11.8 | 13.2 | ring bench |
+| Lowest frequency (GHz) | at most 2.3 | 1.678 | 1.319 | 2.120 | ring bench |
+| Highest frequency (GHz) | at least 3.3 | 4.595 | 3.538 | 5.865 | ring bench |
+| Smallest overlap of adjacent bands (%) | at least 3 | 12.9 | 12.0 | 13.5 | ring bench |
 | Start from the latched state | oscillates | yes | yes | yes | ring bench |
-| Single-ended swing at the 3.2 GHz point (mV) | reported | 265 | 200 | 238 | ring bench |
-| Worst adjacent phase spacing error at 3.2 GHz, ten mismatch samples (ps) | at most 3 | 1.96 | 3.17 | not run | spacing bench; slow from `make spacing-slow` |
-| Hold error over the last 20 cycles (ps) | at most 50 | 14.3 | 5.2 | 10.2 | loop bench, settling run |
-| Static phase error (ps) | at most 20 | 13.8 | 5.0 | 9.9 | loop bench, settling run |
-| Reference spur (dBc) | at most -32 | -57.7 | -55.5 | -62.3 | loop bench, settling run |
-| Largest overshoot after the release (ps) | reported | 28.3 | 31.8 | 38.9 | loop bench, settling run |
+| Single-ended swing at the 3.2 GHz point (mV) | reported | 265 | 204 | 249 | ring bench |
+| Worst adjacent phase spacing error at 3.2 GHz, ten mismatch samples (ps) | at most 3 | 1.80 | 3.17 | not run | spacing bench; slow from `make spacing-slow` at revision afa1d72, before the two-stage buffers |
+| Hold error over the last 20 cycles (ps) | at most 50 | 15.5 | 5.1 | 10.4 | loop bench, settling run |
+| Static phase error (ps) | at most 20 | 15.0 | 4.6 | 9.9 | loop bench, settling run |
+| Reference spur (dBc) | at most -32 | -57.4 | -55.1 | -62.0 | loop bench, settling run |
+| Largest overshoot after the release (ps) | reported | 30.3 | 34.2 | 42.5 | loop bench, settling run |
 | Feedback cycles of 32 ring cycles | every one | yes | yes | yes | loop bench, ten cycles on transistors |
 | Error corrected in the right direction | yes | yes | yes | yes | loop bench, ten cycles on transistors |
-| Ring at the preset against the bench's fit (%) | at most 0.3 | 0.18 | 0.25 | 0.17 | loop bench, ten cycles on transistors |
-| Power, 3.2 GHz, ten buffers (mW) | at most 60 at tt | 52.8 | 44.5 | 62.1 | loop bench, ten cycles on transistors |
-| Model against transistors, step_err_pct (%) | at most 20 | 12.0 | 8.9 | 9.8 | loop bench, model on both scenarios |
-| Change with the model's oscillator detuned 0.3% (points) | at most 2 | 0.41 | 0.54 | 0.10 | loop bench, model on the settling scenario |
-| Smallest loop bandwidth (MHz) | at least 1.5 | 3.10 | 2.85 | 3.02 | model bench, loop equations |
-| Largest loop bandwidth (MHz) | at most 6 | 5.86 | 3.77 | 4.67 | model bench, loop equations |
-| Smallest phase margin (deg) | at least 55 | 58.9 | 61.6 | 60.8 | model bench, loop equations |
-| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 7.3 | 32.3 | 10.2 | model bench, loop equations |
-| Linear loop against a behavioural step (%) | at most 10 | 0.93 | 0.69 | 1.92 | model bench, behavioural loop in ngspice |
-| Random jitter, 10 kHz to 40 MHz at 3.2 GHz (ps) | at most 5 | 3.03 | 4.47 | 3.12 | model bench, jitter budget (an estimate) |
+| Ring at the preset against the bench's fit (%) | at most 0.3 | 0.023 | 0.012 | 0.023 | loop bench, ten cycles on transistors |
+| Power, 3.2 GHz, ten buffers (mW) | at most 60 at tt | 54.9 | 46.1 | 64.7 | loop bench, ten cycles on transistors |
+| Model against transistors, step_err_pct (%) | at most 20 | 6.0 | 9.9 | 6.6 | loop bench, model on both scenarios |
+| Change with the model's oscillator detuned 0.3% (points) | at most 2 | 0.26 | 0.74 | 0.40 | loop bench, model on the settling scenario |
+| Smallest loop bandwidth (MHz) | at least 1.5 | 2.85 | 2.83 | 2.91 | model bench, loop equations |
+| Largest loop bandwidth (MHz) | at most 6 | 5.66 | 3.72 | 4.45 | model bench, loop equations |
+| Smallest phase margin (deg) | at least 55 | 59.5 | 61.8 | 60.0 | model bench, loop equations |
+| Bandwidth spread over 2.4, 2.8, 3.2 GHz (%) | at most 5 | 6.7 | 31.4 | 9.9 | model bench, loop equations |
+| Linear loop against a behavioural step (%) | at most 10 | 0.92 | 0.67 | 1.17 | model bench, behavioural loop in ngspice |
+| Random jitter, 10 kHz to 40 MHz at 3.2 GHz (ps) | at most 5 | 3.13 | 4.56 | 3.11 | model bench, jitter budget (an estimate) |
 | Divider chain counts correctly (GHz in) | 1.0 to 5.2 | 1.0 to 6.0 | 1.0 to 6.0 | 1.0 to 6.0 | divider-chain bench |
 | Counter ratio errors at 1.3 GHz | 0 | 0 | 0 | 0 | counter bench |
 | UP to DN mismatch over 0.85 to 1.65 V (%) | at most 2 | 0.14 | 0.34 | 0.04 | PFD and pump bench |
-| PFD reset overlap with the pump as load (ns) | reported | 0.51 | 0.73 | 0.37 | PFD and pump bench |
-| PFD and pump offset for zero charge (ps) | reported | 9.5 | 13.2 | 5.9 | PFD and pump bench |
-| Offset spread over the reference edge range (ps) | at most 5 | 3.10 | 4.13 | 2.70 | PFD and pump bench |
-| PFD path skew, inputs driven alike (ps) | at most 2 | 1.19 | 1.67 | 0.70 | PFD and pump bench |
-| Detector offset left after chopping (% of duty) | at most 0.3 | 0.015 | 0.005 | 0.001 | detector bench |
+| PFD reset overlap with the pump as load (ns) | reported | 0.51 | 0.72 | 0.37 | PFD and pump bench |
+| PFD and pump offset for zero charge (ps) | reported | 9.4 | 14.0 | 5.8 | PFD and pump bench |
+| Offset spread over the reference edge range (ps) | at most 5 | 3.24 | 4.01 | 2.71 | PFD and pump bench |
+| PFD path skew, inputs driven alike (ps) | at most 2 | 1.17 | 1.67 | 0.70 | PFD and pump bench |
+| Detector offset left after chopping (% of duty) | at most 0.3 | 0.010 | 0.019 | 0.010 | detector bench |
 | Detector window inputs at vcm +- 0.4 V | correct | yes | yes | yes | detector bench |
+| Detector ripple at the comparator's sampling instants, 2.4 GHz (% of duty) | at most 0.05 | 0.0056 | 0.0020 | 0.012 | detector bench |
+| Duty at the code where the buffer's mean crosses zero, 48% and 52% sources (worst \|duty - 50%\|, %) | at most 0.3 | 0.013 | 0.043 | 0.022 | buffer tracking bench |
+| Worst duty error after trim, four mismatch samples (%) | at most 1.5 (0.8 stretch) | 0.570 | 0.783 | 0.697 | duty bench, extracted ring and replica |
+| Worst duty error before trim, four mismatch samples (%) | reported | 2.23 | 3.99 | 1.72 | duty bench, extracted ring and replica |
+| Comparator offset in trim steps, four mismatch samples | at most 5 | 0.99 | 0.65 | 0.95 | duty bench, row trip_steps |
 
 The power limit holds at the typical corner, where the specification states it. The phase spacing row is judged at
 tt, where every sample meets 3 ps; at slow one of the ten samples misses by 0.17 ps, which stays open under the
-design review's R8. The bandwidth spread over the three ratios misses at every corner, and the jitter misses its
-3.5 ps stretch at slow. `make ratio-study` takes the model bench's fits from the last signoff run and tries the pump
+design review's R8. The bandwidth spread over the three ratios misses at every corner and is marked out of reach
+with its three recorded attempts, and the jitter misses its 3.5 ps stretch at slow. `make ratio-study` takes the model bench's fits from the last signoff run and tries the pump
 and band choices that the logic could make against that spread. On the fits of the clean-clone CI run of ae63eaf
 (schematic ring) each choice still missed 5% at slow (best 9.1%), as the design notes record. The largest bandwidth
-at tt (5.86 MHz) belongs to N = 24 locked at the low end of band 0000, a band that the search does not keep (see the
+at tt (5.66 MHz) belongs to N = 24 locked at the low end of band 0000, a band that the search does not keep (see the
 filter's guide).
 
 The loop bench runs at N = 32 alone. `make loop-ratios` runs its settling run and the model's settling scenario
@@ -92,7 +97,7 @@ and replica. The figures below come from that target's hand runs at revision d3e
 | Model against transistors on the settling scenario (% of the step) | at most 20 | 3.7 | 4.0 | `make loop-ratios`, model |
 | CPU time (s) | | 639 | 601 | `make loop-ratios` |
 
-The drawn blocks have a sign-off configuration of their own, `signoff/ring.toml`, which the same CI run passed
+The drawn blocks have a sign-off configuration of their own, `signoff/ring.toml`, which the same CI run (cdd484e) passed
 (`SIGNOFF PASS`): DRC with the kit's KLayout deck, LVS against the schematics, capacitance extraction, and two rows
 of the extracted cells alone. The planted layout fault (stage 1's secondary wrap left uncrossed) is caught by LVS.
 
@@ -100,7 +105,7 @@ of the extracted cells alone. The planted layout fault (stage 1's secondary wrap
 |---|---|---|---|---|---|
 | DRC errors, ring and replica | 0 | 0 | | | drawn-block configuration |
 | LVS, ring and replica against their schematics | match | match | | | drawn-block configuration |
-| Ring, b3 = 0, band 2, vctrl at vcm (GHz) | 1.8 to 4.2 | 3.119 | 2.416 | 3.964 | free-running bench, extracted |
+| Ring, b3 = 0, band 2, vctrl at vcm (GHz) | 1.8 to 4.2 | 3.163 | 2.458 | 3.997 | free-running bench, extracted |
 | Replica's held DC swing (mV) | 388 to 412 | 398.9 | 395.3 | 400.7 | replica bench, extracted |
 | Ring area (um2) | reported | 11160 | | | drawn-block configuration |
 | Replica area (um2) | reported | 18823 | | | drawn-block configuration |
@@ -121,7 +126,7 @@ The logic bench runs in Icarus and Yosys with no process corner.
 | Logic area, die (um2) | reported | 164909 | signoff sim flow, routed logic |
 
 The flow bench (`make flow`) takes the logic through the kit's stock OpenROAD flow in `build/flow/` and times the
-routed design at the slow and fast Liberty corners itself (see the logic's guide); it took 399 CPU-seconds.
+routed design at the slow and fast Liberty corners itself (see the logic's guide); it took 367 CPU-seconds in the same CI run.
 Four planted faults, each a patch that signoff applies to a copy of the project, check that the benches catch a
 designer's slip. Each must fail the row named below at every corner.
 
@@ -135,23 +140,13 @@ designer's slip. Each must fail the row named below at every corner.
 The duty bench (`benches/duty.py`) trims the ten buffers on transistors under mismatch, with the extracted ring and
 replica, and finds each phase's code by the logic's search rule. Each decision compares the mean of the buffer's
 outp - outn over whole periods with the detector's trip point of the same sample and swap state, both in mV, as the
-comparator does (see `doc/blocks/duty.md`). Each search step is a run of its own with every trim code held from time
-zero. CI runs its four samples at each corner, and `make duty` runs them at one corner. The figures below come from
-`signoff sim signoff/pll.toml duty --corner tt -j 2` (mismatch seeds 1 to 4) and from `benches/handrun.py --seed 1`
-at slow and fast, at revision c664ec5, on a machine running up to two other simulations. Seeds 2 to 4 at slow and
-fast have not been run with this rule.
-
-| Figure | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Worst duty error after trim (%) | at most 1.5 (0.8 stretch) | 1.01 (four samples) | 1.16 (seed 1) | 0.62 (seed 1) | duty bench, extracted ring and replica |
-| Worst duty error before trim (%) | reported | 1.14 (four samples) | 1.56 (seed 1) | 0.81 (seed 1) | duty bench, extracted ring and replica |
-| Comparator trip points, both swap states (mV) | reported | 7 to 18 | 16 | 16 to 17 | duty bench, detector deck of each sample |
-| Comparator offset in trim steps | at most 5 | 1.0 to 2.8 | 2.2 | 3.1 | duty bench, row trip_steps |
-| CPU a sample (s) | 168 | 119 to 143 | 105 | 137 | duty bench |
-
-The trim meets 1.5% in every sample run, but it hardly moves the duty, because the detector's mean follows the trim
-current's DC shift on one output as well as the duty, so each search nulls that mean and not the duty (design review
-U1). Two of the four samples at tt and the sample at slow miss the 0.8% stretch.
+comparator does (see `doc/blocks/duty.md`). Each buffer carries its trim ahead of a limiting output stage, so that
+mean follows the output's crossings. CI runs four samples at each corner, and every sample trims to within the
+0.8% stretch (worst 0.783% at slow). `make duty-serial` ran the logic's serial trim of buffer 0 through the
+transistor detector at tt (revision 4d0037a) and stored the same code as the bench's search. `make duty-filters`
+compared the bench's decisions with settled filters on one sample: 18 of 20 agree, and the two others lie within
+0.13 mV of the trip point, where the outputs' thermal start moves the mean by up to 0.63 mV; that item stays open
+(`signoff/pending`, review_U5).
 
 ### Model runs with the control logic
 
@@ -253,9 +248,11 @@ settled end, and `make noise-plot` runs the model bench at slow and draws the ph
 `make ratio-study` reads the model bench's fits from the last `signoff run` and prints the bandwidth spread over
 ratios for the pump and band choices that the logic could make. CI runs `bash .ci/run`, which installs, builds
 (`make build`), runs `make test`, prints `signoff/pending` and the CPU time of every bench run. The clean-clone CI
-run of cae5c1d, alone on 8 cores, took 214.5 CPU-minutes and 44.5 minutes, the planted faults included, against the
-budget of 240 CPU-minutes. The loop, ring and model benches and the model fault's three reruns of the model bench
-take most of it, and three benches stay over their own budgets (`signoff/pending`).
+run of cdd484e, alone on 8 cores, took 263.3 CPU-minutes and 67.6 minutes, the planted faults included, against the
+budget of 240 CPU-minutes and 60 minutes, so the whole CI's budget is an open item (`signoff/pending`, ci_budget). Its
+main sign-off run ended as SIGNOFF OPEN (bandwidth_ratios, out of reach) after 39.4 minutes, the planted faults were
+all caught in 26.4 more, and the drawn blocks' configuration passed (SIGNOFF PASS). The loop, ring, model and duty
+benches take most of the CPU time.
 
 The plots in the README name their runs: the tuning curves come from `make tuning-plot` at revision cc7711a (the same layout and
 extraction as cae5c1d), the lock transient from the settling run at tt and the phase noise from the model bench at slow, both in the clean-clone CI

@@ -21,7 +21,7 @@ Each sample runs these decks one after the other:
 
 A code run holds every trim input at its code from time zero, pulled to vddl or to ground through 2 kOhm into 20 fF like a logic output. The operating point therefore settles each buffer's DAC node and sign stage, and the run starts the ring from its running pattern at 50 steps a period. From four ring periods after the start it reads, over each buffer's first whole period, the duty from the zero crossings of outp - outn and the mean of outp - outn over the same period (`pllmeasure.period_mean`). The check run reads every whole period within 3.1 periods. No deck is altered or resumed, because a code change inside a transient needs about 3 ns before its read (see the note on the duty bench's code runs).
 
-The code runs hold neither the detector nor its filters. The buffers drive only their selector copies, and none of the 40 code-run decks of the tt run in Results names the detector (the cells file only defines it). A settled filter draws no DC, so the mean over whole periods is the level that the filter settles to, and it is read without a filter capacitor that would start at the operating point's static level and pull the output. The section Filter check compares the decisions with settled filters on one sample, where 18 of 20 agree.
+The code runs hold neither the detector nor its filters. The buffers drive only their selector copies, and none of the 120 code-run decks of the run in Results names the detector (the cells file only defines it). A settled filter draws no DC, so the mean over whole periods is the level that the filter settles to, and it is read without a filter capacitor that would start at the operating point's static level and pull the output. The section Filter check compares the decisions with settled filters on one sample, where 18 of 20 agree.
 
 ## How the bench decides
 
@@ -38,7 +38,7 @@ Each code run sets every buffer to the trial value of its own search, so the ten
 
 The trip deck holds detector input 2 at the mean of a 50% clock and adds a DC offset between its lines. In each swap state it searches like the logic, with 8 steps from 12 mV (each 0.65 of the one before) and 6 repeats of the smallest, three clock cycles a step, and the trip point is the mean of the last five offsets. The trip points depend on the deck's largest time step. On the earlier detector, whose trip points lay near 16 mV, seed 1 at tt read up to 0.36 mV further from zero at the bench's 100 ps than at 25 ps, with their mean within 0.1 mV. This has not been measured again on the present detector.
 
-The fit's operating point holds every buffer at code -16 (magnitude zero with the sign bit low). The first code run takes it with each buffer's two sign levels swapped and without the node that the sign switch pulls down, which gives its operating point in 14 to 24 Newton iterations in the runs of Results. Each later run takes a buffer's inner nodes from the first run's initial transient solution when its sign bit is high and from the fit's point when it is low, less the DAC node and the sink and switch nodes (m and s) of the bits that are on, whose levels both points hold at magnitude zero.
+The fit's operating point holds every buffer at code -16 (magnitude zero with the sign bit low). The first code run takes it with each buffer's two sign levels swapped and without the node that the sign switch pulls down, which gives its operating point in 14 to 30 Newton iterations in the runs of Results. Each later run takes a buffer's inner nodes from the first run's initial transient solution when its sign bit is high and from the fit's point when it is low, less the DAC node and the sink and switch nodes (m and s) of the bits that are on, whose levels both points hold at magnitude zero.
 
 The bench fails when a read cannot be made: a buffer without a whole period in its window or with crossings that do not alternate, a period more than 2% off 312.5 ps, a swing below 50 mV, a ring more than 1% off 3.2 GHz in any run, a run that stops early or an ngspice error, a trip search whose last five offsets do not move both ways, and a search whose last two trials are not one code apart or a one-code step of zero.
 
@@ -77,53 +77,45 @@ The differences come from the outputs themselves. Each buffer's mean moves by up
 
 ## CPU
 
-A sample costs 104 to 143 CPU-seconds (see Results). The trip deck takes a quarter to a third, the fit 16 to 54 s (two fit decks when the neighbouring band is measured, as in sample 4 at tt), and each code run 5 to 7 s at tt and slow and 6 to 8 s at fast, where a time point takes half as many Newton iterations again. Nearly all of a code run is its 300 or so time points.
+In the clean-clone CI of revision cdd484e, on eight cores shared with the rest of the sign-off run, a sample took 153 to 172 CPU-seconds at tt, 138 to 182 at slow and 221 to 245 at fast, 2189 in all for the twelve, against the design guide of 168 a sample. The trip deck takes 37 to 47 s. The fit takes 27 to 44 s where one setting is measured and 43 to 90 s where the neighbouring band is measured as well, which happened in three samples at slow and all four at fast. Each code run takes 7 to 9 s at tt and 8 to 11 s at fast, where a time point takes more Newton iterations.
 
-| Run of tt, seed 1 | Trip (s) | Fit (s) | Searches (s) | Check (s) | Sample (s) |
+| Sample | Trip (s) | Fit (s) | Searches (s) | Check (s) | Sample (s) |
 |---|---|---|---|---|---|
-| Before (revision 5dd2ce7), alone | 34.3 | 18.2 | 59.0 | 5.9 | 117.5 |
-| Before (revision 5dd2ce7), beside the after run | 33.5 | 19.2 | 57.9 | 6.7 | 117.3 |
-| After (revision fcd5ccc), beside the before run | 32.6 | 17.9 | 51.1 | 6.2 | 107.8 |
-| After (revision c664ec5), beside the same at fast | 32.1 | 18.0 | 46.2 | 7.0 | 103.3 |
+| tt, seed 1 | 37.9 | 28.5 | 76.2 | 10.4 | 153.0 |
+| tt, seed 4 | 39.1 | 44.0 | 80.3 | 8.6 | 172.0 |
+| slow, seed 1 | 43.3 | 54.8 | 76.0 | 8.1 | 182.2 |
+| fast, seed 4 | 39.4 | 89.9 | 103.5 | 12.3 | 245.1 |
 
-The runs were `benches/handrun.py --corner tt --seed 1` on an eight-core machine. The first had it to itself, and the others ran beside one to three other simulations. The main cut is the first code run's second operating point. It used to solve its operating point once to write it and again for its transient, and its buffers started from no nodeset, so it took 15 to 16 s against about 5.5 s for the later runs. It now solves one operating point from the swapped sign levels, and the later runs take the buffers' nodes from its initial transient solution, in 7 s. Each code run also stops 0.05 periods after its read instead of a quarter period. The stored codes and every figure stayed the same (see the design note on the duty bench's CPU, which also lists what was tried and not kept).
-
-The same trip deck took 32 to 39 s in the runs above, so the machine's load alone moves a sample by a sixth.
+The same trip deck took 36 to 47 s over the twelve samples, and the same tt sample took 177 CPU-seconds in an earlier clean-clone CI (revision f33b92e) whose run was busier, so the machine's load alone moves a sample by a sixth or more.
 
 ## Results
 
-The figures come from `signoff sim signoff/pll.toml duty --corner tt --out build/duty-tt -j 2` (four samples, two at a time) and from `benches/handrun.py --corner C --seed 1` at slow and at fast, run side by side, all at revision c664ec5, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics. Beside the tt run the machine ran about two simulations of other work, and it ran none when the slow and fast runs started. `signoff sim` takes no single sample, so slow and fast ran by hand. Seeds 2 to 4 at slow and fast have not been run with this rule. The same runs at revision fcd5ccc, whose code runs went on for a quarter period after their reads, gave the same figures, with 104.6 to 138.8 s a sample at tt and 131.5 s (slow) and 165.5 s (fast) beside two or three other simulations.
+The figures come from the clean-clone CI of revision cdd484e (`bash .ci/run`, the `signoff run` of `signoff/pll.toml`), four mismatch samples (seeds 1 to 4) at each corner, on the extracted ring and replica with the other cells (buf, tapbuf, div2, divload, dutydet) from their schematics. None of the 120 code-run decks of that run names the detector.
 
-| Sample (tt) | 1 | 2 | 3 | 4 |
-|---|---|---|---|---|
-| untrim_err_pct (%) | 0.784 | 1.137 | 0.876 | 1.025 |
-| trim_err_pct (%) | 0.587 | 0.850 | 0.588 | 1.013 |
-| trip0_mv / trip1_mv (mV) | +16.31 / -16.90 | -10.33 / +9.74 | +17.49 / -18.07 | -6.95 / +7.23 |
-| trip_residual_mv (mV) | -0.29 | -0.29 | -0.29 | +0.14 |
-| trip_steps | 2.52 | 1.66 | 2.78 | 1.04 |
-| step_min_mv / step_max_mv (mV) | 6.70 / 7.69 | 6.21 / 7.52 | 6.50 / 7.83 | 6.98 / 7.35 |
-| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 0 0 0 0 | 0 0 1 0 0 0 -1 0 0 0 | 0 0 0 -1 0 1 0 0 0 0 | 0 0 0 0 0 0 0 0 0 0 |
-| freq_ghz (check run) | 3.193 | 3.193 | 3.192 | 3.202 |
-| cpu_s | 119.3 | 125.5 | 127.3 | 143.2 |
-| trip / fit / searches / check (s) | 38.6 / 20.6 / 52.6 / 7.5 | 39.4 / 27.3 / 52.1 / 6.7 | 32.4 / 39.1 / 49.7 / 6.2 | 33.5 / 53.5 / 50.4 / 5.8 |
+| Sample | untrim_err_pct (%) | trim_err_pct (%) | trip0_mv / trip1_mv (mV) | trip_steps | step_min_mv / step_max_mv (mV) | Stored codes, buffers 0 to 9 |
+|---|---|---|---|---|---|---|
+| tt, seed 1 | 1.864 | 0.509 | +1.33 / -1.21 | 0.34 | 3.93 / 4.14 | +2 -1 0 +2 0 0 0 0 -1 -1 |
+| tt, seed 2 | 2.227 | 0.214 | -1.45 / +1.56 | 0.42 | 3.74 / 4.10 | +3 -1 -2 -1 +1 0 -3 -1 0 +1 |
+| tt, seed 3 | 1.329 | 0.472 | -1.45 / +1.56 | 0.40 | 3.92 / 4.18 | 0 0 +1 -2 0 +1 +1 +1 +1 0 |
+| tt, seed 4 | 1.858 | 0.570 | -3.99 / +3.87 | 0.99 | 4.04 / 4.30 | +1 0 0 -2 +2 0 0 0 0 +1 |
+| slow, seed 1 | 3.613 | 0.781 | +0.78 / -1.09 | 0.18 | 6.15 / 6.43 | +2 -1 +1 +3 0 0 0 0 -1 -1 |
+| slow, seed 2 | 3.990 | 0.552 | -2.15 / +2.03 | 0.35 | 6.14 / 6.39 | +3 -2 -3 -1 +1 0 -3 -1 +1 +2 |
+| slow, seed 3 | 3.037 | 0.783 | -1.80 / +1.92 | 0.31 | 6.13 / 6.49 | +1 -1 +1 -2 0 +2 +2 +1 +1 0 |
+| slow, seed 4 | 3.898 | 0.650 | -3.99 / +3.88 | 0.65 | 6.18 / 6.53 | +2 0 -1 -2 +4 0 0 +1 -1 +1 |
+| fast, seed 1 | 1.546 | 0.343 | +0.89 / -1.24 | 0.31 | 4.01 / 4.24 | +2 -1 0 +2 -1 +1 0 0 -1 -1 |
+| fast, seed 2 | 1.722 | 0.366 | -1.45 / +1.56 | 0.41 | 3.83 / 4.24 | +2 -1 -2 -1 +1 0 -2 -1 0 +1 |
+| fast, seed 3 | 1.112 | 0.559 | -1.45 / +1.56 | 0.39 | 3.99 / 4.26 | 0 0 0 -1 0 +1 +1 +1 +1 0 |
+| fast, seed 4 | 1.619 | 0.697 | -3.96 / +3.84 | 0.95 | 4.17 / 4.46 | +1 0 0 -2 +2 0 0 0 0 0 |
 
-| Seed 1 | slow | fast |
+| Corner | Setting, vctrl (V) | Ring in the check runs (GHz) |
 |---|---|---|
-| untrim_err_pct (%) | 1.563 | 0.813 |
-| trim_err_pct (%) | 1.161 | 0.623 |
-| trip0_mv / trip1_mv (mV) | +15.60 / -15.52 | +16.31 / -17.13 |
-| trip_residual_mv (mV) | +0.04 | -0.41 |
-| trip_steps | 2.15 | 3.15 |
-| step_min_mv / step_max_mv (mV) | 7.25 / 7.95 | 5.44 / 6.92 |
-| Stored codes, buffers 0 to 9 | 0 0 0 0 -1 0 0 0 0 0 | 0 0 0 0 -1 0 0 0 0 0 |
-| freq_ghz (check run) | 3.210 | 3.195 |
-| vctrl_v, band_code | 1.268, 0111 | 1.229, 1101 |
-| cpu_s | 104.9 | 136.8 |
-| trip / fit / searches / check (s) | 33.3 / 20.7 / 45.1 / 5.8 | 35.6 / 27.6 / 64.6 / 9.1 |
+| tt | 0010, 1.28 to 1.34 | 3.200 to 3.204 |
+| slow | 0111 (seed 4: 0110), 1.14 to 1.32 | 3.197 to 3.206 |
+| fast | 1101 (seeds 3 and 4: 1100), 1.19 to 1.43 | 3.193 to 3.205 |
 
-Every sample trims within the specification's 1.5%, but two of the four at tt and the one at slow miss the 0.8% stretch. The trim does little. 35 of the 40 stored codes at tt are zero, as are 9 of the 10 at slow and at fast, and the worst buffer of sample 4 at tt goes from 51.025% to 51.013%. Each search now ends where the mean of outp - outn meets its trip point, and that mean follows the trim current's DC shift on one output as well as the duty (a one-code step of 6.2 to 7.8 mV, where the duty alone would give about 2.7 mV). A buffer's own DC offset therefore sets its null, not its duty. With the earlier rule, which converted the trip points to duty through the swing, the same seeds read 0.26 to 0.52% after trim at tt and 0.51% and 0.23% at slow and fast (seed 1), but the transistor detector does not decide that way (design review U1). The cure lies in the buffer and the detector, whose mean must follow the duty alone.
+Every sample meets the specification's 1.5% after trim, and the 0.8% stretch as well, with the worst at slow (0.783%, seed 3) 0.017% inside it. The trim takes the worst phase from 1.11 to 3.99% down to 0.21 to 0.78%. A one-code step moves the mean by 3.7 to 4.5 mV at tt and fast and by 6.1 to 6.5 mV at slow, where the ring's slower edges turn the same offset into more duty. The residual after trim is up to one code step of duty, because each search ends on the lower code of the pair that brackets its trip point and the stored code is the mean of the two, rounded towards zero (design review U7).
 
-trip_steps is 1.0 to 2.8 at tt, 2.2 at slow and 3.1 at fast, inside the row's 5 because today's one-code step is large. It rises by the same factor by which the step falls.
+The comparator's raw offset is at most 0.99 of the smallest step (row trip_steps, limit 5), because the detector's two-stage preamplifier puts the trip points within 4 mV of zero, so no search comes near the end of its range. The trip search ends in steps of 0.59 mV, so the trip points of different samples often fall on nearly the same values.
 
 ## Serial trim on transistors
 

@@ -4,7 +4,7 @@ The loop filter turns the pump current into the control voltage. A series rppd r
 
 | Component | Default | Realisation |
 |---|---|---|
-| R1 | 3.5 kOhm | one rppd strip, w = 2 um, l = (R1 - 14 Ohm) / 260 Ohm x 2 um |
+| R1 | 3.3 kOhm | one rppd strip, w = 2 um, l = (R1 - 14 Ohm) / 260 Ohm x 2 um |
 | C1 | 90 pF | four equal cap_cmim plates, each about 122 um square |
 | C2 | 4 pF | one cap_cmim plate, about 52 um square |
 
@@ -19,18 +19,18 @@ The values are parameters of the subcircuit (r1, c1, c2), so you can change them
 
 ## Measured results
 
-A DC and AC deck at tt (27 C) gave 3500 Ohm for R1 with the length formula above and 94.2 pF total capacitance at 1 kHz. The filter carries no DC current. It adds 20 fF of estimated wiring on each of its two nodes.
+The model bench's filter deck at tt (27 C) gave 3301 Ohm for R1 with the length formula above, 90.1 pF for C1 and 4.03 pF for C2 (clean-clone CI of revision cdd484e); at slow R1 reads 3698 Ohm and at fast 2949 Ohm. The filter carries no DC current. It adds 20 fF of estimated wiring on each of its two nodes.
 
-R1, C1 and C2 were first chosen from the planned loop budget (0.9 GHz/V, 140 uA).
+R1, C1 and C2 were first chosen from the planned loop budget (0.9 GHz/V, 140 uA), with R1 at 3.5 kOhm. R1 was lowered to 3.3 kOhm when the two-stage output buffers let N = 24 lock low in band 0000 at tt, where 3.5 kOhm gave 6.05 MHz (see the design note on R1 and the two-stage buffer).
 
 ## Check against the extracted ring's gain
 
-The model bench measures the oscillator gain of every band that can hold each ratio inside the window, on the extracted ring and replica at each corner, and puts it into the loop's equations with the pump current that the pump deck measures (151 to 154 uA for 7 units). In the clean-clone CI of cae5c1d those bands had gains of 0.53 to 1.24 GHz/V, and the filter above gave the following bandwidths and margins (model, loop equations).
+The model bench measures the oscillator gain of every band that can hold each ratio inside the window, on the extracted ring and replica at each corner, and puts it into the loop's equations with the pump current that the pump deck measures (153 to 155 uA of charge gain for 7 units). In the clean-clone CI of revision cdd484e the filter above gave the following bandwidths and margins (model, loop equations).
 
 | Corner | Bandwidth (MHz) | Smallest phase margin (deg) | Widest case |
 |---|---|---|---|
-| tt | 3.10 to 5.86 | 58.9 | N = 24 in 0000 at 0.888 V, 1.00 GHz/V |
-| slow | 2.85 to 3.77 | 61.6 | N = 24 in 0010 at 1.160 V, 0.61 GHz/V |
-| fast | 3.02 to 4.67 | 60.8 | N = 32 in 0000 at 1.089 V, 1.24 GHz/V |
+| tt | 2.85 to 5.66 | 59.5 | N = 24 in 0000 at 0.867 V, 1.03 GHz/V |
+| slow | 2.83 to 3.72 | 61.8 | N = 24 in 0010 at 1.095 V, 0.63 GHz/V |
+| fast | 2.91 to 4.45 | 60.0 | N = 32 in 0000 at 1.076 V, 1.26 GHz/V |
 
-Every case lies within 1.5 to 6 MHz with at least 55 degrees, so R1, C1 and C2 are kept. The margin is smallest at the top: band 0 of the fast range bends down at the low end of the window on the extracted ring, and at tt N = 24 can lock there (0.888 V) with 1.00 GHz/V, where the loop reaches 5.86 MHz, 2.3% below the limit. The band search keeps 1100 for N = 24 (3.35 MHz), so that case needs a forced band. A lower R1 or pump current would buy margin at the top at the cost of the bottom (2.85 MHz at slow) and the phase margin, and would move every loop figure of the CI.
+Every case lies within 1.5 to 6 MHz with at least 55 degrees. The margin is smallest at the top: band 0 of the fast range bends down at the low end of the window on the extracted ring, and at tt N = 24 can lock there (0.867 V) with 1.03 GHz/V, where the loop reaches 5.66 MHz, 5.6% below the limit. The band search keeps 1100 for N = 24, so that case needs a forced band. A lower R1 or pump current would buy more margin at the top at the cost of the bottom (2.83 MHz at slow) and the phase margin.
