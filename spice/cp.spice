@@ -138,7 +138,7 @@ xcl vlow vss cap_cmim w=51.6u l=51.6u  ; 4 pF
 * Make vcm on its own divider
 * The switch drivers draw their gate charge from vgate and vlow, which moved a vcm on their chain by 7 mV within 100 ns of the pump's first pulses.
 xrm1 vdda vcm vss rppd w=1u l=38.5u  ; 10 kOhm, two equal strips put vcm at vdda / 2
-xrm2 vcm vss vss rppd w=1u l=38.5u  ; 10 kOhm, a 5 kOhm source as the chain had
+xrm2 vcm vss vss rppd w=1u l=38.5u  ; 10 kOhm, a 5 kOhm source, half the chain's 10 kOhm
 xcv vcm vss cap_cmim w=51.6u l=51.6u  ; 4 pF
 
 * Tie vctrl to vcm on hold

@@ -228,7 +228,7 @@ These are the open items of the sign-off (`signoff/pending`) as they stand when 
 
 | Item | Reason |
 |---|---|
-| `pll:spec:bandwidth_ratios` | unmet after three recorded attempts: on the extracted ring in the clean-clone CI of cae5c1d the bandwidths in the bands that the search keeps are 3.77, 3.24 and 2.85 MHz at 2.4, 2.8 and 3.2 GHz at slow, a 32.3% spread against 5% (7.3% at tt, 10.2% at fast), because the top bands compress at slow and the ratios lock at different points of their bands, where the gain differs; on the schematic ring (clean-clone CI of ae63eaf, 20.6% at slow) whole pump units for each ratio (best 9.1% at slow), the best band choice (9.3% at slow) and half units set from a counted gain (6.3% at slow, 6.0% at tt) all missed in make ratio-study (design notes); every bandwidth and margin meets the specification |
+| `pll:spec:bandwidth_ratios` | unmet after three recorded attempts: in the clean-clone CI of cdd484e (model, extracted ring and replica) the bandwidths in the bands that the search keeps are 3.72, 3.23 and 2.83 MHz at 2.4, 2.8 and 3.2 GHz at slow, a 31.4% spread against 5% (6.7% at tt, 9.9% at fast), because the top bands compress at slow and the ratios lock at different points of their bands, where the gain differs; on the schematic ring (clean-clone CI of ae63eaf, 20.6% at slow) whole pump units for each ratio (best 9.1% at slow), the best band choice (9.3% at slow) and half units set from a counted gain (6.3% at slow, 6.0% at tt) all missed in make ratio-study (design notes, one for each attempt); every bandwidth and margin meets the specification |
 | `ring_dc_swing` | a ring stage's DC swing at the replica's vbn is 388.4 mV (tt), 383.3 mV (slow) and 391.1 mV (fast), 4.2% below 400 mV at slow, because the steering units' drains sit at 0.65 V there (design notes) |
 | `review_R5` | unmet: make ramp (model at tt with the logic, extracted ring and replica) locks at -40 C in 0001 at 1.362 V, 0.02% below the boundary with 0010, and vctrl follows the ring's 13.8% drift to 2.013 V at 125 C, leaving 0.95 to 1.55 V at 13.0 C (vctrl_edge set at 27.4 C, lost_lock clear); one band spans 23% over the window against the step plus twice the drift plus 4% that it needs (design notes) |
 | `review_R8` | unmet at slow: the spacing bench's ten seeds at slow on the extracted ring and replica (make spacing-slow) give 0.78 to 3.17 ps, and seed 5 misses 3 ps by 0.17 ps at the wrap pair op4 -> on0 (stage 0's duty 48.79%, an input offset of the stage); band 7 of the fast range holds 3.2 GHz there at 180 to 242 mV of swing against the 400 mV of the budget, and the 100 pair errors have an rms of 1.09 ps against 0.6 ps (design notes); at tt every seed meets 3 ps (row phase_spacing) |
@@ -236,7 +236,7 @@ These are the open items of the sign-off (`signoff/pending`) as they stand when 
 | `ring_swing` | the ring nodes swing 177 to 277 mV single-ended in oscillation (extracted ring, ring bench in the clean-clone CI of cae5c1d), not the 400 mV that the replica sets at DC, because the nodes do not settle within a half period; the ring bench prints the swing at the 3.2 GHz preset setting and the jitter budget works from it (261 mV tt, 199 mV slow, 242 mV fast in its kick runs), and the spacing bench prints the swing at its own 3.2 GHz point (246 to 301 mV at tt, 180 to 242 mV at slow over its ten seeds) |
 | `crossings_pfd` | unmet at the slow and cold crossing (ss, hbt wcs, bcs passives, -40 C, 2.375 / 1.14 V): the PFD and pump offset spread over the reference edge range is 7.54 ps against 5 ps and the path skew 2.09 ps against 2 ps (make crossings, schematic); the 100 ps reference edge settles 5 to 7 ps later than the 50 and 200 ps edges, and a fix needs a new detector input stage |
 | `review_T1` | not built yet: the ring's drift at a fixed setting and vctrl is 12.1% from -40 to 125 C at tt (13.8% on the extracted ring at the ramp's lock point, make ramp), against at most 2.5% in both ranges; the rppd and rhigh load mix of the ring, the replica and every resistor whose drop follows a tail current (design review T1, T5, T8), the ring bench's drift_pct row and the ramp from hot to cold are not built |
-| `review_T2` | not built yet: the static error's signed budget of measured parts at each corner's lock vctrl, the hold switch as a T-switch, matched UP and DN paths for at most 10 ps at every corner with its stretch row, and the settling runs at slow near vcm - 0.3 V and vcm + 0.3 V (design review T2, T6); the settling run gives 13.80 (tt), 4.66 (slow, hand run with KLU) and 10.0 ps (fast) today |
+| `review_T2` | not built yet: the static error's signed budget of measured parts at each corner's lock vctrl, the hold switch as a T-switch, matched UP and DN paths for at most 10 ps at every corner with its stretch row, and the settling runs at slow near vcm - 0.3 V and vcm + 0.3 V (design review T2, T6); the settling run gives 14.99 (tt), 4.57 (slow) and 9.89 ps (fast) in the clean-clone CI of cdd484e |
 | `review_T4` | not built yet: benches and the model still import each other's modules through sys.path edits, and benches/loop.py and model/loop.py share a name (design review T4) |
 | `review_U5` | open: in make duty-filters (tt, mismatch seed 1) the decisions of settled filters would store codes within one step of the bench's (buffer 2 +1 against 0, the other nine the same), but the bench agrees with them in only 18 of its 20 decisions; the two that differ (buffers 2 and 8 at the last swap-0 step) lie 0.045 and 0.13 mV from the trip point of +1.328 mV, while each buffer's mean of outp - outn moves by up to 0.63 mV between the bench's read at the fifth period after the start and the end of the 100 ns run, as the self-heating of the npn13G2 pairs (about 5 ns) leaves the operating point's static pattern; the filters settle within 0.0004 mV of their outputs (design notes) |
 | `review_U6` | not built yet: the logic trims the ten phases once after lock, so a phase's Vbe-driven duty error, which grows 1.71 times from -40 to 125 C, is not followed; the tracking mode (track_en), the trim_sat flag and the make duty-drift run that trims at -40 C and reads at 125 C are not built (design review U6) |

@@ -8,7 +8,7 @@ The pmos sources mirror iref. The replica bias block sinks 20 uA from iref, and 
 
 The UP and DN inputs are level-shifted inside the pump. Each passes through an sg13_lv inverter on vddl and a current-mirror shifter whose sg13_lv_nmos pull-downs sit under sg13_hv_nmos cascodes. The mirror conducts only during a pulse. The switch gates swing between vdda and a low rail vlow (pmos switches) or between vss and a high rail vgate (nmos switches), so that the switches stay saturated at every control voltage and their channel charge does not depend on vctrl. Each vctrl switch closes before its dump switch opens. The pmos switch driver has a strong pull-down and a weak pull-up (w=1.7u), sized so that UP and DN conduct for the same time.
 
-One rppd chain from vdda makes vcas (about 0.76 vdda) for the shifter cascodes and the switch drivers' rails vgate (0.68 vdda) and vlow (0.12 vdda), each with a cap_cmim to vss. vcm has a divider of its own, two equal 10 kOhm rppd strips from vdda to vss with 4 pF, because the drivers draw their gate charge from vgate and vlow, and a vcm on their chain moved by 7 mV within 100 ns of the pump's first pulses (see the design note on vcm and the gate rails). vcm is vdda / 2 and tracks the supply (1.19 V at 2.375 V, 1.31 V at 2.625 V). Its source resistance is 5 kOhm.
+One rppd chain from vdda makes vcas (about 0.76 vdda) for the shifter cascodes and the switch drivers' rails vgate (0.68 vdda) and vlow (0.12 vdda), each with a cap_cmim to vss. vcm has a divider of its own, two equal 10 kOhm rppd strips from vdda to vss with 4 pF, because the drivers draw their gate charge from vgate and vlow, and a vcm on their chain moved by 7 mV within 100 ns of the pump's first pulses (see the design note on vcm and the gate rails). vcm is vdda / 2 and tracks the supply (1.19 V at 2.375 V, 1.31 V at 2.625 V). Its source resistance is 5 kOhm, half of what the chain gave it.
 
 The dump buffer and the matching amplifier use sg13_lv_pmos input pairs, each pair in its own n-well tied to its shared source, because neither sg13_hv input pair covers the control window (vcm - 0.4 V to vcm + 0.4 V) on a 2.375 V supply. No lv device sees more than about 1.2 V across any two terminals.
 

@@ -4,7 +4,7 @@ The filter check of the duty bench at tt (mismatch seed 1) reran the stored code
 
 Cause: the kit's npn13G2 carries self-heating, and a code run starts from an operating point with the ring held in its running start pattern. Each buffer's input pair is held unbalanced there, so one side is warmer. Buffer 4's pair sat at 2.11 K and 1.39 K above ambient at the start and at 1.48 K and 1.49 K after 30 ns, and buffer 0's at 1.71 K and 2.02 K went to 1.50 K and 1.61 K. The difference of the two sides is an offset of the pair, and it decays over a few tens of nanoseconds, far longer than the read at the fifth period. vbn stayed within 0.2 mV. The detector's filters are not the cause, because they follow the outputs' mean.
 
-Fix: none kept. A preset (`.ic`) of each pair's four thermal nodes to their mean took the operating point of the check deck from 479 Newton iterations to 833 and the 30 ns run from 110 to 149 CPU-seconds, and it moved three other buffers the wrong way (buffer 2 read +0.169 mV at the fifth period instead of +0.478 mV, and about +0.43 mV at the end either way), because the ring's devices and the selectors keep their own start temperatures. Waiting for the temperatures would cost about 100 ns a code run. The bench's decisions still match those of settled filters (see the duty trim bench guide, section Filter check), and the error, at most 0.34 mV in this sample, is recorded there as a limit of the reads.
+Fix: none kept. A preset (`.ic`) of each pair's four thermal nodes to their mean took the operating point of the check deck from 479 Newton iterations to 833 and the 30 ns run from 110 to 149 CPU-seconds, and it moved three other buffers the wrong way (buffer 2 read +0.169 mV at the fifth period instead of +0.478 mV, and about +0.43 mV at the end either way), because the ring's devices and the selectors keep their own start temperatures. Waiting for the temperatures would cost about 100 ns a code run. With the single-stage buffer of that time the bench's decisions still matched those of settled filters, and the error, at most 0.34 mV in that sample, was recorded as a limit of the reads. The section below gives what changed with the two-stage buffer.
 
 Runs: `benches/duty.py --filters 30` through benches/handrun.py at tt with mismatch seed 1, and two hand runs of its check deck for 30 ns that also saved the thermal nodes of buffers 0 and 4 and two ring devices, without and with the pairs' thermal nodes preset.
 

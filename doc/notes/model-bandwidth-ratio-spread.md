@@ -22,15 +22,15 @@ that the search keeps:
 Each attempt was run with `make ratio-study` (model/ratio_study.py) on the fitted bands, pump and filter that the
 model bench saved in that CI run, so the figures come from the loop equations on schematic fits.
 
-1. Pump units chosen for each ratio through the existing enables (whole units, 1 to 8), taking the best of every
-   choice that keeps the bandwidth inside 1.5 to 6 MHz. Best spread 5.0% at tt (4 units each), 9.1% at slow (6, 6
-   and 7 units) and 1.0% at fast. A unit is 14% of the current, too coarse to undo a 20% gain step, so no table of
-   whole units meets 5% at slow, even one chosen for the corner.
-2. Band chosen among every band that holds each ratio, 7 units. Best spread 0.8% at tt, 9.3% at slow and 0.6% at
-   fast. At slow every band that holds 3.2 GHz is compressed, so no band choice meets 5% there.
-3. Half units (10 uA steps), set from the gain that the counter could measure in the searched band, with vctrl held at
-   vcm and then 0.2 V above. Spread 6.0% at tt, 6.3% at slow and 1.2% at fast. The count sees the gain near vcm,
-   not at the lock point, so the 6% that the lock points give at tt stays.
+1. Pump units chosen for each ratio through the existing enables: best 9.1% at slow (the note on attempt 1, pump
+   units for each ratio).
+2. Band chosen among every band that holds each ratio: best 9.3% at slow (the note on attempt 2, the band for each
+   ratio).
+3. Half units set from the gain that the counter could measure: 6.3% at slow, 6.0% at tt (the note on attempt 3, half
+   units from a counted gain).
+
+Each of the three notes gives its means, run, figures at every corner and why it misses; signoff/pll.toml names
+them as the row's records.
 
 Fix: none found within the pump and the band search. A spread under 5% at every corner needs a tuning curve whose
 gain is a fixed fraction of frequency along each band and up to the top band at slow, which is a change of the ring's
